@@ -1,0 +1,96 @@
+* bias_sf_check: bmx_bias on an ideal 100 uA reference and the two IF source followers (bmx_sf) as in the mixer
+* Each IN is fed from the IF node's Thevenin equivalent: {vdd-0.4} DC (the IF level at tt) plus a 100 MHz sine of
+* 20 mV peak, antiphase on the two sides, behind 270 ohm (R_L). The outputs drive the product's load: 2 kohm
+* between OUTP and OUTN and 0.3 pF from each to ground.
+* Figures: i_bias_ma (bmx_bias with IREF), i_sf_ma (one follower branch), vbn, vbg, vsfb, vout_dc,
+* a_sf_db = diff. out / diff. gate at 100 MHz, h_ac_db = diff. gate / diff. source EMF (the ideal sources
+* behind the 270 ohm, not the IN pins), sink_vds_margin = the sink's V_DS at the output's trough minus its
+* V_dsat (the model's vdss at the operating point), sink_margin_100mv = the same with the design's 0.1 V peak of
+* output swing below the DC level (this bench's own swing is smaller), and from a small-signal run at 100 MHz the load that one
+* follower puts on its IF node (cin_in_ff, rin_in_kohm) and the follower's own gate capacitance (cin_gate_ff).
+* The transient starts from the operating point, settles 100 ns (the coupling's time constant is 0.1 us and the
+* sine starts at zero phase), then reads 10 whole periods of 10 ns.
+
+.include build/xschem/bmx_bias.spice
+.include build/xschem/bmx_sf.spice
+
+Vdd vdd 0 {vdd}
+* bias supply meter: carries bmx_bias's own current and the reference's
+Vmb vdd vddb 0
+Iref vddb iref 100u
+Xb iref vbn vbg vsfb vddb 0 bmx_bias
+* a start for the diode node: at -40 C the diode conducts nothing at 0 V, so the first Newton step finds
+* IREF, VBN and VBG floating ('singular matrix', then gmin stepping)
+.nodeset v(iref)=0.5
+
+* follower P's supply meter
+Vmp vdd vddp 0
+Xsfp inp outp vsfb vbn vddp 0 bmx_sf
+Xsfn inn outn vsfb vbn vdd 0 bmx_sf
+
+Vsp emfp 0 dc {vdd-0.4} ac 0.5 sin({vdd-0.4} 20m 100meg 0 0 0)
+Rsp emfp inp 270
+Vsn emfn 0 dc {vdd-0.4} ac 0.5 180 sin({vdd-0.4} -20m 100meg 0 0 0)
+Rsn emfn inn 270
+
+RL outp outn 2k
+CLp outp 0 0.3p
+CLn outn 0 0.3p
+
+.control
+save v(vbn) v(vbg) v(vsfb) v(outp) v(outn) v(xsfp.g) v(xsfn.g) v(emfp) v(emfn) v(inp) i(vmb) i(vmp) @n.xsfp.xm_sk.nsg13_lv_nmos[vdss]
+op
+let vbn_op = v(vbn)
+let vbg_op = v(vbg)
+let vsfb_op = v(vsfb)
+let vdsat_sk = @n.xsfp.xm_sk.nsg13_lv_nmos[vdss]
+set vdsat_sk = "$&vdsat_sk"
+echo "vbn = $&vbn_op"
+echo "vbg = $&vbg_op"
+echo "vsfb = $&vsfb_op"
+
+* small signal at 100 MHz: the load that one follower (C_AC, R_AC, M_SF) puts on its IF node
+ac lin 1 100meg 100meg
+let w0 = 2*pi*100e6
+let iin = (v(emfp) - v(inp))/270
+let yin = iin/v(inp)
+let cin_in_ff = imag(yin)/w0*1e15
+let rin_in_kohm = 1/real(yin)/1e3
+* the gate current is what C_AC carries less what R_AC carries; C_AC's current is i_in
+let cin_gate_ff = imag(iin/v(xsfp.g))/w0*1e15
+echo "cin_in_ff = $&cin_in_ff"
+echo "rin_in_kohm = $&rin_in_kohm"
+echo "cin_gate_ff = $&cin_gate_ff"
+
+* transient from the operating point; data kept from 100 ns on, then put on a uniform 10 ps grid and read over
+* the 10 whole periods (the grid's last point left out)
+tran 10p 200n 100n 20p
+linearize
+let n = length(time)
+if n > 9000
+  let t = time[0,n-2]
+  let i_bias_ma = mean(i(vmb)[0,n-2])*1e3
+  let i_sf_ma = mean(i(vmp)[0,n-2])*1e3
+  let vout_dc = mean(v(outp)[0,n-2])
+  let sink_vds_margin = vecmin(v(outp)[0,n-2]) - $vdsat_sk
+  let sink_margin_100mv = vout_dc - 0.1 - $vdsat_sk
+  echo "i_bias_ma = $&i_bias_ma"
+  echo "i_sf_ma = $&i_sf_ma"
+  echo "vout_dc = $&vout_dc"
+  echo "sink_vds_margin = $&sink_vds_margin"
+  echo "sink_margin_100mv = $&sink_margin_100mv"
+  let vod = v(outp)[0,n-2] - v(outn)[0,n-2]
+  let vgd = v(xsfp.g)[0,n-2] - v(xsfn.g)[0,n-2]
+  let ved = v(emfp)[0,n-2] - v(emfn)[0,n-2]
+  let cw = cos(2*pi*100e6*t)
+  let sw = sin(2*pi*100e6*t)
+  let a_od = 2*sqrt(mean(vod*cw)^2 + mean(vod*sw)^2)
+  let a_gd = 2*sqrt(mean(vgd*cw)^2 + mean(vgd*sw)^2)
+  let a_ed = 2*sqrt(mean(ved*cw)^2 + mean(ved*sw)^2)
+  let a_sf_db = 20*log10(a_od/a_gd)
+  let h_ac_db = 20*log10(a_gd/a_ed)
+  echo "a_sf_db = $&a_sf_db"
+  echo "h_ac_db = $&h_ac_db"
+end
+.endc
+.end

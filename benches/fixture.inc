@@ -1,0 +1,21 @@
+* BOUMIX bench fixture, shared by the system benches: supply, reference current, LO drive, IF load
+* and the mixer itself. Each bench adds its own RF source on node rfs (behind 50 ohm into RF).
+* The supply follows the corner: signoff sets vdd.
+vdd vdd 0 {vdd}
+* reference current: 100 uA from the supply into IREF (the bench supplies it, by the specification)
+iref vdd iref 100u
+* LO: 0 dBm per side into 50 ohm, a differential 900 MHz sinusoid. 0.632 V peak open circuit behind
+* 50 ohm delivers 0.316 V peak (1 mW) into the buffer's 50 ohm termination.
+.param flo=900e6 alo=0.6325
+vlop lops 0 dc 0 sin(0 {alo} {flo} 0 0 0)
+vlon lons 0 dc 0 sin(0 {alo} {flo} 0 0 180)
+rlop lops lop 50
+rlon lons lon 50
+* RF port: 50 ohm source resistance
+rrf rfs rf 50
+* IF load: 2 kohm differential, 0.3 pF on each side
+rifl ifp ifn 2k
+cifp ifp 0 0.3p
+cifn ifn 0 0.3p
+* the whole mixer, every block as transistors
+xdut vdd 0 iref rf lop lon ifp ifn bmx_top

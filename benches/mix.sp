@@ -1,0 +1,27 @@
+* BOUMIX mix: the whole mixer at 1 GHz RF (-30 dBm from 50 ohm), 900 MHz LO (0 dBm per side), IF into 2 kohm || 0.3 pF
+* Prints (model/post_mix.py, FFT over two whole 10 ns IF periods after 60 ns of settling): cg_db (differential IF at
+* the buffer output over v(G)), cg_ifc_db (at the core's IF nodes), power_mw, id_ma, tail_min, tail_on,
+* gm_vds_margin (M_GM's V_DS - V_dsat, least, at the LO crossing), sw_vds_ov (the conducting switch's V_DS - V_ov,
+* least, at the IF trough), ifc_swing (peak swing on IFP_C about its mean) and the IF spectrum's main tones.
+.include ../netlist/bmx_top.spice
+.include fixture.inc
+.param prf=-30 frf=1e9
+.param arf={2*sqrt(2*50*1e-3*10**(prf/10))}
+vrf rfs 0 dc 0 sin(0 {arf} {frf})
+.save v(vdd) v(ifp) v(ifn) v(xdut.ifp_c) v(xdut.ifn_c) v(xdut.xcore.g) v(xdut.xcore.tail) i(vdd)
++ @n.xdut.xcore.xgm.xm_gm.nsg13_lv_nmos[ids] @n.xdut.xcore.xgm.xm_gm.nsg13_lv_nmos[vds] @n.xdut.xcore.xgm.xm_gm.nsg13_lv_nmos[vdss]
++ @n.xdut.xcore.xsw.xm_swp.nsg13_lv_nmos[ids] @n.xdut.xcore.xsw.xm_swp.nsg13_lv_nmos[vds] @n.xdut.xcore.xsw.xm_swp.nsg13_lv_nmos[vgt]
++ @n.xdut.xcore.xsw.xm_swn.nsg13_lv_nmos[ids] @n.xdut.xcore.xsw.xm_swn.nsg13_lv_nmos[vds] @n.xdut.xcore.xsw.xm_swn.nsg13_lv_nmos[vgt]
+.tran 5p 80n 0 5p
+.control
+run
+let p_vdd = -v(vdd)*i(vdd)
+meas tran p_avg avg p_vdd from=60n to=80n
+let power_mw = p_avg*1000
+print power_mw
+set numdgt=15
+set wr_singlescale
+set wr_vecnames
+linearize v(ifp) v(ifn) v(xdut.ifp_c) v(xdut.ifn_c) v(xdut.xcore.g) v(xdut.xcore.tail) @n.xdut.xcore.xgm.xm_gm.nsg13_lv_nmos[ids] @n.xdut.xcore.xgm.xm_gm.nsg13_lv_nmos[vds] @n.xdut.xcore.xgm.xm_gm.nsg13_lv_nmos[vdss] @n.xdut.xcore.xsw.xm_swp.nsg13_lv_nmos[ids] @n.xdut.xcore.xsw.xm_swp.nsg13_lv_nmos[vds] @n.xdut.xcore.xsw.xm_swp.nsg13_lv_nmos[vgt] @n.xdut.xcore.xsw.xm_swn.nsg13_lv_nmos[ids] @n.xdut.xcore.xsw.xm_swn.nsg13_lv_nmos[vds] @n.xdut.xcore.xsw.xm_swn.nsg13_lv_nmos[vgt]
+wrdata mix.dat v(ifp) v(ifn) v(xdut.ifp_c) v(xdut.ifn_c) v(xdut.xcore.g) v(xdut.xcore.tail) @n.xdut.xcore.xgm.xm_gm.nsg13_lv_nmos[ids] @n.xdut.xcore.xgm.xm_gm.nsg13_lv_nmos[vds] @n.xdut.xcore.xgm.xm_gm.nsg13_lv_nmos[vdss] @n.xdut.xcore.xsw.xm_swp.nsg13_lv_nmos[ids] @n.xdut.xcore.xsw.xm_swp.nsg13_lv_nmos[vds] @n.xdut.xcore.xsw.xm_swp.nsg13_lv_nmos[vgt] @n.xdut.xcore.xsw.xm_swn.nsg13_lv_nmos[ids] @n.xdut.xcore.xsw.xm_swn.nsg13_lv_nmos[vds] @n.xdut.xcore.xsw.xm_swn.nsg13_lv_nmos[vgt]
+.endc

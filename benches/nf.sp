@@ -1,0 +1,31 @@
+* BOUMIX nf: SSB noise figure at the 100 MHz IF, an ESTIMATE (ngspice has no periodic noise analysis and its
+* devices are silent in transient). Method of the architecture (Budgets, Noise; DR-1, DR-2), at the balanced
+* operating point (the LO sources at 0 V, both switches on at the crossing level, the true time average):
+*   F_rf  = RF-side devices (the 50 ohm source, R_B, C_C, M_GM) over the source alone, .noise at 1 GHz on IFP_C
+*   N_if  = loads, coupling, followers and bias at 100 MHz on the differential output v(IFP,IFN)
+*   N_x   = switches and the LO chain (buffer, its replica, the LO source resistors) at 100 MHz, differential
+*   s_x   = share of the LO period in which both switches conduct (each > 10 % of I_D), from this bench's transient
+*   CG    = this bench's own conversion gain from the same transient (-30 dBm), S_rs,G the source's noise at G
+*   NF_SSB = 10*log10[(pi^2/4)*F_rf + (N_if + s_x*N_x)/(CG^2*S_rs,G)]          (model/post.py nf)
+* Default sparse solver: KLU breaks .noise. The analyses run from the .control block, noise first.
+.include ../netlist/bmx_top.spice
+.include fixture.inc
+.param prf=-30 frf=1e9
+.param arf={2*sqrt(2*50*1e-3*10**(prf/10))}
+vrf rfs 0 dc 0 ac 1 sin(0 {arf} {frf})
+.control
+noise v(xdut.ifp_c) vrf dec 1 1e9 1e9 1
+print all > nf_rf.txt
+noise v(xdut.xcore.g) vrf dec 1 1e9 1e9 1
+print all > nf_gate.txt
+noise v(ifp,ifn) vrf dec 1 100e6 100e6 1
+print all > nf_if.txt
+* the transient saves only what the sum needs; the noise analyses above keep every device's share
+save v(ifp) v(ifn) v(xdut.xcore.g) @n.xdut.xcore.xsw.xm_swp.nsg13_lv_nmos[ids] @n.xdut.xcore.xsw.xm_swn.nsg13_lv_nmos[ids]
+tran 5p 80n 0 5p
+set numdgt=15
+set wr_singlescale
+set wr_vecnames
+linearize v(ifp) v(ifn) v(xdut.xcore.g) @n.xdut.xcore.xsw.xm_swp.nsg13_lv_nmos[ids] @n.xdut.xcore.xsw.xm_swn.nsg13_lv_nmos[ids]
+wrdata nf.dat v(ifp) v(ifn) v(xdut.xcore.g) @n.xdut.xcore.xsw.xm_swp.nsg13_lv_nmos[ids] @n.xdut.xcore.xsw.xm_swn.nsg13_lv_nmos[ids]
+.endc

@@ -1,0 +1,177 @@
+"""Figures of the BOUMIX system benches, from the waveforms and noise tables their decks write.
+
+Run by signoff after each run of a deck (post = "python3 model/post.py BENCH"), in the project's
+root, with the run's folder in $SIGNOFF_DIR; prints each figure as 'name = number'. Any table that
+is missing, garbled or holds no tone stops it with an error and no figure (exit 1).
+"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from model import measure  # noqa: E402
+
+F_LO, F_RF, F_IF = 900e6, 1e9, 100e6
+SETTLE, WINDOW = 60e-9, 20e-9          # two whole IF periods after the coupling corners settle
+K_BOLTZMANN = 1.380649e-23
+
+GM = "@n.xdut.xcore.xgm.xm_gm.nsg13_lv_nmos"
+SWP = "@n.xdut.xcore.xsw.xm_swp.nsg13_lv_nmos"
+SWN = "@n.xdut.xcore.xsw.xm_swn.nsg13_lv_nmos"
+
+
+def say(name, value):
+    if not math.isfinite(value):
+        raise measure.MeasureError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}")
+
+
+def table(name, columns):
+    return measure.read_wrdata(os.path.join(os.environ.get("SIGNOFF_DIR", "."), name), columns)
+
+
+def in_window(t, t_start=SETTLE, t_window=WINDOW):
+    return (t >= t_start - 1e-15) & (t < t_start + t_window - 1e-15)
+
+
+def mix():
+    names = ["v(ifp)", "v(ifn)", "v(xdut.ifp_c)", "v(xdut.ifn_c)", "v(xdut.xcore.g)", "v(xdut.xcore.tail)",
+             f"{GM}[ids]", f"{GM}[vds]", f"{GM}[vdss]",
+             f"{SWP}[ids]", f"{SWP}[vds]", f"{SWP}[vgt]", f"{SWN}[ids]", f"{SWN}[vds]", f"{SWN}[vgt]"]
+    d = table("mix.dat", names)
+    t = d["time"]
+    v_if = d["v(ifp)"] - d["v(ifn)"]
+    v_ifc = d["v(xdut.ifp_c)"] - d["v(xdut.ifn_c)"]
+    g = d["v(xdut.xcore.g)"]
+    say("cg_db", measure.conversion_gain_db(t, v_if, g, F_IF, F_RF, SETTLE, WINDOW))
+    say("cg_ifc_db", measure.conversion_gain_db(t, v_ifc, g, F_IF, F_RF, SETTLE, WINDOW))
+    w = in_window(t)
+    i_d = d[f"{GM}[ids]"][w]
+    say("id_ma", 1e3 * float(np.mean(i_d)))
+    tail = d["v(xdut.xcore.tail)"][w]
+    say("tail_min", float(tail.min()))
+    say("tail_on", float(tail.max()))
+    # M_GM's V_DS - V_dsat, least over the window: at the LO crossings, where TAIL dips
+    say("gm_vds_margin", float(np.min(d[f"{GM}[vds]"][w] - d[f"{GM}[vdss]"][w])))
+    # the conducting switch (more than half of I_D) at its least V_DS - V_ov: at the IF trough
+    margins = []
+    for sw in (SWP, SWN):
+        on = d[f"{sw}[ids]"][w] > 0.5 * np.mean(i_d)
+        margins.append(np.min((d[f"{sw}[vds]"][w] - d[f"{sw}[vgt]"][w])[on]))
+    say("sw_vds_ov", float(min(margins)))
+    ifc = d["v(xdut.ifp_c)"][w]
+    say("ifc_swing", float(np.max(np.abs(ifc - ifc.mean()))))
+    say("ifc_trough", float(ifc.min()))
+    # the IF spectrum's main tones at the buffer output, differential, in mV peak
+    for f, label in ((F_IF, "if"), (F_LO, "lo"), (F_RF, "rf"), (2 * F_LO, "lo2"), (F_LO + F_RF, "sum")):
+        say(f"tone_{label}_{f / 1e6:.0f}mhz_mv", 1e3 * measure.tone(t, v_if, f, SETTLE, WINDOW))
+
+
+def iip3():
+    d = table("iip3.dat", ["v(ifp)", "v(ifn)", "v(xdut.ifp_c)"])
+    t = d["time"]
+    got = measure.two_tone_iip3(t, d["v(ifp)"] - d["v(ifn)"], 1000e6, 1010e6, F_LO, -30.0, SETTLE, 100e-9)
+    for name in ("iip3_dbm", "iip3_low_dbm", "iip3_high_dbm"):
+        say(name, got[name])
+    w = in_window(t, SETTLE, 100e-9)
+    ifc = d["v(xdut.ifp_c)"][w]
+    say("ifc_swing", float(np.max(np.abs(ifc - ifc.mean()))))
+    say("ifc_trough", float(ifc.min()))
+
+
+def lo_only():
+    d = table("lo_only.dat", ["v(ifp)", "v(ifn)", "v(rf)", "v(xdut.ifp_c)", "v(xdut.ifn_c)"])
+    t = d["time"]
+    w = in_window(t)
+    # the RF source is 0 V behind 50 ohm: v(rf) is across the 50 ohm, P = V^2/(2*50)
+    v_lo = measure.tone(t, d["v(rf)"], F_LO, SETTLE, WINDOW)
+    if v_lo <= 0:
+        raise measure.MeasureError("no 900 MHz component on the RF port: the LO does not reach the mixer")
+    say("leak_dbm", 10 * math.log10(v_lo ** 2 / (2 * 50) / 1e-3))
+    say("offset_mv", 1e3 * float(np.mean((d["v(ifp)"] - d["v(ifn)"])[w])))
+    say("offset_ifc_mv", 1e3 * float(np.mean((d["v(xdut.ifp_c)"] - d["v(xdut.ifn_c)"])[w])))
+
+
+def densities(name):
+    """{device: output noise density squared (V^2/Hz)} from ngspice's 'print all' after a one-point .noise
+    with a summary, keeping each device's total (its parts, named total_part, are dropped), and the total."""
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
+    if not os.path.isfile(path):
+        raise measure.MeasureError(f"{path}: no noise table")
+    found = {}
+    for line in open(path, encoding="ascii", errors="replace"):
+        if " = " not in line:
+            continue
+        key, value = line.rsplit(" = ", 1)
+        try:
+            found[key.strip()] = float(value)
+        except ValueError:
+            raise measure.MeasureError(f"{name}: unparsed line {line.strip()!r}") from None
+    if "onoise_spectrum" not in found:
+        raise measure.MeasureError(f"{name}: no onoise_spectrum")
+    devices = {key[len("onoise_"):]: value ** 2 for key, value in found.items()
+               if key.startswith("onoise_") and key != "onoise_spectrum"
+               and not any(key.startswith(other + "_") for other in found if other != key)}
+    total = found["onoise_spectrum"] ** 2
+    if not math.isclose(sum(devices.values()), total, rel_tol=0.01):
+        raise measure.MeasureError(f"{name}: the devices' noise adds up to {sum(devices.values()):.4g}, not {total:.4g} V^2/Hz")
+    return devices, total
+
+
+RF_SIDE = ("rrf", "n.xdut.xcore.xgm.", "r.xdut.xcore.xgm.")     # the 50 ohm source, R_B, C_C, M_GM
+LO_CHAIN = ("n.xdut.xcore.xsw.", "r.xdut.xcore.xsw.", "n.xdut.xlobuf.", "r.xdut.xlobuf.", "rlop", "rlon")
+BENCH_LOAD = ("rifl",)                                            # the IF load is the next stage's
+
+
+def nf():
+    rf, _ = densities("nf_rf.txt")
+    source = rf.get("rrf")
+    if not source:
+        raise measure.MeasureError("nf_rf.txt: the 50 ohm source makes no noise at IFP_C")
+    # rppd must make noise, or the estimate reads low: R_B and the loads are rppd
+    for rppd in ("n.xdut.xcore.xgm.xr_b.nr1", "n.xdut.xcore.xload.xr_lp.nr1"):
+        if not rf.get(rppd, 0.0) > 0.0:
+            raise measure.MeasureError(f"nf_rf.txt: the rppd {rppd} makes no noise")
+    f_rf = sum(v for k, v in rf.items() if k.startswith(RF_SIDE)) / source
+    gate, _ = densities("nf_gate.txt")
+    s_rs_g = gate.get("rrf", 0.0)
+    at_if, _ = densities("nf_if.txt")
+    n_x = sum(v for k, v in at_if.items() if k.startswith(LO_CHAIN))
+    n_lo = sum(v for k, v in at_if.items() if k.startswith(LO_CHAIN[2:]))
+    n_if = sum(v for k, v in at_if.items() if not k.startswith(LO_CHAIN + RF_SIDE + BENCH_LOAD))
+    sw = [f"{SWP}[ids]", f"{SWN}[ids]"]
+    d = table("nf.dat", ["v(ifp)", "v(ifn)", "v(xdut.xcore.g)"] + sw)
+    t = d["time"]
+    cg = 10 ** (measure.conversion_gain_db(t, d["v(ifp)"] - d["v(ifn)"], d["v(xdut.xcore.g)"], F_IF, F_RF, SETTLE, WINDOW) / 20)
+    w = in_window(t)
+    i_p, i_n = d[sw[0]][w], d[sw[1]][w]
+    total = i_p + i_n
+    s_x = float(np.mean((i_p > 0.1 * total) & (i_n > 0.1 * total)))
+    nf_db = measure.nf_ssb_db(f_rf, n_if, s_x, n_x, cg, s_rs_g)
+    factor = 10 ** (nf_db / 10)
+    say("nf_ssb_db", nf_db)
+    say("f_rf_db", 10 * math.log10(f_rf))
+    say("n_if", n_if)
+    say("s_x", s_x)
+    say("n_x", n_x)
+    say("nf_cg_db", 20 * math.log10(cg))
+    say("s_rs_g", s_rs_g)
+    # shares of the noise factor: the folded RF part, the IF side, the crossing (switches and LO chain)
+    say("share_rf", (math.pi ** 2 / 4) * f_rf / factor)
+    say("share_if", n_if / (cg ** 2 * s_rs_g) / factor)
+    say("share_x", s_x * n_x / (cg ** 2 * s_rs_g) / factor)
+    say("share_lo_chain", s_x * n_lo / (cg ** 2 * s_rs_g) / factor)
+
+
+BENCHES = {"mix": mix, "iip3": iip3, "lo_only": lo_only, "nf": nf}
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
+        sys.exit(f"usage: post.py {{{'|'.join(BENCHES)}}}")
+    try:
+        BENCHES[sys.argv[1]]()
+    except measure.MeasureError as error:
+        sys.exit(f"Error: {sys.argv[1]}: {error}")

@@ -1,0 +1,34 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {bmx_load: rppd loads with cap_cmim IF filtering, one per side, to VDD.} -400 -380 0 0 0.3 0.3 {}
+T {R_L: rppd 4 x 3.84 um, 267 ohm at tt: V_drop = I_D/2 * R_L = 0.40 V at 1.5 mA; 4 um wide for matching and current.
+C_F: cap_cmim per side to VDD, 38 x 38 um (2.17 pF): with the switch drain, the follower's input and the wire, about
+2.5 pF on each IF node, an IF pole near 235 MHz (|H| = -0.7 dB at 100 MHz) that takes LO, 2 LO and the RF
+feedthrough down, common mode and differential alike (DR-3). To VDD, not across, so common mode is filtered too.
+IFP_C and IFN_C carry wire-load estimates until the core is drawn. The block has no VSS port (architecture), so
+the rppd bodies and the wire-load estimates return to VDD, an AC ground like VSS; drawn, they sit on the core's substrate.} -400 -340 0 0 0.2 0.2 {}
+C {iopin.sym} -380 -160 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -380 -130 0 0 {name=p2 lab=OUTP}
+C {iopin.sym} -380 -100 0 0 {name=p3 lab=OUTN}
+C {sg13g2_pr/rppd.sym} -200 -100 0 0 {name=R_LP w=4e-6 l=3.84e-6 model=rppd body=VDD spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -200 -130 0 1 {name=l1 lab=VDD}
+C {lab_pin.sym} -200 -70 0 1 {name=l2 lab=OUTP}
+C {sg13g2_pr/rppd.sym} -100 -100 0 0 {name=R_LN w=4e-6 l=3.84e-6 model=rppd body=VDD spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -100 -130 0 1 {name=l3 lab=VDD}
+C {lab_pin.sym} -100 -70 0 1 {name=l4 lab=OUTN}
+C {sg13g2_pr/cap_cmim.sym} 0 -100 0 0 {name=C_FP model=cap_cmim w=38e-6 l=38e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 -130 0 1 {name=l5 lab=VDD}
+C {lab_pin.sym} 0 -70 0 1 {name=l6 lab=OUTP}
+C {sg13g2_pr/cap_cmim.sym} 100 -100 0 0 {name=C_FN model=cap_cmim w=38e-6 l=38e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 100 -130 0 1 {name=l7 lab=VDD}
+C {lab_pin.sym} 100 -70 0 1 {name=l8 lab=OUTN}
+C {sg13g2_pr/cap_cpara.sym} 200 -100 0 0 {name=C_WP model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 200 -130 0 1 {name=l9 lab=OUTP}
+C {lab_pin.sym} 200 -70 0 1 {name=l10 lab=VDD}
+C {sg13g2_pr/cap_cpara.sym} 300 -100 0 0 {name=C_WN model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 300 -130 0 1 {name=l11 lab=OUTN}
+C {lab_pin.sym} 300 -70 0 1 {name=l12 lab=VDD}

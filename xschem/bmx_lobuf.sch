@@ -1,0 +1,115 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {bmx_lobuf: LO buffer (50 ohm terminated NMOS pair, rppd loads) and the switch gate bias V_GB.} -400 -1040 0 0 0.3 0.3 {}
+T {LOP/LON -> C_IN -> LIP/LIN, terminated by 50 ohm rppd to the decoupled input bias VIB (rppd divider from VDD).
+The pair M_P/M_N on the tail M_T (VBN from bmx_bias) switches its tail current between the 250 ohm loads;
+C_LO couples the drains to the switch gates LOGP/LOGN, whose DC level is V_GB through R_GB.
+V_GB is the switch replica: one finger of the switch (5u/0.13u) diode-connected at the switch's crossing
+density (94 uA = 1.5 mA / 16 fingers) on R_TG, which drops the TAIL target (0.22 V at tt), fed from VDD
+through R_FD. At a crossing both gates sit at V_GB and each switch carries I_D/2, so TAIL = V_GB - V_GS,sw
+= the voltage on R_TG, over process and temperature; the target is a resistor ratio of (VDD - V_GB), so rppd's
+sheet resistance cancels. Supply sensitivity (tt, 1.08 to 1.32 V): the target (on R_TG): R_TG/(R_FD + R_TG + 1/g_m,R)
+= 0.31 V/V (0.183 to 0.257 V); V_GB 0.46 V/V; TAIL at the crossing in the bench 0.41 V/V.
+LOGP is in phase with LOP (it is M_N's drain).} -400 -1000 0 0 0.2 0.2 {}
+C {ipin.sym} -380 -760 0 0 {name=p1 lab=LOP}
+C {ipin.sym} -380 -730 0 0 {name=p2 lab=LON}
+C {opin.sym} -380 -700 0 0 {name=p3 lab=LOGP}
+C {opin.sym} -380 -670 0 0 {name=p4 lab=LOGN}
+C {ipin.sym} -380 -640 0 0 {name=p5 lab=VBN}
+C {iopin.sym} -380 -610 0 0 {name=p6 lab=VDD}
+C {iopin.sym} -380 -580 0 0 {name=p7 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} -100 -760 0 0 {name=C_INP model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
+C {lab_pin.sym} -100 -790 0 1 {name=l1 lab=LOP}
+C {lab_pin.sym} -100 -730 0 1 {name=l2 lab=LIP}
+T {7.35 pF (max single MIM 8 pF): 25 ohm at 900 MHz against 100 ohm, -0.3 dB of drive} -40 -780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -100 -640 0 0 {name=C_INN model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
+C {lab_pin.sym} -100 -670 0 1 {name=l3 lab=LON}
+C {lab_pin.sym} -100 -610 0 1 {name=l4 lab=LIN}
+T {as C_INP} -40 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -100 -520 0 0 {name=R_TP w=4u l=0.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -100 -550 0 1 {name=l5 lab=LIP}
+C {lab_pin.sym} -100 -490 0 1 {name=l6 lab=VIB}
+T {50.0 ohm termination (17.5 ohm heads + 32.5 ohm body, minimum L)} -40 -540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -100 -400 0 0 {name=R_TN w=4u l=0.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -100 -430 0 1 {name=l7 lab=LIN}
+C {lab_pin.sym} -100 -370 0 1 {name=l8 lab=VIB}
+T {as R_TP; the differential LO cancels at VIB} -40 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -100 -280 0 0 {name=R_IB1 w=0.5u l=72.71u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -100 -310 0 1 {name=l9 lab=VDD}
+C {lab_pin.sym} -100 -250 0 1 {name=l10 lab=VIB}
+T {37.5 k: VIB = VDD/1.33 = 0.90 V at tt, 8 uA; tail V_DS about 0.36 V} -40 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -100 -160 0 0 {name=R_IB2 w=0.5u l=218.67u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -100 -190 0 1 {name=l11 lab=VIB}
+C {lab_pin.sym} -100 -130 0 1 {name=l12 lab=VSS}
+T {112.5 k, the lower leg of the divider} -40 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -100 -40 0 0 {name=C_IB model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
+C {lab_pin.sym} -100 -70 0 1 {name=l13 lab=VIB}
+C {lab_pin.sym} -100 -10 0 1 {name=l14 lab=VSS}
+T {2.4 pF decouples VIB (LO common mode, divider noise)} -40 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -760 0 0 {name=M_P l=0.13u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -790 0 1 {name=l15 lab=DN}
+C {lab_pin.sym} 880 -760 0 0 {name=l16 lab=LIP}
+C {lab_pin.sym} 920 -730 0 1 {name=l17 lab=SRC}
+C {lab_pin.sym} 920 -760 0 1 {name=l18 lab=VSS}
+T {100u/0.13u, 20 fingers of 5 um: 9 uA/um at the crossing, a narrow steering window;
+wider adds drain capacitance (best crossing share found from 60u to 160u)} 960 -780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -640 0 0 {name=M_N l=0.13u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -670 0 1 {name=l19 lab=DP}
+C {lab_pin.sym} 880 -640 0 0 {name=l20 lab=LIN}
+C {lab_pin.sym} 920 -610 0 1 {name=l21 lab=SRC}
+C {lab_pin.sym} 920 -640 0 1 {name=l22 lab=VSS}
+T {as M_P; its drain DP drives LOGP} 960 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -520 0 0 {name=M_T l=0.26u w=144u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -550 0 1 {name=l23 lab=SRC}
+C {lab_pin.sym} 880 -520 0 0 {name=l24 lab=VBN}
+C {lab_pin.sym} 920 -490 0 1 {name=l25 lab=VSS}
+C {lab_pin.sym} 920 -520 0 1 {name=l26 lab=VSS}
+T {144u/0.26u = 18x the 8u bias diode: 1.87 mA at V_DS 0.36 V (2.0 mA block total
+with replica and divider); L = 0.26 um as the bias diode} 960 -540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 -400 0 0 {name=R_LP w=6u l=5.505u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 -430 0 1 {name=l27 lab=VDD}
+C {lab_pin.sym} 900 -370 0 1 {name=l28 lab=DP}
+T {250 ohm (DR-2 ceiling): 1.87 mA x 250 = 0.47 V p-p per side; 6 um wide for current density} 960 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 -280 0 0 {name=R_LN w=6u l=5.505u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 -310 0 1 {name=l29 lab=VDD}
+C {lab_pin.sym} 900 -250 0 1 {name=l30 lab=DN}
+T {as R_LP} 960 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 -160 0 0 {name=C_LOP model=cap_cmim w=44.7u l=44.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 900 -190 0 1 {name=l31 lab=DP}
+C {lab_pin.sym} 900 -130 0 1 {name=l32 lab=LOGP}
+T {3.0 pF against about 0.15 pF of switch gate: 95 % of the drain swing reaches LOGP} 960 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 -40 0 0 {name=C_LON model=cap_cmim w=44.7u l=44.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 900 -70 0 1 {name=l33 lab=DN}
+C {lab_pin.sym} 900 -10 0 1 {name=l34 lab=LOGN}
+T {as C_LOP} 960 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1900 -760 0 0 {name=R_GBP w=0.5u l=6.54u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1900 -790 0 1 {name=l35 lab=V_GB}
+C {lab_pin.sym} 1900 -730 0 1 {name=l36 lab=LOGP}
+T {3.5 k: with C_LO the gate high-pass sits at 15 MHz (tau 10.5 ns)} 1960 -780 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1900 -640 0 0 {name=R_GBN w=0.5u l=6.54u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1900 -670 0 1 {name=l37 lab=V_GB}
+C {lab_pin.sym} 1900 -610 0 1 {name=l38 lab=LOGN}
+T {as R_GBP} 1960 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1900 -520 0 0 {name=R_FD w=0.5u l=7.7u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1900 -550 0 1 {name=l39 lab=VDD}
+C {lab_pin.sym} 1900 -490 0 1 {name=l40 lab=V_GB}
+T {4.1 k: (1.2 - 0.813 V) / 94 uA, the replica feed from VDD} 1960 -540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -400 0 0 {name=M_R l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 -430 0 1 {name=l41 lab=V_GB}
+C {lab_pin.sym} 1880 -400 0 0 {name=l42 lab=V_GB}
+C {lab_pin.sym} 1920 -370 0 1 {name=l43 lab=VRT}
+C {lab_pin.sym} 1920 -400 0 1 {name=l44 lab=VSS}
+T {switch replica: one 5 um finger of bmx_sw at 94 uA (its crossing density),
+bulk at VSS and source at the TAIL target, as the switch} 1960 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1900 -280 0 0 {name=R_TG w=0.5u l=4.28u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1900 -310 0 1 {name=l45 lab=VRT}
+C {lab_pin.sym} 1900 -250 0 1 {name=l46 lab=VSS}
+T {2.34 k: drops the TAIL target, 0.22 V at 94 uA} 1960 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1900 -160 0 0 {name=C_GB model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
+C {lab_pin.sym} 1900 -190 0 1 {name=l47 lab=V_GB}
+C {lab_pin.sym} 1900 -130 0 1 {name=l48 lab=VSS}
+T {2.4 pF decouples V_GB (0.8 k source): the gates' common mode at 2 LO} 1960 -180 0 0 0.2 0.2 {}

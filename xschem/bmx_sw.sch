@@ -1,0 +1,38 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {bmx_sw: the NMOS switching pair that commutates I_D between the two loads.} -400 -340 0 0 0.3 0.3 {}
+T {W = 80 um in 16 fingers of 5 um at L = 0.13 um: about 19 uA/um at the crossing (I_D/2 each),
+moderate inversion, so +-0.1 V differential at the gates switches it fully and V_ov stays small.
+Minimum L: least C_gs on the LO buffer and the fastest crossing. Bulk at VSS (TAIL is 0.2 V up).
+Junction areas: the kit's subcircuit computes as/ad/ps/pd from W and ng when none are given.
+Wire-load estimates (cparasitic) on LOGP, LOGN and TAIL until the core is drawn.} -400 -300 0 0 0.2 0.2 {}
+C {iopin.sym} -380 -160 0 0 {name=p1 lab=OUTP}
+C {iopin.sym} -380 -130 0 0 {name=p2 lab=OUTN}
+C {ipin.sym} -380 -100 0 0 {name=p3 lab=LOGP}
+C {ipin.sym} -380 -70 0 0 {name=p4 lab=LOGN}
+C {iopin.sym} -380 -40 0 0 {name=p5 lab=TAIL}
+C {iopin.sym} -380 -10 0 0 {name=p6 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 -100 0 0 {name=M_SWP l=0.13u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -80 -130 0 1 {name=l1 lab=OUTP}
+C {lab_pin.sym} -120 -100 0 0 {name=l2 lab=LOGP}
+C {lab_pin.sym} -80 -70 0 1 {name=l3 lab=TAIL}
+C {lab_pin.sym} -80 -100 0 1 {name=l4 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -100 0 0 {name=M_SWN l=0.13u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 -130 0 1 {name=l5 lab=OUTN}
+C {lab_pin.sym} 80 -100 0 0 {name=l6 lab=LOGN}
+C {lab_pin.sym} 120 -70 0 1 {name=l7 lab=TAIL}
+C {lab_pin.sym} 120 -100 0 1 {name=l8 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 300 -100 0 0 {name=C_WLOGP model=cparasitic C=20f spiceprefix=X
+* LOGP wire from the LO buffer's C_LO across the core: about 100 um of Metal3 at 0.2 fF/um}
+C {lab_pin.sym} 300 -130 0 1 {name=l9 lab=LOGP}
+C {lab_pin.sym} 300 -70 0 1 {name=l10 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 400 -100 0 0 {name=C_WLOGN model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 400 -130 0 1 {name=l11 lab=LOGN}
+C {lab_pin.sym} 400 -70 0 1 {name=l12 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 500 -100 0 0 {name=C_WTAIL model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 500 -130 0 1 {name=l13 lab=TAIL}
+C {lab_pin.sym} 500 -70 0 1 {name=l14 lab=VSS}

@@ -1,0 +1,77 @@
+# BOUMIX design notes
+
+Each design failure met, with its cause and fix (or why it stays open). Figures name the run that
+made them; all come from the schematic (xschem leaves with estimated wire loads), since no block is
+drawn yet. 'mix tt' means `signoff sim signoff/boumix.toml mix --corner tt` on the named state.
+
+## First cut (issue: the whole mixer on transistors)
+
+### Transconductor, switches, loads
+1. **I_D 8 % low from the mirror (DR-8).** With M_GM at 60 fingers (30:1 to the bias diode, same
+   L = 0.26 um and finger), a core check at tt gave I_D = 2.76 mA, not 3.0 mA: M_GM sits at TAIL
+   (0.20 to 0.37 V) while its diode sits at V_GS = 0.47 V, and the current falls with V_DS even at
+   twice the minimum L. Fix: 65 fingers; mix tt then prints id_ma = 2.98. Open: over the corners
+   I_D runs from 2.67 mA (ss_cold) to 3.30 mA (ff_hot) (mix, five corners), outside the ±5 % budget;
+   a TAIL replica under the diode is the architecture's other way, for the corners issue.
+2. **bmx_load has no VSS port.** The architecture gives it VDD OUTP OUTN; an rppd body or a wire
+   load tied to a VSS label inside it would float. Fix: the rppd bodies and the wire-load estimates
+   return to VDD, an AC ground like VSS; once drawn they sit on the core's substrate.
+3. **The IF node swings twice its budget (second review, case 2; DR-3).** mix tt prints
+   ifc_swing = 0.20 V peak on IFP_C (LO fundamental feedthrough: 225 mV at 900 MHz on the
+   differential output), iip3 tt 0.26 V with both tones, against the 0.10 V of the architecture's
+   split. At tt the headroom still holds (sw_vds_ov = 0.061 V, gm_vds_margin = 0.050 V), at the
+   slow corners it does not (mix ss_hot: sw_vds_ov = 0.015 V, gm_vds_margin = -0.037 V; ss_cold
+   gm_vds_margin = -0.003 V). Open for the corners issue: re-split 1.08 V with the swing budgeted as
+   LO feedthrough plus both tones, choosing R_L, the IF pole and gm/I_D together; the project rows
+   headroom_switch and headroom_gm hold the figures at every corner meanwhile.
+
+### LO buffer and switch replica (first cut by a helper, entered here)
+4. **Crossing share 0.19 in the first cut** (40 um pair, 1.5 pF C_LO): the switch pair's 10-90 %
+   steering window at 1.33 mA a side is +-0.21 V differential, not the +-0.1 V first assumed, against
+   0.22 V a side of drive with soft edges. Fix: 100 um pair and 3 pF C_LO gave 0.169 in the block
+   check at tt; closing the 15 % budget needs about 2.27 mA (tail 170 um gave 0.149), or a switch with
+   a narrower window. Open. In the whole mixer the nf bench's own share (both switches above 10 % of
+   I_D) is s_x = 0.111 at tt.
+5. **A cross-coupled pair at the buffer output made edges worse** (share 0.20 to 0.24): the
+   regeneration adds delay and hysteresis at the crossing. Fix: dropped; a plain resistively loaded pair.
+6. **Tail of 120 um gave 1.34 mA, not 1.5 mA:** channel-length modulation at L = 0.26 um, V_DS 0.3 V
+   against the diode's 0.47 V. Fix: tail sized at its real V_DS, 144 um for 1.87 mA (block 1.98 mA).
+7. **Gate bias not settled at 30 ns:** R_GB x C_LO is 10.5 ns. Fix: the block check settles 50 ns;
+   the system benches settle 60 ns.
+8. **Negative supply current in the first block bench:** ngspice counts a source's current positive
+   into its + node. Fix: the sign.
+
+### Bias and followers (first cut by a helper, entered here)
+9. **A_sf held near 0.89 (-1.04 dB at tt, budget 0.91):** the sink's r_o at L = 0.26 um (about
+   1.5 kohm) and the follower's own are comparable to the 1 kohm load; with an ideal sink the same
+   follower gives -0.79 dB. Not fixed: the follower is sized for the best A_sf x H_AC (-1.37 dB at tt,
+   inside the -1.4 dB the two share); a cascoded sink (a port for its bias) or a re-split is open.
+10. **Sink of 26 fingers gave 1.39 mA:** its V_DS (0.59 V) sits above the diode's 0.47 V. Fix: 24
+    fingers, 1.28 mA at tt. The current still follows V_DS: 1.09 to 1.47 mA over the corners.
+11. **A longer-L sink was rejected:** an L = 0.52 um copy of the L = 0.26 um diode varied 2.7 to 3.7x
+    over the corners. Fix: L stays 0.26 um, matched to the diode.
+12. **'singular matrix' at -40 C in the block bench:** the cold diode conducts nothing at 0 V, so
+    IREF, VBN and VBG float at the first Newton step. Fix: a .nodeset on IREF in the block bench; the
+    system benches converge at -40 C without one (mix ss_cold, ff_cold).
+
+### Benches
+13. **mix: power from an undefined vector.** `vdd` is a parameter, not a vector, in the control
+    block: ngspice stopped. Fix: power is the average of -v(vdd)*i(vdd) over the window.
+14. **nf: the per-device noise was missing.** A deck-level .save also limits what .noise keeps, so
+    nf_rf.txt held no device totals and the post stopped ('no onoise_spectrum'). Fix: the analyses
+    run from the control block, the three .noise analyses first with everything kept, and the
+    transient's save list given after them.
+
+## Noise method against a hand calculation (transconductor alone)
+
+nf tt (schematic), .noise at 1 GHz on IFP_C at the balanced point, device totals over the 50 ohm
+source's (rrf): R_B 0.0394, C_C's series resistance 0.0011, M_GM 0.701, so F_rf = 1.742 (2.41 dB).
+By hand, with the source impedance Z_s = 50 ohm + 1/(j w C_C) (C_C = 4.1 pF, 39 ohm at 1 GHz):
+- R_B: its noise current 4kT/R_B flows into Z_s || Z_G, the source's voltage 4kT R_s divides as
+  Z_G/(Z_s + Z_G); the ratio is |Z_s|^2/(R_B R_s) = (50^2 + 39^2)/(2000 x 50) = 0.040, against 0.0394.
+- M_GM: the drain noise 4kT gamma g_m referred to G is 4kT gamma/g_m; against the source's
+  4kT R_s |Z_G/(Z_s+Z_G)|^2, with |Z_G/(Z_s+Z_G)| = 0.83 (v(G) = 16.6 mV of the 20 mV open-circuit
+  voltage in the core check) and g_m = 33 mS: 0.88 gamma. .noise gives 0.701, so gamma = 0.80, the
+  value expected of a short channel in moderate inversion (gm/Id = 11).
+The resistor part agrees to 2 %; the transistor part fixes gamma at a plausible value, so the
+bench's per-device sum (and rppd's noise, which is present: R_L and R_B both show) is trusted.
