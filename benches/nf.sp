@@ -7,6 +7,7 @@
 *   s_x   = share of the LO period in which both switches conduct (each > 10 % of I_D), from this bench's transient
 *   CG    = this bench's own conversion gain from the same transient (-30 dBm), S_rs,G the source's noise at G
 *   NF_SSB = 10*log10[(pi^2/4)*F_rf + (N_if + s_x*N_x)/(CG^2*S_rs,G)]          (model/post.py nf)
+* Also h_if_db and if_pole_mhz: the IF node's response at 100 MHz against 1 MHz, every capacitance counted.
 * Default sparse solver: KLU breaks .noise. The analyses run from the .control block, noise first.
 .include ../netlist/bmx_top.spice
 .include fixture.inc
@@ -20,6 +21,11 @@ noise v(xdut.xcore.g) vrf dec 1 1e9 1e9 1
 print all > nf_gate.txt
 noise v(ifp,ifn) vrf dec 1 100e6 100e6 1
 print all > nf_if.txt
+* the IF node's own response (DR-9): R_L's noise on IFP_C at 1 MHz and at 100 MHz is 4kT/R_L |Z_IF|^2
+noise v(xdut.ifp_c) vrf dec 1 1e6 1e6 1
+print all > nf_pole_lo.txt
+noise v(xdut.ifp_c) vrf dec 1 100e6 100e6 1
+print all > nf_pole_if.txt
 * the transient saves only what the sum needs; the noise analyses above keep every device's share
 save v(ifp) v(ifn) v(xdut.xcore.g) @n.xdut.xcore.xsw.xm_swp.nsg13_lv_nmos[ids] @n.xdut.xcore.xsw.xm_swn.nsg13_lv_nmos[ids]
 tran 5p 80n 0 5p

@@ -121,6 +121,17 @@ def densities(name):
     return devices, total
 
 
+def noise_line(name, key):
+    """One density (V/sqrt(Hz)) of a 'print all' table, by its whole name."""
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
+    if not os.path.isfile(path):
+        raise measure.MeasureError(f"{path}: no noise table")
+    for line in open(path, encoding="ascii", errors="replace"):
+        if line.rsplit(" = ", 1)[0].strip() == key:
+            return float(line.rsplit(" = ", 1)[1])
+    raise measure.MeasureError(f"{name}: no line {key!r}")
+
+
 RF_SIDE = ("rrf", "n.xdut.xcore.xgm.", "r.xdut.xcore.xgm.")     # the 50 ohm source, R_B, C_C, M_GM
 LO_CHAIN = ("n.xdut.xcore.xsw.", "r.xdut.xcore.xsw.", "n.xdut.xlobuf.", "r.xdut.xlobuf.", "rlop", "rlon")
 BENCH_LOAD = ("rifl",)                                            # the IF load is the next stage's
@@ -164,6 +175,15 @@ def nf():
     say("share_if", n_if / (cg ** 2 * s_rs_g) / factor)
     say("share_x", s_x * n_x / (cg ** 2 * s_rs_g) / factor)
     say("share_lo_chain", s_x * n_lo / (cg ** 2 * s_rs_g) / factor)
+    # the IF node's response from R_L's own thermal noise current into it (its 1/f part left out):
+    # |Z_IF(100 MHz)/Z_IF(1 MHz)|, and the single pole that gives it
+    r_l = "onoise_n.xdut.xcore.xload.xr_lp.nr1_body thermal noise"
+    low, high = noise_line("nf_pole_lo.txt", r_l), noise_line("nf_pole_if.txt", r_l)
+    if not (low > 0 and 0 < high < low):
+        raise measure.MeasureError("R_L's noise on IFP_C does not give the IF node's response")
+    h_if = high / low
+    say("h_if_db", 20 * math.log10(h_if))
+    say("if_pole_mhz", F_IF / 1e6 / math.sqrt(1 / h_if ** 2 - 1))
 
 
 BENCHES = {"mix": mix, "iip3": iip3, "lo_only": lo_only, "nf": nf}

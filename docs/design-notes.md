@@ -61,6 +61,16 @@ drawn yet. 'mix tt' means `signoff sim signoff/boumix.toml mix --corner tt` on t
     nf_rf.txt held no device totals and the post stopped ('no onoise_spectrum'). Fix: the analyses
     run from the control block, the three .noise analyses first with everything kept, and the
     transient's save list given after them.
+15. **nf: the IF pole first read 160 MHz.** The pole was taken from R_L's noise on IFP_C at 100 MHz
+    against 1 MHz, but rppd has a 1/f part that swells the 1 MHz reference; an AC injection into the
+    core alone gave -0.51 dB at 100 MHz where that reading gave -1.30 dB. Fix: R_L's body thermal noise
+    alone; nf tt then gives h_if_db = -0.64 dB, if_pole_mhz = 252 (single-pole equivalent).
+16. **lo_only: the offset includes a start-up step.** The followers' coupling (R_AC x C_AC = 0.19 us)
+    blocks the IF nodes' DC at the operating point, but the shift of those nodes when the LO starts
+    reaches the output within the 80 ns run, so offset_mv holds switch and LO-buffer mismatch too, a
+    larger figure than the followers' own (3 sigma 14.5 mV measured against about 3 mV by hand).
+    Open: a longer settle, or a start from the LO's average state, for the corners issue; the figure
+    as measured is the one judged.
 
 ## Noise method against a hand calculation (transconductor alone)
 

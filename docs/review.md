@@ -15,5 +15,5 @@ against what was run. Every figure is from the schematic (no block drawn yet) in
 | DR-6 gain at every corner, extraction allowance | targets 12 dB at tt and 9.5 dB at every corner on the schematic; follower in an isolated p-well; wire-load estimates on TAIL, G, LOGP/N, IFP_C/IFN_C | cg_typical 11.83 dB (0.17 dB under the 12 dB target, above the 10 dB row); cg_corners worst 9.84 dB (ss_hot), 9.97 dB at ff_hot | extraction: the core is not drawn (pending core-layout) |
 | DR-7 model on signoff's netlists | the model bench | not built | pending model, model_agreement |
 | DR-8 mirror V_DS error | M_GM and its diode at L = 0.26 um, 65 fingers against 2 (30:1 plus the V_DS correction); mix prints I_D | met at tt: 2.98 mA | 2.67 mA (ss_cold) to 3.30 mA (ff_hot), outside +-5 % |
-| DR-9 follower coupling | C_AC 6.1 pF against the 0.19 pF follower input, R_AC 30 kohm across R_L; mix prints the gain at IFP_C and at IFP | 13.23 dB at IFP_C, 11.83 dB at IFP: 1.40 dB for A_sf and H_AC together (budget 1.4 dB); block check H_AC -0.33 dB (budget -0.6), A_sf -1.04 dB (budget -0.8) | A_sf (the sink's r_o); the IF pole counting every capacitance is not yet measured by a bench |
+| DR-9 follower coupling | C_AC 6.1 pF against the 0.19 pF follower input, R_AC 30 kohm across R_L; mix prints the gain at IFP_C and at IFP | 13.23 dB at IFP_C, 11.83 dB at IFP: 1.40 dB for A_sf and H_AC together (budget 1.4 dB); block check H_AC -0.33 dB (budget -0.6), A_sf -1.04 dB (budget -0.8) | A_sf (the sink's r_o); the IF node's single-pole equivalent, every capacitance counted (nf prints it), is 252 MHz with H_IF -0.64 dB at tt (nf tt run after the first CI run): H_IF within its -0.8 dB, the pole 7 MHz above the 225 to 245 MHz range |
 | DR-10 P1dB through a large-signal transfer | the model's sweep against transistor transients at three levels | not built | pending model, p1db-sweep |
