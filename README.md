@@ -65,6 +65,11 @@ gain at the core's IF nodes 13.23 dB, TAIL 0.228 V at the crossing and 0.355 V o
 `signoff/pending`, each with its reason; design failures met are in `docs/design-notes.md`, the
 design review's findings in `docs/review.md`, the second review's cases in `doc/design_review.rst`.
 
+Planted fault (`[[fault]]` in `signoff/boumix.toml`): `tests/faults/load_length_slip.patch`, the load
+resistors entered 0.384 um long instead of 3.84 um; in the same run the copy's mix bench gives
+cg_db = -3.0 dB at tt and row cg_typical fails, so the fault is caught. The whole CI (`bash .ci/run`,
+clean clone, empty HOME, 8 cores) took 54 s.
+
 ## Tools the project needs
 
 - `signoff`, the project's tested sign-off (installed on the machine; `signoff help`). Only a last

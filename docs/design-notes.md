@@ -72,6 +72,13 @@ drawn yet. 'mix tt' means `signoff sim signoff/boumix.toml mix --corner tt` on t
     Open: a longer settle, or a start from the LO's average state, for the corners issue; the figure
     as measured is the one judged.
 
+## Junction areas
+
+No instance gives as, ad, ps or pd: the kit's sg13_lv_nmos subcircuit computes them from W and ng
+when as is 0. Read from the operating point of a core check at tt: M_GM (260 um, 65 fingers) as = ad =
+50 um^2, ps = 289 um; a switch (80 um, 16 fingers) ad = 15.2 um^2 and C_jd = 13.8 fF. So every MOS is
+simulated with junction areas.
+
 ## Noise method against a hand calculation (transconductor alone)
 
 nf tt (schematic), .noise at 1 GHz on IFP_C at the balanced point, device totals over the 50 ohm
