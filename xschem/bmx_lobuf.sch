@@ -9,7 +9,7 @@ T {LOP/LON -> C_IN -> LIP/LIN, terminated by 50 ohm rppd to the decoupled input 
 The pair M_P/M_N on the tail M_T (VBN from bmx_bias) switches its tail current between the 250 ohm loads;
 C_LO couples the drains to the switch gates LOGP/LOGN, whose DC level is V_GB through R_GB.
 V_GB is the switch replica: one finger of the switch (5u/0.13u) diode-connected at the switch's crossing
-density (94 uA = 1.5 mA / 16 fingers) on R_TG, which drops the TAIL target (0.22 V at tt), fed from VDD
+density (94 uA = 1.5 mA / 16 fingers) on R_TG, which drops the TAIL target (0.225 V at tt), fed from VDD
 through R_FD. At a crossing both gates sit at V_GB and each switch carries I_D/2, so TAIL = V_GB - V_GS,sw
 = the voltage on R_TG, over process and temperature; the target is a resistor ratio of (VDD - V_GB), so rppd's
 sheet resistance cancels. Supply sensitivity (tt, 1.08 to 1.32 V): the target (on R_TG): R_TG/(R_FD + R_TG + 1/g_m,R)
@@ -105,10 +105,10 @@ C {lab_pin.sym} 1920 -370 0 1 {name=l43 lab=VRT}
 C {lab_pin.sym} 1920 -400 0 1 {name=l44 lab=VSS}
 T {switch replica: one 5 um finger of bmx_sw at 94 uA (its crossing density),
 bulk at VSS and source at the TAIL target, as the switch} 1960 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1900 -280 0 0 {name=R_TG w=0.5u l=4.28u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1900 -280 0 0 {name=R_TG w=0.5u l=4.40u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 -310 0 1 {name=l45 lab=VRT}
 C {lab_pin.sym} 1900 -250 0 1 {name=l46 lab=VSS}
-T {2.34 k: drops the TAIL target, 0.22 V at 94 uA} 1960 -300 0 0 0.2 0.2 {}
+T {2.40 k: drops the TAIL target, 0.225 V at 94 uA (raised from 2.34 k: M_GM margin at tt, design notes)} 1960 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1900 -160 0 0 {name=C_GB model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 -190 0 1 {name=l47 lab=V_GB}
 C {lab_pin.sym} 1900 -130 0 1 {name=l48 lab=VSS}
