@@ -46,29 +46,30 @@ ff_cold (1.32 V, -40 C), ff_hot (1.32 V, 105 C), slow ones with rppd and MIM at 
 
 | row | limit | tt | worst (corner) | source | status |
 |---|---|---|---|---|---|
-| conversion gain, typical (cg_typical) | >= 10 dB | 11.83 dB | - | schematic | met on the schematic; the row names the extracted core, not drawn yet |
-| conversion gain, every corner (cg_corners) | >= 8 dB | 11.83 dB | 9.84 dB (ss_hot) | schematic | met on the schematic |
-| IIP3 | >= -10 dBm | -2.56 dBm | -5.06 dBm (ss_hot) | schematic | met |
-| SSB noise figure (estimate) | <= 14 dB | 8.67 dB | 9.84 dB (ss_hot) | schematic, estimate | met |
-| LO leakage, worst of 30 mismatch seeds | <= -55 dBm | -69.8 dBm | - | schematic | met on the schematic; the row names the extracted core |
+| conversion gain, typical (cg_typical) | >= 10 dB | 11.84 dB | - | schematic | met on the schematic; the row names the extracted core, not drawn yet |
+| conversion gain, every corner (cg_corners) | >= 8 dB | 11.84 dB | 9.85 dB (ss_hot) | schematic | met on the schematic |
+| IIP3 | >= -10 dBm | -2.58 dBm | -5.05 dBm (ss_hot) | schematic | met |
+| SSB noise figure (estimate) | <= 14 dB | 8.67 dB | 9.82 dB (ss_hot) | schematic, estimate | met |
+| LO leakage, worst of 30 mismatch seeds | <= -55 dBm | -69.9 dBm | - | schematic | met on the schematic; the row names the extracted core |
 | IF DC offset, 3 sigma of 30 seeds | +-20 mV | -14.5 / +14.1 mV | - | schematic | met |
 | power at 1.2 V, 27 C | <= 11 mW | 9.19 mW | - | schematic | met |
 | model agreement | <= 1 dB | - | - | - | pending: no model yet |
 | stretch: P1dB from the model | >= -18 dBm | - | - | - | not built (model) |
-| stretch: NF estimate | <= 11 dB | 8.67 dB | 9.84 dB (ss_hot) | schematic, estimate | met (stretch, gates nothing) |
-| project: switch V_DS - V_ov at the IF trough | >= 0.05 V | 0.061 V | 0.015 V (ss_hot) | schematic | pending |
-| project: M_GM V_DS - V_dsat at the crossing | >= 0.05 V | 0.050 V | -0.037 V (ss_hot) | schematic | pending |
+| stretch: NF estimate | <= 11 dB | 8.67 dB | 9.82 dB (ss_hot) | schematic, estimate | met (stretch, gates nothing) |
+| project: switch V_DS - V_ov at the IF trough | >= 0.05 V | 0.057 V | 0.012 V (ss_hot) | schematic | pending |
+| project: M_GM V_DS - V_dsat at the crossing | >= 0.05 V | 0.052 V | -0.035 V (ss_hot) | schematic | pending |
 
-Other figures at tt from the same run (mix, nf): I_D 2.98 mA (2.67 at ss_cold to 3.30 at ff_hot),
-gain at the core's IF nodes 13.23 dB, TAIL 0.228 V at the crossing and 0.355 V on, IFP_C swing
-0.20 V peak, F_rf 2.41 dB, s_x 0.111, LO chain 30 % of the noise factor. What is open stands in
+Other figures at tt from the same run (mix, nf): I_D 2.98 mA (2.68 at ss_cold to 3.31 at ff_hot),
+gain at the core's IF nodes 13.24 dB, TAIL 0.230 V at the crossing and 0.357 V on, IFP_C swing
+0.20 V peak, F_rf 2.40 dB, s_x 0.111, LO chain 30 % of the noise factor, IF node's single-pole
+equivalent 251 MHz (H_IF -0.64 dB; 220 MHz and -0.82 dB at ss_cold). What is open stands in
 `signoff/pending`, each with its reason; design failures met are in `docs/design-notes.md`, the
 design review's findings in `docs/review.md`, the second review's cases in `doc/design_review.rst`.
 
 Planted fault (`[[fault]]` in `signoff/boumix.toml`): `tests/faults/load_length_slip.patch`, the load
 resistors entered 0.384 um long instead of 3.84 um; in the same run the copy's mix bench gives
-cg_db = -3.0 dB at tt and row cg_typical fails, so the fault is caught. The whole CI (`bash .ci/run`,
-clean clone, empty HOME, 8 cores) took 54 s.
+cg_db = -2.9 dB at tt and row cg_typical fails, so the fault is caught. The whole CI (`bash .ci/run`,
+clean clone, empty HOME, 8 cores) took 53 s.
 
 ## Tools the project needs
 

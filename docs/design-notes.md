@@ -11,7 +11,7 @@ drawn yet. 'mix tt' means `signoff sim signoff/boumix.toml mix --corner tt` on t
    L = 0.26 um and finger), a core check at tt gave I_D = 2.76 mA, not 3.0 mA: M_GM sits at TAIL
    (0.20 to 0.37 V) while its diode sits at V_GS = 0.47 V, and the current falls with V_DS even at
    twice the minimum L. Fix: 65 fingers; mix tt then prints id_ma = 2.98. Open: over the corners
-   I_D runs from 2.67 mA (ss_cold) to 3.30 mA (ff_hot) (mix, five corners), outside the ±5 % budget;
+   I_D runs from 2.68 mA (ss_cold) to 3.31 mA (ff_hot) (first-cut CI run), outside the +-5 % budget;
    a TAIL replica under the diode is the architecture's other way, for the corners issue.
 2. **bmx_load has no VSS port.** The architecture gives it VDD OUTP OUTN; an rppd body or a wire
    load tied to a VSS label inside it would float. Fix: the rppd bodies and the wire-load estimates
@@ -19,11 +19,16 @@ drawn yet. 'mix tt' means `signoff sim signoff/boumix.toml mix --corner tt` on t
 3. **The IF node swings twice its budget (second review, case 2; DR-3).** mix tt prints
    ifc_swing = 0.20 V peak on IFP_C (LO fundamental feedthrough: 225 mV at 900 MHz on the
    differential output), iip3 tt 0.26 V with both tones, against the 0.10 V of the architecture's
-   split. At tt the headroom still holds (sw_vds_ov = 0.061 V, gm_vds_margin = 0.050 V), at the
-   slow corners it does not (mix ss_hot: sw_vds_ov = 0.015 V, gm_vds_margin = -0.037 V; ss_cold
-   gm_vds_margin = -0.003 V). Open for the corners issue: re-split 1.08 V with the swing budgeted as
+   split. At tt the headroom holds (first-cut CI run: sw_vds_ov = 0.057 V, gm_vds_margin = 0.052 V),
+   at the slow corners it does not (ss_hot: 0.012 V and -0.035 V; ss_cold: 0.040 V and -0.001 V). Open for the corners issue: re-split 1.08 V with the swing budgeted as
    LO feedthrough plus both tones, choosing R_L, the IF pole and gm/I_D together; the project rows
    headroom_switch and headroom_gm hold the figures at every corner meanwhile.
+
+3a. **M_GM's margin missed its 50 mV at tt by 0.15 mV.** With the TAIL target at 0.220 V (R_TG
+   2.34 kohm), the trial CI run gave gm_vds_margin = 0.0499 V at tt (PSP's V_dsat of M_GM is 0.17 V,
+   more than the 0.10 to 0.12 V first assumed), and `make mix` stopped on that row. Fix: R_TG 2.40 kohm,
+   target 0.225 V: 0.052 V for M_GM and 0.057 V for the switch at tt, the two margins now split
+   between TAIL's 5 mV rise (first-cut CI run). Attempt 1 of the headroom rows; the slow corners stay open.
 
 ### LO buffer and switch replica (first cut by a helper, entered here)
 4. **Crossing share 0.19 in the first cut** (40 um pair, 1.5 pF C_LO): the switch pair's 10-90 %
@@ -64,7 +69,7 @@ drawn yet. 'mix tt' means `signoff sim signoff/boumix.toml mix --corner tt` on t
 15. **nf: the IF pole first read 160 MHz.** The pole was taken from R_L's noise on IFP_C at 100 MHz
     against 1 MHz, but rppd has a 1/f part that swells the 1 MHz reference; an AC injection into the
     core alone gave -0.51 dB at 100 MHz where that reading gave -1.30 dB. Fix: R_L's body thermal noise
-    alone; nf tt then gives h_if_db = -0.64 dB, if_pole_mhz = 252 (single-pole equivalent).
+    alone; nf tt then gives h_if_db = -0.64 dB, if_pole_mhz = 251 (first-cut CI run; single-pole equivalent).
 16. **lo_only: the offset includes a start-up step.** The followers' coupling (R_AC x C_AC = 0.19 us)
     blocks the IF nodes' DC at the operating point, but the shift of those nodes when the LO starts
     reaches the output within the 80 ns run, so offset_mv holds switch and LO-buffer mismatch too, a
@@ -81,7 +86,7 @@ simulated with junction areas.
 
 ## Noise method against a hand calculation (transconductor alone)
 
-nf tt (schematic), .noise at 1 GHz on IFP_C at the balanced point, device totals over the 50 ohm
+nf tt (schematic; the run before the TAIL target moved to 0.225 V, which moved F_rf by 0.01 dB), .noise at 1 GHz on IFP_C at the balanced point, device totals over the 50 ohm
 source's (rrf): R_B 0.0394, C_C's series resistance 0.0011, M_GM 0.701, so F_rf = 1.742 (2.41 dB).
 By hand, with the source impedance Z_s = 50 ohm + 1/(j w C_C) (C_C = 4.1 pF, 39 ohm at 1 GHz):
 - R_B: its noise current 4kT/R_B flows into Z_s || Z_G, the source's voltage 4kT R_s divides as

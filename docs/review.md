@@ -7,13 +7,13 @@ against what was run. Every figure is from the schematic (no block drawn yet) in
 
 | finding | what closes it | state at tt | open |
 |---|---|---|---|
-| DR-1 noise method | bench nf: balanced point, F_rf by device at 1 GHz on IFP_C, N_if and N_x at 100 MHz differential, s_x and CG from its own transient; prints F_rf, N_if, s_x, N_x, NF at every corner; method checked by hand for the transconductor alone (design notes) | closed: NF 8.67 dB estimate, F_rf 2.41 dB, N_if 5.78e-18 V^2/Hz, s_x 0.111, N_x 1.85e-16 V^2/Hz; R_B's share 0.0394 against 0.040 by hand | - |
+| DR-1 noise method | bench nf: balanced point, F_rf by device at 1 GHz on IFP_C, N_if and N_x at 100 MHz differential, s_x and CG from its own transient; prints F_rf, N_if, s_x, N_x, NF at every corner; method checked by hand for the transconductor alone (design notes) | closed: NF 8.67 dB estimate, F_rf 2.40 dB, N_if 5.77e-18 V^2/Hz, s_x 0.111, N_x 1.86e-16 V^2/Hz; R_B's share 0.0394 against 0.040 by hand | - |
 | DR-2 LO chain noise | LO buffer loads 250 ohm (bmx_lobuf R_LP, R_LN); nf prints share_lo_chain | closed against the 12 dB budget: NF 8.67 dB, the LO chain 30 % of the noise factor (34 % at ff_hot) | the crossing share misses its 15 % budget in the block check (0.169 at tt) |
 | DR-3 IF-node common mode and swing | C_F per side to VDD (bmx_load); mix and iip3 print the peak swing on IFP_C | open: 0.20 V peak (mix) and 0.26 V (iip3, two tones) against 0.10 V | re-split of 1.08 V with the swing as LO feedthrough plus both tones (second review, case 2); rows headroom_switch, headroom_gm pending |
-| DR-4 TAIL at the LO crossing | gate drive 0.227 V per side (block check); mix prints tail_min and M_GM's V_DS - V_dsat | met at tt at the edge: TAIL 0.228 V, margin 0.050 V | missed at ss_cold (-0.003 V) and ss_hot (-0.037 V): row headroom_gm pending |
-| DR-5 switch V_DS over temperature | gates AC-coupled, biased from the switch replica (bmx_lobuf V_GB); mix prints the switch's V_DS - V_ov at the IF trough | met at tt: 0.061 V | ss_hot 0.015 V: row headroom_switch pending |
-| DR-6 gain at every corner, extraction allowance | targets 12 dB at tt and 9.5 dB at every corner on the schematic; follower in an isolated p-well; wire-load estimates on TAIL, G, LOGP/N, IFP_C/IFN_C | cg_typical 11.83 dB (0.17 dB under the 12 dB target, above the 10 dB row); cg_corners worst 9.84 dB (ss_hot), 9.97 dB at ff_hot | extraction: the core is not drawn (pending core-layout) |
+| DR-4 TAIL at the LO crossing | gate drive 0.227 V per side (block check); mix prints tail_min and M_GM's V_DS - V_dsat | met at tt: TAIL 0.230 V, margin 0.052 V (after the TAIL target was raised to 0.225 V, design notes) | missed at ss_cold (-0.001 V) and ss_hot (-0.035 V): row headroom_gm pending |
+| DR-5 switch V_DS over temperature | gates AC-coupled, biased from the switch replica (bmx_lobuf V_GB); mix prints the switch's V_DS - V_ov at the IF trough | met at tt: 0.057 V | ss_cold 0.040 V, ss_hot 0.012 V: row headroom_switch pending |
+| DR-6 gain at every corner, extraction allowance | targets 12 dB at tt and 9.5 dB at every corner on the schematic; follower in an isolated p-well; wire-load estimates on TAIL, G, LOGP/N, IFP_C/IFN_C | cg_typical 11.84 dB (0.16 dB under the 12 dB target, above the 10 dB row); cg_corners worst 9.85 dB (ss_hot), 9.98 dB at ff_hot | extraction: the core is not drawn (pending core-layout) |
 | DR-7 model on signoff's netlists | the model bench | not built | pending model, model_agreement |
-| DR-8 mirror V_DS error | M_GM and its diode at L = 0.26 um, 65 fingers against 2 (30:1 plus the V_DS correction); mix prints I_D | met at tt: 2.98 mA | 2.67 mA (ss_cold) to 3.30 mA (ff_hot), outside +-5 % |
-| DR-9 follower coupling | C_AC 6.1 pF against the 0.19 pF follower input, R_AC 30 kohm across R_L; mix prints the gain at IFP_C and at IFP | 13.23 dB at IFP_C, 11.83 dB at IFP: 1.40 dB for A_sf and H_AC together (budget 1.4 dB); block check H_AC -0.33 dB (budget -0.6), A_sf -1.04 dB (budget -0.8) | A_sf (the sink's r_o); the IF node's single-pole equivalent, every capacitance counted (nf prints it), is 252 MHz with H_IF -0.64 dB at tt (nf tt run after the first CI run): H_IF within its -0.8 dB, the pole 7 MHz above the 225 to 245 MHz range |
+| DR-8 mirror V_DS error | M_GM and its diode at L = 0.26 um, 65 fingers against 2 (30:1 plus the V_DS correction); mix prints I_D | met at tt: 2.98 mA | 2.68 mA (ss_cold) to 3.31 mA (ff_hot), outside +-5 % |
+| DR-9 follower coupling | C_AC 6.1 pF against the 0.19 pF follower input, R_AC 30 kohm across R_L; mix prints the gain at IFP_C and at IFP | 13.24 dB at IFP_C, 11.84 dB at IFP: 1.40 dB for A_sf and H_AC together (budget 1.4 dB); block check H_AC -0.33 dB (budget -0.6), A_sf -1.04 dB (budget -0.8) | A_sf (the sink's r_o); the IF node's single-pole equivalent, every capacitance counted (nf prints it), is 251 MHz with H_IF -0.64 dB at tt: H_IF within its -0.8 dB, the pole 6 MHz above the 225 to 245 MHz range; 220 MHz and -0.82 dB at ss_cold and ss_hot, 286 MHz at ff_hot |
 | DR-10 P1dB through a large-signal transfer | the model's sweep against transistor transients at three levels | not built | pending model, p1db-sweep |
