@@ -6,7 +6,7 @@ S {}
 E {}
 T {bmx_bias: the reference mirror. IREF (100 uA from the bench) into one NMOS diode sets VBN (sinks), VBG (the
 transconductor's gate through R_B) and VSFB (the followers' gate level). No DC current leaves on VBN, VBG or VSFB.} -400 -420 0 0 0.3 0.3 {}
-T {M_D: W = 8 um in 2 fingers of 4 um, L = 0.26 um: 12.5 uA/um, the density, L and finger of M_GM (30:1), of the LO
+T {M_D: W = 8 um in 2 fingers of 4 um, L = 0.26 um: 12.5 uA/um, the density, L and finger of M_GM (65 fingers against 2), of the LO
 buffer's tail and of the follower sinks, so each copies its current by finger count (DR-8: L = 0.26 um).
 R_N, C_N: rppd 1 x 3.6 um (1 kohm) and cap_cmim 36 x 36 um (1.9 pF) from the diode's gate to VBN: IREF and VBN are two
 ports, and the LO tail's 2 LO kick on VBN (45 ohm there at 1.8 GHz) is kept off the diode node that feeds VBG.

@@ -5,9 +5,11 @@ V {}
 S {}
 E {}
 T {bmx_gm: the common-source NMOS transconductor. RF enters through C_C; the gate is biased from VBG through R_B.} -400 -380 0 0 0.3 0.3 {}
-T {M_GM: W = 240 um in 60 fingers of 4 um, L = 0.26 um. 12.5 uA/um gives gm/Id = 11 at tt (gm = 33 mS at I_D = 3.0 mA).
-L = 0.26 um, twice the minimum, so the mirror from the bias diode (same L and finger, 30:1) holds I_D within 5 %
-although M_GM sits at TAIL (0.2 to 0.4 V) and its diode at V_GS (DR-8). Bulk and source at VSS.
+T {M_GM: W = 260 um in 65 fingers of 4 um, L = 0.26 um: 11.5 uA/um at 3.0 mA, gm/Id about 11 at tt (a dc sweep of the
+kit's device at L = 0.26 um). L = 0.26 um, twice the minimum, against the mirror's V_DS error (DR-8): M_GM sits at TAIL
+(0.23 to 0.36 V at tt) and its bias diode (same L and finger) at V_GS = 0.47 V, which costs 8 % of current, so 65
+fingers against the diode's 2, not 60: I_D = 2.98 mA at tt (mix), 2.68 to 3.31 mA over the corners, outside the
++-5 % budget (design notes). Bulk and source at VSS.
 C_C: 52 x 52 um cap_cmim, 4.1 pF: 39 ohm at 1 GHz in series with the gate, small against the gate network.
 R_B: rppd 1 x 7.7 um, 2 kohm: the gate's DC path to VBG; far above the 50 ohm source, so its noise at G stays small
 and the 50 ohm source's open-circuit voltage reaches G. G carries a wire-load estimate until the core is drawn.

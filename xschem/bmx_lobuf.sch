@@ -97,7 +97,7 @@ T {as R_GBP} 1960 -660 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1900 -520 0 0 {name=R_FD w=0.5u l=7.7u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 -550 0 1 {name=l39 lab=VDD}
 C {lab_pin.sym} 1900 -490 0 1 {name=l40 lab=V_GB}
-T {4.1 k: (1.2 - 0.813 V) / 94 uA, the replica feed from VDD} 1960 -540 0 0 0.2 0.2 {}
+T {4.1 k: (1.2 V - V_GB, about 0.81 V) / 94 uA, the replica feed from VDD} 1960 -540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -400 0 0 {name=M_R l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 -430 0 1 {name=l41 lab=V_GB}
 C {lab_pin.sym} 1880 -400 0 0 {name=l42 lab=V_GB}

@@ -6,8 +6,9 @@ S {}
 E {}
 T {bmx_sw: the NMOS switching pair that commutates I_D between the two loads.} -400 -340 0 0 0.3 0.3 {}
 T {W = 80 um in 16 fingers of 5 um at L = 0.13 um: about 19 uA/um at the crossing (I_D/2 each),
-moderate inversion, so +-0.1 V differential at the gates switches it fully and V_ov stays small.
-Minimum L: least C_gs on the LO buffer and the fastest crossing. Bulk at VSS (TAIL is 0.2 V up).
+moderate inversion, V_ov small for the headroom. Its 10-90 % steering window is +-0.21 V differential at that current
+(LO buffer block check), against 0.23 V a side of drive: the crossing share is 0.17 there, above its 15 % budget.
+Minimum L: least C_gs on the LO buffer and the fastest crossing. Bulk at VSS (TAIL is 0.23 V up at tt).
 Junction areas: the kit's subcircuit computes as/ad/ps/pd from W and ng when none are given.
 Wire-load estimates (cparasitic) on LOGP, LOGN and TAIL until the core is drawn.} -400 -300 0 0 0.2 0.2 {}
 C {iopin.sym} -380 -160 0 0 {name=p1 lab=OUTP}

@@ -69,7 +69,7 @@ design review's findings in `docs/review.md`, the second review's cases in `doc/
 Planted fault (`[[fault]]` in `signoff/boumix.toml`): `tests/faults/load_length_slip.patch`, the load
 resistors entered 0.384 um long instead of 3.84 um; in the same run the copy's mix bench gives
 cg_db = -2.9 dB at tt and row cg_typical fails, so the fault is caught. The whole CI (`bash .ci/run`,
-clean clone, empty HOME, 8 cores) took 53 s.
+clean clone, empty HOME, 8 cores) took 48 to 57 s in the four clean-clone runs of 2026-12-24 before this line was written.
 
 ## Tools the project needs
 
