@@ -1,7 +1,8 @@
 * BOUMIX iip3: two -30 dBm tones at 1000 and 1010 MHz from 50 ohm, LO 900 MHz at 0 dBm per side, IF into 2 kohm || 0.3 pF
 * Prints (model/post.py iip3, FFT over one whole 100 ns period of the 10 MHz spacing after 60 ns of settling):
 * iip3_dbm = P_in + (P_fund - P_IM3)/2, fundamentals at 100 and 110 MHz, IM3 at 90 and 120 MHz, the worse side;
-* iip3_low_dbm, iip3_high_dbm, and ifc_swing (peak swing on IFP_C about its mean with both tones, DR-3).
+* iip3_low_dbm, iip3_high_dbm, ifc_swing (peak swing on IFP_C about its mean with both tones, DR-3) and
+* sink_vds_margin (the follower sinks' V_DS - V_dsat, least of both sides over the window, DR-13).
 .include ../netlist/bmx_top.spice
 .include fixture.inc
 .param prf=-30 f1=1000e6 f2=1010e6
@@ -9,13 +10,13 @@
 * two tones in series: each alone is -30 dBm available from the 50 ohm source
 vrf1 rfs rfm dc 0 sin(0 {arf} {f1})
 vrf2 rfm 0 dc 0 sin(0 {arf} {f2})
-.save v(ifp) v(ifn) v(xdut.ifp_c)
+.save v(ifp) v(ifn) v(xdut.ifp_c) @n.xdut.xsfp.xm_sk.nsg13_lv_nmos[vds] @n.xdut.xsfp.xm_sk.nsg13_lv_nmos[vdss] @n.xdut.xsfn.xm_sk.nsg13_lv_nmos[vds] @n.xdut.xsfn.xm_sk.nsg13_lv_nmos[vdss]
 .tran 5p 160n 0 5p
 .control
 run
 set numdgt=15
 set wr_singlescale
 set wr_vecnames
-linearize v(ifp) v(ifn) v(xdut.ifp_c)
-wrdata iip3.dat v(ifp) v(ifn) v(xdut.ifp_c)
+linearize v(ifp) v(ifn) v(xdut.ifp_c) @n.xdut.xsfp.xm_sk.nsg13_lv_nmos[vds] @n.xdut.xsfp.xm_sk.nsg13_lv_nmos[vdss] @n.xdut.xsfn.xm_sk.nsg13_lv_nmos[vds] @n.xdut.xsfn.xm_sk.nsg13_lv_nmos[vdss]
+wrdata iip3.dat v(ifp) v(ifn) v(xdut.ifp_c) @n.xdut.xsfp.xm_sk.nsg13_lv_nmos[vds] @n.xdut.xsfp.xm_sk.nsg13_lv_nmos[vdss] @n.xdut.xsfn.xm_sk.nsg13_lv_nmos[vds] @n.xdut.xsfn.xm_sk.nsg13_lv_nmos[vdss]
 .endc

@@ -2,7 +2,7 @@
 * Prints (model/post_mix.py, FFT over two whole 10 ns IF periods after 60 ns of settling): cg_db (differential IF at
 * the buffer output over v(G)), cg_ifc_db (at the core's IF nodes), power_mw, id_ma, tail_min, tail_on,
 * gm_vds_margin (M_GM's V_DS - V_dsat, least, at the LO crossing), sw_vds_ov (the conducting switch's V_DS - V_ov,
-* least, at the IF trough), ifc_swing (peak swing on IFP_C about its mean) and the IF spectrum's main tones.
+* least, at the IF trough), sink_vds_margin (the follower sinks' V_DS - V_dsat, least of both sides), ifc_swing (peak swing on IFP_C about its mean) and the IF spectrum's main tones.
 .include ../netlist/bmx_top.spice
 .include fixture.inc
 .param prf=-30 frf=1e9
@@ -12,6 +12,7 @@ vrf rfs 0 dc 0 sin(0 {arf} {frf})
 + @n.xdut.xcore.xgm.xm_gm.nsg13_lv_nmos[ids] @n.xdut.xcore.xgm.xm_gm.nsg13_lv_nmos[vds] @n.xdut.xcore.xgm.xm_gm.nsg13_lv_nmos[vdss]
 + @n.xdut.xcore.xsw.xm_swp.nsg13_lv_nmos[ids] @n.xdut.xcore.xsw.xm_swp.nsg13_lv_nmos[vds] @n.xdut.xcore.xsw.xm_swp.nsg13_lv_nmos[vgt]
 + @n.xdut.xcore.xsw.xm_swn.nsg13_lv_nmos[ids] @n.xdut.xcore.xsw.xm_swn.nsg13_lv_nmos[vds] @n.xdut.xcore.xsw.xm_swn.nsg13_lv_nmos[vgt]
++ @n.xdut.xsfp.xm_sk.nsg13_lv_nmos[vds] @n.xdut.xsfp.xm_sk.nsg13_lv_nmos[vdss] @n.xdut.xsfn.xm_sk.nsg13_lv_nmos[vds] @n.xdut.xsfn.xm_sk.nsg13_lv_nmos[vdss]
 .tran 5p 80n 0 5p
 .control
 run
@@ -22,6 +23,6 @@ print power_mw
 set numdgt=15
 set wr_singlescale
 set wr_vecnames
-linearize v(ifp) v(ifn) v(xdut.ifp_c) v(xdut.ifn_c) v(xdut.xcore.g) v(xdut.xcore.tail) @n.xdut.xcore.xgm.xm_gm.nsg13_lv_nmos[ids] @n.xdut.xcore.xgm.xm_gm.nsg13_lv_nmos[vds] @n.xdut.xcore.xgm.xm_gm.nsg13_lv_nmos[vdss] @n.xdut.xcore.xsw.xm_swp.nsg13_lv_nmos[ids] @n.xdut.xcore.xsw.xm_swp.nsg13_lv_nmos[vds] @n.xdut.xcore.xsw.xm_swp.nsg13_lv_nmos[vgt] @n.xdut.xcore.xsw.xm_swn.nsg13_lv_nmos[ids] @n.xdut.xcore.xsw.xm_swn.nsg13_lv_nmos[vds] @n.xdut.xcore.xsw.xm_swn.nsg13_lv_nmos[vgt]
-wrdata mix.dat v(ifp) v(ifn) v(xdut.ifp_c) v(xdut.ifn_c) v(xdut.xcore.g) v(xdut.xcore.tail) @n.xdut.xcore.xgm.xm_gm.nsg13_lv_nmos[ids] @n.xdut.xcore.xgm.xm_gm.nsg13_lv_nmos[vds] @n.xdut.xcore.xgm.xm_gm.nsg13_lv_nmos[vdss] @n.xdut.xcore.xsw.xm_swp.nsg13_lv_nmos[ids] @n.xdut.xcore.xsw.xm_swp.nsg13_lv_nmos[vds] @n.xdut.xcore.xsw.xm_swp.nsg13_lv_nmos[vgt] @n.xdut.xcore.xsw.xm_swn.nsg13_lv_nmos[ids] @n.xdut.xcore.xsw.xm_swn.nsg13_lv_nmos[vds] @n.xdut.xcore.xsw.xm_swn.nsg13_lv_nmos[vgt]
+linearize v(ifp) v(ifn) v(xdut.ifp_c) v(xdut.ifn_c) v(xdut.xcore.g) v(xdut.xcore.tail) @n.xdut.xcore.xgm.xm_gm.nsg13_lv_nmos[ids] @n.xdut.xcore.xgm.xm_gm.nsg13_lv_nmos[vds] @n.xdut.xcore.xgm.xm_gm.nsg13_lv_nmos[vdss] @n.xdut.xcore.xsw.xm_swp.nsg13_lv_nmos[ids] @n.xdut.xcore.xsw.xm_swp.nsg13_lv_nmos[vds] @n.xdut.xcore.xsw.xm_swp.nsg13_lv_nmos[vgt] @n.xdut.xcore.xsw.xm_swn.nsg13_lv_nmos[ids] @n.xdut.xcore.xsw.xm_swn.nsg13_lv_nmos[vds] @n.xdut.xcore.xsw.xm_swn.nsg13_lv_nmos[vgt] @n.xdut.xsfp.xm_sk.nsg13_lv_nmos[vds] @n.xdut.xsfp.xm_sk.nsg13_lv_nmos[vdss] @n.xdut.xsfn.xm_sk.nsg13_lv_nmos[vds] @n.xdut.xsfn.xm_sk.nsg13_lv_nmos[vdss]
+wrdata mix.dat v(ifp) v(ifn) v(xdut.ifp_c) v(xdut.ifn_c) v(xdut.xcore.g) v(xdut.xcore.tail) @n.xdut.xcore.xgm.xm_gm.nsg13_lv_nmos[ids] @n.xdut.xcore.xgm.xm_gm.nsg13_lv_nmos[vds] @n.xdut.xcore.xgm.xm_gm.nsg13_lv_nmos[vdss] @n.xdut.xcore.xsw.xm_swp.nsg13_lv_nmos[ids] @n.xdut.xcore.xsw.xm_swp.nsg13_lv_nmos[vds] @n.xdut.xcore.xsw.xm_swp.nsg13_lv_nmos[vgt] @n.xdut.xcore.xsw.xm_swn.nsg13_lv_nmos[ids] @n.xdut.xcore.xsw.xm_swn.nsg13_lv_nmos[vds] @n.xdut.xcore.xsw.xm_swn.nsg13_lv_nmos[vgt] @n.xdut.xsfp.xm_sk.nsg13_lv_nmos[vds] @n.xdut.xsfp.xm_sk.nsg13_lv_nmos[vdss] @n.xdut.xsfn.xm_sk.nsg13_lv_nmos[vds] @n.xdut.xsfn.xm_sk.nsg13_lv_nmos[vdss]
 .endc

@@ -21,6 +21,13 @@ K_BOLTZMANN = 1.380649e-23
 GM = "@n.xdut.xcore.xgm.xm_gm.nsg13_lv_nmos"
 SWP = "@n.xdut.xcore.xsw.xm_swp.nsg13_lv_nmos"
 SWN = "@n.xdut.xcore.xsw.xm_swn.nsg13_lv_nmos"
+SINKS = ("@n.xdut.xsfp.xm_sk.nsg13_lv_nmos", "@n.xdut.xsfn.xm_sk.nsg13_lv_nmos")
+SINK_COLUMNS = [f"{sk}[{q}]" for sk in SINKS for q in ("vds", "vdss")]
+
+
+def sink_margin(d, w):
+    """The follower sinks' V_DS - V_dsat, least of both sides over the window (DR-13)."""
+    return float(min(np.min(d[f"{sk}[vds]"][w] - d[f"{sk}[vdss]"][w]) for sk in SINKS))
 
 
 def say(name, value):
@@ -40,7 +47,7 @@ def in_window(t, t_start=SETTLE, t_window=WINDOW):
 def mix():
     names = ["v(ifp)", "v(ifn)", "v(xdut.ifp_c)", "v(xdut.ifn_c)", "v(xdut.xcore.g)", "v(xdut.xcore.tail)",
              f"{GM}[ids]", f"{GM}[vds]", f"{GM}[vdss]",
-             f"{SWP}[ids]", f"{SWP}[vds]", f"{SWP}[vgt]", f"{SWN}[ids]", f"{SWN}[vds]", f"{SWN}[vgt]"]
+             f"{SWP}[ids]", f"{SWP}[vds]", f"{SWP}[vgt]", f"{SWN}[ids]", f"{SWN}[vds]", f"{SWN}[vgt]"] + SINK_COLUMNS
     d = table("mix.dat", names)
     t = d["time"]
     v_if = d["v(ifp)"] - d["v(ifn)"]
@@ -62,6 +69,7 @@ def mix():
         on = d[f"{sw}[ids]"][w] > 0.5 * np.mean(i_d)
         margins.append(np.min((d[f"{sw}[vds]"][w] - d[f"{sw}[vgt]"][w])[on]))
     say("sw_vds_ov", float(min(margins)))
+    say("sink_vds_margin", sink_margin(d, w))
     ifc = d["v(xdut.ifp_c)"][w]
     say("ifc_swing", float(np.max(np.abs(ifc - ifc.mean()))))
     say("ifc_trough", float(ifc.min()))
@@ -71,7 +79,7 @@ def mix():
 
 
 def iip3():
-    d = table("iip3.dat", ["v(ifp)", "v(ifn)", "v(xdut.ifp_c)"])
+    d = table("iip3.dat", ["v(ifp)", "v(ifn)", "v(xdut.ifp_c)"] + SINK_COLUMNS)
     t = d["time"]
     got = measure.two_tone_iip3(t, d["v(ifp)"] - d["v(ifn)"], 1000e6, 1010e6, F_LO, -30.0, SETTLE, 100e-9)
     for name in ("iip3_dbm", "iip3_low_dbm", "iip3_high_dbm"):
@@ -80,6 +88,7 @@ def iip3():
     ifc = d["v(xdut.ifp_c)"][w]
     say("ifc_swing", float(np.max(np.abs(ifc - ifc.mean()))))
     say("ifc_trough", float(ifc.min()))
+    say("sink_vds_margin", sink_margin(d, w))
 
 
 def lo_only():

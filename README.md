@@ -63,8 +63,8 @@ Other figures at tt from the same run (mix, nf): I_D 2.98 mA (2.68 at ss_cold to
 gain at the core's IF nodes 13.24 dB, TAIL 0.230 V at the crossing and 0.357 V on, IFP_C swing
 0.20 V peak, F_rf 2.40 dB, s_x 0.111, LO chain 30 % of the noise factor, IF node's single-pole
 equivalent 251 MHz (H_IF -0.64 dB; 220 MHz and -0.82 dB at ss_cold). What is open stands in
-`signoff/pending`, each with its reason; design failures met are in `docs/design-notes.md`, the
-design review's findings in `docs/review.md`, the second review's cases in `doc/design_review.rst`.
+`signoff/pending`, each with its reason; design failures met are in `doc/design-notes.md`, the
+design review's findings in `doc/review.md`, the second review's cases in `doc/design_review.rst`.
 
 Planted fault (`[[fault]]` in `signoff/boumix.toml`): `tests/faults/load_length_slip.patch`, the load
 resistors entered 0.384 um long instead of 3.84 um; in the same run the copy's mix bench gives
