@@ -20,12 +20,15 @@ C {lab_pin.sym} -200 -70 0 1 {name=l2 lab=OUTP}
 C {sg13g2_pr/rppd.sym} -100 -100 0 0 {name=R_LN w=4e-6 l=3.84e-6 model=rppd body=VDD spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -100 -130 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} -100 -70 0 1 {name=l4 lab=OUTN}
-C {sg13g2_pr/cap_cmim.sym} 0 -100 0 0 {name=C_FP model=cap_cmim w=38e-6 l=38e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -100 0 0 {name=C_FP model=cap_cmim w=28e-6 l=28e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -130 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} 0 -70 0 1 {name=l6 lab=OUTP}
-C {sg13g2_pr/cap_cmim.sym} 100 -100 0 0 {name=C_FN model=cap_cmim w=38e-6 l=38e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 -100 0 0 {name=C_FN model=cap_cmim w=28e-6 l=28e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 -130 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} 100 -70 0 1 {name=l8 lab=OUTN}
+C {sg13g2_pr/cap_cmim.sym} 400 -100 0 0 {name=C_X model=cap_cmim w=22e-6 l=22e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 -130 0 1 {name=l13 lab=OUTP}
+C {lab_pin.sym} 400 -70 0 1 {name=l14 lab=OUTN}
 C {sg13g2_pr/cap_cpara.sym} 200 -100 0 0 {name=C_WP model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 200 -130 0 1 {name=l9 lab=OUTP}
 C {lab_pin.sym} 200 -70 0 1 {name=l10 lab=VDD}
