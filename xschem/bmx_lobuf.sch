@@ -8,12 +8,13 @@ T {bmx_lobuf: LO buffer (50 ohm terminated NMOS pair, rppd loads) and the switch
 T {LOP/LON -> C_IN -> LIP/LIN, terminated by 50 ohm rppd to the decoupled input bias VIB (rppd divider from VDD).
 The pair M_P/M_N on the tail M_T (VBN from bmx_bias) switches its tail current between the 250 ohm loads;
 C_LO couples the drains to the switch gates LOGP/LOGN, whose DC level is V_GB through R_GB.
-V_GB is the switch replica: one finger of the switch (5u/0.13u) diode-connected at the switch's crossing
-density (94 uA = 1.5 mA / 16 fingers) on R_TG, which drops the TAIL target (0.225 V at tt), fed from VDD
-through R_FD. At a crossing both gates sit at V_GB and each switch carries I_D/2, so TAIL = V_GB - V_GS,sw
-= the voltage on R_TG, over process and temperature; the target is a resistor ratio of (VDD - V_GB), so rppd's
-sheet resistance cancels. Supply sensitivity (tt, 1.08 to 1.32 V): the target (on R_TG): R_TG/(R_FD + R_TG + 1/g_m,R)
-= 0.31 V/V (0.183 to 0.257 V); V_GB 0.46 V/V; TAIL at the crossing in the bench 0.41 V/V.
+V_GB is the switch replica (DR-11): fed from VBN, not from VDD. M_RS (a 4 um copy of M_GM's density on VBN)
+sets I_R = 50 uA, in proportion to I_D; the PMOS mirror M_P1/M_P2 feeds it to the diode M_R, one 7.5 um copy of the
+switch at its crossing density (I_D/2 over 240 um). M_R's source VRT is the TAIL target: VRT = VBN - V_GS,F, where VBN
+is the V_GS of M_GM's density (M_D in bmx_bias) and the follower M_F runs in weak inversion, so VRT = V_ov,GM plus
+(V_T - V_GS,F): it follows M_GM's V_dsat over process and temperature and holds M_GM 50 mV out of triode at every
+LO crossing. M_S2 (4.6 um on VBN) sinks I_R plus M_F's 7.5 uA. Over 1.08 to 1.32 V (tt) TAIL at the crossing
+moves 0.05 V (first cut: 0.10 V); the rest is the switches' and M_GM's own V_DS dependence (design notes, DR-11).
 LOGP is in phase with LOP (it is M_N's drain).} -400 -1000 0 0 0.2 0.2 {}
 C {ipin.sym} -380 -760 0 0 {name=p1 lab=LOP}
 C {ipin.sym} -380 -730 0 0 {name=p2 lab=LON}
@@ -94,22 +95,45 @@ C {sg13g2_pr/rppd.sym} 1900 -640 0 0 {name=R_GBN w=0.5u l=6.54u model=rppd body=
 C {lab_pin.sym} 1900 -670 0 1 {name=l37 lab=V_GB}
 C {lab_pin.sym} 1900 -610 0 1 {name=l38 lab=LOGN}
 T {as R_GBP} 1960 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1900 -520 0 0 {name=R_FD w=0.5u l=7.7u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1900 -550 0 1 {name=l39 lab=VDD}
-C {lab_pin.sym} 1900 -490 0 1 {name=l40 lab=V_GB}
-T {4.1 k: (1.2 V - V_GB, about 0.81 V) / 94 uA, the replica feed from VDD} 1960 -540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -400 0 0 {name=M_R l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1920 -430 0 1 {name=l41 lab=V_GB}
-C {lab_pin.sym} 1880 -400 0 0 {name=l42 lab=V_GB}
-C {lab_pin.sym} 1920 -370 0 1 {name=l43 lab=VRT}
-C {lab_pin.sym} 1920 -400 0 1 {name=l44 lab=VSS}
-T {switch replica: one 5 um finger of bmx_sw at 94 uA (its crossing density),
-bulk at VSS and source at the TAIL target, as the switch} 1960 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1900 -280 0 0 {name=R_TG w=0.5u l=4.40u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1900 -310 0 1 {name=l45 lab=VRT}
-C {lab_pin.sym} 1900 -250 0 1 {name=l46 lab=VSS}
-T {2.40 k: drops the TAIL target, 0.225 V at 94 uA (raised from 2.34 k: M_GM margin at tt, design notes)} 1960 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -300 0 0 {name=M_RS l=0.26u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -330 0 1 {name=l39 lab=NR}
+C {lab_pin.sym} 2380 -300 0 0 {name=l40 lab=VBN}
+C {lab_pin.sym} 2420 -270 0 1 {name=l41 lab=VSS}
+C {lab_pin.sym} 2420 -300 0 1 {name=l42 lab=VSS}
+T {I_R: one 4 um finger at M_GM's density on VBN, 50 uA at tt (I_D / 65)} 2460 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -500 0 0 {name=M_P1 l=2u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -530 0 1 {name=l43 lab=VDD}
+C {lab_pin.sym} 2380 -500 0 0 {name=l44 lab=NR}
+C {lab_pin.sym} 2420 -470 0 1 {name=l45 lab=NR}
+C {lab_pin.sym} 2420 -500 0 1 {name=l46 lab=VDD}
+T {PMOS mirror: 2 um long for output resistance, 24 um wide for a low V_dsat: M_P2 keeps
+saturated with 0.3 V across it (VDD - V_GB at 1.08 V, ss_cold)} 2460 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -500 0 0 {name=M_P2 l=2u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 -530 0 1 {name=l49 lab=VDD}
+C {lab_pin.sym} 1880 -500 0 0 {name=l50 lab=NR}
+C {lab_pin.sym} 1920 -470 0 1 {name=l51 lab=V_GB}
+C {lab_pin.sym} 1920 -500 0 1 {name=l52 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -400 0 0 {name=M_R l=0.13u w=7.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 -430 0 1 {name=l53 lab=V_GB}
+C {lab_pin.sym} 1880 -400 0 0 {name=l54 lab=V_GB}
+C {lab_pin.sym} 1920 -370 0 1 {name=l55 lab=VRT}
+C {lab_pin.sym} 1920 -400 0 1 {name=l56 lab=VSS}
+T {switch replica: 7.5 um of bmx_sw's 240 um at 50 uA, the switch's density at a crossing
+(I_D/2 = 1.5 mA over 240 um), bulk at VSS and source at the TAIL target, as the switch} 1960 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -100 0 0 {name=M_F l=0.26u w=240u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -130 0 1 {name=l57 lab=VDD}
+C {lab_pin.sym} 2380 -100 0 0 {name=l58 lab=VBN}
+C {lab_pin.sym} 2420 -70 0 1 {name=l59 lab=VRT}
+C {lab_pin.sym} 2420 -100 0 1 {name=l60 lab=VSS}
+T {follower in weak inversion (7.5 uA over 240 um): V_GS,F sits below V_T by about 50 mV plus
+the body effect, so VRT = VBN - V_GS,F = V_dsat,GM + 50 mV at every corner (0.054 V least, ss_cold 1.08 V)} 2460 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -280 0 0 {name=M_S2 l=0.26u w=4.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 -310 0 1 {name=l61 lab=VRT}
+C {lab_pin.sym} 1880 -280 0 0 {name=l62 lab=VBN}
+C {lab_pin.sym} 1920 -250 0 1 {name=l63 lab=VSS}
+C {lab_pin.sym} 1920 -280 0 1 {name=l64 lab=VSS}
+T {sink of VRT: 4.6 um on VBN, 57.5 uA = I_R + I_F; a copy of M_GM itself, in saturation at VRT} 1960 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1900 -160 0 0 {name=C_GB model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 -190 0 1 {name=l47 lab=V_GB}
 C {lab_pin.sym} 1900 -130 0 1 {name=l48 lab=VSS}
-T {2.4 pF decouples V_GB (0.8 k source): the gates' common mode at 2 LO} 1960 -180 0 0 0.2 0.2 {}
+T {2.4 pF decouples V_GB (1 k source, M_R): the gates' common mode at 2 LO} 1960 -180 0 0 0.2 0.2 {}

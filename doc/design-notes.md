@@ -77,6 +77,52 @@ drawn yet. 'mix tt' means `signoff sim signoff/boumix.toml mix --corner tt` on t
     Open: a longer settle, or a start from the LO's average state, for the corners issue; the figure
     as measured is the one judged.
 
+## Corners and the supply range (issue: corners closed, then the core drawn)
+
+Runs here are schematic runs in scratch folders: 'mix 5x2' is
+`signoff sim signoff/boumix.toml mix --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=1.08,1.32`
+on the state named; the replica trials edited the netlisted bmx_lobuf in a scratch copy before the
+schematic was changed.
+
+17. **TAIL followed VDD (DR-11).** The first replica fed its diode from VDD through R_FD, and its drop
+    R_TG was a ratio of (VDD - V_GB): over 1.08 to 1.32 V at tt, TAIL at the crossing moved 0.18 to
+    0.28 V, so M_GM had 0.004 V of V_DS - V_dsat at tt 1.08 V and -0.035 V at ss_hot 1.08 V (mix 5x2,
+    commit 3aa8017). Fix: the replica is fed from VBN. M_RS (4 um on VBN) sets I_R = 50 uA, a PMOS
+    mirror feeds it to the switch copy M_R, and M_R's source VRT is held by a weak-inversion follower
+    M_F from VBN with its sink M_S2 on VBN: VRT = VBN - V_GS,F, which follows V_ov of M_GM's density.
+    Trials: (a) a triode copy of M_GM under VRT (k = I_R / I_sat = 0.8, 1.4 kohm above it) moved TAIL
+    0.11 V with the supply (the triode edge multiplies the mirror's channel-length error) and spread
+    0.04 V over the corners; (b) the follower with a 20 um M_F held the supply to 0.02 V on VRT but sat
+    0.05 V low; (c) 240 um of M_F at 7.5 uA with 2 um PMOS mirrors: M_GM's margin at 1.08 V is 0.054
+    (ss_cold) to 0.097 V (ff_hot), at 1.32 V 0.080 V or more (mix 5x2, candidate r13 in the scratch
+    copy, then the schematic). TAIL still moves about 0.05 V from 1.08 to 1.32 V at tt: the switches'
+    and M_GM's own V_DS dependence (DIBL at L = 0.13 um, M_GM's r_o, DR-15), which no gate replica holds.
+18. **The switch's margin at the IF trough is short at 1.08 V (headroom_switch), attempts.** With TAIL at
+    its target the conducting switch has V_DS - V_ov = V_IF,trough - TAIL - V_ov,x - A_LO (at the
+    trough), and TAIL came up by 0.05 to 0.08 V at 1.08 V. Attempt 1, the replica alone with 80 um
+    switches: -0.111 V at ss_hot 1.08 V, -0.055 V at tt 1.08 V (mix 5x2, scratch r4). Attempt 2, wider
+    switches for a smaller V_ov at the crossing: 120 um -0.071 V, 160 um -0.039 V, 240 um +0.009 V at
+    ss_hot 1.08 V with the replica of attempt 1 (scratch r5 to r7); the gain rose 0.2 to 0.35 dB (less
+    crossing loss) until 240 um, where TAIL's capacitance takes 0.1 dB back. Attempt 3, the replica
+    raised until M_GM's margin is met at ss_cold (item 17 c): the switch's margin is then 0.020 V (tt),
+    0.041 V (ss_cold), -0.039 V (ss_hot), 0.062 V (ff_cold), -0.017 V (ff_hot) at 1.08 V and at least
+    0.10 V at 1.32 V. Analysis: at ss_hot 1.08 V both margins add up to 0.026 V where 0.10 V is needed.
+    The IF node's swing is 0.16 to 0.19 V peak against the split's 0.10 V: its LO fundamental is 110 mV
+    per side at tt (mix tt 1.08 V, FFT of IFP_C), (4/pi) V_drop f_p / f_LO with f_p near 195 MHz. A
+    lower pole does not buy headroom per dB of gain: headroom over gain goes as
+    (1 + 1.27 f_p / f_LO) sqrt(1 + (f_IF / f_p)^2), flat within 3 % from 150 to 250 MHz. What is left is
+    gm/Id (a wider M_GM needs the bias diode scaled with it, and every VBN mirror with that) or current
+    taken past the switches; neither was tried in this issue. The row stays missed at 1.08 V and is
+    listed in signoff/pending with its best figure.
+19. **IIP3 at 1.08 V and 105 C falls below the -6 dBm design target** (the locked row, -10 dBm, holds):
+    -6.74 dBm at ss_hot and -7.29 dBm at ff_hot with the switches 0.02 to 0.04 V into triode at the
+    trough (iip3 5x2 on the schematic of item 17 c); with the TAIL target 0.02 V lower (M_S2 5.0 um)
+    it is -6.00 and -6.10 dBm, but M_GM's margin at ss_cold falls to 0.036 V. M_GM's margin was kept
+    (the replica's purpose, DR-11); the IIP3 target is recorded as missed at hot 1.08 V.
+20. **Gain at ff_hot 1.08 V is 9.09 dB**, below the 9.5 dB design target that leaves extraction 0.5 dB
+    (the locked cg_corners row, 8 dB, holds): 8.75 dB in the first cut, +0.35 dB from the wider switches.
+    The same gm/Id limit as item 18 applies.
+
 ## Junction areas
 
 No instance gives as, ad, ps or pd: the kit's sg13_lv_nmos subcircuit computes them from W and ng
