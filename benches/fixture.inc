@@ -1,9 +1,12 @@
 * BOUMIX bench fixture, shared by the system benches: supply, reference current, LO drive, IF load
-* and the mixer itself. Each bench adds its own RF source on node rfs (behind 50 ohm into RF).
+* Each bench adds the mixer (xdut, bmx_top or bmx_top_sch) and its own RF source on node rfs (behind 50 ohm into RF).
 * The supply follows the corner: signoff sets vdd.
 vdd vdd 0 {vdd}
 * reference current: 100 uA from the supply into IREF (the bench supplies it, by the specification)
 iref vdd iref 100u
+* the first Newton step at -40 C finds the bias diode off and IREF, VBN and VBG floating ('singular matrix',
+* DR-14): start IREF near the diode's V_GS (0.47 V at tt, 27 C)
+.nodeset v(iref)=0.5
 * LO: 0 dBm per side into 50 ohm, a differential 900 MHz sinusoid. 0.632 V peak open circuit behind
 * 50 ohm delivers 0.316 V peak (1 mW) into the buffer's 50 ohm termination.
 .param flo=900e6 alo=0.6325
@@ -17,5 +20,3 @@ rrf rfs rf 50
 rifl ifp ifn 2k
 cifp ifp 0 0.3p
 cifn ifn 0 0.3p
-* the whole mixer, every block as transistors
-xdut vdd 0 iref rf lop lon ifp ifn bmx_top

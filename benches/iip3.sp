@@ -5,6 +5,8 @@
 * sink_vds_margin (the follower sinks' V_DS - V_dsat, least of both sides over the window, DR-13).
 .include ../netlist/bmx_top.spice
 .include fixture.inc
+* the whole mixer, every block as transistors (the core as drawn, once it is)
+xdut vdd 0 iref rf lop lon ifp ifn bmx_top
 .param prf=-30 f1=1000e6 f2=1010e6
 .param arf={2*sqrt(2*50*1e-3*10**(prf/10))}
 * two tones in series: each alone is -30 dBm available from the 50 ohm source

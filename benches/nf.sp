@@ -8,9 +8,16 @@
 *   CG    = this bench's own conversion gain from the same transient (-30 dBm), S_rs,G the source's noise at G
 *   NF_SSB = 10*log10[(pi^2/4)*F_rf + (N_if + s_x*N_x)/(CG^2*S_rs,G)]          (model/post.py nf)
 * Also h_if_db and if_pole_mhz: the IF node's response at 100 MHz against 1 MHz, every capacitance counted.
+* Bias as it is (DR-15): the .noise analyses run at the DC operating point with the LO at 0 V, where M_GM's I_D
+* (id_op_ma) is below the running average with the LO on (id_avg_ma, this bench's transient, mix's and headroom's
+* condition): TAIL rises when the LO runs and M_GM's r_o passes it on. Both are printed; the noise of the devices
+* is that of the DC point, the gain (nf_cg_db) and the crossing share s_x those of the transient.
+* The core is its schematic (bmx_top_sch): the estimate sorts the noise by device name, which extraction renumbers.
 * Default sparse solver: KLU breaks .noise. The analyses run from the .control block, noise first.
-.include ../netlist/bmx_top.spice
+.include ../netlist/bmx_top_sch.spice
 .include fixture.inc
+* the whole mixer with the core's schematic: this bench probes the core's devices
+xdut vdd 0 iref rf lop lon ifp ifn bmx_top_sch
 .param prf=-30 frf=1e9
 .param arf={2*sqrt(2*50*1e-3*10**(prf/10))}
 vrf rfs 0 dc 0 ac 1 sin(0 {arf} {frf})
@@ -26,12 +33,14 @@ noise v(xdut.ifp_c) vrf dec 1 1e6 1e6 1
 print all > nf_pole_lo.txt
 noise v(xdut.ifp_c) vrf dec 1 100e6 100e6 1
 print all > nf_pole_if.txt
+op
+print @n.xdut.xcore.xgm.xm_gm.nsg13_lv_nmos[ids] > nf_op.txt
 * the transient saves only what the sum needs; the noise analyses above keep every device's share
-save v(ifp) v(ifn) v(xdut.xcore.g) @n.xdut.xcore.xsw.xm_swp.nsg13_lv_nmos[ids] @n.xdut.xcore.xsw.xm_swn.nsg13_lv_nmos[ids]
+save v(ifp) v(ifn) v(xdut.xcore.g) @n.xdut.xcore.xgm.xm_gm.nsg13_lv_nmos[ids] @n.xdut.xcore.xsw.xm_swp.nsg13_lv_nmos[ids] @n.xdut.xcore.xsw.xm_swn.nsg13_lv_nmos[ids]
 tran 5p 80n 0 5p
 set numdgt=15
 set wr_singlescale
 set wr_vecnames
-linearize v(ifp) v(ifn) v(xdut.xcore.g) @n.xdut.xcore.xsw.xm_swp.nsg13_lv_nmos[ids] @n.xdut.xcore.xsw.xm_swn.nsg13_lv_nmos[ids]
-wrdata nf.dat v(ifp) v(ifn) v(xdut.xcore.g) @n.xdut.xcore.xsw.xm_swp.nsg13_lv_nmos[ids] @n.xdut.xcore.xsw.xm_swn.nsg13_lv_nmos[ids]
+linearize v(ifp) v(ifn) v(xdut.xcore.g) @n.xdut.xcore.xgm.xm_gm.nsg13_lv_nmos[ids] @n.xdut.xcore.xsw.xm_swp.nsg13_lv_nmos[ids] @n.xdut.xcore.xsw.xm_swn.nsg13_lv_nmos[ids]
+wrdata nf.dat v(ifp) v(ifn) v(xdut.xcore.g) @n.xdut.xcore.xgm.xm_gm.nsg13_lv_nmos[ids] @n.xdut.xcore.xsw.xm_swp.nsg13_lv_nmos[ids] @n.xdut.xcore.xsw.xm_swn.nsg13_lv_nmos[ids]
 .endc

@@ -45,9 +45,8 @@ def in_window(t, t_start=SETTLE, t_window=WINDOW):
 
 
 def mix():
-    names = ["v(ifp)", "v(ifn)", "v(xdut.ifp_c)", "v(xdut.ifn_c)", "v(xdut.xcore.g)", "v(xdut.xcore.tail)",
-             f"{GM}[ids]", f"{GM}[vds]", f"{GM}[vdss]",
-             f"{SWP}[ids]", f"{SWP}[vds]", f"{SWP}[vgt]", f"{SWN}[ids]", f"{SWN}[vds]", f"{SWN}[vgt]"] + SINK_COLUMNS
+    """The whole mixer, nets only: runs on the drawn core's extracted netlist as on the schematic."""
+    names = ["v(ifp)", "v(ifn)", "v(xdut.ifp_c)", "v(xdut.ifn_c)", "v(xdut.xcore.g)", "v(xdut.xcore.tail)"] + SINK_COLUMNS
     d = table("mix.dat", names)
     t = d["time"]
     v_if = d["v(ifp)"] - d["v(ifn)"]
@@ -56,11 +55,33 @@ def mix():
     say("cg_db", measure.conversion_gain_db(t, v_if, g, F_IF, F_RF, SETTLE, WINDOW))
     say("cg_ifc_db", measure.conversion_gain_db(t, v_ifc, g, F_IF, F_RF, SETTLE, WINDOW))
     w = in_window(t)
+    tail = d["v(xdut.xcore.tail)"][w]
+    say("tail_min", float(tail.min()))
+    say("tail_on", float(tail.max()))
+    say("sink_vds_margin", sink_margin(d, w))
+    ifc = d["v(xdut.ifp_c)"][w]
+    say("ifc_swing", float(np.max(np.abs(ifc - ifc.mean()))))
+    say("ifc_trough", float(ifc.min()))
+    # the IF spectrum's main tones at the buffer output, differential, in mV peak
+    for f, label in ((F_IF, "if"), (F_LO, "lo"), (F_RF, "rf"), (2 * F_LO, "lo2"), (F_LO + F_RF, "sum")):
+        say(f"tone_{label}_{f / 1e6:.0f}mhz_mv", 1e3 * measure.tone(t, v_if, f, SETTLE, WINDOW))
+    # the LO fundamental on the core's IF node, per side (DR-16)
+    say("ifc_lo_mv", 1e3 * measure.tone(t, d["v(xdut.ifp_c)"], F_LO, SETTLE, WINDOW))
+
+
+def headroom():
+    """mix's conditions on the core's schematic: the figures inside the core's devices."""
+    names = ["v(ifp)", "v(ifn)", "v(xdut.ifp_c)", "v(xdut.ifn_c)", "v(xdut.xcore.g)", "v(xdut.xcore.tail)",
+             f"{GM}[ids]", f"{GM}[vds]", f"{GM}[vdss]",
+             f"{SWP}[ids]", f"{SWP}[vds]", f"{SWP}[vgt]", f"{SWN}[ids]", f"{SWN}[vds]", f"{SWN}[vgt]"]
+    d = table("headroom.dat", names)
+    t = d["time"]
+    say("cg_db", measure.conversion_gain_db(t, d["v(ifp)"] - d["v(ifn)"], d["v(xdut.xcore.g)"], F_IF, F_RF, SETTLE, WINDOW))
+    w = in_window(t)
     i_d = d[f"{GM}[ids]"][w]
     say("id_ma", 1e3 * float(np.mean(i_d)))
     tail = d["v(xdut.xcore.tail)"][w]
     say("tail_min", float(tail.min()))
-    say("tail_on", float(tail.max()))
     # M_GM's V_DS - V_dsat, least over the window: at the LO crossings, where TAIL dips
     say("gm_vds_margin", float(np.min(d[f"{GM}[vds]"][w] - d[f"{GM}[vdss]"][w])))
     # the conducting switch (more than half of I_D) at its least V_DS - V_ov: at the IF trough
@@ -69,13 +90,9 @@ def mix():
         on = d[f"{sw}[ids]"][w] > 0.5 * np.mean(i_d)
         margins.append(np.min((d[f"{sw}[vds]"][w] - d[f"{sw}[vgt]"][w])[on]))
     say("sw_vds_ov", float(min(margins)))
-    say("sink_vds_margin", sink_margin(d, w))
     ifc = d["v(xdut.ifp_c)"][w]
     say("ifc_swing", float(np.max(np.abs(ifc - ifc.mean()))))
     say("ifc_trough", float(ifc.min()))
-    # the IF spectrum's main tones at the buffer output, differential, in mV peak
-    for f, label in ((F_IF, "if"), (F_LO, "lo"), (F_RF, "rf"), (2 * F_LO, "lo2"), (F_LO + F_RF, "sum")):
-        say(f"tone_{label}_{f / 1e6:.0f}mhz_mv", 1e3 * measure.tone(t, v_if, f, SETTLE, WINDOW))
 
 
 def iip3():
@@ -100,7 +117,11 @@ def lo_only():
     if v_lo <= 0:
         raise measure.MeasureError("no 900 MHz component on the RF port: the LO does not reach the mixer")
     say("leak_dbm", 10 * math.log10(v_lo ** 2 / (2 * 50) / 1e-3))
-    say("offset_mv", 1e3 * float(np.mean((d["v(ifp)"] - d["v(ifn)"])[w])))
+    v_off = (d["v(ifp)"] - d["v(ifn)"])[w]
+    say("offset_mv", 1e3 * float(np.mean(v_off)))
+    # drift over the window: its second IF period's mean less its first (uniform steps after linearize)
+    half = len(v_off) // 2
+    say("offset_drift_mv", 1e3 * float(np.mean(v_off[half:]) - np.mean(v_off[:half])))
     say("offset_ifc_mv", 1e3 * float(np.mean((d["v(xdut.ifp_c)"] - d["v(xdut.ifn_c)"])[w])))
 
 
@@ -131,7 +152,7 @@ def densities(name):
 
 
 def noise_line(name, key):
-    """One density (V/sqrt(Hz)) of a 'print all' table, by its whole name."""
+    """One value of a table of name = value lines (a noise density in V/sqrt(Hz), or an operating point), by its whole name."""
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
     if not os.path.isfile(path):
         raise measure.MeasureError(f"{path}: no noise table")
@@ -163,7 +184,7 @@ def nf():
     n_lo = sum(v for k, v in at_if.items() if k.startswith(LO_CHAIN[2:]))
     n_if = sum(v for k, v in at_if.items() if not k.startswith(LO_CHAIN + RF_SIDE + BENCH_LOAD))
     sw = [f"{SWP}[ids]", f"{SWN}[ids]"]
-    d = table("nf.dat", ["v(ifp)", "v(ifn)", "v(xdut.xcore.g)"] + sw)
+    d = table("nf.dat", ["v(ifp)", "v(ifn)", "v(xdut.xcore.g)", f"{GM}[ids]"] + sw)
     t = d["time"]
     cg = 10 ** (measure.conversion_gain_db(t, d["v(ifp)"] - d["v(ifn)"], d["v(xdut.xcore.g)"], F_IF, F_RF, SETTLE, WINDOW) / 20)
     w = in_window(t)
@@ -173,6 +194,9 @@ def nf():
     nf_db = measure.nf_ssb_db(f_rf, n_if, s_x, n_x, cg, s_rs_g)
     factor = 10 ** (nf_db / 10)
     say("nf_ssb_db", nf_db)
+    # M_GM's I_D at the noise analyses' DC point (LO at 0 V) beside the running average with the LO on
+    say("id_op_ma", 1e3 * noise_line("nf_op.txt", GM + "[ids]"))
+    say("id_avg_ma", 1e3 * float(np.mean(d[f"{GM}[ids]"][w])))
     say("f_rf_db", 10 * math.log10(f_rf))
     say("n_if", n_if)
     say("s_x", s_x)
@@ -195,7 +219,7 @@ def nf():
     say("if_pole_mhz", F_IF / 1e6 / math.sqrt(1 / h_if ** 2 - 1))
 
 
-BENCHES = {"mix": mix, "iip3": iip3, "lo_only": lo_only, "nf": nf}
+BENCHES = {"mix": mix, "headroom": headroom, "iip3": iip3, "lo_only": lo_only, "nf": nf}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
