@@ -30,6 +30,3 @@ C {lab_pin.sym} 120 -130 0 1 {name=l5 lab=TAIL}
 C {lab_pin.sym} 80 -100 0 0 {name=l6 lab=G}
 C {lab_pin.sym} 120 -70 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 120 -100 0 1 {name=l8 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 300 -100 0 0 {name=C_WG model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 300 -130 0 1 {name=l9 lab=G}
-C {lab_pin.sym} 300 -70 0 1 {name=l10 lab=VSS}

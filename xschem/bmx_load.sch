@@ -29,9 +29,3 @@ C {lab_pin.sym} 100 -70 0 1 {name=l8 lab=OUTN}
 C {sg13g2_pr/cap_cmim.sym} 400 -100 0 0 {name=C_X model=cap_cmim w=22e-6 l=22e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -130 0 1 {name=l13 lab=OUTP}
 C {lab_pin.sym} 400 -70 0 1 {name=l14 lab=OUTN}
-C {sg13g2_pr/cap_cpara.sym} 200 -100 0 0 {name=C_WP model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 200 -130 0 1 {name=l9 lab=OUTP}
-C {lab_pin.sym} 200 -70 0 1 {name=l10 lab=VDD}
-C {sg13g2_pr/cap_cpara.sym} 300 -100 0 0 {name=C_WN model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 300 -130 0 1 {name=l11 lab=OUTN}
-C {lab_pin.sym} 300 -70 0 1 {name=l12 lab=VDD}

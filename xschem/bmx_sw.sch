@@ -27,13 +27,3 @@ C {lab_pin.sym} 120 -130 0 1 {name=l5 lab=OUTN}
 C {lab_pin.sym} 80 -100 0 0 {name=l6 lab=LOGN}
 C {lab_pin.sym} 120 -70 0 1 {name=l7 lab=TAIL}
 C {lab_pin.sym} 120 -100 0 1 {name=l8 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 300 -100 0 0 {name=C_WLOGP model=cparasitic C=20f spiceprefix=X
-* LOGP wire from the LO buffer's C_LO across the core: about 100 um of Metal3 at 0.2 fF/um}
-C {lab_pin.sym} 300 -130 0 1 {name=l9 lab=LOGP}
-C {lab_pin.sym} 300 -70 0 1 {name=l10 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 -100 0 0 {name=C_WLOGN model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 400 -130 0 1 {name=l11 lab=LOGN}
-C {lab_pin.sym} 400 -70 0 1 {name=l12 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 500 -100 0 0 {name=C_WTAIL model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 500 -130 0 1 {name=l13 lab=TAIL}
-C {lab_pin.sym} 500 -70 0 1 {name=l14 lab=VSS}
