@@ -4,7 +4,7 @@ LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 PYTHON   ?= python3
 
-.PHONY: all netlist mix test clean signoff
+.PHONY: all netlist mix test clean signoff layout layout-png core
 all: netlist
 
 netlist: $(NETLISTS)
@@ -26,3 +26,26 @@ test:
 # The main job: the whole mixer at the typical corner, gain, power and the IF spectrum's main tones.
 mix: netlist
 	signoff sim signoff/boumix.toml mix --corner tt
+
+# The drawn core: Magic draws it from the kit's generators (layout/bmx_core.tcl); KLayout then adds
+# EXTBlock over every rppd, which Magic omits. Nothing under build/ is committed.
+MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/layout/bmx_core.gds
+
+build/layout/bmx_core.gds: layout/bmx_core.tcl layout/extblock.py
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bmx_core.tcl > build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "magic wrote no $@"; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
+
+# The layout picture for the datasheet (committed, < 150 kB) and the core's area.
+layout-png: build/layout/bmx_core.gds
+	$(PYTHON_EXE) layout/render.py build/layout/bmx_core.gds doc/bmx_core_layout.png
+
+# The core's own gain on the extracted netlist at the typical corner.
+core: netlist layout
+	signoff sim signoff/bmx_core.toml core --corner tt

@@ -1,0 +1,343 @@
+# bmx_core: the drawn mixer core (bmx_gm, bmx_sw, bmx_load) for IHP SG13G2, from the kit's Magic generators.
+# Run from the project root (make layout):
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/bmx_core.tcl
+# Writes build/layout/bmx_core.gds (EXTBlock over the rppd bodies is added afterwards by layout/extblock.py).
+#
+# Floorplan (x right, y up; um):
+#   top     C_FP | C_X | C_FN (cap_cmim), VDD on TopMetal1 above them
+#   left    C_C (RF on TopMetal1 at the left edge, G on its Metal5 plate), R_B beside it
+#   column  from the bottom: G line (Metal2), M_GM row with end dummies, VSS tap band (the shield between
+#           G and the LO wires), LOGN line, the switch quad A B B A with end dummies, LOGP line, the IF lines
+#           (Metal3), R_L row D A B A B D, VDD bar (Metal2)
+# Straps: source/drain on Metal3 through the generators' Metal2 strips (the gate straps leave no room
+# below Metal3), verticals on Metal4, capacitor plates on Metal5 and TopMetal1.
+
+# ---- sizes: follow xschem/bmx_gm.sch, bmx_sw.sch, bmx_load.sch ----
+set gm_w   4.0    ;# M_GM finger width (260 um / 65)
+set gm_l   0.26   ;# M_GM length: twice the minimum, for the mirror's V_DS error (DR-8)
+set gm_nf  65     ;# M_GM fingers
+set sw_w   5.0    ;# switch finger width (80 um / 16)
+set sw_l   0.13   ;# switch length: minimum, least C_gs on the LO buffer
+set sw_nf  16     ;# fingers per switch, split in two halves for A B B A
+set rl_w   4.0    ;# R_LP, R_LN width
+set rl_l   3.84   ;# R_LP, R_LN length (267 ohm at tt)
+set rl_seg 2      ;# parallel segments per load, interleaved A B A B (netgen adds their widths)
+set rb_w   1.0    ;# R_B
+set rb_l   7.7
+set cc_w   52.0   ;# C_C, square
+set cf_w   28.0   ;# C_FP, C_FN, square
+set cx_w   22.0   ;# C_X, square
+set dum_nf 2      ;# fingers of each end dummy (MOS)
+
+# ---- helpers: a rectangle of one layer, a labelled port, a device at a point ----
+proc r {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+proc pin {name layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+    label $name c $layer
+    port make
+}
+proc dev {gen name x y args} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sg13g2::$gen $name {*}$args
+    select cell $name
+    set b [box values]
+    select clear
+    return $b
+}
+# substrate tap: p+ diffusion with its contact and Metal1
+proc ptap {x1 y1 x2 y2} {
+    r psd $x1 $y1 $x2 $y2
+    r psc [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    r m1 $x1 $y1 $x2 $y2
+}
+# via2 on every listed source/drain strip of a MOS row, under one Metal3 strap from xa to xb
+proc strap {x0 pitch strips y1 y2 xa xb} {
+    foreach i $strips {
+        set xc [expr {$x0 + 0.15 + $i * $pitch}]
+        r via2 [expr {$xc - 0.1}] [expr {$y1 + 0.1}] [expr {$xc + 0.1}] [expr {$y2 - 0.1}]
+    }
+    r m3 $xa $y1 $xb $y2
+}
+proc evens {n} { set l {}; for {set i 0} {$i <= $n} {incr i 2} {lappend l $i}; return $l }
+proc odds  {n} { set l {}; for {set i 1} {$i <= $n} {incr i 2} {lappend l $i}; return $l }
+
+cellname rename (UNNAMED) bmx_core
+
+# ================= capacitor C_C and R_B (left) =================
+# C_C: top plate (TopMetal1) RF, bottom plate (Metal5) G
+set b [dev cap_cmim c_c 0 0 w $cc_w l $cc_w wmax 80 lmax 80]
+set cc_x2 [lindex $b 2]
+set cc_y2 [lindex $b 3]
+# RF: TopMetal1 from the top plate out to the left edge
+pin RF m6 -3 [expr {$cc_y2/2 - 2}] 6 [expr {$cc_y2/2 + 2}]
+
+# ================= right column =================
+set x0 [expr {$cc_x2 + 5.5}]          ;# left edge of the device column
+set tapw 0.6                          ;# width of the tap columns beside the end dummies
+
+# ---- M_GM row: tap | dummy | M_GM | dummy | tap, gates contacted at the bottom (towards G) ----
+set yb_gm 0.0
+set xd1 [expr {$x0 + $tapw + 0.4}]
+set b [dev sg13_lv_nmos gm_dl $xd1 $yb_gm w $gm_w l $gm_l nf $dum_nf guard 0 conn_gates 1 viagate 0 topc 0 botc 1]
+set xd1e [lindex $b 2]
+set gm_top [lindex $b 3]
+set xg [expr {$xd1e + 0.5}]
+set b [dev sg13_lv_nmos m_gm $xg $yb_gm w $gm_w l $gm_l nf $gm_nf guard 0 conn_gates 1 viagate 0 topc 0 botc 1]
+set xge [lindex $b 2]
+set gm_pitch [expr {($xge - $xg - 0.3) / $gm_nf}]
+set xd2 [expr {$xge + 0.5}]
+set b [dev sg13_lv_nmos gm_dr $xd2 $yb_gm w $gm_w l $gm_l nf $dum_nf guard 0 conn_gates 1 viagate 0 topc 0 botc 1]
+set xd2e [lindex $b 2]
+set x1 [expr {$xd2e + 0.4 + $tapw}]   ;# right edge of the device column
+set xm [expr {($x0 + $x1) / 2.0}]     ;# its centre line
+# diffusion centre: the gate contact sits w/2 + 0.125 below it
+set yc_gm [expr {$yb_gm + 0.15 + $gm_w / 2.0 + 0.125}]
+# dummies: all terminals on one Metal1 plate, tied to the taps (VSS)
+r m1 [expr {$x0}] $yb_gm $xd1e $gm_top
+r m1 $xd2 $yb_gm $x1 $gm_top
+ptap $x0 $yb_gm [expr {$x0 + $tapw}] $gm_top
+ptap [expr {$x1 - $tapw}] $yb_gm $x1 $gm_top
+# TAIL on the even strips (upper strap), VSS on the odd strips (lower strap, over the dummies too)
+set gm_ts1 [expr {$yc_gm + 0.3}]
+set gm_ts2 [expr {$yc_gm + 1.6}]
+strap $xg $gm_pitch [evens $gm_nf] $gm_ts1 $gm_ts2 [expr {$xg + 0.05}] [expr {$xge - 0.05}]
+set gm_vs1 [expr {$yc_gm - 1.7}]
+set gm_vs2 [expr {$yc_gm - 0.4}]
+strap $xg $gm_pitch [odds $gm_nf] $gm_vs1 $gm_vs2 $xd1 $xd2e
+strap $xd1 $gm_pitch [evens $dum_nf] $gm_vs1 $gm_vs2 $xd1 $xd1e
+strap $xd2 $gm_pitch [evens $dum_nf] $gm_vs1 $gm_vs2 $xd2 $xd2e
+# G: the gate strap (Metal1) down to the G line on Metal2
+set yg_strap [expr {$yc_gm - $gm_w / 2.0 - 0.125}]
+set g1 [expr {$yg_strap - 1.05}]
+set g2 [expr {$yg_strap - 0.45}]
+r m1 [expr {$xg + 0.2}] $g1 [expr {$xge - 0.2}] [expr {$yg_strap + 0.08}]
+r via1 [expr {$xg + 0.3}] [expr {$g1 + 0.1}] [expr {$xge - 0.3}] [expr {$g2 - 0.1}]
+# ---- R_B between C_C and the column: G at its bottom, VBG at its top ----
+set xrb [expr {$cc_x2 + 2.5}]
+set b [dev rppd r_b $xrb [expr {$g1 - 0.05}] w $rb_w l $rb_l guard 0 bar 0]
+set rb_y2 [lindex $b 3]
+# G line: from M_GM over R_B's lower terminal to a Metal5 tab of C_C
+r m2 [expr {$cc_x2 - 2.0}] $g1 [expr {$xge - 0.2}] $g2
+r m2 $xrb [expr {$g1 - 0.05}] [expr {$xrb + $rb_w}] $g2
+pin G m2 [expr {$xg + 2}] $g1 [expr {$xg + 4}] $g2
+set xs [expr {$cc_x2 - 1.6}]
+r via2 $xs [expr {$g1 + 0.05}] [expr {$xs + 0.5}] [expr {$g2 - 0.05}]
+r m3 [expr {$xs - 0.1}] [expr {$g1}] [expr {$xs + 0.6}] [expr {$g2}]
+r via3 $xs [expr {$g1 + 0.05}] [expr {$xs + 0.5}] [expr {$g2 - 0.05}]
+r m4 [expr {$xs - 0.1}] [expr {$g1}] [expr {$xs + 0.6}] [expr {$g2}]
+r via4 $xs [expr {$g1 + 0.05}] [expr {$xs + 0.5}] [expr {$g2 - 0.05}]
+r m5 [expr {$cc_x2 - 2.5}] [expr {$g1 - 0.1}] [expr {$cc_x2 + 0.0}] 1.0
+# VBG at R_B's top terminal
+pin VBG m2 $xrb [expr {$rb_y2 - 0.3}] [expr {$xrb + $rb_w}] [expr {$rb_y2 + 1.0}]
+
+# ---- VSS tap band: the shield between G (below) and the LO wires (above) ----
+set ys1 [expr {$gm_top + 0.9}]
+set ys2 [expr {$ys1 + 1.6}]
+ptap $x0 $ys1 $x1 [expr {$ys1 + 0.6}]
+r m1 $x0 $ys1 $x1 $ys2
+r via1 [expr {$x0 + 0.2}] [expr {$ys1 + 0.8}] [expr {$x1 - 0.2}] [expr {$ys2 - 0.2}]
+pin VSS m2 $x0 [expr {$ys1 + 0.7}] $x1 $ys2
+# M_GM's tap columns up into the band; its VSS strap up over the dummies to the band
+r m1 $x0 $gm_top [expr {$x0 + $tapw}] $ys1
+r m1 [expr {$x1 - $tapw}] $gm_top $x1 $ys1
+r m3 $xd1 $gm_vs1 $xd1e $ys2
+r m3 $xd2 $gm_vs1 $xd2e $ys2
+r via2 [expr {$xd1 + 0.1}] [expr {$ys1 + 0.85}] [expr {$xd1e - 0.1}] [expr {$ys2 - 0.1}]
+r via2 [expr {$xd2 + 0.1}] [expr {$ys1 + 0.85}] [expr {$xd2e - 0.1}] [expr {$ys2 - 0.1}]
+
+# ---- switch quad: tap | dummy | A1 B1 B2 A2 | dummy | tap; A = M_SWP (gate on top), B = M_SWN (gate below) ----
+set half [expr {$sw_nf / 2}]
+set yc_sw [expr {$ys2 + 0.6 + 0.6 + 0.9 + $sw_w / 2.0 + 0.2}]
+set yb_sw [expr {$yc_sw - $sw_w / 2.0 - 0.275}]   ;# lower edge of a generated switch (both variants)
+# widths first, to centre the quad on the column
+set sww [expr {0.3 + $half * ($sw_l + 0.38)}]
+set dww [expr {0.3 + $dum_nf * ($sw_l + 0.38)}]
+set quad [expr {2 * ($tapw + 0.4 + $dww + 0.5) + 4 * $sww + 3 * 0.5}]
+set q0 [expr {$xm - $quad / 2.0}]
+set xs_tl $q0
+set xs_dl [expr {$q0 + $tapw + 0.4}]
+set b [dev sg13_lv_nmos sw_dl $xs_dl $yb_sw w $sw_w l $sw_l nf $dum_nf guard 0 conn_gates 1 viagate 0 topc 1 botc 0]
+set xs_dle [lindex $b 2]
+set sw_y1 [lindex $b 1]
+set sw_y2 [lindex $b 3]
+set xa1 [expr {$xs_dle + 0.5}]
+set b [dev sg13_lv_nmos sw_a1 $xa1 $yb_sw w $sw_w l $sw_l nf $half guard 0 conn_gates 1 viagate 0 topc 1 botc 0]
+set xa1e [lindex $b 2]
+set sw_pitch [expr {($xa1e - $xa1 - 0.3) / $half}]
+set xb1 [expr {$xa1e + 0.5}]
+set b [dev sg13_lv_nmos sw_b1 $xb1 $yb_sw w $sw_w l $sw_l nf $half guard 0 conn_gates 1 viagate 0 topc 0 botc 1]
+set xb1e [lindex $b 2]
+set sw_y1 [expr {min($sw_y1, [lindex $b 1])}]
+set xb2 [expr {$xb1e + 0.5}]
+set b [dev sg13_lv_nmos sw_b2 $xb2 $yb_sw w $sw_w l $sw_l nf $half guard 0 conn_gates 1 viagate 0 topc 0 botc 1]
+set xb2e [lindex $b 2]
+set xa2 [expr {$xb2e + 0.5}]
+set b [dev sg13_lv_nmos sw_a2 $xa2 $yb_sw w $sw_w l $sw_l nf $half guard 0 conn_gates 1 viagate 0 topc 1 botc 0]
+set xa2e [lindex $b 2]
+set xs_dr [expr {$xa2e + 0.5}]
+set b [dev sg13_lv_nmos sw_dr $xs_dr $yb_sw w $sw_w l $sw_l nf $dum_nf guard 0 conn_gates 1 viagate 0 topc 1 botc 0]
+set xs_dre [lindex $b 2]
+set xs_tr [expr {$xs_dre + 0.4}]
+# dummies and their taps on Metal1, down to the VSS band across the LOGN line
+r m1 $xs_tl $sw_y1 $xs_dle $sw_y2
+r m1 $xs_dr $sw_y1 [expr {$xs_tr + $tapw}] $sw_y2
+ptap $xs_tl $sw_y1 [expr {$xs_tl + $tapw}] $sw_y2
+ptap $xs_tr $sw_y1 [expr {$xs_tr + $tapw}] $sw_y2
+r m1 $xs_tl $ys1 [expr {$xs_tl + $tapw}] $sw_y1
+r m1 $xs_tr $ys1 [expr {$xs_tr + $tapw}] $sw_y1
+# TAIL: even strips of all four halves on one lower Metal3 strap; drains (odd strips) on upper straps,
+# A1 and A2 apart (IFP_C), B1 and B2 as one (IFN_C)
+set sw_ts1 [expr {$yc_sw - 2.2}]
+set sw_ts2 [expr {$yc_sw - 0.6}]
+set sw_ds1 [expr {$yc_sw + 0.4}]
+set sw_ds2 [expr {$yc_sw + 2.0}]
+foreach xi [list $xa1 $xb1 $xb2 $xa2] {
+    strap $xi $sw_pitch [evens $half] $sw_ts1 $sw_ts2 $xa1 $xa2e
+}
+strap $xa1 $sw_pitch [odds $half] $sw_ds1 $sw_ds2 [expr {$xa1 + 0.05}] [expr {$xa1e - 0.05}]
+strap $xa2 $sw_pitch [odds $half] $sw_ds1 $sw_ds2 [expr {$xa2 + 0.05}] [expr {$xa2e - 0.05}]
+strap $xb1 $sw_pitch [odds $half] $sw_ds1 $sw_ds2 [expr {$xb1 + 0.05}] [expr {$xb2e - 0.05}]
+strap $xb2 $sw_pitch [odds $half] $sw_ds1 $sw_ds2 [expr {$xb1 + 0.05}] [expr {$xb2e - 0.05}]
+# TAIL trunk on Metal3 from M_GM's upper strap up to the switches' lower strap, over the VSS band
+set tw 3.0
+r m3 [expr {$xm - $tw / 2}] $gm_ts1 [expr {$xm + $tw / 2}] $sw_ts2
+pin TAIL m3 [expr {$xm - $tw / 2}] [expr {$ys2 + 0.3}] [expr {$xm + $tw / 2}] [expr {$ys2 + 1.0}]
+# LO lines: LOGN below the quad (B gates), LOGP above it (A gates), both out to the column's right edge
+set ygb [expr {$yc_sw - $sw_w / 2.0 - 0.125}]
+set ygt [expr {$yc_sw + $sw_w / 2.0 + 0.125}]
+set ln1 [expr {$ygb - 1.05}]
+set ln2 [expr {$ygb - 0.45}]
+set lp1 [expr {$ygt + 0.45}]
+set lp2 [expr {$ygt + 1.05}]
+foreach {xi xe} [list $xb1 $xb1e $xb2 $xb2e] {
+    r m1 [expr {$xi + 0.2}] $ln1 [expr {$xe - 0.2}] [expr {$ygb + 0.08}]
+    r via1 [expr {$xi + 0.3}] [expr {$ln1 + 0.1}] [expr {$xe - 0.3}] [expr {$ln2 - 0.1}]
+}
+foreach {xi xe} [list $xa1 $xa1e $xa2 $xa2e] {
+    r m1 [expr {$xi + 0.2}] [expr {$ygt - 0.08}] [expr {$xe - 0.2}] $lp2
+    r via1 [expr {$xi + 0.3}] [expr {$lp1 + 0.1}] [expr {$xe - 0.3}] [expr {$lp2 - 0.1}]
+}
+r m2 [expr {$xb1 + 0.2}] $ln1 $x1 $ln2
+r m2 [expr {$xa1 + 0.2}] $lp1 $x1 $lp2
+pin LOGN m2 [expr {$x1 - 1.0}] $ln1 $x1 $ln2
+pin LOGP m2 [expr {$x1 - 1.0}] $lp1 $x1 $lp2
+
+# ---- IF lines (Metal3) and the load row D A B A B D ----
+set ifn1 [expr {$lp2 + 0.8}]
+set ifn2 [expr {$ifn1 + 0.8}]
+set ifp1 [expr {$ifn2 + 0.6}]
+set ifp2 [expr {$ifp1 + 0.8}]
+set seg [expr {$rl_w / $rl_seg}]
+set rgap 1.0
+set nres [expr {2 * $rl_seg + 2}]
+set rrow [expr {$nres * $seg + ($nres - 1) * $rgap}]
+set rx0 [expr {$xm - $rrow / 2.0}]
+set ry0 [expr {$ifp2 + 1.4}]
+set names {}
+set nets {}
+lappend names rl_d0; lappend nets D
+for {set i 0} {$i < $rl_seg} {incr i} {
+    lappend names rl_p$i rl_n$i
+    lappend nets P N
+}
+lappend names rl_d1; lappend nets D
+set k 0
+foreach name $names net $nets {
+    set rx [expr {$rx0 + $k * ($seg + $rgap)}]
+    set b [dev rppd $name $rx $ry0 w $seg l $rl_l guard 0 bar 0]
+    set ry2 [lindex $b 3]
+    # top terminal to the VDD bar on Metal2
+    r m2 $rx [expr {$ry2 - 0.3}] [expr {$rx + $seg}] [expr {$ry2 + 0.8}]
+    if {$net eq "D"} {
+        # end dummy: both terminals on VDD
+        r m2 $rx $ry0 [expr {$rx + $seg}] $ry2
+    } else {
+        if {$net eq "P"} {set t1 $ifp1; set t2 $ifp2} else {set t1 $ifn1; set t2 $ifn2}
+        r m2 $rx $t1 [expr {$rx + $seg}] [expr {$ry0 + 0.3}]
+        r via2 [expr {$rx + 0.1}] [expr {$t1 + 0.1}] [expr {$rx + $seg - 0.1}] [expr {$t2 - 0.1}]
+    }
+    incr k
+}
+set vb1 [expr {$ry2 + 0.3}]
+set vb2 [expr {$vb1 + 1.0}]
+r m2 $rx0 $vb1 [expr {$x1 + 2.5}] $vb2
+r m3 [expr {$x0 + 1.0}] $ifp1 [expr {$xa2e}] $ifp2
+pin IFN_C m3 [expr {$xb1 + 0.5}] $ifn1 [expr {$xb1 + 2.0}] $ifn2
+pin IFP_C m3 [expr {$xa1 + 0.5}] $ifp1 [expr {$xa1 + 2.0}] $ifp2
+# switch drains up to the IF lines on Metal4
+proc riser {xa xb y1 y2 ya yb} {
+    # Metal4 from the strap (y1..y2) to the line (ya..yb), via3 at both ends
+    r m4 $xa $y1 $xb $yb
+    r via3 [expr {$xa + 0.1}] [expr {$y1 + 0.1}] [expr {$xb - 0.1}] [expr {$y2 - 0.1}]
+    r via3 [expr {$xa + 0.1}] [expr {$ya + 0.1}] [expr {$xb - 0.1}] [expr {$yb - 0.1}]
+}
+set a1c [expr {($xa1 + $xa1e) / 2.0}]
+set a2c [expr {($xa2 + $xa2e) / 2.0}]
+riser [expr {$a1c - 1.0}] [expr {$a1c + 1.0}] $sw_ds1 $sw_ds2 $ifp1 $ifp2
+riser [expr {$a2c - 1.0}] [expr {$a2c + 1.0}] $sw_ds1 $sw_ds2 $ifp1 $ifp2
+riser [expr {$xm - 1.0}] [expr {$xm + 1.0}] $sw_ds1 $sw_ds2 $ifn1 $ifn2
+
+# ================= IF capacitors (top row) and VDD =================
+set yc0 [expr {max($cc_y2, $vb2) + 4.0}]
+set gap_px 6.0   ;# C_FP to C_X: room for the IFP tab that carries C_X's top plate down to C_FP's plate
+set gap_xn 3.0   ;# C_X to C_FN: bridged on Metal5 (both IFN_C)
+set fw [expr {$cf_w + 1.2}]
+set xw [expr {$cx_w + 1.2}]
+set xfn [expr {$x1 - $fw}]
+set xcx [expr {$xfn - $gap_xn - $xw}]
+set xfp [expr {$xcx - $gap_px - $fw}]
+dev cap_cmim c_fp $xfp $yc0 w $cf_w l $cf_w
+dev cap_cmim c_x $xcx $yc0 w $cx_w l $cx_w
+dev cap_cmim c_fn $xfn $yc0 w $cf_w l $cf_w
+# IFN_C: C_X's plate joined to C_FN's on Metal5; a tab below C_X lands the IFN riser
+r m5 [expr {$xcx + $xw - 0.5}] [expr {$yc0 + 2.0}] [expr {$xfn + 0.5}] [expr {$yc0 + $xw - 2.0}]
+# IFP_C: a Metal5 tab from C_FP's plate into the gap; C_X's top plate reaches it on TopMetal1
+set tx1 [expr {$xfp + $fw - 0.5}]
+set tx2 [expr {$xcx - 1.2}]
+r m5 $tx1 [expr {$yc0 - 3.0}] $tx2 [expr {$yc0 + 6.0}]
+set vx [expr {$tx2 - 1.5}]
+r via5 $vx [expr {$yc0 + 2.5}] [expr {$vx + 0.8}] [expr {$yc0 + 3.3}]
+r m6 [expr {$vx - 0.4}] [expr {$yc0 + 2.0}] [expr {$xcx + 4.0}] [expr {$yc0 + 3.8}]
+# risers from the IF lines up to the capacitor plates (Metal4, via4 into the Metal5 tabs)
+set ym [expr {$yc0 - 2.2}]
+# IFP: up the column's left side, then left under the tab
+set px [expr {$x0 + 1.0}]
+r via3 [expr {$px + 0.1}] [expr {$ifp1 + 0.1}] [expr {$px + 1.9}] [expr {$ifp2 - 0.1}]
+r m4 $px $ifp1 [expr {$px + 2.0}] [expr {$ym + 0.8}]
+r m4 [expr {$vx - 0.5}] [expr {$ym - 0.8}] [expr {$px + 2.0}] [expr {$ym + 0.8}]
+r via4 [expr {$vx - 0.3}] [expr {$ym - 0.6}] [expr {$vx + 0.7}] [expr {$ym + 0.6}]
+# IFN: from the IFN line straight up to a Metal5 tab below C_X
+set nx [expr {$xcx + $xw / 2.0 + 4.0}]
+r m3 [expr {min($nx, $xa1)}] $ifn1 [expr {$xa2e}] $ifn2
+r via3 [expr {$nx + 0.1}] [expr {$ifn1 + 0.1}] [expr {$nx + 1.9}] [expr {$ifn2 - 0.1}]
+r m4 $nx $ifn1 [expr {$nx + 2.0}] [expr {$ym + 0.8}]
+r m5 [expr {$nx - 0.5}] [expr {$ym - 1.0}] [expr {$nx + 2.5}] [expr {$yc0 + 1.0}]
+r via4 [expr {$nx + 0.1}] [expr {$ym - 0.6}] [expr {$nx + 1.9}] [expr {$ym + 0.6}]
+# VDD: TopMetal1 bar over the row, joined to C_FP's and C_FN's top plates, down the right side to the
+# load's VDD bar (Metal2)
+set yt [expr {$yc0 + $fw + 2.5}]
+set vdx [expr {$x1 + 0.5}]
+r m6 [expr {$xfp + 3.0}] [expr {$yc0 + $fw - 4.0}] [expr {$xfp + 6.0}] [expr {$yt + 1.0}]
+r m6 [expr {$xfn + 3.0}] [expr {$yc0 + $fw - 4.0}] [expr {$xfn + 6.0}] [expr {$yt + 1.0}]
+pin VDD m6 [expr {$xfp + 3.0}] $yt [expr {$vdx + 2.0}] [expr {$yt + 2.0}]
+r via5 [expr {$vdx + 0.6}] [expr {$yt + 0.6}] [expr {$vdx + 1.4}] [expr {$yt + 1.4}]
+r m5 $vdx [expr {$yt + 0.0}] [expr {$vdx + 2.0}] [expr {$yt + 2.0}]
+r via4 [expr {$vdx + 0.3}] [expr {$yt + 0.3}] [expr {$vdx + 1.7}] [expr {$yt + 1.7}]
+r m4 $vdx $vb1 [expr {$vdx + 2.0}] [expr {$yt + 2.0}]
+r via3 [expr {$vdx + 0.1}] [expr {$vb1 + 0.1}] [expr {$vdx + 1.9}] [expr {$vb2 - 0.1}]
+r m3 $vdx $vb1 [expr {$vdx + 2.0}] $vb2
+r via2 [expr {$vdx + 0.1}] [expr {$vb1 + 0.1}] [expr {$vdx + 1.9}] [expr {$vb2 - 0.1}]
+
+# ================= write =================
+select top cell
+drc catchup
+puts "magic_drc_count = [drc count total]"
+file mkdir build/layout/mag
+cd build/layout/mag
+writeall force
+gds write ../bmx_core.gds
+quit -noprompt
