@@ -104,6 +104,22 @@ def lo_only():
     say("offset_ifc_mv", 1e3 * float(np.mean((d["v(xdut.ifp_c)"] - d["v(xdut.ifn_c)"])[w])))
 
 
+def core():
+    """The drawn core alone (benches/core.sp): its gain at its own IF nodes, the row core_cg."""
+    d = table("core.dat", ["v(ifp)", "v(ifn)", "v(ifp_c)", "v(ifn_c)", "v(xcore.g)", "v(xcore.tail)"])
+    t = d["time"]
+    g = d["v(xcore.g)"]
+    say("cg_ifc_db", measure.conversion_gain_db(t, d["v(ifp_c)"] - d["v(ifn_c)"], g, F_IF, F_RF, SETTLE, WINDOW))
+    say("cg_db", measure.conversion_gain_db(t, d["v(ifp)"] - d["v(ifn)"], g, F_IF, F_RF, SETTLE, WINDOW))
+    w = in_window(t)
+    tail = d["v(xcore.tail)"][w]
+    say("tail_min", float(tail.min()))
+    say("tail_on", float(tail.max()))
+    ifc = d["v(ifp_c)"][w]
+    say("ifc_swing", float(np.max(np.abs(ifc - ifc.mean()))))
+    say("ifc_trough", float(ifc.min()))
+
+
 def densities(name):
     """{device: output noise density squared (V^2/Hz)} from ngspice's 'print all' after a one-point .noise
     with a summary, keeping each device's total (its parts, named total_part, are dropped), and the total."""
@@ -195,7 +211,7 @@ def nf():
     say("if_pole_mhz", F_IF / 1e6 / math.sqrt(1 / h_if ** 2 - 1))
 
 
-BENCHES = {"mix": mix, "iip3": iip3, "lo_only": lo_only, "nf": nf}
+BENCHES = {"mix": mix, "iip3": iip3, "lo_only": lo_only, "nf": nf, "core": core}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
