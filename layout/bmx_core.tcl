@@ -4,7 +4,7 @@
 # Writes build/layout/bmx_core.gds (EXTBlock over the rppd bodies is added afterwards by layout/extblock.py).
 #
 # Floorplan (x right, y up; um):
-#   top     C_FP | C_X | C_FN (cap_cmim), VDD on TopMetal1 above them
+#   top     C_FP | C_X | C_FN (cap_cmim) right above the loads, VDD on TopMetal1 above them
 #   left    C_C (RF on TopMetal1 at the left edge, G on its Metal5 plate), R_B beside it
 #   column  from the bottom: G line (Metal2), M_GM row with end dummies, VSS tap band (the shield between
 #           G and the LO wires), LOGN line, the switch quad A B B A with end dummies, LOGP line, the IF lines
@@ -263,9 +263,8 @@ foreach name $names net $nets {
     incr k
 }
 set vb1 [expr {$ry2 + 0.3}]
-set vb2 [expr {$vb1 + 1.0}]
-r m2 $rx0 $vb1 [expr {$x1 + 2.5}] $vb2
-r m3 [expr {$x0 + 1.0}] $ifp1 [expr {$xa2e}] $ifp2
+set vb2 [expr {$vb1 + 1.6}]
+r m3 [expr {$x0 + 1.0}] $ifp1 [expr {$xa2e}] $ifp2   ;# IFN line: drawn with the capacitors' risers
 pin IFN_C m3 [expr {$xb1 + 0.5}] $ifn1 [expr {$xb1 + 2.0}] $ifn2
 pin IFP_C m3 [expr {$xa1 + 0.5}] $ifp1 [expr {$xa1 + 2.0}] $ifp2
 # switch drains up to the IF lines on Metal4
@@ -281,56 +280,56 @@ riser [expr {$a1c - 1.0}] [expr {$a1c + 1.0}] $sw_ds1 $sw_ds2 $ifp1 $ifp2
 riser [expr {$a2c - 1.0}] [expr {$a2c + 1.0}] $sw_ds1 $sw_ds2 $ifp1 $ifp2
 riser [expr {$xm - 1.0}] [expr {$xm + 1.0}] $sw_ds1 $sw_ds2 $ifn1 $ifn2
 
-# ================= IF capacitors (top row) and VDD =================
-set yc0 [expr {max($cc_y2, $vb2) + 4.0}]
+# ================= IF capacitors beside the loads, and VDD =================
+set yc0 [expr {$vb2 + 3.5}]
 set gap_px 6.0   ;# C_FP to C_X: room for the IFP tab that carries C_X's top plate down to C_FP's plate
-set gap_xn 3.0   ;# C_X to C_FN: bridged on Metal5 (both IFN_C)
+set gap_xn 3.0   ;# C_X to C_FN: bridged on Metal5 (both IFN_C); TopMetal1 plates 1.64 um apart at least
 set fw [expr {$cf_w + 1.2}]
 set xw [expr {$cx_w + 1.2}]
-set xfn [expr {$x1 - $fw}]
-set xcx [expr {$xfn - $gap_xn - $xw}]
-set xfp [expr {$xcx - $gap_px - $fw}]
+set xfp $x0
+set xcx [expr {$xfp + $fw + $gap_px}]
+set xfn [expr {$xcx + $xw + $gap_xn}]
 dev cap_cmim c_fp $xfp $yc0 w $cf_w l $cf_w
 dev cap_cmim c_x $xcx $yc0 w $cx_w l $cx_w
 dev cap_cmim c_fn $xfn $yc0 w $cf_w l $cf_w
-# IFN_C: C_X's plate joined to C_FN's on Metal5; a tab below C_X lands the IFN riser
+# IFN_C: C_X's plate joined to C_FN's on Metal5
 r m5 [expr {$xcx + $xw - 0.5}] [expr {$yc0 + 2.0}] [expr {$xfn + 0.5}] [expr {$yc0 + $xw - 2.0}]
 # IFP_C: a Metal5 tab from C_FP's plate into the gap; C_X's top plate reaches it on TopMetal1
 set tx1 [expr {$xfp + $fw - 0.5}]
 set tx2 [expr {$xcx - 1.2}]
-r m5 $tx1 [expr {$yc0 - 3.0}] $tx2 [expr {$yc0 + 6.0}]
+r m5 $tx1 [expr {$yc0 + 1.0}] $tx2 [expr {$yc0 + 6.0}]
 set vx [expr {$tx2 - 1.5}]
 r via5 $vx [expr {$yc0 + 2.5}] [expr {$vx + 0.8}] [expr {$yc0 + 3.3}]
 r m6 [expr {$vx - 0.4}] [expr {$yc0 + 2.0}] [expr {$xcx + 4.0}] [expr {$yc0 + 3.8}]
-# risers from the IF lines up to the capacitor plates (Metal4, via4 into the Metal5 tabs)
-set ym [expr {$yc0 - 2.2}]
-# IFP: up the column's left side, then left under the tab
+# risers from the IF lines (Metal4) into Metal5 tabs below C_FP (IFP) and C_X (IFN)
+proc plate_riser {x y1 y2 ym yc0} {
+    r via3 [expr {$x + 0.1}] [expr {$y1 + 0.1}] [expr {$x + 1.9}] [expr {$y2 - 0.1}]
+    r m4 $x $y1 [expr {$x + 2.0}] [expr {$ym + 0.7}]
+    r via4 [expr {$x + 0.1}] [expr {$ym - 0.6}] [expr {$x + 1.9}] [expr {$ym + 0.6}]
+    r m5 [expr {$x - 0.5}] [expr {$ym - 0.9}] [expr {$x + 2.5}] [expr {$yc0 + 1.0}]
+}
+set ym [expr {$yc0 - 1.6}]
 set px [expr {$x0 + 1.0}]
-r via3 [expr {$px + 0.1}] [expr {$ifp1 + 0.1}] [expr {$px + 1.9}] [expr {$ifp2 - 0.1}]
-r m4 $px $ifp1 [expr {$px + 2.0}] [expr {$ym + 0.8}]
-r m4 [expr {$vx - 0.5}] [expr {$ym - 0.8}] [expr {$px + 2.0}] [expr {$ym + 0.8}]
-r via4 [expr {$vx - 0.3}] [expr {$ym - 0.6}] [expr {$vx + 0.7}] [expr {$ym + 0.6}]
-# IFN: from the IFN line straight up to a Metal5 tab below C_X
-set nx [expr {$xcx + $xw / 2.0 + 4.0}]
-r m3 [expr {min($nx, $xa1)}] $ifn1 [expr {$xa2e}] $ifn2
-r via3 [expr {$nx + 0.1}] [expr {$ifn1 + 0.1}] [expr {$nx + 1.9}] [expr {$ifn2 - 0.1}]
-r m4 $nx $ifn1 [expr {$nx + 2.0}] [expr {$ym + 0.8}]
-r m5 [expr {$nx - 0.5}] [expr {$ym - 1.0}] [expr {$nx + 2.5}] [expr {$yc0 + 1.0}]
-r via4 [expr {$nx + 0.1}] [expr {$ym - 0.6}] [expr {$nx + 1.9}] [expr {$ym + 0.6}]
-# VDD: TopMetal1 bar over the row, joined to C_FP's and C_FN's top plates, down the right side to the
-# load's VDD bar (Metal2)
+set nx [expr {$xcx + 2.0}]
+r m3 $xa1 $ifn1 [expr {max($xa2e, $nx + 2.0)}] $ifn2
+plate_riser $px $ifp1 $ifp2 $ym $yc0
+plate_riser $nx $ifn1 $ifn2 $ym $yc0
+# VDD: TopMetal1 bar over the row, joined to C_FP's and C_FN's top plates, dropped between C_C and C_FP
+# to the load's VDD bar (Metal2 and Metal3)
 set yt [expr {$yc0 + $fw + 2.5}]
-set vdx [expr {$x1 + 0.5}]
+set vdx [expr {$cc_x2 + 1.3}]
+set vdw 3.0
 r m6 [expr {$xfp + 3.0}] [expr {$yc0 + $fw - 4.0}] [expr {$xfp + 6.0}] [expr {$yt + 1.0}]
 r m6 [expr {$xfn + 3.0}] [expr {$yc0 + $fw - 4.0}] [expr {$xfn + 6.0}] [expr {$yt + 1.0}]
-pin VDD m6 [expr {$xfp + 3.0}] $yt [expr {$vdx + 2.0}] [expr {$yt + 2.0}]
-r via5 [expr {$vdx + 0.6}] [expr {$yt + 0.6}] [expr {$vdx + 1.4}] [expr {$yt + 1.4}]
-r m5 $vdx [expr {$yt + 0.0}] [expr {$vdx + 2.0}] [expr {$yt + 2.0}]
-r via4 [expr {$vdx + 0.3}] [expr {$yt + 0.3}] [expr {$vdx + 1.7}] [expr {$yt + 1.7}]
-r m4 $vdx $vb1 [expr {$vdx + 2.0}] [expr {$yt + 2.0}]
-r via3 [expr {$vdx + 0.1}] [expr {$vb1 + 0.1}] [expr {$vdx + 1.9}] [expr {$vb2 - 0.1}]
-r m3 $vdx $vb1 [expr {$vdx + 2.0}] $vb2
-r via2 [expr {$vdx + 0.1}] [expr {$vb1 + 0.1}] [expr {$vdx + 1.9}] [expr {$vb2 - 0.1}]
+pin VDD m6 $vdx $yt [expr {$xfn + 6.0}] [expr {$yt + 2.0}]
+r m5 $vdx $yt [expr {$vdx + $vdw}] [expr {$yt + 2.0}]
+r via5 [expr {$vdx + 0.4}] [expr {$yt + 0.6}] [expr {$vdx + $vdw - 0.4}] [expr {$yt + 1.4}]
+r via4 [expr {$vdx + 0.3}] [expr {$yt + 0.3}] [expr {$vdx + $vdw - 0.3}] [expr {$yt + 1.7}]
+r m4 $vdx $vb1 [expr {$vdx + $vdw}] [expr {$yt + 2.0}]
+r via3 [expr {$vdx + 0.1}] [expr {$vb1 + 0.1}] [expr {$vdx + $vdw - 0.1}] [expr {$vb2 - 0.1}]
+r m3 $vdx $vb1 [expr {$rx0 + $rrow}] $vb2
+r m2 $vdx $vb1 [expr {$rx0 + $rrow}] $vb2
+r via2 [expr {$vdx + 0.1}] [expr {$vb1 + 0.1}] [expr {$rx0 + $rrow - 0.1}] [expr {$vb2 - 0.1}]
 
 # ================= write =================
 select top cell
