@@ -12,7 +12,7 @@ fingers against the diode's 2, not 60: I_D = 2.98 mA at tt (mix), 2.68 to 3.31 m
 +-5 % budget (design notes). Bulk and source at VSS.
 C_C: 52 x 52 um cap_cmim, 4.1 pF: 39 ohm at 1 GHz in series with the gate, small against the gate network.
 R_B: rppd 1 x 7.7 um, 2 kohm: the gate's DC path to VBG; far above the 50 ohm source, so its noise at G stays small
-and the 50 ohm source's open-circuit voltage reaches G. G carries a wire-load estimate until the core is drawn.
+and the 50 ohm source's open-circuit voltage reaches G. G's wiring comes from the drawn core's extraction (layout/bmx_core.tcl).
 Junction areas: the kit's subcircuit computes as/ad/ps/pd from W and ng when none are given.} -400 -340 0 0 0.2 0.2 {}
 C {ipin.sym} -380 -160 0 0 {name=p1 lab=RF}
 C {iopin.sym} -380 -130 0 0 {name=p2 lab=G}

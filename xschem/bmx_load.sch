@@ -9,8 +9,8 @@ T {R_L: rppd 4 x 3.84 um, 267 ohm at tt: V_drop = I_D/2 * R_L = 0.40 V at 1.5 mA
 C_F: cap_cmim per side to VDD, 38 x 38 um (2.17 pF): with the switch drain, the follower's input (0.18 pF) and the
 wire, the IF node's single-pole equivalent is 251 MHz, -0.64 dB at 100 MHz at tt (nf; 220 MHz at the slow corners),
 which takes LO, 2 LO and the RF feedthrough down, common mode and differential alike (DR-3). To VDD, not across, so common mode is filtered too.
-IFP_C and IFN_C carry wire-load estimates until the core is drawn. The block has no VSS port (architecture), so
-the rppd bodies and the wire-load estimates return to VDD, an AC ground like VSS; drawn, they sit on the core's substrate.} -400 -340 0 0 0.2 0.2 {}
+IFP_C and IFN_C wiring comes from the drawn core's extraction. The block has no VSS port (architecture), so
+the rppd bodies return to VDD, an AC ground like VSS; drawn, they sit on the core's substrate (VSS).} -400 -340 0 0 0.2 0.2 {}
 C {iopin.sym} -380 -160 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -380 -130 0 0 {name=p2 lab=OUTP}
 C {iopin.sym} -380 -100 0 0 {name=p3 lab=OUTN}

@@ -10,7 +10,7 @@ moderate inversion, V_ov small for the headroom. Its 10-90 % steering window is 
 (LO buffer block check), against 0.23 V a side of drive: the crossing share is 0.17 there, above its 15 % budget.
 Minimum L: least C_gs on the LO buffer and the fastest crossing. Bulk at VSS (TAIL is 0.23 V up at tt).
 Junction areas: the kit's subcircuit computes as/ad/ps/pd from W and ng when none are given.
-Wire-load estimates (cparasitic) on LOGP, LOGN and TAIL until the core is drawn.} -400 -300 0 0 0.2 0.2 {}
+LOGP, LOGN and TAIL wiring comes from the drawn core's extraction (layout/bmx_core.tcl).} -400 -300 0 0 0.2 0.2 {}
 C {iopin.sym} -380 -160 0 0 {name=p1 lab=OUTP}
 C {iopin.sym} -380 -130 0 0 {name=p2 lab=OUTN}
 C {ipin.sym} -380 -100 0 0 {name=p3 lab=LOGP}
