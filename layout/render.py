@@ -1,8 +1,9 @@
 """Render the drawn core to a PNG and print its area.
 
 Usage: $PYTHON_EXE layout/render.py build/layout/bmx_core.gds doc/bmx_core_layout.png
-Reads the GDS that `make layout` writes, draws it with the kit's layer colours (sg13g2.lyp)
-and prints the top cell's bounding box as width, height and area in um.
+Reads the GDS that `make layout` writes, draws it with the kit's layer colours (sg13g2.lyp), the top
+cell's labels written on it, into the PNG and a second one zoomed on the transistors and loads
+(..._devices.png), and prints the top cell's bounding box as width, height and area in um.
 """
 import os
 import sys
@@ -22,24 +23,49 @@ print(f"width_um = {box.width():.2f}")
 print(f"height_um = {box.height():.2f}")
 print(f"area_um2 = {box.width() * box.height():.0f}")
 
+# The top cell's labels (the ports and the probed nets) on a layer of their own, so that only they are
+# written on the picture; the generators' terminal labels inside the devices stay hidden.
+names = layout.layer(255, 0)
+for li in layout.layer_indexes():
+    if li != names:
+        for shape in top.shapes(li).each(db.Shapes.STexts):
+            top.shapes(names).insert(shape.text)
+layout.write(png + ".tmp.gds")
+
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.set_config("text-visible", "false")
-view.set_config("text-font", "1")
-view.set_config("default-text-size", "1.2")
-view.load_layout(gds, True)
+view.set_config("text-visible", "true")
+view.set_config("text-font", "0")
+view.set_config("default-text-size", "2.5")
+view.load_layout(png + ".tmp.gds", True)
 view.load_layer_props(lyp)
+props = lay.LayerPropertiesNode()
+props.source = "255/0"
+props.frame_color = props.fill_color = 0x000000
+props.dither_pattern = 1
+view.insert_layer(view.end_layers(), props)
 view.max_hier()
 # Only the drawing layers that show the structure: implants, markers and fill layers are hidden.
 keep = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (19, 0), (29, 0), (30, 0), (50, 0),
-        (36, 0), (126, 0), (8, 25), (10, 25), (30, 25), (50, 25), (67, 25), (126, 25),
-        (66, 0), (49, 0), (67, 0), (111, 0), (128, 0), (8, 2), (10, 2), (30, 2), (50, 2), (67, 2), (126, 2)}
+        (36, 0), (126, 0),
+        (66, 0), (49, 0), (67, 0), (111, 0), (128, 0), (255, 0)}
 it = view.begin_layers()
 while not it.at_end():
     node = it.current()
     node.visible = (node.source_layer, node.source_datatype) in keep
     it.next()
 view.zoom_fit()
-view.save_image(png, 1200, int(1200 * box.height() / max(box.width(), 1e-9)) + 20)
+view.save_image(png, 1600, int(1600 * box.height() / max(box.width(), 1e-9)) + 20)
 print(f"png = {png} ({os.path.getsize(png)} bytes)")
+# A second picture, zoomed on the transistors and the loads (every MOS and rppd instance).
+devices = db.DBox()
+for inst in top.each_inst():
+    if inst.cell.name.startswith(("sg13_lv_nmos", "rppd")):
+        devices += inst.dbbox()
+devices = devices.enlarged(2.0, 2.0)
+detail = png.replace(".png", "_devices.png")
+view.zoom_box(devices)
+view.save_image(detail, 1400, int(1400 * devices.height() / devices.width()))
+print(f"png = {detail} ({os.path.getsize(detail)} bytes)")
+os.remove(png + ".tmp.gds")
