@@ -24,6 +24,7 @@ set rl_l   3.84   ;# R_LP, R_LN length (267 ohm at tt)
 set rl_seg 2      ;# parallel segments per load, interleaved A B A B (netgen adds their widths)
 set rb_w   1.0    ;# R_B
 set rb_l   7.7
+# cap_cmim: the generator clamps w and l to 30 um unless wmax/lmax are raised (every call below raises them)
 set cc_w   52.0   ;# C_C, square
 set cf_w   28.0   ;# C_FP, C_FN, square
 set cx_w   22.0   ;# C_X, square
@@ -289,9 +290,9 @@ set xw [expr {$cx_w + 1.2}]
 set xfp $x0
 set xcx [expr {$xfp + $fw + $gap_px}]
 set xfn [expr {$xcx + $xw + $gap_xn}]
-dev cap_cmim c_fp $xfp $yc0 w $cf_w l $cf_w
-dev cap_cmim c_x $xcx $yc0 w $cx_w l $cx_w
-dev cap_cmim c_fn $xfn $yc0 w $cf_w l $cf_w
+dev cap_cmim c_fp $xfp $yc0 w $cf_w l $cf_w wmax 80 lmax 80
+dev cap_cmim c_x $xcx $yc0 w $cx_w l $cx_w wmax 80 lmax 80
+dev cap_cmim c_fn $xfn $yc0 w $cf_w l $cf_w wmax 80 lmax 80
 # IFN_C: C_X's plate joined to C_FN's on Metal5
 r m5 [expr {$xcx + $xw - 0.5}] [expr {$yc0 + 2.0}] [expr {$xfn + 0.5}] [expr {$yc0 + $xw - 2.0}]
 # IFP_C: a Metal5 tab from C_FP's plate into the gap; C_X's top plate reaches it on TopMetal1
