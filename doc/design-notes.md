@@ -97,3 +97,73 @@ By hand, with the source impedance Z_s = 50 ohm + 1/(j w C_C) (C_C = 4.1 pF, 39 
   value expected of a short channel in moderate inversion (gm/Id = 11).
 The resistor part agrees to 2 %; the transistor part fixes gamma at a plausible value, so the
 bench's per-device sum (and rppd's noise, which is present: R_L and R_B both show) is trusted.
+
+## Layout (issue 6, Part B: the drawn core)
+
+`bmx_core` (bmx_gm, bmx_sw, bmx_load) is drawn by one Magic script, `layout/bmx_core.tcl`, from the
+kit's generators, every size a Tcl variable at its top; `make layout` writes build/layout/bmx_core.gds
+and adds EXTBlock (111/0) over each rppd with `layout/extblock.py` (KLayout's Python module);
+`make layout-png` renders doc/bmx_core_layout.png and doc/bmx_core_layout_devices.png and prints the area.
+The estimated wire loads (C_WG, C_WLOGP, C_WLOGN, C_WTAIL, C_WP, C_WN) are gone from the three leaves;
+bmx_sf keeps its C_WG. The configuration is `signoff/bmx_core.toml` (kind analog, including the locked
+`signoff/bmx_core.limits.toml`); its bench `benches/core.sp` drives the core as the whole mixer does
+(bmx_bias, bmx_lobuf and the two bmx_sf followers as schematics around it, the fixture's sources and
+IF load) and prints cg_ifc_db (`model/post.py core`).
+
+Floorplan: C_C at the left (RF on TopMetal1 at the left edge, G on its Metal5 plate); R_B beside it; a
+device column with, from the bottom, the G line (Metal2), M_GM (65 fingers, a 2-finger dummy and a tap at
+each end, gates contacted at the bottom), the VSS tap band (substrate tap, Metal1 and Metal2 across the
+column: the shield between G and the LO wires), LOGN, the switch quad A1 B1 B2 A2 (A = M_SWP gate on
+top, B = M_SWN gate below, 8 fingers each, 2-finger dummies and taps at the ends, all sources on one
+TAIL strap), LOGP, the IF lines (Metal3), the loads D P N P N D (two 2 um segments per side, end dummies on
+VDD) and their VDD bar (Metal2 and Metal3); C_FP | C_X | C_FN right above the loads, VDD on TopMetal1
+over them. Source and drain straps on Metal3, risers on Metal4. 152.3 x 64.9 um, 9877 um^2
+(`make layout-png`; signoff's figure bmx_core.area_um2 = 9877.4).
+
+### Layout failures met
+L1. **cap_cmim would have been drawn 30 um, not 52 um.** The Magic generator clamps w and l to its
+    wmax/lmax defaults (30 um) and only warns on stderr: a probe of `gencell sg13g2::cap_cmim cc w 52 l 52`
+    gave a 31.2 um box. Fix: every capacitor call passes `wmax 80 lmax 80` (C_C is 52 um, and C_F was
+    38 um before the current retune); the kit's KLayout deck has no maximum MIM size and passes, and
+    LVS compares MIM area and perimeter within 1 % if a clamp ever comes back.
+L2. **The MOS generator labels only nf of the nf + 1 source/drain strips** (nf = 8 gives D0 to S7; no
+    D8, so `findlabel` of the last strip fails). Fix: the straps place each via2 at
+    x0 + 0.15 + i * pitch, the pitch read from the generated cell's width, not from labels.
+L3. **First floorplan: IF capacitors far from the loads, VDD through about 6 ohm** (commit e24ee6c).
+    The capacitor row sat above C_C's top, 25 um over the loads: the IFP riser ran over C_C's plate
+    (G), and VDD came down a 62 um, 2 um Metal4 strap at the right edge and then 35 um of 1 um
+    Metal2 (88 mohm/sq in Magic's extraction rules: about 6 ohm, 17 mV at the core's 3 mA, taken from
+    the switches' headroom and not seen by a capacitance-only extraction); 10331 um^2. Fix: the row
+    right above the loads (risers of a few um, none over C_C), VDD dropped beside C_FP on a 3 um
+    Metal4 strap onto a 1.6 um Metal2 and Metal3 bar (about 2 ohm, 6 mV); 9877 um^2. The gain did
+    not move (12.569 against 12.572 dB at tt, 1.08 V, extracted).
+
+### Results
+`make netlist layout`, then `signoff run signoff/bmx_core.toml -j 2` (2 min): **SIGNOFF PASS**
+- drc: 0 errors in the kit's KLayout deck (density rules run only on cells with density = true,
+  antenna rules not run: signoff's notes).
+- lvs: the netlists match (netgen, parallel devices merged, shorted dummies dropped): M_GM 260/0.26,
+  M_SWP and M_SWN 80/0.13 each, R_LP and R_LN 4/3.84 (two 2 um segments each), R_B, C_C, C_FP, C_FN, C_X.
+- pex (capacitance only): 289 fF of wiring (bmx_core.wiring_fF). By net, summed from the Cw* of the
+  extracted netlist: TAIL 132 fF (65 to VSS, 28 each to IFP_C and IFN_C: the switches' drain and
+  source straps side by side on Metal3), G 62 fF (50 to VSS), IFP_C 58 fF, IFN_C 58 fF, VDD 36 fF,
+  RF 12 fF, LOGP 9 fF, LOGN 9 fF, VBG 0.4 fF. The removed estimates were 15 fF (G, TAIL) and 20 fF
+  (LOGP, LOGN, IFP_C, IFN_C): TAIL and the IF nodes carry more than estimated, the LO wires less.
+- faults: `tests/faults/core_drain_via_slip.patch` (A2's drain strap drawn without its via2) is
+  caught by lvs: 'sg13_lv_nmos: 7 in the layout, 3 in the schematic ... unmatched nets of the layout'.
+- spec core_cg (cg_ifc_db, >= 8 dB), extracted core against its schematic (the leaves without wire
+  loads, `signoff sim signoff/bmx_core.toml core -j 2 --schematic`), in dB:
+
+| corner | extracted 1.08 V | extracted 1.32 V | schematic 1.08 V | schematic 1.32 V |
+|---|---|---|---|---|
+| tt | 12.57 | 13.39 | 12.57 | 13.37 |
+| ss_cold | 14.03 | 14.81 | 14.04 | 14.79 |
+| ss_hot | 11.15 | 12.14 | 11.20 | 12.15 |
+| ff_cold | 13.48 | 14.22 | 13.44 | 14.17 |
+| ff_hot | **10.48** | 11.41 | 10.48 | 11.40 |
+
+  Least 10.48 dB at ff_hot, 1.08 V: met with 2.5 dB to spare. Extraction moves the core's gain by
+  -0.05 to +0.05 dB: the IF nodes' 58 fF of wiring is about 2 % of their capacitance (C_FP or C_FN
+  1.18 pF, C_X 0.73 pF across), far inside the 0.5 dB allowance of DR-6. The same run prints the
+  gain at the followers' outputs (cg_db, 8.80 dB at ff_hot, 1.08 V, extracted core): that row
+  (cg_corners) stays judged in boumix, where the lead wires the extracted core in.
