@@ -9,8 +9,8 @@ T {R_L: rppd 4 x 3.84 um, 267 ohm at tt: V_drop = I_D/2 * R_L = 0.40 V at 1.5 mA
 C_F: cap_cmim per side to VDD, 38 x 38 um (2.17 pF): with the switch drain, the follower's input (0.18 pF) and the
 wire, the IF node's single-pole equivalent is 251 MHz, -0.64 dB at 100 MHz at tt (nf; 220 MHz at the slow corners),
 which takes LO, 2 LO and the RF feedthrough down, common mode and differential alike (DR-3). To VDD, not across, so common mode is filtered too.
-IFP_C and IFN_C carry wire-load estimates until the core is drawn. The block has no VSS port (architecture), so
-the rppd bodies and the wire-load estimates return to VDD, an AC ground like VSS; drawn, they sit on the core's substrate.} -400 -340 0 0 0.2 0.2 {}
+IFP_C and IFN_C wiring comes from the drawn core's extraction. The block has no VSS port (architecture), so
+the rppd bodies return to VDD, an AC ground like VSS; drawn, they sit on the core's substrate (VSS).} -400 -340 0 0 0.2 0.2 {}
 C {iopin.sym} -380 -160 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -380 -130 0 0 {name=p2 lab=OUTP}
 C {iopin.sym} -380 -100 0 0 {name=p3 lab=OUTN}
@@ -29,9 +29,3 @@ C {lab_pin.sym} 100 -70 0 1 {name=l8 lab=OUTN}
 C {sg13g2_pr/cap_cmim.sym} 400 -100 0 0 {name=C_X model=cap_cmim w=22e-6 l=22e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -130 0 1 {name=l13 lab=OUTP}
 C {lab_pin.sym} 400 -70 0 1 {name=l14 lab=OUTN}
-C {sg13g2_pr/cap_cpara.sym} 200 -100 0 0 {name=C_WP model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 200 -130 0 1 {name=l9 lab=OUTP}
-C {lab_pin.sym} 200 -70 0 1 {name=l10 lab=VDD}
-C {sg13g2_pr/cap_cpara.sym} 300 -100 0 0 {name=C_WN model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 300 -130 0 1 {name=l11 lab=OUTN}
-C {lab_pin.sym} 300 -70 0 1 {name=l12 lab=VDD}

@@ -10,7 +10,7 @@ inversion, so V_ov at the crossing is small and the conducting switch keeps V_DS
 (widened from 80 um for that headroom at 1.08 V, DR-11: design notes; the gain rose 0.3 dB with it).
 Minimum L: least C_gs on the LO buffer and the fastest crossing. Bulk at VSS (TAIL is 0.23 V up at tt).
 Junction areas: the kit's subcircuit computes as/ad/ps/pd from W and ng when none are given.
-Wire-load estimates (cparasitic) on LOGP, LOGN and TAIL until the core is drawn.} -400 -300 0 0 0.2 0.2 {}
+LOGP, LOGN and TAIL wiring comes from the drawn core's extraction (layout/bmx_core.tcl).} -400 -300 0 0 0.2 0.2 {}
 C {iopin.sym} -380 -160 0 0 {name=p1 lab=OUTP}
 C {iopin.sym} -380 -130 0 0 {name=p2 lab=OUTN}
 C {ipin.sym} -380 -100 0 0 {name=p3 lab=LOGP}
@@ -27,13 +27,3 @@ C {lab_pin.sym} 120 -130 0 1 {name=l5 lab=OUTN}
 C {lab_pin.sym} 80 -100 0 0 {name=l6 lab=LOGN}
 C {lab_pin.sym} 120 -70 0 1 {name=l7 lab=TAIL}
 C {lab_pin.sym} 120 -100 0 1 {name=l8 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 300 -100 0 0 {name=C_WLOGP model=cparasitic C=20f spiceprefix=X
-* LOGP wire from the LO buffer's C_LO across the core: about 100 um of Metal3 at 0.2 fF/um}
-C {lab_pin.sym} 300 -130 0 1 {name=l9 lab=LOGP}
-C {lab_pin.sym} 300 -70 0 1 {name=l10 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 -100 0 0 {name=C_WLOGN model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 400 -130 0 1 {name=l11 lab=LOGN}
-C {lab_pin.sym} 400 -70 0 1 {name=l12 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 500 -100 0 0 {name=C_WTAIL model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 500 -130 0 1 {name=l13 lab=TAIL}
-C {lab_pin.sym} 500 -70 0 1 {name=l14 lab=VSS}
