@@ -16,9 +16,9 @@
 set gm_w   4.0    ;# M_GM finger width (260 um / 65)
 set gm_l   0.26   ;# M_GM length: twice the minimum, for the mirror's V_DS error (DR-8)
 set gm_nf  65     ;# M_GM fingers
-set sw_w   5.0    ;# switch finger width (80 um / 16)
+set sw_w   5.0    ;# switch finger width (240 um / 48)
 set sw_l   0.13   ;# switch length: minimum, least C_gs on the LO buffer
-set sw_nf  16     ;# fingers per switch, split in two halves for A B B A
+set sw_nf  48     ;# fingers per switch, split in two halves for A B B A
 set rl_w   4.0    ;# R_LP, R_LN width
 set rl_l   3.84   ;# R_LP, R_LN length (267 ohm at tt)
 set rl_seg 2      ;# parallel segments per load, interleaved A B A B (netgen adds their widths)
@@ -77,8 +77,15 @@ set cc_y2 [lindex $b 3]
 pin RF m6 -3 [expr {$cc_y2/2 - 2}] 6 [expr {$cc_y2/2 + 2}]
 
 # ================= right column =================
-set x0 [expr {$cc_x2 + 5.5}]          ;# left edge of the device column
 set tapw 0.6                          ;# width of the tap columns beside the end dummies
+# row widths (a generated MOS is 0.3 um + nf pitches of l + 0.38 um): the M_GM row and the switch quad
+# are centred on one line, the wider one starting 5.5 um right of C_C
+set half [expr {$sw_nf / 2}]
+set sww [expr {0.3 + $half * ($sw_l + 0.38)}]
+set dww [expr {0.3 + $dum_nf * ($sw_l + 0.38)}]
+set quad [expr {2 * ($tapw + 0.4 + $dww + 0.5) + 4 * $sww + 3 * 0.5}]
+set gmrow [expr {2 * ($tapw + 0.4 + 0.3 + $dum_nf * ($gm_l + 0.38) + 0.5) + 0.3 + $gm_nf * ($gm_l + 0.38)}]
+set x0 [expr {$cc_x2 + 5.5 + max(0.0, ($quad - $gmrow) / 2.0)}]   ;# left edge of the M_GM row
 
 # ---- M_GM row: tap | dummy | M_GM | dummy | tap, gates contacted at the bottom (towards G) ----
 set yb_gm 0.0
@@ -136,12 +143,16 @@ r m5 [expr {$cc_x2 - 2.5}] [expr {$g1 - 0.1}] [expr {$cc_x2 + 0.0}] 1.0
 pin VBG m2 $xrb [expr {$rb_y2 - 0.3}] [expr {$xrb + $rb_w}] [expr {$rb_y2 + 1.0}]
 
 # ---- VSS tap band: the shield between G (below) and the LO wires (above) ----
+# the band spans the wider of the two rows
+set q0 [expr {$xm - $quad / 2.0}]
+set bx0 [expr {min($x0, $q0)}]
+set bx1 [expr {max($x1, $xm + $quad / 2.0)}]
 set ys1 [expr {$gm_top + 0.9}]
 set ys2 [expr {$ys1 + 1.6}]
-ptap $x0 $ys1 $x1 [expr {$ys1 + 0.6}]
-r m1 $x0 $ys1 $x1 $ys2
-r via1 [expr {$x0 + 0.2}] [expr {$ys1 + 0.8}] [expr {$x1 - 0.2}] [expr {$ys2 - 0.2}]
-pin VSS m2 $x0 [expr {$ys1 + 0.7}] $x1 $ys2
+ptap $bx0 $ys1 $bx1 [expr {$ys1 + 0.6}]
+r m1 $bx0 $ys1 $bx1 $ys2
+r via1 [expr {$bx0 + 0.2}] [expr {$ys1 + 0.8}] [expr {$bx1 - 0.2}] [expr {$ys2 - 0.2}]
+pin VSS m2 $bx0 [expr {$ys1 + 0.7}] $bx1 $ys2
 # M_GM's tap columns up into the band; its VSS strap up over the dummies to the band
 r m1 $x0 $gm_top [expr {$x0 + $tapw}] $ys1
 r m1 [expr {$x1 - $tapw}] $gm_top $x1 $ys1
@@ -151,14 +162,9 @@ r via2 [expr {$xd1 + 0.1}] [expr {$ys1 + 0.85}] [expr {$xd1e - 0.1}] [expr {$ys2
 r via2 [expr {$xd2 + 0.1}] [expr {$ys1 + 0.85}] [expr {$xd2e - 0.1}] [expr {$ys2 - 0.1}]
 
 # ---- switch quad: tap | dummy | A1 B1 B2 A2 | dummy | tap; A = M_SWP (gate on top), B = M_SWN (gate below) ----
-set half [expr {$sw_nf / 2}]
 set yc_sw [expr {$ys2 + 0.6 + 0.6 + 0.9 + $sw_w / 2.0 + 0.2}]
 set yb_sw [expr {$yc_sw - $sw_w / 2.0 - 0.275}]   ;# lower edge of a generated switch (both variants)
-# widths first, to centre the quad on the column
-set sww [expr {0.3 + $half * ($sw_l + 0.38)}]
-set dww [expr {0.3 + $dum_nf * ($sw_l + 0.38)}]
-set quad [expr {2 * ($tapw + 0.4 + $dww + 0.5) + 4 * $sww + 3 * 0.5}]
-set q0 [expr {$xm - $quad / 2.0}]
+# centred on the column (its width and q0 above, with the VSS band)
 set xs_tl $q0
 set xs_dl [expr {$q0 + $tapw + 0.4}]
 set b [dev sg13_lv_nmos sw_dl $xs_dl $yb_sw w $sw_w l $sw_l nf $dum_nf guard 0 conn_gates 1 viagate 0 topc 1 botc 0]
@@ -222,10 +228,10 @@ foreach {xi xe} [list $xa1 $xa1e $xa2 $xa2e] {
     r m1 [expr {$xi + 0.2}] [expr {$ygt - 0.08}] [expr {$xe - 0.2}] $lp2
     r via1 [expr {$xi + 0.3}] [expr {$lp1 + 0.1}] [expr {$xe - 0.3}] [expr {$lp2 - 0.1}]
 }
-r m2 [expr {$xb1 + 0.2}] $ln1 $x1 $ln2
-r m2 [expr {$xa1 + 0.2}] $lp1 $x1 $lp2
-pin LOGN m2 [expr {$x1 - 1.0}] $ln1 $x1 $ln2
-pin LOGP m2 [expr {$x1 - 1.0}] $lp1 $x1 $lp2
+r m2 [expr {$xb1 + 0.2}] $ln1 $bx1 $ln2
+r m2 [expr {$xa1 + 0.2}] $lp1 $bx1 $lp2
+pin LOGN m2 [expr {$bx1 - 1.0}] $ln1 $bx1 $ln2
+pin LOGP m2 [expr {$bx1 - 1.0}] $lp1 $bx1 $lp2
 
 # ---- IF lines (Metal3) and the load row D A B A B D ----
 set ifn1 [expr {$lp2 + 0.8}]
@@ -267,7 +273,7 @@ set vb1 [expr {$ry2 + 0.3}]
 set vb2 [expr {$vb1 + 1.6}]
 r m3 [expr {$x0 + 1.0}] $ifp1 [expr {$xa2e}] $ifp2   ;# IFN line: drawn with the capacitors' risers
 pin IFN_C m3 [expr {$xb1 + 0.5}] $ifn1 [expr {$xb1 + 2.0}] $ifn2
-pin IFP_C m3 [expr {$xa1 + 0.5}] $ifp1 [expr {$xa1 + 2.0}] $ifp2
+pin IFP_C m3 [expr {max($xa1, $x0 + 1.0) + 0.5}] $ifp1 [expr {max($xa1, $x0 + 1.0) + 2.0}] $ifp2
 # switch drains up to the IF lines on Metal4
 proc riser {xa xb y1 y2 ya yb} {
     # Metal4 from the strap (y1..y2) to the line (ya..yb), via3 at both ends

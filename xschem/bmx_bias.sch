@@ -5,17 +5,28 @@ V {}
 S {}
 E {}
 T {bmx_bias: the reference mirror. IREF (100 uA from the bench) into one NMOS diode sets VBN (sinks), VBG (the
-transconductor's gate through R_B) and VSFB (the followers' gate level). No DC current leaves on VBN, VBG or VSFB.} -400 -420 0 0 0.3 0.3 {}
+transconductor's gate through R_B) and VSFB (the followers' gate level, from a follower-on-sink replica). No DC current
+leaves on VBN, VBG or VSFB.} -400 -460 0 0 0.3 0.3 {}
 T {M_D: W = 8 um in 2 fingers of 4 um, L = 0.26 um: 12.5 uA/um, the density, L and finger of M_GM (65 fingers against 2), of the LO
 buffer's tail and of the follower sinks, so each copies its current by finger count (DR-8: L = 0.26 um).
 R_N, C_N: rppd 1 x 3.6 um (1 kohm) and cap_cmim 36 x 36 um (1.9 pF) from the diode's gate to VBN: IREF and VBN are two
 ports, and the LO tail's 2 LO kick on VBN (45 ohm there at 1.8 GHz) is kept off the diode node that feeds VBG.
 R_F, C_G: rppd 0.5 x 77 um (40 kohm) and cap_cmim 52 x 52 um (4.1 pF) from the diode's gate to VBG: a 1 MHz low-pass,
 its own net, so the LO tail's 2 LO kick on VBN (path 2) reaches VBG 72 dB down. No DC current: VBG = V_GS of M_D.
-M_SFB: W = 4 um, 1 finger, L = 0.26 um on VBN: 50 uA by density, 62 uA at its V_DS of about 0.97 V.
-R_SFB: rppd 1 x 14 um (3.7 kohm) from VDD: VSFB = VDD - 0.23 V at tt; the drop follows the bench's reference current
-and the sheet (+-10 %), not V_T, and VSFB follows VDD as the IF node does. C_SFB: cap_cmim 36 x 36 um to VDD.
-Budget: 100 uA + 62 uA = 0.16 mA (limit 0.25 mA).} -400 -380 0 0 0.2 0.2 {}
+VSFB replica (DR-13): a 1/25 copy of one follower on a 1/25 copy of its sink, hung from VDD through R_T. VR is then the
+real OUT's DC level (VSFB - V_GS,sf) and M_SKR runs at the real sink's own V_DS, so its current is the sink's over 25.
+VSFB = VDD - I(M_SKR) x R_T: the sink gets all of VDD but V_GS,sf and 0.14 V. A ground-referenced replica (VSFB =
+V_GS,sf + a fixed level) was tried and dropped: it lowers the sink's V_DS at 1.32 V, and IIP3 fell up to 0.9 dB
+(design notes); the sink's V_DS above its V_dsat, not a fixed level, is what IIP3 wants.
+M_SFR: W = 12.8 um in 4 fingers, L = 0.26 um (1/25 of M_SF: its current density at the sink's current over 25),
+diode-connected, in its own isolbox D_ISR with bulk at its source VR, as M_SF: V_GS 10 to 14 mV above the real follower's (its V_DS is V_GS, not VDD - OUT).
+M_SKR: 1 finger of 4 um, L = 0.26 um on VBN: one of the sink's 25 fingers at the sink's V_DS: 48 to 62 uA.
+R_T: rppd 1 x 10.5 um (2.7 kohm) from VDD: 0.13 to 0.17 V, the least drop that leaves the sink 80 mV above its V_dsat
+under both IIP3 tones at ss, 1.08 V, -40 C (the lowest OUT: V_GS,sf highest); rppd runs 10 % high there, which the
+drop was sized with. The followers stay saturated: V_DS - V_dsat >= 0.136 V at the output's peak, both IIP3 tones,
+ff_hot at 1.32 V (least: V_GS,sf lowest), with the sink >= 0.10 V above its V_dsat at ss_cold, 1.08 V (iip3).
+C_SFB: cap_cmim 36 x 36 um (1.9 pF) from VSFB to VDD: VSFB follows VDD, and the two R_AC's common-mode leakage is filtered.
+Budget: 100 uA + 55 uA = 0.16 mA at tt (limit 0.25 mA).} -400 -420 0 0 0.2 0.2 {}
 C {ipin.sym} -380 -160 0 0 {name=p1 lab=IREF}
 C {opin.sym} -380 -130 0 0 {name=p2 lab=VBN}
 C {opin.sym} -380 -100 0 0 {name=p3 lab=VBG}
@@ -39,14 +50,23 @@ C {lab_pin.sym} 100 -70 0 1 {name=l10 lab=VBG}
 C {sg13g2_pr/cap_cmim.sym} 200 -100 0 0 {name=C_G model=cap_cmim w=52e-6 l=52e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -130 0 1 {name=l11 lab=VBG}
 C {lab_pin.sym} 200 -70 0 1 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 100 0 0 {name=M_SFB l=0.26u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -180 70 0 1 {name=l13 lab=VSFB}
-C {lab_pin.sym} -220 100 0 0 {name=l14 lab=VBN}
-C {lab_pin.sym} -180 130 0 1 {name=l15 lab=VSS}
-C {lab_pin.sym} -180 100 0 1 {name=l16 lab=VSS}
-C {sg13g2_pr/rppd.sym} -100 100 0 0 {name=R_SFB w=1e-6 l=14e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -100 70 0 1 {name=l17 lab=VDD}
-C {lab_pin.sym} -100 130 0 1 {name=l18 lab=VSFB}
-C {sg13g2_pr/cap_cmim.sym} 0 100 0 0 {name=C_SFB model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 70 0 1 {name=l19 lab=VSFB}
-C {lab_pin.sym} 0 130 0 1 {name=l20 lab=VDD}
+C {sg13g2_pr/rppd.sym} -200 100 0 0 {name=R_T w=1e-6 l=10.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -200 70 0 1 {name=l13 lab=VDD}
+C {lab_pin.sym} -200 130 0 1 {name=l14 lab=VSFB}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 100 0 0 {name=M_SFR l=0.26u w=12.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -80 70 0 1 {name=l15 lab=VSFB}
+C {lab_pin.sym} -120 100 0 0 {name=l16 lab=VSFB}
+C {lab_pin.sym} -80 130 0 1 {name=l17 lab=VR}
+C {lab_pin.sym} -80 100 0 1 {name=l18 lab=VR}
+C {sg13g2_pr/isolbox.sym} 0 100 0 0 {name=D_ISR model=isolbox l=8u w=8u spiceprefix=X}
+C {lab_pin.sym} 0 40 0 1 {name=l19 lab=VR}
+C {lab_pin.sym} 0 100 0 1 {name=l20 lab=VDD}
+C {lab_pin.sym} 0 160 0 1 {name=l21 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=M_SKR l=0.26u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 70 0 1 {name=l22 lab=VR}
+C {lab_pin.sym} 80 100 0 0 {name=l23 lab=VBN}
+C {lab_pin.sym} 120 130 0 1 {name=l24 lab=VSS}
+C {lab_pin.sym} 120 100 0 1 {name=l25 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 200 100 0 0 {name=C_SFB model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 70 0 1 {name=l26 lab=VSFB}
+C {lab_pin.sym} 200 130 0 1 {name=l27 lab=VDD}

@@ -11,8 +11,10 @@ wider buys little A_sf (its own r_o grows with W) and costs input capacitance, s
 A_sf * H_AC. L = 0.26 um, not 0.13 um: lower V_T (0.33 V against 0.44 V at 27 C, sink headroom) and a higher r_o at equal
 input capacitance. 83 um2 of gate (offset). Drawn in the kit's isolated p-well (isolbox D_ISO), bulk on source: no
 body effect, and C_gs and C_gb are bootstrapped, so the input capacitance is mostly C_gd (0.18 pF at the gate).
-M_SK: W = 96 um in 24 fingers of 4 um, L = 0.26 um: the density, L and finger of the bias diode on VBN (12 x 100 uA),
-1.3 mA at its V_DS of about 0.6 V (26 fingers gave 1.39 mA there); 25 um2 of gate (offset).
+M_SK: W = 100 um in 25 fingers of 4 um, L = 0.26 um: the density, L and finger of the bias diode on VBN (12.5 x 100 uA);
+its V_DS is OUT's level, VDD - 0.15 V - V_GS,sf from the VSFB replica in bmx_bias (DR-13): 0.47 to 0.87 V, so 1.38 mA at
+tt, 1.20 (ss_cold, 1.08 V) to 1.56 mA (ff_hot, 1.32 V) (bias_sf_check). 25 fingers, not 24: with the replica's higher OUT
+the follower's own V_DS is 0.06 V lower, and 24 fingers cost up to 0.011 dB of gain at 1.32 V; 26 um2 of gate (offset).
 Its r_o (about 1.5 kohm) is the follower's main loss after the load: it caps A_sf near 0.89 (-1.0 dB).
 C_AC: cap_cmim 64 x 64 um, 6.1 pF: against the 0.18 pF input, -0.25 dB. Top plate (c0) on the gate, so the
 bottom plate's substrate parasitic loads the low-impedance IF node, not the high-impedance gate.
@@ -41,7 +43,7 @@ C {sg13g2_pr/isolbox.sym} 300 -100 0 0 {name=D_ISO model=isolbox l=24u w=16u spi
 C {lab_pin.sym} 300 -160 0 1 {name=l9 lab=OUT}
 C {lab_pin.sym} 300 -100 0 1 {name=l10 lab=VDD}
 C {lab_pin.sym} 300 -40 0 1 {name=l11 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=M_SK l=0.26u w=96u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=M_SK l=0.26u w=100u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 70 0 1 {name=l12 lab=OUT}
 C {lab_pin.sym} 80 100 0 0 {name=l13 lab=VBN}
 C {lab_pin.sym} 120 130 0 1 {name=l14 lab=VSS}

@@ -3,6 +3,11 @@
 * 20 mV peak, antiphase on the two sides, behind 270 ohm (R_L). The outputs drive the product's load: 2 kohm
 * between OUTP and OUTN and 0.3 pF from each to ground.
 * Figures: i_bias_ma (bmx_bias with IREF), i_sf_ma (one follower branch), vbn, vbg, vsfb, vout_dc,
+* the VSFB replica's levels (DR-13): vtop (VDD - VSFB, the drop on R_T), vr (the replica follower's source, the real
+* OUT's DC level by design), i_skr_ua (the sink replica's current), vgs_sfr and vgs_sf (replica and real follower V_GS at
+* the operating point), replica_margin (vr less the sink replica's V_dsat) and sink_dc_margin (the real sink's V_DS
+* less its V_dsat at the operating point), sf_margin_150mv (the follower's V_DS less its V_dsat with 0.15 V of output
+* swing above the DC level, the most the iip3 bench shows),
 * a_sf_db = diff. out / diff. gate at 100 MHz, h_ac_db = diff. gate / diff. source EMF (the ideal sources
 * behind the 270 ohm, not the IN pins), sink_vds_margin = the sink's V_DS at the output's trough minus its
 * V_dsat (the model's vdss at the operating point), sink_margin_100mv = the same with the design's 0.1 V peak of
@@ -39,6 +44,7 @@ CLn outn 0 0.3p
 
 .control
 save v(vbn) v(vbg) v(vsfb) v(outp) v(outn) v(xsfp.g) v(xsfn.g) v(emfp) v(emfn) v(inp) i(vmb) i(vmp) @n.xsfp.xm_sk.nsg13_lv_nmos[vdss]
++ v(vddb) v(vddp) v(xb.vr) @n.xb.xm_skr.nsg13_lv_nmos[ids] @n.xb.xm_skr.nsg13_lv_nmos[vdss] @n.xsfp.xm_sf.nsg13_lv_nmos[vdss]
 op
 let vbn_op = v(vbn)
 let vbg_op = v(vbg)
@@ -48,6 +54,23 @@ set vdsat_sk = "$&vdsat_sk"
 echo "vbn = $&vbn_op"
 echo "vbg = $&vbg_op"
 echo "vsfb = $&vsfb_op"
+* the replica: VSFB = VDD - I(M_SKR) R_T, VR = VSFB - V_GS of the follower copy
+let vtop = v(vddb) - v(vsfb)
+let vr = v(xb.vr)
+let i_skr_ua = @n.xb.xm_skr.nsg13_lv_nmos[ids]*1e6
+let vgs_sfr = v(vsfb) - v(xb.vr)
+let vgs_sf = v(xsfp.g) - v(outp)
+let replica_margin = v(xb.vr) - @n.xb.xm_skr.nsg13_lv_nmos[vdss]
+let sink_dc_margin = v(outp) - $vdsat_sk
+let sf_margin_150mv = v(vddp) - v(outp) - 0.15 - @n.xsfp.xm_sf.nsg13_lv_nmos[vdss]
+echo "vtop = $&vtop"
+echo "vr = $&vr"
+echo "i_skr_ua = $&i_skr_ua"
+echo "vgs_sfr = $&vgs_sfr"
+echo "vgs_sf = $&vgs_sf"
+echo "replica_margin = $&replica_margin"
+echo "sink_dc_margin = $&sink_dc_margin"
+echo "sf_margin_150mv = $&sf_margin_150mv"
 
 * small signal at 100 MHz: the load that one follower (C_AC, R_AC, M_SF) puts on its IF node
 ac lin 1 100meg 100meg
