@@ -1,0 +1,77 @@
+"""The README's side-by-side table: each row's figure with the core extracted and on its schematic.
+
+Usage: python3 doc/tables.py EXTRACTED_RUN SCHEMATIC_RUN
+  EXTRACTED_RUN  the spec folder of `signoff run signoff/boumix.toml` (build/signoff/boumix/spec), where
+                 bmx_core is the drawn core, extracted with its capacitance
+  SCHEMATIC_RUN  the spec folder of `signoff sim signoff/boumix.toml mix iip3 lo_only --schematic`
+                 (build/signoff/boumix-schematic/spec), the same benches with the core's schematic
+Reads each run's values.csv (signoff's figure of every row at every point) and prints markdown: per row
+the worst figure of each run and where it fell, then the conversion gain at every corner and supply end
+in both runs with the extraction's cost (extracted minus schematic). A row or a point missing from
+either run is an error, not a blank.
+"""
+import csv
+import os
+import sys
+
+# rows judged in both runs: name, what is worst (min or max of the figure), unit
+ROWS = [
+    ("cg_typical", "min", "dB"),
+    ("cg_corners", "min", "dB"),
+    ("iip3", "min", "dBm"),
+    ("lo_leakage", "max", "dBm"),
+    ("if_offset", "absmax", "mV"),
+    ("power", "max", "mW"),
+    ("headroom_sink", "min", "V"),
+    ("headroom_sink_two_tone", "min", "V"),
+    ("offset_settled", "absmax", "mV"),
+]
+
+
+def values(folder):
+    path = os.path.join(folder, "values.csv")
+    if not os.path.isfile(path):
+        sys.exit(f"tables: {path} is missing")
+    table = {}
+    with open(path, newline="") as f:
+        for rec in csv.DictReader(f):
+            try:
+                table.setdefault(rec["row"], []).append((rec["where"], float(rec["value"])))
+            except (KeyError, ValueError):
+                sys.exit(f"tables: {path}: an unreadable line: {rec}")
+    return table
+
+
+def worst(points, how):
+    if how == "min":
+        return min(points, key=lambda p: p[1])
+    if how == "max":
+        return max(points, key=lambda p: p[1])
+    return max(points, key=lambda p: abs(p[1]))
+
+
+def main():
+    if len(sys.argv) != 3:
+        sys.exit(__doc__)
+    ext, sch = values(sys.argv[1]), values(sys.argv[2])
+    print("| row | schematic core: worst (where) | extracted core: worst (where) |")
+    print("|---|---|---|")
+    for name, how, unit in ROWS:
+        for run, label in ((ext, "extracted"), (sch, "schematic")):
+            if name not in run:
+                sys.exit(f"tables: row {name} is missing from the {label} run")
+        (ws, vs), (we, ve) = worst(sch[name], how), worst(ext[name], how)
+        print(f"| {name} | {vs:.4g} {unit} ({ws}) | {ve:.4g} {unit} ({we}) |")
+    print()
+    print("| corner, supply | cg schematic core (dB) | cg extracted core (dB) | extraction's cost (dB) |")
+    print("|---|---|---|---|")
+    gain_s = dict(sch["cg_corners"] + sch["cg_typical"])
+    gain_e = dict(ext["cg_corners"] + ext["cg_typical"])
+    if set(gain_s) != set(gain_e):
+        sys.exit(f"tables: the gain's points differ: {sorted(set(gain_s) ^ set(gain_e))}")
+    for where in sorted(gain_e):
+        print(f"| {where} | {gain_s[where]:.2f} | {gain_e[where]:.2f} | {gain_e[where] - gain_s[where]:+.2f} |")
+
+
+if __name__ == "__main__":
+    main()

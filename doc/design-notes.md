@@ -123,6 +123,28 @@ schematic was changed.
     (the locked cg_corners row, 8 dB, holds): 8.75 dB in the first cut, +0.35 dB from the wider switches.
     The same gm/Id limit as item 18 applies.
 
+21. **The follower sink had 0.021 to 0.026 V at ss_cold, 1.08 V with two tones (DR-13).** VSFB was
+    VDD less a fixed drop (R_SFB from VDD, M_SFB on VBN), so the sink's V_DS took whatever V_GS,sf left,
+    and V_GS,sf is highest cold and slow. Trial (a), on the follower branch (commit d9ad02d): VSFB from a
+    ground-referenced replica, V_GS of a follower copy over a fixed V_X across an rppd; the sink's V_DS
+    then stopped growing with VDD, and IIP3 at 1.32 V fell (by up to 0.9 dB in that branch's iip3 runs,
+    as its commit and bmx_bias's comment record): dropped. Final (b): a 1/25 copy of one follower
+    (M_SFR, diode-connected, in its own isolbox with bulk at source) on a 1/25 copy of its sink (M_SKR,
+    one of the sink's fingers on VBN), hung from VDD through R_T (2.7 kohm): VSFB = VDD - I(M_SKR) R_T,
+    so the sink gets all of VDD but V_GS,sf and about 0.14 V, and its replica runs at the sink's own V_DS;
+    the sink has 25 fingers, not 24. Sink margin with both IIP3 tones 0.109 V at ss_cold 1.08 V (least
+    of the 5 x 2 points), with one tone 0.164 V (iip3 and mix in the CI run of issue 6's end, extracted core);
+    the bias takes 0.16 mA (limit 0.25 mA); power at tt 9.60 mW (9.37 mW before).
+22. **Where the 1.08 V figures ended (issue 6).** With the replica of item 17 (c), the follower of item 21
+    and the drawn core, the CI run of issue 6's end gives at 1.08 V: M_GM's margin 0.054 V (ss_cold) to
+    0.097 V (ff_hot), met everywhere; the switch's margin -0.042 V (ss_hot), -0.019 V (ff_hot), 0.017 V
+    (tt), 0.037 V (ss_cold), 0.059 V (ff_cold), and 0.084 V or more at 1.32 V (headroom bench, core's
+    schematic); gain on the core's schematic 9.15 dB at ff_hot (9.20 dB on the extracted core); IIP3
+    -7.06 dBm (ff_hot) and -6.95 dBm (ss_hot). headroom_switch has had three recorded attempts (item 18)
+    and stays in signoff/pending with its best figure, and with it the design targets cg_design_target
+    (9.5 dB) and iip3_design_target (-6 dBm), which the same gm/I_D limit holds back: none of the three
+    gates anything locked (cg_corners 8 dB and iip3 -10 dBm are met).
+
 ## Junction areas
 
 No instance gives as, ad, ps or pd: the kit's sg13_lv_nmos subcircuit computes them from W and ng

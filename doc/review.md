@@ -17,3 +17,21 @@ against what was run. Every figure is from the schematic (no block drawn yet) in
 | DR-8 mirror V_DS error | M_GM and its diode at L = 0.26 um, 65 fingers against 2 (30:1 plus the V_DS correction); mix prints I_D | met at tt: 2.98 mA | 2.68 mA (ss_cold) to 3.31 mA (ff_hot), outside +-5 % |
 | DR-9 follower coupling | C_AC 6.1 pF against the 0.19 pF follower input, R_AC 30 kohm across R_L; mix prints the gain at IFP_C and at IFP | 13.24 dB at IFP_C, 11.84 dB at IFP: 1.40 dB for A_sf and H_AC together (budget 1.4 dB); block check H_AC -0.33 dB (budget -0.6), A_sf -1.04 dB (budget -0.8) | A_sf (the sink's r_o); the IF node's single-pole equivalent, every capacitance counted (nf prints it), is 251 MHz with H_IF -0.64 dB at tt: H_IF within its -0.8 dB, the pole 6 MHz above the 225 to 245 MHz range; 220 MHz and -0.82 dB at ss_cold and ss_hot, 286 MHz at ff_hot |
 | DR-10 P1dB through a large-signal transfer | the model's sweep against transistor transients at three levels | not built | pending model, p1db-sweep |
+
+## DR-11 to DR-16 (the review of the first cut)
+
+The rows above stand as the first cut left them. The findings DR-11 to DR-16 of the design review's
+second round, against the CI run at the end of issue 6 (`bash .ci/run` on a clean clone: `signoff run
+signoff/boumix.toml` with the drawn core extracted, and the same benches with `--schematic`), except
+where another run is named. Device-internal figures (M_GM's and the switches' margins, I_D) come from
+the headroom bench, which keeps the core's schematic; gains, IIP3, leakage and offset from the
+extracted core.
+
+| finding | what closes it | figures | open |
+|---|---|---|---|
+| DR-11 TAIL target followed VDD | switch replica fed from VBN (M_RS, PMOS mirror, M_R), its source held by a weak-inversion follower of VBN (bmx_lobuf); rows headroom_gm and headroom_switch at both supply ends (design notes, item 17) | M_GM's V_DS - V_dsat at 1.08 V: 0.054 V (ss_cold) to 0.097 V (ff_hot), at 1.32 V 0.126 V or more: headroom_gm met at every corner and supply end; TAIL at the crossing 0.205 to 0.309 V at 1.08 V | headroom_switch missed at 1.08 V (-0.042 V at ss_hot) after three attempts, pending with its best figure (items 18, 22) |
+| DR-12 lowest gain at ff_hot, 1.08 V | the lock's supply sweep; design target 9.5 dB on the schematic (project row cg_design_target); switches 240 um (+0.35 dB) | cg at ff_hot 1.08 V 9.15 dB on the core's schematic, 9.20 dB extracted; cg_corners (8 dB) met everywhere, least 9.20 dB | cg_design_target (9.5 dB) and iip3_design_target (-6 dBm) missed at hot 1.08 V, pending (items 19, 20, 22) |
+| DR-13 follower sink at ss_cold | VSFB from a follower-on-sink replica hung from VDD (bmx_bias M_SFR, M_SKR, R_T), sink 25 fingers (item 21); rows headroom_sink and headroom_sink_two_tone | sink V_DS - V_dsat at ss_cold 1.08 V: 0.164 V (one tone, mix), 0.109 V (two tones, iip3); both rows met at every corner and supply end | - |
+| DR-14 cold start | `.nodeset v(iref)=0.5` in benches/fixture.inc | no run.log of the CI run (every bench, corner and seed) holds 'singular matrix'; every -40 C run (16 of 71) still starts the operating point with ngspice's dynamic gmin stepping, which completes | the gmin stepping at -40 C: the nodeset on IREF alone does not remove it; not examined further |
+| DR-15 M_GM's r_o, offset step, nf's bias | lo_only reads the offset after the followers' coupling has settled and prints its drift (row offset_settled); nf prints id_op_ma and id_avg_ma and its comments state its bias | drift within -0.050 to -0.009 mV over the 30 seeds (limit 0.5 mV); if_offset 3 sigma 3.64 mV; nf at tt 1.08 V: I_D 2.82 mA at its DC point against 3.04 mA running average | M_GM's length stays 0.26 um (the mirror's length, DR-8); a length traded against the switches' 1/g_m was not tried |
+| DR-16 LO fundamental on the IF nodes | C_X across IFP_C and IFN_C beside smaller per-side C_F (bmx_load); mix prints the 900 MHz tone at IFP_C (ifc_lo_mv) and at the output | 900 MHz at IFP_C 97 to 133 mV a side, at the output 166 to 223 mV differential (mix, extracted core, every corner and supply end); IF pole 206 to 253 MHz (nf) | counted in the headroom split (items 18, 22), where it is what holds headroom_switch short; the datasheet (issue 7) states the LO level at the IF output |
