@@ -1,8 +1,9 @@
 # BOUMIX design notes
 
 Each design failure met, with its cause and fix (or why it stays open). Figures name the run that
-made them; all come from the schematic (xschem leaves with estimated wire loads), since no block is
-drawn yet. 'mix tt' means `signoff sim signoff/boumix.toml mix --corner tt` on the named state.
+made them and says its source: up to the Layout section every figure comes from the schematic
+(xschem leaves with estimated wire loads); from the drawn core on, each figure says whether the core
+was simulated extracted or from its schematic. 'mix tt' means `signoff sim signoff/boumix.toml mix --corner tt` on the named state.
 
 ## First cut (issue: the whole mixer on transistors)
 
@@ -182,11 +183,13 @@ Floorplan: C_C at the left (RF on TopMetal1 at the left edge, G on its Metal5 pl
 device column with, from the bottom, the G line (Metal2), M_GM (65 fingers, a 2-finger dummy and a tap at
 each end, gates contacted at the bottom), the VSS tap band (substrate tap, Metal1 and Metal2 across the
 column: the shield between G and the LO wires), LOGN, the switch quad A1 B1 B2 A2 (A = M_SWP gate on
-top, B = M_SWN gate below, 8 fingers each, 2-finger dummies and taps at the ends, all sources on one
+top, B = M_SWN gate below, 24 fingers of 5 um each, so 48 fingers and 240 um a device, 2-finger dummies and taps at the ends, all sources on one
 TAIL strap), LOGP, the IF lines (Metal3), the loads D P N P N D (two 2 um segments per side, end dummies on
 VDD) and their VDD bar (Metal2 and Metal3); C_FP | C_X | C_FN right above the loads, VDD on TopMetal1
-over them. Source and drain straps on Metal3, risers on Metal4. 152.3 x 64.9 um, 9877 um^2
-(`make layout-png`; signoff's figure bmx_core.area_um2 = 9877.4).
+over them. Source and drain straps on Metal3, risers on Metal4. 156.9 x 64.9 um, 10177 um^2
+(`make layout-png`; signoff's figure bmx_core.area_um2 = 10177.0 in the run of the Results below).
+The quad of 240 um switches (57 um wide) is the column's widest row; the M_GM row (48 um) is centred
+under it.
 
 ### Layout failures met
 L1. **cap_cmim would have been drawn 30 um, not 52 um.** The Magic generator clamps w and l to its
@@ -206,32 +209,47 @@ L3. **First floorplan: IF capacitors far from the loads, VDD through about 6 ohm
     Metal4 strap onto a 1.6 um Metal2 and Metal3 bar (about 2 ohm, 6 mV); 9877 um^2. The gain did
     not move (12.569 against 12.572 dB at tt, 1.08 V, extracted).
 
+L4. **IFP_C's label fell off its IF line when the quad grew to 240 um switches.** The quad (57 um)
+    outgrew the M_GM row (48 um) that had set the column's width, and the label kept its old x, past
+    the end of the shorter IF line: LVS found 11 nets in the layout against 10 (IFP_C open from its
+    port). Fix: the label is placed on the line from the line's own coordinates, and the VSS band, the
+    LO lines and the IF lines span the wider row.
+L5. **The band widened to the left ran into R_B.** Widening the rows to the quad's width from the
+    left end put the VSS band's Metal1 and the salicide block of R_B within their spacings: KLayout's
+    deck gave Sal.e and M2.b errors. Fix: the rows are centred on one axis and the column moved so that
+    the wider row ends 5.5 um right of C_C; R_B keeps its place. 0 errors since.
+
 ### Results
-`make netlist layout`, then `signoff run signoff/bmx_core.toml -j 2` (2 min): **SIGNOFF PASS**
+Run of 2026-12-25 on commit 3c86f01's sources: `make netlist layout`, then
+`signoff run signoff/bmx_core.toml -j 3` (about 4.5 min: DRC 10 s, spec 241 s): **SIGNOFF PASS**
 - drc: 0 errors in the kit's KLayout deck (density rules run only on cells with density = true,
   antenna rules not run: signoff's notes).
-- lvs: the netlists match (netgen, parallel devices merged, shorted dummies dropped): M_GM 260/0.26,
-  M_SWP and M_SWN 80/0.13 each, R_LP and R_LN 4/3.84 (two 2 um segments each), R_B, C_C, C_FP, C_FN, C_X.
-- pex (capacitance only): 289 fF of wiring (bmx_core.wiring_fF). By net, summed from the Cw* of the
-  extracted netlist: TAIL 132 fF (65 to VSS, 28 each to IFP_C and IFN_C: the switches' drain and
-  source straps side by side on Metal3), G 62 fF (50 to VSS), IFP_C 58 fF, IFN_C 58 fF, VDD 36 fF,
-  RF 12 fF, LOGP 9 fF, LOGN 9 fF, VBG 0.4 fF. The removed estimates were 15 fF (G, TAIL) and 20 fF
-  (LOGP, LOGN, IFP_C, IFN_C): TAIL and the IF nodes carry more than estimated, the LO wires less.
+- lvs: '10 devices and 8 ports match' (netgen, parallel devices merged, shorted dummies dropped):
+  M_GM 260/0.26, M_SWP and M_SWN 240/0.13 each, R_LP and R_LN 4/3.84 (two 2 um segments each), R_B,
+  C_C, C_FP, C_FN, C_X.
+- pex (capacitance only): 429.7 fF of wiring (bmx_core.wiring_fF). By net, summed from the Cw* of the
+  extracted netlist: TAIL 249 fF (66 to VSS, 83 each to IFP_C and IFN_C: the 240 um switches' drain
+  and source straps side by side on Metal3), IFP_C 119 fF, IFN_C 120 fF, G 62 fF (51 to VSS), VDD
+  36 fF, LOGP 22 fF, LOGN 20 fF, RF 12 fF. The estimates removed from the leaves were 15 fF (G, TAIL)
+  and 20 fF (LOGP, LOGN, IFP_C, IFN_C): TAIL and the IF nodes carry far more than estimated.
 - faults: `tests/faults/core_drain_via_slip.patch` (A2's drain strap drawn without its via2) is
-  caught by lvs: 'sg13_lv_nmos: 7 in the layout, 3 in the schematic ... unmatched nets of the layout'.
+  caught by lvs: 'sg13_lv_nmos: 15 in the layout, 3 in the schematic (parallel ones as one); 22 nets
+  in the layout, 10 in the schematic ...'.
 - spec core_cg (cg_ifc_db, >= 8 dB), extracted core against its schematic (the leaves without wire
-  loads, `signoff sim signoff/bmx_core.toml core -j 2 --schematic`), in dB:
+  loads, `signoff sim signoff/bmx_core.toml core -j 3 --schematic`, same day), in dB:
 
-| corner | extracted 1.08 V | extracted 1.32 V | schematic 1.08 V | schematic 1.32 V |
-|---|---|---|---|---|
-| tt | 12.57 | 13.39 | 12.57 | 13.37 |
-| ss_cold | 14.03 | 14.81 | 14.04 | 14.79 |
-| ss_hot | 11.15 | 12.14 | 11.20 | 12.15 |
-| ff_cold | 13.48 | 14.22 | 13.44 | 14.17 |
-| ff_hot | **10.48** | 11.41 | 10.48 | 11.40 |
+| corner | extracted 1.08 V | extracted 1.32 V | schematic 1.08 V | schematic 1.32 V | extraction's cost 1.08 / 1.32 V |
+|---|---|---|---|---|---|
+| tt | 12.93 | 13.53 | 12.89 | 13.45 | +0.04 / +0.07 |
+| ss_cold | 14.38 | 14.93 | 14.34 | 14.87 | +0.03 / +0.06 |
+| ss_hot | 11.63 | 12.34 | 11.69 | 12.34 | -0.06 / -0.00 |
+| ff_cold | 13.77 | 14.43 | 13.64 | 14.29 | +0.12 / +0.14 |
+| ff_hot | **10.86** | 11.65 | 10.82 | 11.57 | +0.04 / +0.08 |
 
-  Least 10.48 dB at ff_hot, 1.08 V: met with 2.5 dB to spare. Extraction moves the core's gain by
-  -0.05 to +0.05 dB: the IF nodes' 58 fF of wiring is about 2 % of their capacitance (C_FP or C_FN
-  1.18 pF, C_X 0.73 pF across), far inside the 0.5 dB allowance of DR-6. The same run prints the
-  gain at the followers' outputs (cg_db, 8.80 dB at ff_hot, 1.08 V, extracted core): that row
-  (cg_corners) stays judged in boumix, where the lead wires the extracted core in.
+  Least 10.86 dB at ff_hot, 1.08 V: met with 2.9 dB to spare. Extraction moves the core's gain by
+  -0.06 to +0.14 dB, mostly upward. The wiring cannot raise the gain; the extracted netlist gives
+  every finger as its own device (the schematic gives M_GM as one device of 65 fingers), so the
+  kit's model sees other per-device geometry. This was not examined further; the effect is inside
+  the 0.5 dB allowance of DR-6 either way. The same run prints the gain at the followers' outputs
+  (cg_db, 9.20 dB at ff_hot, 1.08 V, extracted core): that row (cg_corners) stays judged in boumix,
+  where the lead wires the extracted core in.
