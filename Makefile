@@ -24,7 +24,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # The main job: the whole mixer at the typical corner, gain, power and the IF spectrum's main tones.
-mix: netlist
+mix: netlist layout
 	signoff sim signoff/boumix.toml mix --corner tt
 
 # The drawn core: Magic draws it from the kit's generators (layout/bmx_core.tcl); KLayout then adds

@@ -21,7 +21,7 @@ against what was run. Every figure is from the schematic (no block drawn yet) in
 ## DR-11 to DR-16 (the review of the first cut)
 
 The rows above stand as the first cut left them. The findings DR-11 to DR-16 of the design review's
-second round, against the CI run at the end of issue 6 (`bash .ci/run` on a clean clone: `signoff run
+second round, against the CI run at the end of issue 6 (2026-12-25, commit 904e570's sources, `bash .ci/run` on a clean clone: `signoff run
 signoff/boumix.toml` with the drawn core extracted, and the same benches with `--schematic`), except
 where another run is named. Device-internal figures (M_GM's and the switches' margins, I_D) come from
 the headroom bench, which keeps the core's schematic; gains, IIP3, leakage and offset from the
