@@ -1,0 +1,517 @@
+"""The model bench: BOUMIX's blocks simulated at the corner, the model's parameters from them, and the
+whole mixer's short transient to compare (signoff's command bench `model`).
+
+signoff runs it once for each corner, from the project's root, with $SIGNOFF_HEADER (the corner's
+models, temperature and vdd) and $SIGNOFF_NETLIST (the listed cells: the drawn core extracted, the
+other leaves as schematics), and works in $SIGNOFF_DIR. It writes its own decks there and runs them
+with ngspice, one thread each, one after the other:
+
+  hold      the balanced hold: LO inputs at rest, so both switch gates sit at V_GB. Operating point
+            (I_D, R_L from the loads' drop, the followers' g_m); M_GM's large-signal transfer I_D(v) by
+            a DC offset on the core's VBG (G follows VBG at DC) with the real loads, switches and
+            followers; AC: a_out (followers, coupling, IF load: output over IF-node voltage) at the IF,
+            and v(G) over the RF source's open-circuit voltage at the RF. |Z_diff| at the hold is
+            printed (zdiff_hold_ohm) but not used: with both switches on, the pair is a differential
+            path across the IF nodes that the commutating switches never are.
+  lo        the LO running, no RF, real loads, and a small differential current at the IF injected into
+            the IF nodes: the LO at the switch gates, the IF node's mean and its LO fundamental, |Z_diff|
+            at the IF with the switches commutating, the LO phasor on the RF port; again with 10 mV on
+            LOGP (as a switch V_T difference), for the leakage's sensitivity to mismatch.
+  commute   the LO running, the IF nodes held at their DC level by sources, a DC offset of +-5 mV on
+            G: the switch currents' difference over whole LO periods gives g_m(t) s(t), its LO
+            fundamental W1, gc = W1/2 and eta_sw; their sum gives the mean g_m with the LO on.
+  clip      the switch gates at the LO's peak levels, the on-switch's drain swept: the current it
+            delivers against its drain voltage (the clipping table of the large-signal sweep).
+  gamma     one finger of M_GM at the hold's V_GS and V_DS: drain noise over 4kT g_m at the RF.
+  circuit   the whole mixer as mix runs it (RF -30 dBm at 1 GHz, LO 0 dBm a side, 60 ns settling,
+            FFT over two IF periods): CG_circuit.
+
+It writes params.csv, transfer.csv and switch.csv (model/mixer.py reads them), then prints the
+model's figures and cg_error_db = CG_model - CG_circuit. Any failed simulation or unreadable table
+stops it with an error (exit 1): no figure is printed from a run that did not complete.
+"""
+
+import cmath
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+sys.path.insert(0, ROOT)
+from model import measure  # noqa: E402
+
+F_LO, F_RF, F_IF = 900e6, 1e9, 100e6
+T_LO = 1 / F_LO
+ALO = 0.6325           # LO source, V peak open circuit behind 50 ohm: 0 dBm into the buffer's 50 ohm
+DELTA = 5e-3           # the DC offset on G for the commutation runs, V
+VOFS = 10e-3           # the DC step on LOGP for the leakage's mismatch sensitivity, V
+I_INJ = 0.1e-3         # the IF current injected into the IF nodes, A peak a side (the -30 dBm signal gives ~0.4 mA)
+SETTLE, WINDOW = 60e-9, 20e-9
+K_BOLTZMANN = 1.380649e-23
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"${name} is not set: the model bench runs under signoff (command bench)")
+    return value
+
+
+# ------------------------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------------------------
+
+def head(title):
+    return f"""* BOUMIX model bench: {title}
+.include {env('SIGNOFF_HEADER')}
+.include {env('SIGNOFF_NETLIST')}
+vdd vdd 0 {{vdd}}
+iref vdd iref 100u
+.nodeset v(iref)=0.5
+rrf rfs rf 50
+rifl ifp ifn 2k
+cifp ifp 0 0.3p
+cifn ifn 0 0.3p
+xbias  iref vbn vbg vsfb vdd 0               bmx_bias
+xsfp   ifp_c ifp vsfb vbn vdd 0              bmx_sf
+xsfn   ifn_c ifn vsfb vbn vdd 0              bmx_sf
+"""
+
+
+LO_ON = f"""vlop lops 0 dc 0 sin(0 {ALO} {F_LO:.6g} 0 0 0)
+vlon lons 0 dc 0 sin(0 {ALO} {F_LO:.6g} 0 0 180)
+rlop lops lop 50
+rlon lons lon 50
+xlobuf lop lon logp logn vbn vdd 0           bmx_lobuf
+"""
+
+LO_REST = """rlop lop 0 50
+rlon lon 0 50
+xlobuf lop lon logp logn vbn vdd 0           bmx_lobuf
+"""
+
+# the core's VBG from the bias's VBG through a unity copy and an offset source (G follows VBG at DC);
+# its supply through an ammeter
+CORE_OFFSET = """ebg vbgx 0 vbg 0 1
+vdv vbgc vbgx dc 0
+vmeas vdd vddc dc 0
+xcore  vddc 0 rf vbgc logp logn ifp_c ifn_c  bmx_core
+"""
+
+WR = "set numdgt=15\nset wr_singlescale\nset wr_vecnames\n"
+
+
+def deck_hold():
+    return head("the balanced hold (operating point, transfer, AC)") + LO_REST + CORE_OFFSET + """
+vrf rfs 0 dc 0 ac 0
+iap 0 ifp_c dc 0 ac 1
+ian 0 ifn_c dc 0 ac 1 180
+.control
+""" + WR + """op
+let id_a = i(vmeas)
+let vlogp = v(logp)
+let vifp = v(ifp_c)
+let vifn = v(ifn_c)
+let vtail = v(xcore.tail)
+let vg = v(xcore.g)
+let gsf = @n.xsfp.xm_sf.nsg13_lv_nmos[gm]
+let gsk = @n.xsfp.xm_sk.nsg13_lv_nmos[gm]
+wrdata hold_op.dat id_a vlogp vifp vifn vtail vg gsf gsk
+dc vdv -0.4 0.4 0.01
+wrdata transfer.dat i(vmeas) v(ifp_c) v(xcore.tail)
+ac lin 1 """ + f"{F_IF:.6g} {F_IF:.6g}" + """
+let zif = mag(v(ifp_c) - v(ifn_c))
+let aout = mag(v(ifp) - v(ifn)) / mag(v(ifp_c) - v(ifn_c))
+wrdata zif.dat zif aout
+alter @iap[acmag] = 0
+alter @ian[acmag] = 0
+alter @vrf[acmag] = 1
+ac lin 1 """ + f"{F_RF:.6g} {F_RF:.6g}" + """
+let gdiv = mag(v(xcore.g)) / mag(v(rfs))
+wrdata gdiv.dat gdiv
+.endc
+.end
+"""
+
+
+def deck_lo():
+    return head("the LO running, no RF (LO levels, IF node, leakage)") + LO_ON + """
+vrf rfs 0 dc 0
+vofs logpc logp dc 0
+xcore  vdd 0 rf vbg logpc logn ifp_c ifn_c   bmx_core
+* a small differential current at the IF into the IF nodes: their impedance with the switches commutating
+iap 0 ifp_c dc 0 sin(0 """ + f"{I_INJ:g} {F_IF:.6g}" + """ 0 0 0)
+ian 0 ifn_c dc 0 sin(0 """ + f"{I_INJ:g} {F_IF:.6g}" + """ 0 0 180)
+.save v(rf) v(logp) v(ifp_c) v(ifn_c)
+.tran 5p 30n 0 5p
+.control
+""" + WR + """run
+linearize v(rf) v(logp) v(ifp_c) v(ifn_c)
+wrdata lo0.dat v(rf) v(logp) v(ifp_c) v(ifn_c)
+alter vofs dc = """ + f"{VOFS:g}" + """
+tran 5p 20n 0 5p
+linearize v(rf)
+wrdata lo1.dat v(rf)
+.endc
+.end
+"""
+
+
+def deck_commute(v_ifp, v_ifn):
+    return head("commutation (IF nodes held, +-5 mV on G)") + LO_ON + CORE_OFFSET + f"""
+vrf rfs 0 dc 0
+vhp ifp_c 0 dc {v_ifp:.6f}
+vhn ifn_c 0 dc {v_ifn:.6f}
+.save i(vhp) i(vhn)
+.tran 5p 20n 0 5p
+.control
+""" + WR + f"""alter vdv dc = {DELTA:g}
+run
+linearize i(vhp) i(vhn)
+wrdata commute_plus.dat i(vhp) i(vhn)
+alter vdv dc = {-DELTA:g}
+run
+linearize i(vhp) i(vhn)
+wrdata commute_minus.dat i(vhp) i(vhn)
+.endc
+.end
+"""
+
+
+def deck_clip(v_on, v_off, v_ifn, vdd):
+    return head("the on-switch's current against its drain voltage") + f"""
+vrf rfs 0 dc 0
+vgp logp 0 dc {v_on:.6f}
+vgn logn 0 dc {v_off:.6f}
+vss_m vssc 0 dc 0
+vdp ifp_c 0 dc {vdd:.6f}
+vhn ifn_c 0 dc {v_ifn:.6f}
+xcore  vdd vssc rf vbg logp logn ifp_c ifn_c bmx_core
+.control
+""" + WR + f"""dc vdp 0 {vdd:.4f} 0.005
+wrdata clip.dat i(vss_m)
+.endc
+.end
+"""
+
+
+def deck_gamma(v_gs, v_ds, w_um, l_um):
+    return f"""* BOUMIX model bench: M_GM's channel noise, one finger at the hold's bias
+.include {env('SIGNOFF_HEADER')}
+vg g 0 dc {v_gs:.6f} ac 1
+vd d 0 dc {v_ds:.6f}
+xm d g 0 0 sg13_lv_nmos w={w_um:g}u l={l_um:g}u ng=1
+* the drain's noise current flows whole into vd; hs reads it as a voltage (1 V per A, noiseless)
+hs out 0 vd 1
+.control
+""" + WR + f"""ac lin 1 {F_RF:.6g} {F_RF:.6g}
+let gm = mag(v(out))
+wrdata gamma_ac.dat gm
+noise v(out) vg lin 1 {F_RF:.6g} {F_RF:.6g}
+setplot noise1
+let sd = onoise_spectrum^2
+wrdata gamma_noise.dat sd
+.endc
+.end
+"""
+
+
+def deck_circuit():
+    return head("the whole mixer, as mix runs it") + LO_ON + f"""
+.param prf=-30
+.param arf={{2*sqrt(2*50*1e-3*10**(prf/10))}}
+vrf rfs 0 dc 0 sin(0 {{arf}} {F_RF:.6g})
+xcore  vdd 0 rf vbg logp logn ifp_c ifn_c    bmx_core
+.save v(ifp) v(ifn) v(xcore.g)
+.tran 5p 80n 0 5p
+.control
+""" + WR + """run
+linearize v(ifp) v(ifn) v(xcore.g)
+wrdata circuit.dat v(ifp) v(ifn) v(xcore.g)
+.endc
+.end
+"""
+
+
+# ------------------------------------------------------------------------------------------------
+# Running and reading
+# ------------------------------------------------------------------------------------------------
+
+def run(name, text):
+    """Write NAME.sp in the run folder and simulate it; any ngspice error stops the bench."""
+    folder = env("SIGNOFF_DIR")
+    deck = os.path.join(folder, f"{name}.sp")
+    with open(deck, "w") as f:
+        f.write(text)
+    log = os.path.join(folder, f"{name}.log")
+    proc = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, OMP_NUM_THREADS="1"))
+    with open(log, "w") as f:
+        f.write(proc.stdout + proc.stderr)
+    bad = [ln for ln in (proc.stdout + proc.stderr).splitlines()
+           if re.search(r"^\s*error|fatal|singular matrix|timestep too small|failed", ln, re.I)
+           and "gmin" not in ln.lower()]
+    if proc.returncode != 0 or bad:
+        raise BenchError(f"{name}: ngspice failed (exit {proc.returncode}; see {log}): " + "; ".join(bad[:3]))
+
+
+def table(name):
+    """The columns of a wrdata table (first column the scale) as a dict of arrays, by header name."""
+    path = os.path.join(env("SIGNOFF_DIR"), name)
+    if not os.path.isfile(path):
+        raise BenchError(f"{path} was not written")
+    with open(path) as f:
+        header = f.readline().split()
+        rows = [ln.split() for ln in f if ln.strip()]
+    if not rows or any(len(r) != len(header) for r in rows):
+        raise BenchError(f"{path}: no rows, or rows of unequal length")
+    data = np.array(rows, dtype=float)
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: a NaN or inf")
+    return {h: data[:, i] for i, h in enumerate(header)}
+
+
+def column(d, prefix):
+    for k, v in d.items():
+        if k.lower() == prefix.lower():
+            return v
+    raise BenchError(f"no column {prefix} in {sorted(d)}")
+
+
+def last(d, name):
+    return float(column(d, name)[-1])
+
+
+def whole_periods(t, y, freq, t_start, n_periods):
+    """Samples of y over n whole periods of freq from t_start (uniform steps after linearize)."""
+    t_end = t_start + n_periods / freq
+    w = (t >= t_start - 1e-15) & (t < t_end - 1e-15)
+    if w.sum() < 8 * n_periods or t[-1] < t_end - 1e-12:
+        raise BenchError(f"the window {t_start:g}..{t_end:g} s is not inside the run")
+    return t[w], y[w]
+
+
+def phasor(t, y, freq):
+    """Complex amplitude of the tone at freq: 2/N sum y exp(-j w t), over whole periods."""
+    return complex(2.0 / len(y) * np.sum(y * np.exp(-2j * math.pi * freq * t)))
+
+
+def netlist_devices(cell):
+    """(W, L, gate) of each MOS line of a cell in $SIGNOFF_NETLIST, in um."""
+    out, inside = [], False
+    with open(env("SIGNOFF_NETLIST")) as f:
+        for line in f:
+            low = line.strip().lower()
+            if low.startswith(".subckt "):
+                inside = low.split()[1] == cell
+            elif low.startswith(".ends"):
+                inside = False
+            elif inside and "sg13_lv_nmos" in low:
+                tok = line.split()
+                w = re.search(r"\bw=([\d.eE+-]+)u", line)
+                ln = re.search(r"\bl=([\d.eE+-]+)u", line)
+                if not (w and ln):
+                    raise BenchError(f"no w= or l= in '{line.strip()}'")
+                out.append((tok[0], float(w.group(1)), float(ln.group(1)), tok[2].lower(), tok))
+    if not out:
+        raise BenchError(f"no sg13_lv_nmos of {cell} in $SIGNOFF_NETLIST")
+    return out
+
+
+def write_spiceinit(folder):
+    """ngspice reads .spiceinit from its working folder: one thread, and the kit's compiled models (OSDI)."""
+    osdi = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/osdi")
+    with open(os.path.join(folder, ".spiceinit"), "w") as f:
+        f.write("set num_threads=1\n")
+        for lib in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
+            path = os.path.join(osdi, lib)
+            if not os.path.isfile(path):
+                raise BenchError(f"the kit's compiled model {path} is missing")
+            f.write(f"osdi '{path}'\n")
+
+
+def kit_avt_mv_um():
+    """A_VT of sg13_lv nmos from the kit's mismatch library (sg13g2_lv_nmos_delvto_mm, V um)."""
+    path = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                        "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib")
+    with open(path) as f:
+        m = re.search(r"sg13g2_lv_nmos_delvto_mm\s*=\s*([\d.eE+-]+)", f.read())
+    if not m:
+        raise BenchError(f"no sg13g2_lv_nmos_delvto_mm in {path}")
+    return 1e3 * float(m.group(1))
+
+
+# ------------------------------------------------------------------------------------------------
+# The bench
+# ------------------------------------------------------------------------------------------------
+
+def measure_params():
+    """Run the block simulations; return the parameters, the two tables and CG_circuit."""
+    folder = env("SIGNOFF_DIR")
+    vdd = float(env("SIGNOFF_VDD"))
+    temp = float(env("SIGNOFF_TEMP"))
+    write_spiceinit(folder)
+    p = {"vdd_v": vdd, "temp_c": temp, "frf_hz": F_RF, "flo_hz": F_LO, "fif_hz": F_IF, "rs_ohm": 50.0}
+
+    # hold: operating point, transfer, AC
+    run("hold", deck_hold())
+    op = table("hold_op.dat")
+    id_a = last(op, "id_a")
+    v_gb, v_ifp, v_ifn = last(op, "vlogp"), last(op, "vifp"), last(op, "vifn")
+    v_tail, v_g = last(op, "vtail"), last(op, "vg")
+    p["id_ma"] = 1e3 * id_a
+    p["rl_ohm"] = (vdd - 0.5 * (v_ifp + v_ifn)) / (id_a / 2)
+    tr = table("transfer.dat")
+    vg = tr[list(tr)[0]]
+    id_ma = 1e3 * column(tr, "i(vmeas)")
+    if not np.all(np.diff(vg) > 0):
+        raise BenchError("transfer: the sweep is not increasing")
+    i0 = int(np.argmin(np.abs(vg)))
+    p["gm_ms"] = float((id_ma[i0 + 1] - id_ma[i0 - 1]) / (vg[i0 + 1] - vg[i0 - 1]))
+    # the loads' differential resistance: H_IF of the breakdown is zdiff_if over it
+    p["zdiff_dc_ohm"] = 2 * p["rl_ohm"]
+    p["zdiff_hold_ohm"] = last(table("zif.dat"), "zif")
+    p["a_out"] = last(table("zif.dat"), "aout")
+    p["vg_over_voc"] = last(table("gdiv.dat"), "gdiv")
+
+    # LO running: gate level, IF node, leakage and its mismatch sensitivity
+    run("lo", deck_lo())
+    lo0, lo1 = table("lo0.dat"), table("lo1.dat")
+    t0, t1 = lo0["time"], lo1["time"]
+    n_lo = 18                                   # whole LO periods in 20 ns (and two IF periods), from 10 ns
+    tw, logp = whole_periods(t0, column(lo0, "v(logp)"), F_LO, 10e-9, n_lo)
+    p["a_lo_gate_v"] = abs(phasor(tw, logp, F_LO))
+    tw, ifc = whole_periods(t0, column(lo0, "v(ifp_c)"), F_LO, 10e-9, n_lo)
+    _, ifn = whole_periods(t0, column(lo0, "v(ifn_c)"), F_LO, 10e-9, n_lo)
+    p["v_ifc_dc_v"] = float(np.mean(ifc))
+    # the LO fundamental a side, with the injected IF taken out (it is at another frequency anyway)
+    p["v_lo_ifc_v"] = abs(phasor(tw, ifc, F_LO))
+    # the IF nodes' differential impedance at the IF, the switches commutating: +I_INJ into P, -I_INJ into N
+    p["zdiff_if_ohm"] = abs(phasor(tw, ifc - ifn, F_IF)) / I_INJ
+    # the leakage phasor over the same 9 LO periods (10 to 20 ns) of both runs
+    tw, rf0 = whole_periods(t0, column(lo0, "v(rf)"), F_LO, 10e-9, 9)
+    leak0 = phasor(tw, rf0, F_LO)
+    tw1, rf1 = whole_periods(t1, column(lo1, "v(rf)"), F_LO, 10e-9, 9)
+    leak1 = phasor(tw1, rf1, F_LO)
+    # +VOFS on LOGP's gate acts as a V_T lower by VOFS on the P switch: dVT_P - dVT_N = -VOFS
+    kvt = (leak1 - leak0) / (-VOFS)
+    p["leak0_re_v"], p["leak0_im_v"] = leak0.real, leak0.imag
+    p["kvt_re"], p["kvt_im"] = kvt.real, kvt.imag
+
+    # commutation with the IF nodes held at the hold's levels
+    run("commute", deck_commute(v_ifp, v_ifn))
+    cp, cm = table("commute_plus.dat"), table("commute_minus.dat")
+    n_c = 9
+    tw, ip_p = whole_periods(cp["time"], column(cp, "i(vhp)"), F_LO, 10e-9, n_c)
+    _, in_p = whole_periods(cp["time"], column(cp, "i(vhn)"), F_LO, 10e-9, n_c)
+    _, ip_m = whole_periods(cm["time"], column(cm, "i(vhp)"), F_LO, 10e-9, n_c)
+    _, in_m = whole_periods(cm["time"], column(cm, "i(vhn)"), F_LO, 10e-9, n_c)
+    if len(ip_m) != len(ip_p):
+        raise BenchError("commute: the two runs' windows differ")
+    # the held sources take the switch currents' changes (less the fixed load currents): per volt on G
+    w_t = ((ip_p - in_p) - (ip_m - in_m)) / (2 * DELTA)
+    s_t = ((ip_p + in_p) - (ip_m + in_m)) / (2 * DELTA)
+    p["gc_ms"] = 1e3 * abs(phasor(tw, w_t, F_LO)) / 2
+    p["gm_lo_ms"] = 1e3 * abs(float(np.mean(s_t)))
+    p["eta_sw"] = p["gc_ms"] / (2 / math.pi * p["gm_lo_ms"])
+
+    # the on-switch's clipping: gates at the LO's peak levels, IFN_C held, IFP_C swept
+    run("clip", deck_clip(v_gb + p["a_lo_gate_v"], v_gb - p["a_lo_gate_v"], v_ifn, vdd))
+    cl = table("clip.dat")
+    vd = cl[list(cl)[0]]
+    i_sw = np.abs(column(cl, "i(vss_m)"))
+    i_ratio = i_sw / i_sw[-1]
+
+    # M_GM's channel noise factor: one finger of the drawn M_GM at the hold's bias
+    gm_fingers = [d for d in netlist_devices("bmx_core") if d[3] == "g"]
+    w_f, l_f = gm_fingers[0][1], gm_fingers[0][2]
+    run("gamma", deck_gamma(v_g, v_tail, w_f, l_f))
+    gm1 = last(table("gamma_ac.dat"), "gm")
+    sd = last(table("gamma_noise.dat"), "sd")
+    p["gamma"] = sd / (4 * K_BOLTZMANN * (temp + 273.15) * gm1)
+
+    # sizes from the netlist that signoff gives: the switches (drawn, summed over fingers), follower, sink
+    sw = [d for d in netlist_devices("bmx_core") if d[3] == "logp"]
+    p["w_sw_um"], p["l_sw_um"] = sum(d[1] for d in sw), sw[0][2]
+    sf = {d[0].lower(): d for d in netlist_devices("bmx_sf")}
+    if "xm_sf" not in sf or "xm_sk" not in sf:
+        raise BenchError(f"bmx_sf has no XM_SF or XM_SK: {sorted(sf)}")
+    p["w_sf_um"], p["l_sf_um"] = sf["xm_sf"][1], sf["xm_sf"][2]
+    p["w_sk_um"], p["l_sk_um"] = sf["xm_sk"][1], sf["xm_sk"][2]
+    # follower and sink carry one current: the ratio of their transconductances at the hold's operating point
+    p["gm_sk_over_gm_sf"] = last(op, "gsk") / last(op, "gsf")
+    p["avt_mv_um"] = kit_avt_mv_um()
+
+    # the whole mixer, as mix runs it
+    run("circuit", deck_circuit())
+    c = table("circuit.dat")
+    cg_circuit = measure.conversion_gain_db(c["time"], column(c, "v(ifp)") - column(c, "v(ifn)"),
+                                            column(c, "v(xcore.g)"), F_IF, F_RF, SETTLE, WINDOW)
+
+    return p, (vg, id_ma), (vd, i_ratio), cg_circuit
+
+
+def main():
+    folder = env("SIGNOFF_DIR")
+    from model import mixer
+    p, (vg, id_ma), (vd, i_ratio), cg_circuit = measure_params()
+    write_params(folder, p)
+    write_table(os.path.join(folder, "transfer.csv"), "vg_v,id_ma", vg, id_ma,
+                "M_GM's drain current against a DC offset on G, at the balanced hold")
+    write_table(os.path.join(folder, "switch.csv"), "vd_v,i_ratio", vd, i_ratio,
+                "the on-switch's current over its value at vd = vdd, gates at the LO's peak levels")
+    figs = mixer.figures(folder, cg_circuit_db=cg_circuit)
+    if figs.get("p1db_dbm") is None:
+        # the gain has not fallen 1 dB by -10 dBm: the same sweep goes on in 0.5 dB steps to -4 dBm (the
+        # gate then swings 0.33 V of the transfer's 0.4 V), so that P1dB is found, not bounded
+        print(f"P1dB not reached from -30 to -10 dBm: the gain fell "
+              f"{figs.get('p1db_compression_end_db', float('nan')):.3g} dB at -10 dBm; the sweep goes on to -4 dBm")
+        longer = mixer.p1db_sweep(mixer.load_params(os.path.join(folder, "params.csv")),
+                                  mixer.load_transfer(os.path.join(folder, "transfer.csv")),
+                                  mixer.load_switch(os.path.join(folder, "switch.csv")),
+                                  pin_dbm=np.arange(-30.0, -3.99, 0.5))
+        if longer["p1db_dbm"] is None:
+            raise BenchError(f"P1dB not reached by -4 dBm either (the gain fell "
+                             f"{longer['compression_end_db']:.3g} dB)")
+        figs["p1db_dbm"] = longer["p1db_dbm"]
+        figs["p1db_sweep_end_dbm"] = -4.0
+    print(f"cg_circuit_db = {cg_circuit:.6g}")
+    for name, value in figs.items():
+        if value is None:
+            continue
+        print(f"{name} = {value:.6g}")
+    for k in ("gm_ms", "gc_ms", "gm_lo_ms", "eta_sw", "rl_ohm", "zdiff_if_ohm", "a_out", "gamma"):
+        print(f"param_{k} = {p[k]:.6g}")
+
+
+def write_params(folder, p):
+    with open(os.path.join(folder, "params.csv"), "w") as f:
+        f.write(f"# the model's parameters at {os.environ.get('SIGNOFF_CORNER', '?')}, "
+                f"written by model/bench.py from the block simulations in this folder\n")
+        f.write("name,value,unit\n")
+        for k, v in p.items():
+            unit = k.rsplit("_", 1)[-1] if "_" in k else "-"
+            f.write(f"{k},{v:.9g},{unit}\n")
+
+
+def write_table(path, header, x, y, about):
+    with open(path, "w") as f:
+        f.write(f"# {about}; written by model/bench.py\n{header}\n")
+        for a, b in zip(x, y):
+            f.write(f"{a:.9g},{b:.9g}\n")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasureError, ValueError) as e:
+        print(f"model bench: {e}", file=sys.stderr)
+        sys.exit(1)

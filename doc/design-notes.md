@@ -253,3 +253,30 @@ Run of 2026-12-25 on commit 3c86f01's sources: `make netlist layout`, then
   the 0.5 dB allowance of DR-6 either way. The same run prints the gain at the followers' outputs
   (cg_db, 9.20 dB at ff_hot, 1.08 V, extracted core): that row (cg_corners) stays judged in boumix,
   where the lead wires the extracted core in.
+
+## The model (issue 7: model, long sweeps, datasheet)
+
+`model/mixer.py` holds the equations; `model/bench.py` is the command bench `model` that simulates the
+blocks at the corner through the netlists signoff gives (the drawn core extracted) and writes the
+model's parameters (its docstring lists the decks). Figures here are from
+`signoff sim signoff/boumix.toml model --corner tt,ss_cold` (2026-12-25), model against the whole
+mixer's transistor transient in the same run.
+
+M1. **The model's gain 2.7 dB below the circuit's at ss_cold (10.38 against 13.12 dB).** The first
+    bench took the IF nodes' differential impedance from an AC run at the balanced hold (both switch
+    gates at V_GB): |Z_diff| = 335 ohm at 100 MHz, 424 ohm at 1 kHz against 2 R_L = 578 ohm. With both
+    switches on, the pair is a path from IFP_C through one switch, TAIL and the other switch to IFN_C
+    (about 1.6 kohm differential), which the commutating switches never are: in operation one side's
+    switch is off while the other is cascoded by M_GM. Fix: |Z_diff| at the IF is read with the LO
+    running, from a small differential IF current (0.1 mA a side) injected into the IF nodes in the
+    bench's LO run: 455 ohm at ss_cold, and the model came to 13.03 dB against 13.12 dB
+    (cg_error_db -0.09 dB; -0.09 dB at tt too). The hold's value is still printed (zdiff_hold_ohm),
+    not used.
+M2. **The first circuit fault was caught by 0.24 dB at one corner.** C_AC entered 6.4 x 64 um
+    (one side of the plate slipped, 0.6 pF): the model's a_out fell by 2.1 dB (cg_a_out_db -3.37
+    against -1.30 dB at tt) and cg_model failed only at ff_hot (7.76 dB against 8 dB; 8.25 dB at
+    ss_hot), with the model 0.04 dB from the circuit there (faults run of
+    `signoff run signoff/boumix.toml --only faults`, 2026-12-25). A catch that close says more
+    about where the margin is than about the slip: the planted case is the slip of the whole size,
+    6.4 x 6.4 um (tests/faults/coupling_cap_slip.patch), which every corner catches. The
+    one-sided slip is recorded here as the gain's sensitivity to C_AC: a tenth of it costs 2.1 dB.
