@@ -20,8 +20,9 @@ with ngspice, one thread each, one after the other:
   commute   the LO running, the IF nodes held at their DC level by sources, a DC offset of +-5 mV on
             G: the switch currents' difference over whole LO periods gives g_m(t) s(t), its LO
             fundamental W1, gc = W1/2 and eta_sw; their sum gives the mean g_m with the LO on.
-  clip      the switch gates at the LO's peak levels, the on-switch's drain swept: the current it
-            delivers against its drain voltage (the clipping table of the large-signal sweep).
+  clip      IFN_C held at its mean, IFP_C swept, the switch gates at 16 phases of the LO (DC sweeps,
+            quasi-static): the LO fundamental of the switches' differential current against IFP_C's
+            voltage, over its value at the IF node's mean (the clipping table of the large-signal sweep).
   gamma     one finger of M_GM at the hold's V_GS and V_DS: drain noise over 4kT g_m at the RF.
   circuit   the whole mixer as mix runs it (RF -30 dBm at 1 GHz, LO 0 dBm a side, 60 ns settling,
             FFT over two IF periods): CG_circuit.
@@ -80,9 +81,13 @@ rrf rfs rf 50
 rifl ifp ifn 2k
 cifp ifp 0 0.3p
 cifn ifn 0 0.3p
-xbias  iref vbn vbg vsfb vdd 0               bmx_bias
-xsfp   ifp_c ifp vsfb vbn vdd 0              bmx_sf
-xsfn   ifn_c ifn vsfb vbn vdd 0              bmx_sf
+* each block's supply through its own ammeter (power by block); IREF's 100 uA counts to the bias
+vab vdd vdd_b dc 0
+vasf vdd vdd_sf dc 0
+val vdd vdd_l dc 0
+xbias  iref vbn vbg vsfb vdd_b 0             bmx_bias
+xsfp   ifp_c ifp vsfb vbn vdd_sf 0           bmx_sf
+xsfn   ifn_c ifn vsfb vbn vdd_sf 0           bmx_sf
 """
 
 
@@ -90,12 +95,12 @@ LO_ON = f"""vlop lops 0 dc 0 sin(0 {ALO} {F_LO:.6g} 0 0 0)
 vlon lons 0 dc 0 sin(0 {ALO} {F_LO:.6g} 0 0 180)
 rlop lops lop 50
 rlon lons lon 50
-xlobuf lop lon logp logn vbn vdd 0           bmx_lobuf
+xlobuf lop lon logp logn vbn vdd_l 0         bmx_lobuf
 """
 
 LO_REST = """rlop lop 0 50
 rlon lon 0 50
-xlobuf lop lon logp logn vbn vdd 0           bmx_lobuf
+xlobuf lop lon logp logn vbn vdd_l 0         bmx_lobuf
 """
 
 # the core's VBG from the bias's VBG through a unity copy and an offset source (G follows VBG at DC);
@@ -125,6 +130,16 @@ let vg = v(xcore.g)
 let gsf = @n.xsfp.xm_sf.nsg13_lv_nmos[gm]
 let gsk = @n.xsfp.xm_sk.nsg13_lv_nmos[gm]
 wrdata hold_op.dat id_a vlogp vifp vifn vtail vg gsf gsk
+let i_bias = i(vab)
+let i_sf = i(vasf)
+let i_lobuf = i(val)
+let d_iref = v(iref)
+let d_lop = v(lop)
+let d_ifp = v(ifp)
+let d_vbn = v(vbn)
+let d_vbg = v(vbg)
+let d_vsfb = v(vsfb)
+wrdata hold_dc.dat i_bias i_sf i_lobuf d_iref d_lop d_ifp d_vbn d_vbg d_vsfb
 dc vdv -0.4 0.4 0.01
 wrdata transfer.dat i(vmeas) v(ifp_c) v(xcore.tail)
 ac lin 1 """ + f"{F_IF:.6g} {F_IF:.6g}" + """
@@ -186,18 +201,26 @@ wrdata commute_minus.dat i(vhp) i(vhn)
 """
 
 
-def deck_clip(v_on, v_off, v_ifn, vdd):
-    return head("the on-switch's current against its drain voltage") + f"""
+N_PHASE = 16           # LO phases of the quasi-static clipping table
+
+
+def deck_clip(v_gb, a_gate, v_ifn, vdd):
+    """DC sweeps of IFP_C with the gates at V_GB +- a_gate cos(theta), N_PHASE phases over one LO period."""
+    lines = []
+    for k in range(N_PHASE):
+        c = math.cos(2 * math.pi * k / N_PHASE)
+        lines.append(f"alter vgp dc = {v_gb + a_gate * c:.6f}\nalter vgn dc = {v_gb - a_gate * c:.6f}\n"
+                     f"dc vdp 0 {vdd:.4f} 0.01\nwrdata clip{k}.dat i(vss_m) i(vhn)")
+    return head("the switches' differential current against IFP_C's voltage, at LO phases") + f"""
 vrf rfs 0 dc 0
-vgp logp 0 dc {v_on:.6f}
-vgn logn 0 dc {v_off:.6f}
+vgp logp 0 dc {v_gb:.6f}
+vgn logn 0 dc {v_gb:.6f}
 vss_m vssc 0 dc 0
 vdp ifp_c 0 dc {vdd:.6f}
 vhn ifn_c 0 dc {v_ifn:.6f}
 xcore  vdd vssc rf vbg logp logn ifp_c ifn_c bmx_core
 .control
-""" + WR + f"""dc vdp 0 {vdd:.4f} 0.005
-wrdata clip.dat i(vss_m)
+""" + WR + "\n".join(lines) + """
 .endc
 .end
 """
@@ -376,6 +399,13 @@ def measure_params():
         raise BenchError("transfer: the sweep is not increasing")
     i0 = int(np.argmin(np.abs(vg)))
     p["gm_ms"] = float((id_ma[i0 + 1] - id_ma[i0 - 1]) / (vg[i0 + 1] - vg[i0 - 1]))
+    # DC levels and currents by block at the hold (the LO at rest), for the datasheet
+    dc = table("hold_dc.dat")
+    hold_dc = {f"dc_{k[2:]}_v": last(dc, k) for k in ("d_iref", "d_lop", "d_ifp", "d_vbn", "d_vbg", "d_vsfb")}
+    hold_dc.update({"i_core_ma": 1e3 * id_a, "i_lobuf_ma": 1e3 * abs(last(dc, "i_lobuf")),
+                    "i_followers_ma": 1e3 * abs(last(dc, "i_sf")),
+                    # the bias's own branches and the 100 uA reference that the bench supplies from VDD
+                    "i_bias_ma": 1e3 * abs(last(dc, "i_bias")) + 0.1})
     # the loads' differential resistance: H_IF of the breakdown is zdiff_if over it
     p["zdiff_dc_ohm"] = 2 * p["rl_ohm"]
     p["zdiff_hold_ohm"] = last(table("zif.dat"), "zif")
@@ -423,12 +453,24 @@ def measure_params():
     p["gm_lo_ms"] = 1e3 * abs(float(np.mean(s_t)))
     p["eta_sw"] = p["gc_ms"] / (2 / math.pi * p["gm_lo_ms"])
 
-    # the on-switch's clipping: gates at the LO's peak levels, IFN_C held, IFP_C swept
-    run("clip", deck_clip(v_gb + p["a_lo_gate_v"], v_gb - p["a_lo_gate_v"], v_ifn, vdd))
-    cl = table("clip.dat")
-    vd = cl[list(cl)[0]]
-    i_sw = np.abs(column(cl, "i(vss_m)"))
-    i_ratio = i_sw / i_sw[-1]
+    # clipping: IFN_C held at its mean, IFP_C swept, the gates at N_PHASE phases of the LO (quasi-static).
+    # At each phase the switches' differential current is i_P - i_N: M_GM's current (into VSS) less twice
+    # the N switch's, which is R_LN's fixed (VDD - v_ifn)/R_L less what vhn takes. Its LO fundamental over
+    # the phases, S1(v_D), is what commutation turns into IF current; the table is S1 over its value with
+    # IFP_C at the IF node's mean. As IFP_C falls, TAIL follows it and, near the crossings, the other switch
+    # takes the current: that steering, and then M_GM's own triode, is where the gain is lost.
+    run("clip", deck_clip(v_gb, p["a_lo_gate_v"], v_ifn, vdd))
+    s1 = 0.0
+    for k in range(N_PHASE):
+        cl = table(f"clip{k}.dat")
+        vd = cl[list(cl)[0]]
+        i_total = np.abs(column(cl, "i(vss_m)"))
+        i_n = (vdd - v_ifn) / p["rl_ohm"] - column(cl, "i(vhn)")
+        s1 = s1 + (i_total - 2 * i_n) * math.cos(2 * math.pi * k / N_PHASE) * 2 / N_PHASE
+    s1_mean = float(np.interp(p["v_ifc_dc_v"], vd, s1))
+    # with IFP_C pulled below TAIL the P switch's current reverses: no signal current is delivered there,
+    # and the table says 0 (the sweep's low end, reached only past P1dB)
+    i_ratio = np.maximum(s1 / s1_mean, 0.0)
 
     # M_GM's channel noise factor: one finger of the drawn M_GM at the hold's bias
     gm_fingers = [d for d in netlist_devices("bmx_core") if d[3] == "g"]
@@ -456,18 +498,19 @@ def measure_params():
     cg_circuit = measure.conversion_gain_db(c["time"], column(c, "v(ifp)") - column(c, "v(ifn)"),
                                             column(c, "v(xcore.g)"), F_IF, F_RF, SETTLE, WINDOW)
 
-    return p, (vg, id_ma), (vd, i_ratio), cg_circuit
+    return p, (vg, id_ma), (vd, i_ratio), cg_circuit, hold_dc
 
 
 def main():
     folder = env("SIGNOFF_DIR")
     from model import mixer
-    p, (vg, id_ma), (vd, i_ratio), cg_circuit = measure_params()
+    p, (vg, id_ma), (vd, i_ratio), cg_circuit, hold_dc = measure_params()
     write_params(folder, p)
     write_table(os.path.join(folder, "transfer.csv"), "vg_v,id_ma", vg, id_ma,
                 "M_GM's drain current against a DC offset on G, at the balanced hold")
     write_table(os.path.join(folder, "switch.csv"), "vd_v,i_ratio", vd, i_ratio,
-                "the on-switch's current over its value at vd = vdd, gates at the LO's peak levels")
+                "the LO fundamental of the switches' differential current against IFP_C's voltage, over its "
+                "value at the IF node's mean (16 LO phases, DC)")
     figs = mixer.figures(folder, cg_circuit_db=cg_circuit)
     if figs.get("p1db_dbm") is None:
         # the gain has not fallen 1 dB by -10 dBm: the same sweep goes on in 0.5 dB steps to -4 dBm (the
@@ -490,6 +533,8 @@ def main():
         print(f"{name} = {value:.6g}")
     for k in ("gm_ms", "gc_ms", "gm_lo_ms", "eta_sw", "rl_ohm", "zdiff_if_ohm", "a_out", "gamma"):
         print(f"param_{k} = {p[k]:.6g}")
+    for k, v in hold_dc.items():
+        print(f"{k} = {v:.6g}")
 
 
 def write_params(folder, p):
