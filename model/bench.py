@@ -166,13 +166,13 @@ xcore  vdd 0 rf vbg logpc logn ifp_c ifn_c   bmx_core
 iap 0 ifp_c dc 0 sin(0 """ + f"{I_INJ:g} {F_IF:.6g}" + """ 0 0 0)
 ian 0 ifn_c dc 0 sin(0 """ + f"{I_INJ:g} {F_IF:.6g}" + """ 0 0 180)
 .save v(rf) v(logp) v(ifp_c) v(ifn_c)
-.tran 5p 30n 0 5p
+.tran 5p 26n 0 5p
 .control
 """ + WR + """run
 linearize v(rf) v(logp) v(ifp_c) v(ifn_c)
 wrdata lo0.dat v(rf) v(logp) v(ifp_c) v(ifn_c)
 alter vofs dc = """ + f"{VOFS:g}" + """
-tran 5p 20n 0 5p
+tran 5p 16n 0 5p
 linearize v(rf)
 wrdata lo1.dat v(rf)
 .endc
@@ -186,7 +186,7 @@ vrf rfs 0 dc 0
 vhp ifp_c 0 dc {v_ifp:.6f}
 vhn ifn_c 0 dc {v_ifn:.6f}
 .save i(vhp) i(vhn)
-.tran 5p 20n 0 5p
+.tran 5p 14n 0 5p
 .control
 """ + WR + f"""alter vdv dc = {DELTA:g}
 run
@@ -416,20 +416,20 @@ def measure_params():
     run("lo", deck_lo())
     lo0, lo1 = table("lo0.dat"), table("lo1.dat")
     t0, t1 = lo0["time"], lo1["time"]
-    n_lo = 18                                   # whole LO periods in 20 ns (and two IF periods), from 10 ns
-    tw, logp = whole_periods(t0, column(lo0, "v(logp)"), F_LO, 10e-9, n_lo)
+    n_lo = 18                                   # whole LO periods in 20 ns (and two IF periods), from 6 ns
+    tw, logp = whole_periods(t0, column(lo0, "v(logp)"), F_LO, 6e-9, n_lo)
     p["a_lo_gate_v"] = abs(phasor(tw, logp, F_LO))
-    tw, ifc = whole_periods(t0, column(lo0, "v(ifp_c)"), F_LO, 10e-9, n_lo)
-    _, ifn = whole_periods(t0, column(lo0, "v(ifn_c)"), F_LO, 10e-9, n_lo)
+    tw, ifc = whole_periods(t0, column(lo0, "v(ifp_c)"), F_LO, 6e-9, n_lo)
+    _, ifn = whole_periods(t0, column(lo0, "v(ifn_c)"), F_LO, 6e-9, n_lo)
     p["v_ifc_dc_v"] = float(np.mean(ifc))
     # the LO fundamental a side, with the injected IF taken out (it is at another frequency anyway)
     p["v_lo_ifc_v"] = abs(phasor(tw, ifc, F_LO))
     # the IF nodes' differential impedance at the IF, the switches commutating: +I_INJ into P, -I_INJ into N
     p["zdiff_if_ohm"] = abs(phasor(tw, ifc - ifn, F_IF)) / I_INJ
-    # the leakage phasor over the same 9 LO periods (10 to 20 ns) of both runs
-    tw, rf0 = whole_periods(t0, column(lo0, "v(rf)"), F_LO, 10e-9, 9)
+    # the leakage phasor over the same 9 LO periods (6 to 16 ns) of both runs
+    tw, rf0 = whole_periods(t0, column(lo0, "v(rf)"), F_LO, 6e-9, 9)
     leak0 = phasor(tw, rf0, F_LO)
-    tw1, rf1 = whole_periods(t1, column(lo1, "v(rf)"), F_LO, 10e-9, 9)
+    tw1, rf1 = whole_periods(t1, column(lo1, "v(rf)"), F_LO, 6e-9, 9)
     leak1 = phasor(tw1, rf1, F_LO)
     # +VOFS on LOGP's gate acts as a V_T lower by VOFS on the P switch: dVT_P - dVT_N = -VOFS
     kvt = (leak1 - leak0) / (-VOFS)
@@ -440,10 +440,10 @@ def measure_params():
     run("commute", deck_commute(v_ifp, v_ifn))
     cp, cm = table("commute_plus.dat"), table("commute_minus.dat")
     n_c = 9
-    tw, ip_p = whole_periods(cp["time"], column(cp, "i(vhp)"), F_LO, 10e-9, n_c)
-    _, in_p = whole_periods(cp["time"], column(cp, "i(vhn)"), F_LO, 10e-9, n_c)
-    _, ip_m = whole_periods(cm["time"], column(cm, "i(vhp)"), F_LO, 10e-9, n_c)
-    _, in_m = whole_periods(cm["time"], column(cm, "i(vhn)"), F_LO, 10e-9, n_c)
+    tw, ip_p = whole_periods(cp["time"], column(cp, "i(vhp)"), F_LO, 4e-9, n_c)
+    _, in_p = whole_periods(cp["time"], column(cp, "i(vhn)"), F_LO, 4e-9, n_c)
+    _, ip_m = whole_periods(cm["time"], column(cm, "i(vhp)"), F_LO, 4e-9, n_c)
+    _, in_m = whole_periods(cm["time"], column(cm, "i(vhn)"), F_LO, 4e-9, n_c)
     if len(ip_m) != len(ip_p):
         raise BenchError("commute: the two runs' windows differ")
     # the held sources take the switch currents' changes (less the fixed load currents): per volt on G

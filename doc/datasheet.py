@@ -1,0 +1,213 @@
+"""Writes doc/datasheet.md from doc/datasheet.in.md and the figures of one CI run (this script is the
+datasheet's generator: every number in it comes from the run's own files, or from the committed CSVs of
+`make sweeps` under doc/results/, each named where it stands).
+
+Usage: python3 doc/datasheet.py RUN_LABEL [BUILD]
+  RUN_LABEL  words naming the run (date, commit, how it was started, how long it took)
+  BUILD      the build folder of that run (default build/): it reads
+               signoff/boumix/spec/      `signoff run signoff/boumix.toml` (extracted core): values.csv and
+                                         each bench run's post.log or command.log
+               signoff/boumix-schematic/spec/   the same benches with the core's schematic (CI's side run)
+               signoff/bmx_core/report.json     the drawn core: area, wiring, LVS
+               signoff/boumix/report.json       the faults and what caught them
+A figure that the run does not hold stops it with an error naming the file: no blank is written.
+"""
+import csv
+import json
+import os
+import re
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+OWN_VDD = {"tt": "1.2", "ss_cold": "1.08", "ss_hot": "1.08", "ff_cold": "1.32", "ff_hot": "1.32"}
+
+
+class Missing(RuntimeError):
+    pass
+
+
+def read_figures(path):
+    if not os.path.isfile(path):
+        raise Missing(f"{path} is missing")
+    out = {}
+    with open(path) as f:
+        for line in f:
+            m = re.match(r"^\s*([A-Za-z_][\w\-]*)\s*=\s*([-+0-9.eE]+)\s*$", line)
+            if m:
+                out[m.group(1)] = float(m.group(2))
+    return out
+
+
+def run_dir(spec, bench, corner, vdd=None):
+    name = corner if vdd is None else f"{corner}_vdd_{vdd}"
+    folder = os.path.join(spec, bench, name)
+    log = "command.log" if bench == "model" else "post.log"
+    return read_figures(os.path.join(folder, log))
+
+
+def values(spec):
+    path = os.path.join(spec, "values.csv")
+    if not os.path.isfile(path):
+        raise Missing(f"{path} is missing")
+    table = {}
+    with open(path, newline="") as f:
+        for rec in csv.DictReader(f):
+            table.setdefault(rec["row"], []).append((rec["where"], float(rec["value"])))
+    return table
+
+
+def fig(d, key, path="", fmt="{:.2f}"):
+    if key not in d:
+        raise Missing(f"{key} is not in {path or 'the run'}")
+    return fmt.format(d[key])
+
+
+def worst(points, how):
+    if how == "min":
+        return min(points, key=lambda p: p[1])
+    if how == "max":
+        return max(points, key=lambda p: p[1])
+    return max(points, key=lambda p: abs(p[1]))
+
+
+def where(w):
+    return w.replace(" vdd=", ", ").replace("1.08", "1.08 V").replace("1.32", "1.32 V")
+
+
+def csv_rows(name):
+    path = os.path.join(HERE, "results", name)
+    if not os.path.isfile(path):
+        raise Missing(f"{path} is missing (make sweeps writes it)")
+    with open(path, newline="") as f:
+        lines = [ln for ln in f if not ln.startswith("#")]
+    return list(csv.DictReader(lines))
+
+
+def main():
+    if len(sys.argv) not in (2, 3):
+        sys.exit(__doc__)
+    label = sys.argv[1]
+    build = sys.argv[2] if len(sys.argv) == 3 else "build"
+    spec = os.path.join(build, "signoff", "boumix", "spec")
+    sch = os.path.join(build, "signoff", "boumix-schematic", "spec")
+    v, vs = values(spec), values(sch)
+    f = {"run": label}
+
+    # every row: typical and worst, extracted and schematic where both were run
+    rows = {"cg_typical": "min", "cg_corners": "min", "iip3": "min", "nf_ssb": "max", "lo_leakage": "max",
+            "if_offset": "absmax", "power": "max", "model_agreement": "absmax", "model_agreement_supply": "absmax",
+            "p1db_stretch": "min", "nf_stretch": "max", "cg_model": "min", "headroom_gm": "min",
+            "headroom_switch": "min", "headroom_sink": "min", "headroom_sink_two_tone": "min",
+            "offset_settled": "absmax", "cg_design_target": "min", "iip3_design_target": "min"}
+    for r, how in rows.items():
+        if r not in v:
+            raise Missing(f"row {r} is not in {spec}/values.csv")
+        w, x = worst(v[r], how)
+        f[f"{r}_worst"] = f"{x:.2f}"
+        f[f"{r}_where"] = where(w)
+        tt = [p for p in v[r] if p[0] == "tt" or p[0].startswith("tt ")]
+        f[f"{r}_tt"] = " / ".join(f"{p[1]:.2f}" for p in tt)
+        if r in vs:
+            w2, x2 = worst(vs[r], how)
+            f[f"{r}_sch_worst"], f[f"{r}_sch_where"] = f"{x2:.2f}", where(w2)
+    f["if_offset_lo"] = f"{min(p[1] for p in v['if_offset']):.2f}"
+    f["if_offset_hi"] = f"{max(p[1] for p in v['if_offset']):.2f}"
+
+    # headroom split at 1.08 V, -40 C (ss_cold): mix (extracted core) and headroom (core's schematic)
+    mx = run_dir(spec, "mix", "ss_cold", "1.08")
+    hd = run_dir(spec, "headroom", "ss_cold", "1.08")
+    i3 = run_dir(spec, "iip3", "ss_cold", "1.08")
+    mean = mx["ifc_trough"] + mx["ifc_swing"]
+    f.update(hr_load_drop=f"{1.08 - mean:.3f}", hr_if_mean=f"{mean:.3f}", hr_swing=f"{mx['ifc_swing']:.3f}",
+             hr_lo=f"{mx['ifc_lo_mv'] / 1e3:.3f}", hr_trough=f"{mx['ifc_trough']:.3f}",
+             hr_swing2=f"{i3['ifc_swing']:.3f}", hr_trough2=f"{i3['ifc_trough']:.3f}",
+             hr_tail_on=f"{mx['tail_on']:.3f}", hr_tail_min=f"{hd['tail_min']:.3f}",
+             hr_sw_vds=f"{mx['ifc_trough'] - mx['tail_on']:.3f}", hr_sw_margin=f"{hd['sw_vds_ov']:.3f}",
+             hr_gm_vdsat=f"{hd['tail_min'] - hd['gm_vds_margin']:.3f}", hr_gm_margin=f"{hd['gm_vds_margin']:.3f}",
+             hr_sink=f"{mx['sink_vds_margin']:.3f}", hr_sink2=f"{i3['sink_vds_margin']:.3f}",
+             hr_id=f"{hd['id_ma']:.2f}")
+
+    # the LO at the IF output (DR-16) and the IF node, every corner and supply end (mix, extracted core)
+    lo_out, lo_ifc = [], []
+    for c in CORNERS:
+        for vdd in ("1.08", "1.32"):
+            m = run_dir(spec, "mix", c, vdd)
+            lo_out.append(m["tone_lo_900mhz_mv"])
+            lo_ifc.append(m["ifc_lo_mv"])
+    mt = run_dir(spec, "mix", "tt")
+    f.update(lo_out_tt=f"{mt['tone_lo_900mhz_mv']:.0f}", lo_out_min=f"{min(lo_out):.0f}", lo_out_max=f"{max(lo_out):.0f}",
+             lo_ifc_tt=f"{mt['ifc_lo_mv']:.0f}", lo_ifc_min=f"{min(lo_ifc):.0f}", lo_ifc_max=f"{max(lo_ifc):.0f}",
+             if_tt=f"{mt['tone_if_100mhz_mv']:.1f}", rf_out_tt=f"{mt['tone_rf_1000mhz_mv']:.2f}",
+             lo2_out_tt=f"{mt['tone_lo2_1800mhz_mv']:.2f}")
+    nt = run_dir(spec, "nf", "tt", "1.08")
+    f.update(nf_pole=f"{nt['if_pole_mhz']:.0f}", nf_hif=f"{nt['h_if_db']:.2f}", nf_share_lo=f"{100 * nt['share_lo_chain']:.0f}",
+             nf_frf=f"{nt['f_rf_db']:.2f}")
+
+    # the model at each corner (its own supply) and its parameters at tt
+    model_rows = []
+    for c in CORNERS:
+        m = run_dir(spec, "model", c)
+        p1 = f"{m['p1db_dbm']:.1f}" if "p1db_dbm" in m else "not reached"
+        model_rows.append(
+            f"| {c} ({OWN_VDD[c]} V) | {m['cg_model_db']:.2f} | {m['cg_circuit_db']:.2f} | {m['cg_error_db']:+.2f} | "
+            f"{m['cg_gm_rl_db']:.2f} / {m['cg_eta_sw_db']:+.2f} / {m['cg_h_if_db']:+.2f} / {m['cg_a_out_db']:+.2f} | "
+            f"{p1} | {m['iip3_model_dbm']:.1f} | {m['nf_model_db']:.1f} |")
+    f["model_table"] = "\n".join(model_rows)
+    mt_ = run_dir(spec, "model", "tt")
+    for k in ("dc_iref_v", "dc_lop_v", "dc_ifp_v", "dc_vbn_v", "dc_vbg_v", "dc_vsfb_v"):
+        f[k] = fig(mt_, k, "model tt", "{:.3f}")
+    blocks = [("i_core_ma", "core (M_GM through the switches and loads)"), ("i_lobuf_ma", "LO buffer and switch replica"),
+              ("i_followers_ma", "two IF followers"), ("i_bias_ma", "bias, with the 100 uA reference")]
+    total = sum(mt_[k] for k, _ in blocks)
+    f["power_blocks"] = "\n".join(f"| {name} | {mt_[k]:.2f} | {1.2 * mt_[k]:.2f} |" for k, name in blocks) + \
+        f"\n| total | {total:.2f} | {1.2 * total:.2f} |"
+    f.update(offset_model=fig(mt_, "offset_3sigma_mv", "model tt"), offset_mc=fig(mt_, "offset_mc_3sigma_mv", "model tt"),
+             leak_model30=fig(mt_, "leak_worst30_dbm", "model tt", "{:.1f}"),
+             leak_model999=fig(mt_, "leak_p999_dbm", "model tt", "{:.1f}"),
+             gamma=fig(mt_, "param_gamma", "model tt"), eta=fig(mt_, "param_eta_sw", "model tt", "{:.3f}"),
+             zif=fig(mt_, "param_zdiff_if_ohm", "model tt", "{:.0f}"), rl=fig(mt_, "param_rl_ohm", "model tt", "{:.0f}"),
+             aout=fig(mt_, "param_a_out", "model tt", "{:.3f}"), gm=fig(mt_, "param_gm_lo_ms", "model tt", "{:.1f}"))
+
+    # transistor P1dB points (make sweeps: doc/results/rf_power.csv)
+    tr = csv_rows("rf_power.csv")
+    lines = []
+    for c in CORNERS:
+        pts = {r["prf_dbm"]: r for r in tr if r["corner"] == c and r["status"] == "ok"}
+        if pts:
+            lines.append(f"| {c} | " + " | ".join(
+                f"{float(pts[k]['cg_db']):.2f} ({float(pts[k]['compression_db']):.2f})" if k in pts else "missing"
+                for k in ("-30", "-20", "-15", "-10")) + " |")
+        else:
+            lines.append(f"| {c} | missing | missing | missing | missing |")
+    f["p1db_tran_table"] = "\n".join(lines)
+
+    # the drawn core and the faults
+    core = json.load(open(os.path.join(build, "signoff", "bmx_core", "report.json")))
+    f["area"] = f"{core['figures']['bmx_core.area_um2']:.0f}"
+    f["wiring"] = f"{core['figures']['bmx_core.wiring_fF']:.0f}"
+    f["core_verdict"] = core["verdict"]
+    bx = json.load(open(os.path.join(build, "signoff", "boumix", "report.json")))
+    f["boumix_verdict"] = bx["verdict"]
+    fl = []
+    for cfg in (bx, core):
+        for item in cfg["checks"]["faults"]["items"]:
+            fl.append(f"- `{item['name']}`: {item['text'][:220]}")
+    f["faults"] = "\n".join(fl)
+
+    with open(os.path.join(HERE, "datasheet.in.md")) as t:
+        text = t.read()
+    missing = sorted(set(re.findall(r"\{(\w+)\}", text)) - set(k for k, x in f.items() if x is not None))
+    if missing:
+        raise Missing(f"the template names figures that the run does not give: {missing}")
+    out = text.format_map(f)
+    with open(os.path.join(HERE, "datasheet.md"), "w") as o:
+        o.write(out)
+    print("datasheet: wrote doc/datasheet.md")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (Missing, KeyError) as e:
+        sys.exit(f"datasheet: {e}")

@@ -280,3 +280,18 @@ M2. **The first circuit fault was caught by 0.24 dB at one corner.** C_AC entere
     about where the margin is than about the slip: the planted case is the slip of the whole size,
     6.4 x 6.4 um (tests/faults/coupling_cap_slip.patch), which every corner catches. The
     one-sided slip is recorded here as the gain's sensitivity to C_AC: a tenth of it costs 2.1 dB.
+M3. **The model's P1dB is about 3 dB above the transistors'.** Model (`model/bench.py` at ss_cold,
+    2026-12-25): -14.2 dBm; transistors with the extracted core (`doc/results/rf_power.csv`, sw_mix at
+    -30, -20, -15, -10 dBm): the gain falls 0.25 dB at -20 dBm and 1.51 dB at -15 dBm, so P1dB is
+    near -17 dBm; at tt -11.9 against about -14.9 dBm. At -15 dBm the model loses 0.7 dB where the
+    transistors lose 1.5 dB; at -10 dBm 3.4 against 6.1 dB. Attempt 1: the clipping table first
+    counted M_GM's whole current (into VSS), blind to the current that the other switch takes when
+    the on-switch's drain falls; the on-switch's own current moved P1dB by less than 0.1 dB (the other
+    switch takes almost nothing above 0.2 V with its gate at the LO's trough). Attempt 2: the table as
+    the LO fundamental of the differential current over 16 LO phases (DC sweeps; at a crossing both
+    gates sit near V_GB and a low drain hands current to the other side): P1dB -13.9 dBm at ss_cold,
+    0.3 dB closer. What the quasi-static tables leave out is the suspect: the load's current comes
+    in LO half-periods into a node whose pole (about 230 MHz) does not average them, so the
+    conducting side's instantaneous drop exceeds the mean one that both tables see. Not resolved in
+    this issue: the stretch row reads the model's P1dB, which is above -18 dBm at every corner, and the
+    transistor points, recorded beside it, are the figure a user should take.

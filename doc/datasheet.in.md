@@ -1,0 +1,178 @@
+# BOUMIX datasheet
+
+<!-- doc/datasheet.md is generated: python3 doc/datasheet.py LABEL from doc/datasheet.in.md and one CI run.
+     Edit the template, not the output. -->
+
+**BOUMIX**: a 1 GHz single-balanced active downconversion mixer (RF 1 GHz, LO 900 MHz, IF 100 MHz) for
+an industrial wireless sensor hub, on IHP SG13G2 `sg13_lv` MOS at 1.2 V. An LO-switched
+current-commutating pair above a common-source transconductor; every DC level of the core is set by a
+replica of the device it protects (the switch gate bias from a switch copy fed in proportion to I_D, the
+follower supply from a follower-on-sink copy), so that the load drop gets the headroom that 1.08 V
+leaves. The IF is buffered by AC-coupled source followers. There is no logic: the specification asks
+for none, and the IP has no logic bench or flow.
+
+Run of every figure below, unless another is named: **{run}**. `signoff run signoff/boumix.toml`
+ended **{boumix_verdict}** (not signed off while rows stand in `signoff/pending`), `signoff run
+signoff/bmx_core.toml` ended **{core_verdict}**. Source of each figure, as named beside it:
+- **extracted**: the whole mixer on transistors with the drawn core (M_GM, switches, loads) extracted
+  from its layout by Magic (capacitance only), the bias, LO buffer and followers as schematics;
+- **schematic**: the same with the core's schematic (the headroom and nf benches, and CI's side run);
+- **model**: `model/mixer.py` on parameters simulated at the corner (`model/bench.py`).
+The noise figure is an **estimate** wherever it appears (.noise at the IF with the square-wave
+noise-folding sum; ngspice has no periodic noise analysis).
+
+## Pins
+
+| pin | function | DC level (tt, LO at rest; model bench's operating point, extracted core) |
+|---|---|---|
+| VDD | supply, 1.08 to 1.32 V | 1.2 V |
+| VSS | ground | 0 V |
+| IREF | reference current in, 100 uA from the system into the bias diode | {dc_iref_v} V |
+| RF | RF in, 1 GHz from 50 ohm, AC-coupled (C_C 4 pF) | DC-blocked by C_C |
+| LOP, LON | LO in, differential 900 MHz, 0 dBm a side into the buffer's 50 ohm | AC-coupled inside (cap_cmim); {dc_lop_v} V from the bench's 50 ohm source |
+| IFP, IFN | IF out, differential, into 2 kohm and 0.3 pF a side | {dc_ifp_v} V |
+
+Inner nets that benches probe and the layout labels: G, TAIL, IFP_C, IFN_C, LOGP, LOGN; bias nets
+VBN {dc_vbn_v} V, VBG {dc_vbg_v} V, VSFB {dc_vsfb_v} V (tt, LO at rest).
+
+## Operating conditions
+
+| condition | range |
+|---|---|
+| supply | 1.08 to 1.32 V (1.2 V typical) |
+| temperature | -40 to 105 C |
+| process corners signed off | tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C), ff_cold (1.32 V, -40 C), ff_hot (1.32 V, 105 C); slow corners with rppd and MIM at wcs, fast at bcs; gain, IIP3, noise and headroom also at 1.08 and 1.32 V at every corner |
+| RF source | 50 ohm, 1 GHz, -30 dBm for the gain rows |
+| LO | differential sinusoid, 900 MHz, 0 dBm a side into 50 ohm |
+| IF load | 2 kohm differential, 0.3 pF a side |
+| mismatch | 30 fixed seeds at tt (offset, leakage) |
+
+## Every row of the specification
+
+'tt' is the typical corner at 1.2 V, or 1.08 / 1.32 V where the row runs at both supply ends.
+
+| row | limit | tt | worst (where) | source | status |
+|---|---|---|---|---|---|
+| conversion gain at typical (cg_typical) | >= 10 dB | {cg_typical_tt} dB | - | extracted | met |
+| conversion gain, every corner (cg_corners) | >= 8 dB | {cg_corners_tt} dB | {cg_corners_worst} dB ({cg_corners_where}); schematic core {cg_corners_sch_worst} dB ({cg_corners_sch_where}) | extracted | met |
+| IIP3, two -30 dBm tones (iip3) | >= -10 dBm | {iip3_tt} dBm | {iip3_worst} dBm ({iip3_where}); schematic core {iip3_sch_worst} dBm ({iip3_sch_where}) | extracted | met |
+| SSB noise figure at 100 MHz, **estimate** (nf_ssb) | <= 14 dB | {nf_ssb_tt} dB | {nf_ssb_worst} dB ({nf_ssb_where}) | schematic | met |
+| LO leakage into the RF port, worst of 30 seeds (lo_leakage) | <= -55 dBm | {lo_leakage_worst} dBm ({lo_leakage_where}) | - | extracted | met |
+| IF DC offset, 3 sigma of 30 seeds (if_offset) | +-20 mV | {if_offset_lo} / +{if_offset_hi} mV about the mean | - | extracted | met |
+| power at 1.2 V, 27 C (power) | <= 11 mW | {power_tt} mW | - | extracted | met |
+| model agreement, each corner (model_agreement) | +-1 dB | {model_agreement_tt} dB | {model_agreement_worst} dB ({model_agreement_where}) | model against extracted | met |
+| stretch: input P1dB from the model's sweep (p1db_stretch) | >= -18 dBm | {p1db_stretch_tt} dBm | {p1db_stretch_worst} dBm ({p1db_stretch_where}) | model | met (stretch; transistors below) |
+| stretch: SSB noise figure, **estimate** (nf_stretch) | <= 11 dB | {nf_stretch_tt} dB | {nf_stretch_worst} dB ({nf_stretch_where}) | schematic | met (stretch) |
+
+The project's own rows (budgets of the architecture and the design reviews, not limits of the
+specification):
+
+| row | bound | tt | worst (where) | source | status |
+|---|---|---|---|---|---|
+| model_agreement_supply, every corner at 1.08 and 1.32 V | +-1 dB | {model_agreement_supply_tt} dB | {model_agreement_supply_worst} dB ({model_agreement_supply_where}) | model against extracted | met |
+| cg_model, the model's gain at every corner | >= 8 dB | {cg_model_tt} dB | {cg_model_worst} dB ({cg_model_where}) | model | met |
+| headroom_gm, M_GM's V_DS - V_dsat at the LO crossing | >= 0.05 V | {headroom_gm_tt} V | {headroom_gm_worst} V ({headroom_gm_where}) | schematic | met |
+| headroom_switch, the switch's V_DS - V_ov at the IF trough | >= 0.05 V | {headroom_switch_tt} V | {headroom_switch_worst} V ({headroom_switch_where}) | schematic | **missed at 1.08 V**, pending after three recorded attempts |
+| headroom_sink, the follower sink's V_DS - V_dsat | >= 0.05 V | {headroom_sink_tt} V | {headroom_sink_worst} V ({headroom_sink_where}) | extracted | met |
+| headroom_sink_two_tone, the same with both IIP3 tones | >= 0.05 V | {headroom_sink_two_tone_tt} V | {headroom_sink_two_tone_worst} V ({headroom_sink_two_tone_where}) | extracted | met |
+| offset_settled, drift of the offset over the window, every seed | +-0.5 mV | - | {offset_settled_worst} mV ({offset_settled_where}) | extracted | met |
+| cg_design_target, 9.5 dB on the core's schematic | >= 9.5 dB | {cg_design_target_tt} dB | {cg_design_target_worst} dB ({cg_design_target_where}) | schematic | **missed**, pending after three recorded attempts |
+| iip3_design_target | >= -6 dBm | {iip3_design_target_tt} dBm | {iip3_design_target_worst} dBm ({iip3_design_target_where}) | extracted | **missed** at hot 1.08 V, pending |
+
+## Headroom at 1.08 V and -40 C (ss_cold)
+
+From mix (extracted core, RF -30 dBm), iip3 (two tones) and headroom (core's schematic, for the figures
+inside the core's devices), the run above:
+
+| item | figure |
+|---|---|
+| load drop (VDD less the IF node's mean) | {hr_load_drop} V (IF node's mean {hr_if_mean} V) |
+| swing on the IF node, peak about its mean, one tone | {hr_swing} V, of which the LO fundamental {hr_lo} V a side |
+| the same, two tones | {hr_swing2} V |
+| IF node's trough, one tone / two tones | {hr_trough} V / {hr_trough2} V |
+| TAIL in the on-state | {hr_tail_on} V |
+| switch V_DS at the trough (trough less TAIL on) | {hr_sw_vds} V; V_DS - V_ov {hr_sw_margin} V (headroom bench) |
+| TAIL at the LO crossing | {hr_tail_min} V |
+| M_GM's V_dsat, and its V_DS - V_dsat at the crossing | {hr_gm_vdsat} V, {hr_gm_margin} V (I_D {hr_id} mA) |
+| follower sink's V_DS - V_dsat, one tone / two tones | {hr_sink} V / {hr_sink2} V |
+
+The switch's margin falls short of its 0.05 V budget at 1.08 V (least {headroom_switch_worst} V at
+{headroom_switch_where}); the gain, IIP3 and noise rows are met there. The design notes (items 18
+and 22) record the three attempts.
+
+## LO and other tones at the IF output (DR-16)
+
+The 900 MHz LO at the IF output, differential: {lo_out_tt} mV peak at tt, {lo_out_min} to
+{lo_out_max} mV over the corners and supply ends; on the core's IF node {lo_ifc_tt} mV a side at tt
+({lo_ifc_min} to {lo_ifc_max} mV). At tt with RF -30 dBm the IF tone is {if_tt} mV, the RF
+feedthrough {rf_out_tt} mV and the 1.8 GHz (2 LO) tone {lo2_out_tt} mV at the output (mix, extracted
+core). The IF node's single-pole equivalent is {nf_pole} MHz at tt 1.08 V (H_IF {nf_hif} dB; nf bench,
+schematic). A following stage should filter 900 MHz.
+
+## Power by block
+
+At tt, 1.2 V, 27 C, LO at rest (model bench's operating point, extracted core); with the LO running,
+the whole mixer draws {power_tt} mW (mix, the power row).
+
+| block | current (mA) | power at 1.2 V (mW) |
+|---|---|---|
+{power_blocks}
+
+## The model against the transistors
+
+`model/mixer.py` computes CG = (2/pi) g_m R_L . eta_sw . H_IF . a_out from parameters that
+`model/bench.py` simulates at the corner on signoff's netlists (extracted core): g_m and the
+transconductor's large-signal transfer at the balanced hold, the commutation's LO fundamental with the IF
+nodes held (eta_sw), the IF nodes' impedance with the switches commutating, the followers' a_out, a
+clipping table of the switches against the IF node's voltage. cg_circuit is the whole mixer's transient
+in the same bench run. Factors in dB: (2/pi) g_m R_L / eta_sw / H_IF / a_out.
+
+| corner | model CG (dB) | circuit CG (dB) | cg_error (dB) | factors (dB) | model P1dB (dBm) | model IIP3, transconductor alone (dBm) | model NF, ideal switches (dB, estimate) |
+|---|---|---|---|---|---|---|---|
+{model_table}
+
+At tt: g_m with the LO running {gm} mS, eta_sw {eta}, R_L {rl} ohm, |Z_diff| at 100 MHz {zif} ohm,
+a_out {aout}, M_GM's gamma {gamma}. The model's IIP3 counts the transconductor only and its noise figure
+ideal switches (the architecture's formula): both are far from the circuit's (the switches' triode at
+the trough limits IIP3, the switches and the LO chain add noise), and neither gates anything.
+
+Mismatch at tt: offset 3 sigma {offset_model} mV from Pelgrom (A_VT from the kit's mismatch library),
+{offset_mc} mV over 1,000 draws of the model, against {if_offset_lo} / +{if_offset_hi} mV over the 30
+transistor seeds; LO leakage worst of the first 30 draws {leak_model30} dBm, 99.9th percentile of 1,000
+{leak_model999} dBm, against {lo_leakage_worst} dBm over the transistor seeds.
+
+**P1dB.** The model's sweep (-30 to -10 dBm, on to -4 dBm where -10 dBm does not reach it) gives the
+P1dB in the table above. Transistor transients with the extracted core (`make sweeps`,
+doc/results/rf_power.csv; gain in dB, compression against -30 dBm in brackets):
+
+| corner | -30 dBm | -20 dBm | -15 dBm | -10 dBm |
+|---|---|---|---|---|
+{p1db_tran_table}
+
+The transistors compress about 3 dB earlier than the model (design notes, M3): read P1dB from the
+transistor points, about -15 dBm at tt and -17 dBm at ss_cold.
+
+## The drawn core
+
+`bmx_core` (M_GM with end dummies, the switch pair as ABBA common centroid, interdigitated loads, the
+IF capacitors beside them), drawn by `layout/bmx_core.tcl` in Magic from the kit's generators:
+**{area} um^2**, 156.9 x 64.9 um; DRC clean in the kit's KLayout deck, LVS match, {wiring} fF of wiring
+extracted (bmx_core.toml, the same run).
+
+![layout](bmx_core_layout.png)
+
+## Planted faults and what caught them
+
+{faults}
+
+## Plots
+
+Gain against RF power (model lines, transistor points; `doc/plots.py`):
+![gain against RF power](gain_vs_rf.png)
+
+Gain and noise estimate over the corners and supply ends (`doc/plots.py`, doc/results/corners.csv):
+![corners](corners.png)
+
+The long sweeps (`make sweeps`, transistors with the extracted core; `doc/results/plot_sweeps.py`):
+gain against IF frequency, against LO power, IIP3 against LO power, the two-tone output spectrum:
+doc/sweep_*.png, each captioned with its CSV.
