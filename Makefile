@@ -4,7 +4,7 @@ LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 PYTHON   ?= python3
 
-.PHONY: all netlist mix test clean signoff layout layout-png core
+.PHONY: all netlist mix test clean signoff layout layout-png core model plots datasheet
 all: netlist
 
 netlist: $(NETLISTS)
@@ -34,13 +34,16 @@ PYTHON_EXE ?= python3
 
 layout: build/layout/bmx_core.gds
 
-build/layout/bmx_core.gds: layout/bmx_core.tcl layout/extblock.py
+build/layout/bmx_core.gds: layout/bmx_core.tcl layout/extblock.py layout/extract.tcl layout/fingers.py
 	@mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bmx_core.tcl > build/layout/magic.log 2>&1 \
 	  || { tail -20 build/layout/magic.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/magic.log; echo "magic wrote no $@"; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl > extract.log 2>&1 \
+	  || { tail -20 extract.log; exit 1; }
+	$(PYTHON) layout/fingers.py build/layout/bmx_core.merged.spice netlist/bmx_core.spice build/layout/bmx_core.ext.spice
 
 # The layout picture for the datasheet (committed, < 150 kB) and the core's area.
 layout-png: build/layout/bmx_core.gds
@@ -49,3 +52,16 @@ layout-png: build/layout/bmx_core.gds
 # The core's own gain on the extracted netlist at the typical corner.
 core: netlist layout
 	signoff sim signoff/bmx_core.toml core --corner tt
+
+# The model at the typical corner: block simulations, the model's figures, its agreement with the circuit.
+model: netlist layout
+	signoff sim signoff/boumix.toml model --corner tt
+
+# The datasheet's model and corner plots from the committed CSVs (matplotlib), and the datasheet itself from a
+# CI run's build folder: make datasheet RUN="what run, when, commit".
+plots:
+	$(PYTHON) doc/results/corners.py build/signoff/boumix/spec "$(RUN)"
+	$(PYTHON) doc/plots.py
+
+datasheet:
+	$(PYTHON) doc/datasheet.py "$(RUN)" build

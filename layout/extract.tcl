@@ -1,0 +1,21 @@
+# BOUMIX: the drawn core's extraction for simulation (make layout): Magic reads the built GDS (with EXTBlock),
+# extracts devices and wiring capacitance (no resistance: Magic extracts none worth having here, and no
+# inductance), and merges the parallel fingers of each device (ext2spice merge aggressive). layout/fingers.py
+# then writes each merged device as one multi-finger device of the kit. Run from build/layout.
+crashbackups stop
+drc off
+gds read bmx_core.gds
+load bmx_core
+select top cell
+expand
+extract do local
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+ext2spice merge aggressive
+extract no resistance
+extract do aliases
+extract all
+ext2spice -o bmx_core.merged.spice
+quit -noprompt
