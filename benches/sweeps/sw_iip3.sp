@@ -1,0 +1,34 @@
+* BOUMIX sw_iip3: benches/iip3.sp for the sweeps, with the FFT window as a parameter
+* Two -30 dBm tones at 1000 and 1010 MHz from 50 ohm, LO 900 MHz from the fixture (its drive alo swept by
+* `signoff sim --at`), IF into 2 kohm || 0.3 pF. The deck writes the values it ran with into sw_iip3_params.txt.
+* Prints (model/sweep_post.py, FFT over twin after 60 ns of settling, whole periods of the 10 MHz spacing):
+* sw_iip3: iip3_dbm = P_in + (P_fund - P_IM3)/2 at 100/110 and 90/120 MHz, the worse side, and both sides;
+* sw_tones (twin = 200 ns, two periods of 10 MHz): the output's tones at every 10 MHz from 10 to 300 MHz.
+.include ../../netlist/bmx_top.spice
+.include ../fixture.inc
+* the whole mixer, every block as transistors (the core as drawn)
+xdut vdd 0 iref rf lop lon ifp ifn bmx_top
+* twin: 100 ns, one whole period of the 10 MHz spacing (as iip3); 200 ns for the spectrum down to 10 MHz
+.param prf=-30 f1=1000e6 f2=1010e6 twin=100n
+.param arf={2*sqrt(2*50*1e-3*10**(prf/10))}
+* two tones in series: each alone is -30 dBm available from the 50 ohm source
+vrf1 rfs rfm dc 0 sin(0 {arf} {f1})
+vrf2 rfm 0 dc 0 sin(0 {arf} {f2})
+* the run's own parameters, after any override, for the post
+.csparam p_prf={prf}
+.csparam p_f1={f1}
+.csparam p_f2={f2}
+.csparam p_flo={flo}
+.csparam p_alo={alo}
+.csparam p_twin={twin}
+.save v(ifp) v(ifn)
+.tran 5p {60n+twin} 0 5p
+.control
+run
+set numdgt=15
+print p_prf p_f1 p_f2 p_flo p_alo p_twin > sw_iip3_params.txt
+set wr_singlescale
+set wr_vecnames
+linearize v(ifp) v(ifn)
+wrdata sw_iip3.dat v(ifp) v(ifn)
+.endc

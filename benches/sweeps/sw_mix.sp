@@ -1,0 +1,37 @@
+* BOUMIX sw_mix: benches/mix.sp for the sweeps, with the IF frequency, the RF power and the FFT window as parameters
+* LO 900 MHz from the fixture (its drive alo too), RF = LO + IF from 50 ohm, IF into 2 kohm || 0.3 pF. Each
+* parameter is swept by `signoff sim --at`; the deck writes the values it ran with into sw_mix_params.txt, so
+* that model/sweep_post.py reads the tone at the IF of this run. Prints (model/sweep_post.py sw_mix, FFT over
+* twin after 60 ns of settling): cg_db (differential IF at the buffer output over v(G)), cg_ifc_db (at the core's
+* IF nodes), a_if_mv, a_rf_mv, power_mw. Nets only, so it runs on the extracted core as on the schematic.
+.include ../../netlist/bmx_top.spice
+.include ../fixture.inc
+* the whole mixer, every block as transistors (the core as drawn)
+xdut vdd 0 iref rf lop lon ifp ifn bmx_top
+* fif: IF frequency; twin: FFT window, whole periods of the IF, the RF, the LO and the 5 ps step (20 ns at 100 MHz)
+.param prf=-30 fif=100e6 twin=20n
+.param frf={flo+fif}
+.param arf={2*sqrt(2*50*1e-3*10**(prf/10))}
+vrf rfs 0 dc 0 sin(0 {arf} {frf})
+* the run's own parameters, after any override, for the post
+.csparam p_prf={prf}
+.csparam p_fif={fif}
+.csparam p_frf={frf}
+.csparam p_flo={flo}
+.csparam p_alo={alo}
+.csparam p_twin={twin}
+.save v(vdd) v(ifp) v(ifn) v(xdut.ifp_c) v(xdut.ifn_c) v(xdut.xcore.g) i(vdd)
+.tran 5p {60n+twin} 0 5p
+.control
+run
+set numdgt=15
+print p_prf p_fif p_frf p_flo p_alo p_twin > sw_mix_params.txt
+let p_vdd = -v(vdd)*i(vdd)
+meas tran p_avg avg p_vdd from=60n to=80n
+let power_mw = p_avg*1000
+print power_mw
+set wr_singlescale
+set wr_vecnames
+linearize v(ifp) v(ifn) v(xdut.ifp_c) v(xdut.ifn_c) v(xdut.xcore.g)
+wrdata sw_mix.dat v(ifp) v(ifn) v(xdut.ifp_c) v(xdut.ifn_c) v(xdut.xcore.g)
+.endc
