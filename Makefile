@@ -4,7 +4,7 @@ LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 PYTHON   ?= python3
 
-.PHONY: all netlist mix test clean signoff layout layout-png core
+.PHONY: all netlist mix test clean signoff layout layout-png core sweeps
 all: netlist
 
 netlist: $(NETLISTS)
@@ -49,3 +49,11 @@ layout-png: build/layout/bmx_core.gds
 # The core's own gain on the extracted netlist at the typical corner.
 core: netlist layout
 	signoff sim signoff/bmx_core.toml core --corner tt
+
+# The long transistor sweeps (an hour or more; CI never runs them): gain against RF power, LO power and IF
+# frequency, IIP3 against LO power, offset and leakage over 30 seeds, the two-tone spectrum, each through
+# signoff sim with the core extracted, into doc/results/*.csv; then the plots doc/sweep_*.png.
+# ONLY="if_freq iip3_lo" runs those sweeps alone.
+sweeps: netlist layout
+	$(PYTHON) doc/results/sweeps.py $(ONLY)
+	$(PYTHON) doc/results/plot_sweeps.py
