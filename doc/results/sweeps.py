@@ -244,24 +244,26 @@ def sweep_offset():
     found = [r for r in runs(out, "lo_only") if r["corner"] == "tt" and r["mismatch"]]
     want = ["offset_mv", "offset_ifc_mv", "offset_drift_mv", "leak_dbm"]
     rows = []
-    seeds = sorted({r["seed"] for r in found if r["seed"] is not None})
-    for seed in seeds:
-        hit = [r for r in found if r["seed"] == seed]
-        rows.append({"seed": seed, **point(hit[0], want, "")})
-    for k in range(30 - len(seeds)):
-        rows.append({"seed": None, **point(None, want, missing_text(rc, last))})
+    for k in range(1, 31):
+        hit = [r for r in found if re.search(rf"_sample_{k}$", r["folder"])]
+        row = {"sample": k, **point(hit[0] if len(hit) == 1 else None, want, missing_text(rc, last))}
+        row["seed"] = hit[0]["seed"] if len(hit) == 1 else None
+        rows.append(row)
     ok = [r for r in rows if r["status"] == "ok"]
     summary = []
     if ok:
         off = [r["offset_mv"] for r in ok]
         mean, sd = sum(off) / len(off), (sum((x - sum(off) / len(off)) ** 2 for x in off) / (len(off) - 1)) ** 0.5 if len(off) > 1 else math.nan
         worst = max(ok, key=lambda r: r["leak_dbm"])
-        summary = [f"summary over the {len(ok)} seeds that ran (of 30): offset_mv mean {mean:.3f}, sigma {sd:.3f} "
+        big = max(ok, key=lambda r: abs(r["offset_mv"]))
+        summary = [f"summary over the {len(ok)} samples that ran (of 30): offset_mv mean {mean:.3f}, sigma {sd:.3f} "
                    f"(sample, n-1), mean - 3 sigma {mean - 3 * sd:.3f}, mean + 3 sigma {mean + 3 * sd:.3f}; "
-                   f"worst leak_dbm {worst['leak_dbm']:.2f} (seed {worst['seed']})"]
+                   f"largest |offset_mv| {big['offset_mv']:.3f} (sample {big['sample']}); "
+                   f"worst leak_dbm {worst['leak_dbm']:.2f} (sample {worst['sample']})"]
     return ("IF DC offset (differential, at the buffer output and at the core's IF nodes, mV) and LO leakage into "
-            "the 50 ohm RF port (dBm) at tt, one row per mismatch seed (lo_only, signoff's fixed seeds)",
-            [cmd], ["seed", "vdd", "temp_c", "offset_mv", "offset_ifc_mv", "offset_drift_mv", "leak_dbm", "core",
+            "the 50 ohm RF port (dBm) at tt, one row per mismatch sample (lo_only; signoff's fixed seeds, the seed column "
+            "is the run's .option seed)",
+            [cmd], ["sample", "seed", "vdd", "temp_c", "offset_mv", "offset_ifc_mv", "offset_drift_mv", "leak_dbm", "core",
                     "status", "reason", "run"], rows, summary)
 
 
