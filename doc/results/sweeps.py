@@ -101,8 +101,11 @@ def runs(out, bench):
         if not os.path.isfile(deck):
             continue
         lines = open(deck, errors="replace").read().splitlines()
-        m = re.match(r"\* run at (\S+), ([0-9.]+) V, (-?[0-9.]+) C", lines[0])
-        r = {"folder": os.path.relpath(d, ROOT), "corner": m.group(1) if m else "?",
+        # the folder is named CORNER or CORNER_<parameters> (CORNER_sample_N); the deck's first line gives
+        # the process, supply and temperature the run had
+        corner = max((c for c in CORNERS if name == c or name.startswith(c + "_")), key=len, default="?")
+        m = re.match(r"\* run at (\w+), ([0-9.]+) V, (-?[0-9.]+) C", lines[0])
+        r = {"folder": os.path.relpath(d, ROOT), "corner": corner, "process": m.group(1) if m else "?",
              "vdd": float(m.group(2)) if m else math.nan, "temp_c": float(m.group(3)) if m else math.nan}
         seed = [re.search(r"seed=(\d+)", ln) for ln in lines if ln.startswith(".option")]
         r["seed"] = int(seed[0].group(1)) if seed and seed[0] else None
