@@ -4,7 +4,7 @@ LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 PYTHON   ?= python3
 
-.PHONY: all netlist mix test clean signoff layout layout-png core model plots datasheet
+.PHONY: all netlist mix test clean signoff layout layout-png core model plots datasheet sweeps
 all: netlist
 
 netlist: $(NETLISTS)
@@ -65,3 +65,14 @@ plots:
 
 datasheet:
 	$(PYTHON) doc/datasheet.py "$(RUN)" build
+
+# The long transistor sweeps (an hour or more; CI never runs them): gain against RF power, LO power and IF
+# frequency, IIP3 against LO power, offset and leakage over 30 seeds, the two-tone spectrum, each through
+# signoff sim with the core extracted, into doc/results/*.csv; then the plots doc/sweep_*.png.
+# ONLY="if_freq iip3_lo" runs those sweeps alone.
+# The model's own sweeps (gain against RF power at five corners, offset and leakage over 1,000 draws) run
+# with them, from the model bench at the five corners.
+sweeps: netlist layout
+	$(PYTHON) doc/results/sweeps.py $(ONLY)
+	$(PYTHON) doc/results/model_sweeps.py
+	$(PYTHON) doc/results/plot_sweeps.py
