@@ -11,7 +11,8 @@ draws it; its junction areas and perimeters are dropped, so the kit computes the
 does for the schematic (Magic's merged line carries one finger's values, not the device's). Every
 capacitor line (the wiring) stays as extracted. The subcircuit gets the schematic's port order; the
 nets that Magic made ports of because the layout labels them (G, TAIL) become inner nets.
-Magic's names with '/' or '#' become '_'. Any line it does not understand stops it (exit 1).
+Magic's names with '/' or '#' become '_'. Capacitors to pieces that no device or port touches (floating
+for DC) and capacitors of 0 fF are left out, their count and sum written in the output's header. Any line it does not understand stops it (exit 1).
 """
 import re
 import sys
@@ -68,11 +69,34 @@ def main():
     if cell is None or n_mos == 0:
         sys.exit(f"fingers: no subcircuit with MOS devices in {src}")
     ports = ports_of(schematic, cell)
+    # Magic's unlabelled pieces that no device or port touches (the rppd cells' inner poly and diffusion):
+    # they reach other nets only through capacitors, so a simulator finds no DC path to them (a singular
+    # matrix). Their capacitors are left out, and their sum said; so are capacitors of 0 fF.
+    touched = set(ports)
+    for b in body:
+        tok = b.split()
+        if tok[0][0] in "Xx":
+            touched.update(t for t in tok[1:] if "=" not in t)
+    kept, dropped_ff, dropped_n = [], 0.0, 0
+    for b in body:
+        tok = b.split()
+        if tok[0][0] in "Cc":
+            value = tok[3]
+            ff = 0.0 if value == "0" else float(value[:-1]) if value.endswith("f") else 1e15 * float(value)
+            if ff == 0.0 or any(n not in touched and n != "0" for n in tok[1:3]):
+                dropped_ff += ff
+                dropped_n += 1
+                continue
+        kept.append(b)
+    body = kept
     with open(out, "w") as f:
         f.write(f"* {cell}: the drawn core extracted by Magic (layout/extract.tcl), each MOS's parallel fingers as one\n"
-                f"* multi-finger device (layout/fingers.py); generated, not committed\n")
+                f"* multi-finger device (layout/fingers.py); generated, not committed\n"
+                f"* left out: {dropped_n} capacitors of 0 fF or to pieces that no device or port touches, "
+                f"{dropped_ff:.2f} fF in all\n")
         f.write(f".subckt {cell} {' '.join(ports)}\n" + "\n".join(body) + f"\n.ends {cell}\n")
-    print(f"fingers: {n_mos} MOS devices, {sum(1 for b in body if b[0] in 'Cc')} wiring capacitors -> {out}")
+    print(f"fingers: {n_mos} MOS devices, {sum(1 for b in body if b[0] in 'Cc')} wiring capacitors "
+          f"({dropped_n} left out, {dropped_ff:.2f} fF) -> {out}")
 
 
 if __name__ == "__main__":

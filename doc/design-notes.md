@@ -295,3 +295,27 @@ M3. **The model's P1dB is about 3 dB above the transistors'.** Model (`model/ben
     conducting side's instantaneous drop exceeds the mean one that both tables see. Not resolved in
     this issue: the stretch row reads the model's P1dB, which is above -18 dBm at every corner, and the
     transistor points, recorded beside it, are the figure a user should take.
+M4. **CI took 26 minutes once the model bench and its rows came in** (clean clone, 2026-12-25: 1560 s
+    wall, 124 min of CPU on 8 cores, with the sweeps running beside it). Cause: signoff's own
+    extraction gives every finger as a device of its own, so each run on the extracted core evaluated
+    161 single-finger MOS where the schematic has 5: mix took several times as long on the extracted
+    core as on the schematic, and the model bench, the core bench, iip3 and lo_only with it. Fix: the
+    project's own extraction (signoff's [[cell]] key extracted): Magic with 'ext2spice merge
+    aggressive' (layout/extract.tcl), then each merged MOS written as one multi-finger device,
+    w = k w_finger and ng = k, its junction areas left to the kit as on the schematic
+    (layout/fingers.py), the wiring capacitance as Magic extracts it. Not M = k: the kit draws one
+    mismatch sample per instance and scales it with the instance's own W L, so M = 48 would give a
+    switch one finger's mismatch. signoff checks that it matches the schematic and holds at least half
+    of Magic's capacitance. mix at tt: 3 runs in 9 s. The gain at tt moved from 11.86 dB (per-finger
+    extraction) to 11.98 dB (schematic 11.79 dB). Of the extraction's +0.19 dB, the switches' drain and
+    source straps side by side on Metal3 (TAIL to IFP_C and to IFN_C, 83 fF each) account for +0.30 dB:
+    with those two capacitors taken out of the netlist mix gives 11.69 dB (-0.11 dB, the other 260 fF
+    of wiring). Why a capacitance across each switch raises the conversion gain was not examined
+    further; the effect is inside the 0.5 dB that the architecture allows the extraction.
+M5. **The merged extraction left pieces floating for DC.** The first CI run on it (2026-12-25, 3 min 15 s)
+    failed: the model bench's operating point met 'singular matrix' at xcore.rl_n0_a_n200_n384_, and
+    signoff noted that mix's, iip3's, lo_only's and core's operating points converged only by ngspice's
+    transient fallback. Cause: 35 of Magic's capacitors (10 fF of 425 fF) join the rppd cells' inner
+    pieces, which no device terminal or port touches, to other nets; signoff's own per-finger
+    extraction had not shown it. Fix: layout/fingers.py leaves out capacitors to such pieces and those
+    of 0 fF, and writes their count and sum into the netlist's header.
