@@ -3,7 +3,7 @@ and LO leakage over 1,000 mismatch draws, written as small CSVs in doc/results/.
 
 Usage: python3 doc/results/model_sweeps.py [RUN_FOLDER]
   Without RUN_FOLDER it first runs the model bench at the five corners,
-      signoff sim signoff/boumix.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3 --out build/sweeps/model
+      signoff sim signoff/boumix.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j $JOBS --out build/sweeps/model
   (the drawn core extracted, the other leaves as schematics), then reads each corner's params.csv,
   transfer.csv and switch.csv from build/sweeps/model/spec/model/CORNER/. With RUN_FOLDER it reads
   RUN_FOLDER/spec/model/CORNER/ of an earlier run instead.
@@ -68,7 +68,7 @@ def main():
         command = f"an earlier run in {run}"
     else:
         run = os.path.join(ROOT, "build", "sweeps", "model")
-        cmd = ["signoff", "sim", "signoff/boumix.toml", "model", "--corner", ",".join(CORNERS), "-j", "3",
+        cmd = ["signoff", "sim", "signoff/boumix.toml", "model", "--corner", ",".join(CORNERS), "-j", os.environ.get("JOBS", "3"),
                "--out", "build/sweeps/model"]
         command = " ".join(cmd)
         proc = subprocess.run(cmd, cwd=ROOT)

@@ -14,8 +14,9 @@ simulates by default. Each run's folder says so in its cells.spice; the CSV's co
     iip3_lo   IIP3 against LO power, -6 to +6 dBm per side, five corners     sw_iip3 --at alo
 
 A point that failed or did not run stays in its CSV with its status and reason. Runs go under
-build/sweeps/NAME (not committed); at most 3 ngspice runs at a time (-j 3), fixed seeds (signoff's own).
-Takes about an hour for all; CI never runs it.
+build/sweeps/NAME (not committed); at most JOBS ngspice runs at a time (environment JOBS, default 3, so
+that others can share the cores), fixed seeds (signoff's own). Takes an hour at -j 3 with signoff's
+per-finger extraction, minutes with the project's merged one; CI never runs it.
 """
 
 import csv
@@ -35,7 +36,7 @@ from model.sweep_post import fft_window  # noqa: E402
 CONFIG = "signoff/boumix.toml"
 OUT = "build/sweeps"
 RESULTS = "doc/results"
-JOBS = 3
+JOBS = int(os.environ.get("JOBS", "3"))
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 ALO_0DBM = 0.6325           # the fixture's alo: 0 dBm per side into the buffer's 50 ohm
 F_LO = 900e6
