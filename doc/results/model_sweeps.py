@@ -8,8 +8,8 @@ Usage: python3 doc/results/model_sweeps.py [RUN_FOLDER]
   transfer.csv and switch.csv from build/sweeps/model/spec/model/CORNER/. With RUN_FOLDER it reads
   RUN_FOLDER/spec/model/CORNER/ of an earlier run instead.
 Writes (generated files; this script is their generator):
-  doc/results/model_gain_vs_rf.csv   corner, pin_dbm, gain_db, k (switch clipping factor), di0_ma
-  doc/results/model_p1db.csv         corner, p1db_dbm (or empty and the compression at -10 dBm), cg_model_db,
+  doc/results/model_gain_vs_rf.csv   corner, pin_dbm (-30 to -4 dBm), gain_db, k (switch clipping factor), di0_ma
+  doc/results/model_p1db.csv         corner, p1db_dbm (the bench's figure), the compression at -10 dBm, cg_model_db,
                                      cg_circuit_db, cg_error_db
   doc/results/model_mismatch.csv     at tt: 1,000 draws of offset (mV) and LO leakage (dBm), summarised
 A corner whose folder or files are missing is written as a row with status 'missing' and its reason.
@@ -81,7 +81,8 @@ def main():
             p = mixer.load_params(os.path.join(folder, "params.csv"))
             transfer = mixer.load_transfer(os.path.join(folder, "transfer.csv"))
             switch = mixer.load_switch(os.path.join(folder, "switch.csv"))
-            sweep = mixer.p1db_sweep(p, transfer, switch)
+            # the bench's own sweep: -30 to -10 dBm, on to -4 dBm where -10 dBm does not reach P1dB
+            sweep = mixer.p1db_sweep(p, transfer, switch, pin_dbm=np.arange(-30.0, -3.99, 0.5))
             figs = figures_of(os.path.join(folder, "command.log"))
         except (OSError, ValueError) as e:
             rows_gain.append(f"{corner},,,,,missing: {e}")
@@ -90,10 +91,11 @@ def main():
         for j, pin in enumerate(sweep["pin_dbm"]):
             rows_gain.append(f"{corner},{pin:.1f},{sweep['gain_db'][j]:.4f},{sweep['k'][j]:.4f},"
                              f"{sweep['di0_ma'][j]:.4f},ok")
-        p1 = sweep["p1db_dbm"]
-        rows_p1db.append(f"{corner},{'' if p1 is None else f'{p1:.2f}'},{sweep['compression_end_db']:.3f},"
+        p1 = figs.get("p1db_dbm")            # as the bench printed it (the figure of row p1db_stretch)
+        at10 = float(sweep["gain_db"][0] - sweep["gain_db"][list(sweep["pin_dbm"]).index(-10.0)])
+        rows_p1db.append(f"{corner},{'' if p1 is None else f'{p1:.2f}'},{at10:.3f},"
                          f"{figs.get('cg_model_db', float('nan')):.3f},{figs.get('cg_circuit_db', float('nan')):.3f},"
-                         f"{figs.get('cg_error_db', float('nan')):+.3f},{'ok' if p1 is not None else 'P1dB not reached by -10 dBm'}")
+                         f"{figs.get('cg_error_db', float('nan')):+.3f},{'ok' if p1 is not None else 'missing: the bench printed no p1db_dbm'}")
         if corner == "tt":
             off = mixer.offset_draws_mv(p)
             leak = mixer.leakage_draws_dbm(p)
@@ -108,7 +110,7 @@ def main():
         f.write(header("Gain against RF power (available, from 50 ohm), the model's large-signal sweep", command))
         f.write("corner,pin_dbm,gain_db,k_clip,di0_ma,status\n" + "\n".join(rows_gain) + "\n")
     with open(os.path.join(OUT, "model_p1db.csv"), "w") as f:
-        f.write(header("Input P1dB from the model's sweep (-30 to -10 dBm), and the model against the circuit", command))
+        f.write(header("Input P1dB from the model's sweep (-30 to -10 dBm, on to -4 dBm where -10 dBm does not reach it), and the model against the circuit", command))
         f.write("corner,p1db_dbm,compression_at_-10dbm_db,cg_model_db,cg_circuit_db,cg_error_db,status\n"
                 + "\n".join(rows_p1db) + "\n")
     with open(os.path.join(OUT, "model_mismatch.csv"), "w") as f:

@@ -117,7 +117,8 @@ def runs(out, bench):
                        for k, v in re.findall(r"(\w+)=([-+0-9.eE]+)", ln) if not k.startswith("signoff_spare")}
         cells = os.path.join(d, "cells.spice")
         text = open(cells, errors="replace").read() if os.path.isfile(cells) else ""
-        r["core"] = ("extracted" if "bmx_core, extracted by Magic" in text
+        # signoff's header line: its own per-finger extraction, or the project's (layout/extract.tcl, fingers merged)
+        r["core"] = ("extracted" if re.search(r"bmx_core, extracted by (Magic|the project)", text)
                      else "schematic" if ".subckt bmx_core" in text else "unknown")
         r["figures"] = {**name_values(os.path.join(d, "run.log")), **name_values(os.path.join(d, "post.log"))}
         r["status"], r["reason"] = "ok", ""
@@ -164,7 +165,8 @@ def provenance(name, what, commands, started, took):
         *[f"  {c}" for c in commands],
         f"date: {started:%Y-%m-%d %H:%M} UTC, {took / 60:.1f} min",
         SOURCE_STATE,
-        "netlists: the whole mixer on transistors; bmx_core the drawn layout extracted by Magic (capacitance only;",
+        "netlists: the whole mixer on transistors; bmx_core the drawn layout extracted by Magic (capacitance only; the",
+        "  project's extraction, layout/extract.tcl and layout/fingers.py: each MOS's fingers as one multi-finger device;",
         "  the core column says what each run's cells.spice held), bmx_bias, bmx_lobuf and bmx_sf xschem schematics",
         "kit: IHP SG13G2 sg13_lv MOS under $PDK_ROOT, ngspice through signoff sim; corners of signoff/boumix.limits.toml",
     ]
