@@ -103,14 +103,15 @@ def main():
     for r, how in rows.items():
         if r not in v:
             raise Missing(f"row {r} is not in {spec}/values.csv")
+        fmt = "{:.3f}" if r.startswith("headroom") or r == "offset_settled" else "{:.2f}"
         w, x = worst(v[r], how)
-        f[f"{r}_worst"] = f"{x:.2f}"
+        f[f"{r}_worst"] = fmt.format(x)
         f[f"{r}_where"] = where(w)
         tt = [p for p in v[r] if p[0] == "tt" or p[0].startswith("tt ")]
-        f[f"{r}_tt"] = " / ".join(f"{p[1]:.2f}" for p in tt)
+        f[f"{r}_tt"] = " / ".join(fmt.format(p[1]) for p in tt)
         if r in vs:
             w2, x2 = worst(vs[r], how)
-            f[f"{r}_sch_worst"], f[f"{r}_sch_where"] = f"{x2:.2f}", where(w2)
+            f[f"{r}_sch_worst"], f[f"{r}_sch_where"] = fmt.format(x2), where(w2)
     f["if_offset_lo"] = f"{min(p[1] for p in v['if_offset']):.2f}"
     f["if_offset_hi"] = f"{max(p[1] for p in v['if_offset']):.2f}"
 
@@ -192,7 +193,10 @@ def main():
     fl = []
     for cfg in (bx, core):
         for item in cfg["checks"]["faults"]["items"]:
-            fl.append(f"- `{item['name']}`: {item['text'][:220]}")
+            text = item["text"]
+            if len(text) > 200:
+                text = text[:text.rfind(";", 0, 200)] + " (and more; the run's report.json holds the whole)"
+            fl.append(f"- `{item['name']}`: {text}")
     f["faults"] = "\n".join(fl)
 
     with open(os.path.join(HERE, "datasheet.in.md")) as t:

@@ -58,7 +58,7 @@ VBN {dc_vbn_v} V, VBG {dc_vbg_v} V, VSFB {dc_vsfb_v} V (tt, LO at rest).
 | IIP3, two -30 dBm tones (iip3) | >= -10 dBm | {iip3_tt} dBm | {iip3_worst} dBm ({iip3_where}); schematic core {iip3_sch_worst} dBm ({iip3_sch_where}) | extracted | met |
 | SSB noise figure at 100 MHz, **estimate** (nf_ssb) | <= 14 dB | {nf_ssb_tt} dB | {nf_ssb_worst} dB ({nf_ssb_where}) | schematic | met |
 | LO leakage into the RF port, worst of 30 seeds (lo_leakage) | <= -55 dBm | {lo_leakage_worst} dBm ({lo_leakage_where}) | - | extracted | met |
-| IF DC offset, 3 sigma of 30 seeds (if_offset) | +-20 mV | {if_offset_lo} / +{if_offset_hi} mV about the mean | - | extracted | met |
+| IF DC offset, 3 sigma of 30 seeds (if_offset) | +-20 mV | mean -+ 3 sigma: {if_offset_lo} to +{if_offset_hi} mV | - | extracted | met |
 | power at 1.2 V, 27 C (power) | <= 11 mW | {power_tt} mW | - | extracted | met |
 | model agreement, each corner (model_agreement) | +-1 dB | {model_agreement_tt} dB | {model_agreement_worst} dB ({model_agreement_where}) | model against extracted | met |
 | stretch: input P1dB from the model's sweep (p1db_stretch) | >= -18 dBm | {p1db_stretch_tt} dBm | {p1db_stretch_worst} dBm ({p1db_stretch_where}) | model | met (stretch; transistors below) |
@@ -137,8 +137,8 @@ ideal switches (the architecture's formula): both are far from the circuit's (th
 the trough limits IIP3, the switches and the LO chain add noise), and neither gates anything.
 
 Mismatch at tt: offset 3 sigma {offset_model} mV from Pelgrom (A_VT from the kit's mismatch library),
-{offset_mc} mV over 1,000 draws of the model, against {if_offset_lo} / +{if_offset_hi} mV over the 30
-transistor seeds; LO leakage worst of the first 30 draws {leak_model30} dBm, 99.9th percentile of 1,000
+{offset_mc} mV over 1,000 draws of the model, against a mean -+ 3 sigma of {if_offset_lo} to +{if_offset_hi} mV
+over the 30 transistor seeds; LO leakage worst of the first 30 draws {leak_model30} dBm, 99.9th percentile of 1,000
 {leak_model999} dBm, against {lo_leakage_worst} dBm over the transistor seeds.
 
 **P1dB.** The model's sweep (-30 to -10 dBm, on to -4 dBm where -10 dBm does not reach it) gives the

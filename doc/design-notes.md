@@ -280,21 +280,21 @@ M2. **The first circuit fault was caught by 0.24 dB at one corner.** C_AC entere
     about where the margin is than about the slip: the planted case is the slip of the whole size,
     6.4 x 6.4 um (tests/faults/coupling_cap_slip.patch), which every corner catches. The
     one-sided slip is recorded here as the gain's sensitivity to C_AC: a tenth of it costs 2.1 dB.
-M3. **The model's P1dB is about 3 dB above the transistors'.** Model (`model/bench.py` at ss_cold,
-    2026-12-25): -14.2 dBm; transistors with the extracted core (`doc/results/rf_power.csv`, sw_mix at
-    -30, -20, -15, -10 dBm): the gain falls 0.25 dB at -20 dBm and 1.51 dB at -15 dBm, so P1dB is
-    near -17 dBm; at tt -11.9 against about -14.9 dBm. At -15 dBm the model loses 0.7 dB where the
-    transistors lose 1.5 dB; at -10 dBm 3.4 against 6.1 dB. Attempt 1: the clipping table first
-    counted M_GM's whole current (into VSS), blind to the current that the other switch takes when
-    the on-switch's drain falls; the on-switch's own current moved P1dB by less than 0.1 dB (the other
-    switch takes almost nothing above 0.2 V with its gate at the LO's trough). Attempt 2: the table as
-    the LO fundamental of the differential current over 16 LO phases (DC sweeps; at a crossing both
-    gates sit near V_GB and a low drain hands current to the other side): P1dB -13.9 dBm at ss_cold,
-    0.3 dB closer. What the quasi-static tables leave out is the suspect: the load's current comes
-    in LO half-periods into a node whose pole (about 230 MHz) does not average them, so the
-    conducting side's instantaneous drop exceeds the mean one that both tables see. Not resolved in
-    this issue: the stretch row reads the model's P1dB, which is above -18 dBm at every corner, and the
-    transistor points, recorded beside it, are the figure a user should take.
+M3. **The model's P1dB is about 3 dB above the transistors'.** Transistors with the extracted core
+    (`make sweeps`, doc/results/rf_power.csv): at ss_cold the gain falls 0.25 dB at -20 dBm and
+    1.60 dB at -15 dBm, so P1dB is near -17 dBm; at tt 0.15 and 0.95 dB, near -15 dBm. The model
+    (doc/results/model_p1db.csv, same sources) gives -13.9 and -11.7 dBm: at -15 dBm it loses 0.7 dB
+    where the transistors lose 1.6 dB. Attempt 1: the clipping table first counted M_GM's whole
+    current (into VSS), blind to the current that the other switch takes when the on-switch's drain
+    falls; the on-switch's own current moved P1dB by less than 0.1 dB (the other switch takes almost
+    nothing above 0.2 V with its gate at the LO's trough). Attempt 2: the table as the LO fundamental
+    of the differential current over 16 LO phases (DC sweeps; at a crossing both gates sit near V_GB
+    and a low drain hands current to the other side): 0.3 dB closer at ss_cold. What the quasi-static
+    tables leave out is the suspect: the load's current comes in LO half-periods into a node whose
+    pole (about 230 MHz) does not average them, so the conducting side's instantaneous drop exceeds
+    the mean one that both tables see. Not resolved in this issue: the stretch row reads the model's
+    P1dB, which is above -18 dBm at every corner, and the transistor points, recorded beside it in
+    the datasheet, are the figure a user should take.
 M4. **CI took 26 minutes once the model bench and its rows came in** (clean clone, 2026-12-25: 1560 s
     wall, 124 min of CPU on 8 cores, with the sweeps running beside it). Cause: signoff's own
     extraction gives every finger as a device of its own, so each run on the extracted core evaluated
@@ -319,3 +319,13 @@ M5. **The merged extraction left pieces floating for DC.** The first CI run on i
     pieces, which no device terminal or port touches, to other nets; signoff's own per-finger
     extraction had not shown it. Fix: layout/fingers.py leaves out capacitors to such pieces and those
     of 0 fF, and writes their count and sum into the netlist's header.
+
+### Long sweeps (make sweeps)
+S1. **The first rf_power.csv listed every point but tt as missing** (sweeps branch, first run). Cause:
+    doc/results/sweeps.py took a run's corner from the deck's first line, which names the process
+    ('ss'), not the corner. Fix: the corner comes from the run folder's name; the whole `make sweeps`
+    ran again from the fixed commit.
+S2. **Every point 'failed: the core was schematic' once the project's extraction came in** (first
+    `JOBS=8 make sweeps` of 2026-12-25). Cause: sweeps.py recognised the extracted core by signoff's
+    header line 'bmx_core, extracted by Magic'; with the [[cell]] key extracted signoff writes
+    'bmx_core, extracted by the project'. Fix: both lines count as extracted; the sweeps ran again.

@@ -35,3 +35,18 @@ extracted core.
 | DR-14 cold start | `.nodeset v(iref)=0.5` in benches/fixture.inc | no run.log of the CI run (every bench, corner and seed) holds 'singular matrix'; every -40 C run (16 of 71) still starts the operating point with ngspice's dynamic gmin stepping, which completes | the gmin stepping at -40 C: the nodeset on IREF alone does not remove it; not examined further |
 | DR-15 M_GM's r_o, offset step, nf's bias | lo_only reads the offset after the followers' coupling has settled and prints its drift (row offset_settled); nf prints id_op_ma and id_avg_ma and its comments state its bias | drift within -0.050 to -0.009 mV over the 30 seeds (limit 0.5 mV); if_offset 3 sigma 3.64 mV; nf at tt 1.08 V: I_D 2.82 mA at its DC point against 3.04 mA running average | M_GM's length stays 0.26 um (the mirror's length, DR-8); a length traded against the switches' 1/g_m was not tried |
 | DR-16 LO fundamental on the IF nodes | C_X across IFP_C and IFN_C beside smaller per-side C_F (bmx_load); mix prints the 900 MHz tone at IFP_C (ifc_lo_mv) and at the output | 900 MHz at IFP_C 97 to 133 mV a side, at the output 166 to 223 mV differential (mix, extracted core, every corner and supply end); IF pole 206 to 253 MHz (nf) | counted in the headroom split (items 18, 22), where it is what holds headroom_switch short; the datasheet (issue 7) states the LO level at the IF output |
+
+## DR-7 and DR-10 (issue 7: the model)
+
+Against the CI run at the end of issue 7 (README, Results) and `make sweeps` of the same sources
+(doc/results/, each CSV naming its run). The drawn core is simulated from the project's extraction
+(Magic, fingers merged into multi-finger devices; design notes M4, M5).
+
+| finding | what closes it | figures | open |
+|---|---|---|---|
+| DR-7 model on signoff's netlists | command bench `model` (model/bench.py) lists bmx_core, bmx_bias, bmx_lobuf and bmx_sf in `cell` and simulates them through $SIGNOFF_HEADER and $SIGNOFF_NETLIST at each corner and supply end: g_m and the transfer at the balanced hold, the commutation with the IF nodes held, the IF nodes' impedance with the switches commutating, a_out, the clipping table, M_GM's gamma; it runs the whole mixer's transient in the same run and prints cg_error_db; no figure comes from another bench | cg_error_db -0.25 to +0.06 dB over the 5 corners and 10 supply points (locked row model_agreement and project row model_agreement_supply met; least -0.25 dB at ff_cold) | the model misses the switches' drain-source strap coupling (design notes M4), which is most of its 0.1 to 0.25 dB shortfall |
+| DR-10 P1dB through a large-signal transfer | the model's sweep goes through the transconductor's transfer I_D(v) simulated at the corner (describing function: compression and rectified I_D) and a clipping table of the switches against the IF node (16 LO phases), not a cubic; transistor transients at -30, -20, -15 and -10 dBm at all five corners (make sweeps, doc/results/rf_power.csv) | model P1dB -13.9 dBm (ss_cold) to -9.6 dBm (ff_hot); transistors about -17 dBm at ss_cold and -15 dBm at tt, where the model gives -13.9 and -11.7 dBm | the model is about 3 dB optimistic (design notes M3, two attempts recorded); the stretch row reads the model and is met, the datasheet gives the transistor points beside it |
+
+The second review's case 1 (doc/design_review.rst) calls cg_error_db an absolute difference; the
+lock bounds it at -1 to +1 dB and the bench prints it signed (model minus circuit), so an error of
+either sign is caught, as tests/test_mixer.py checks.
