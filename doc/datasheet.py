@@ -19,6 +19,8 @@ import re
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+from tables import worst  # noqa: E402  (doc/tables.py: the worst point of a row)
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 OWN_VDD = {"tt": "1.2", "ss_cold": "1.08", "ss_hot": "1.08", "ff_cold": "1.32", "ff_hot": "1.32"}
 
@@ -61,14 +63,6 @@ def fig(d, key, path="", fmt="{:.2f}"):
     if key not in d:
         raise Missing(f"{key} is not in {path or 'the run'}")
     return fmt.format(d[key])
-
-
-def worst(points, how):
-    if how == "min":
-        return min(points, key=lambda p: p[1])
-    if how == "max":
-        return max(points, key=lambda p: p[1])
-    return max(points, key=lambda p: abs(p[1]))
 
 
 def where(w):

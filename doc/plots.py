@@ -14,6 +14,7 @@ out of the plot and counted in its caption.
 import csv
 import os
 import sys
+import textwrap
 
 import matplotlib
 
@@ -88,8 +89,8 @@ def corners():
     ax.set_title("BOUMIX gain and noise over the corners (dashed: the limits, 8 dB gain, 14 dB NF)", fontsize=9)
     with open(os.path.join(RES, "corners.csv")) as f:
         source = f.readline().strip("# \n")
-    fig.text(0.01, 0.01, f"doc/results/corners.csv: {source}"[:160], fontsize=6)
-    fig.tight_layout(rect=(0, 0.04, 1, 1))
+    fig.text(0.01, 0.01, "\n".join(textwrap.wrap(f"doc/results/corners.csv: {source}", 150)), fontsize=6)
+    fig.tight_layout(rect=(0, 0.07, 1, 1))
     fig.savefig(os.path.join(HERE, "corners.png"))
 
 

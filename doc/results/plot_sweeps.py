@@ -79,37 +79,32 @@ def corner_legend(ax, rows):
     ax.legend(handles, [where.get(lb, lb) for lb in labels], fontsize=7, loc="best")
 
 
-def plot_if_freq():
-    header, rows = read("if_freq")
+def plot_by_corner(name, x, y, xlabel, ylabel, title):
+    """One of the sweeps as a curve a corner: name's CSV, its columns x and y, into doc/sweep_NAME.png."""
+    header, rows = read(name)
     fig, ax = plt.subplots(figsize=(6.4, 4.0))
-    by_corner(ax, rows, "f_if_mhz", "cg_db")
-    ax.set_xlabel("IF frequency (MHz); LO 900 MHz, RF = LO + IF at -30 dBm")
-    ax.set_ylabel("conversion gain at the output (dB)")
-    ax.set_title("BOUMIX conversion gain against IF frequency, five corners")
+    by_corner(ax, rows, x, y)
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel(ylabel)
+    ax.set_title(title)
     corner_legend(ax, rows)
-    save(fig, ax, "if_freq", header, rows, "sweep_if_freq.png")
+    save(fig, ax, name, header, rows, f"sweep_{name}.png")
+
+
+def plot_if_freq():
+    plot_by_corner("if_freq", "f_if_mhz", "cg_db", "IF frequency (MHz); LO 900 MHz, RF = LO + IF at -30 dBm",
+                   "conversion gain at the output (dB)", "BOUMIX conversion gain against IF frequency, five corners")
 
 
 def plot_lo_power():
-    header, rows = read("lo_power")
-    fig, ax = plt.subplots(figsize=(6.4, 4.0))
-    by_corner(ax, rows, "plo_dbm", "cg_db")
-    ax.set_xlabel("LO power per side into 50 ohm (dBm); RF 1 GHz at -30 dBm, IF 100 MHz")
-    ax.set_ylabel("conversion gain at the output (dB)")
-    ax.set_title("BOUMIX conversion gain against LO power, five corners")
-    corner_legend(ax, rows)
-    save(fig, ax, "lo_power", header, rows, "sweep_lo_power.png")
+    plot_by_corner("lo_power", "plo_dbm", "cg_db", "LO power per side into 50 ohm (dBm); RF 1 GHz at -30 dBm, IF 100 MHz",
+                   "conversion gain at the output (dB)", "BOUMIX conversion gain against LO power, five corners")
 
 
 def plot_iip3_lo():
-    header, rows = read("iip3_lo")
-    fig, ax = plt.subplots(figsize=(6.4, 4.0))
-    by_corner(ax, rows, "plo_dbm", "iip3_dbm")
-    ax.set_xlabel("LO power per side into 50 ohm (dBm); two -30 dBm tones at 1000 and 1010 MHz")
-    ax.set_ylabel("IIP3, worse side (dBm)")
-    ax.set_title("BOUMIX IIP3 against LO power, five corners")
-    corner_legend(ax, rows)
-    save(fig, ax, "iip3_lo", header, rows, "sweep_iip3_lo.png")
+    plot_by_corner("iip3_lo", "plo_dbm", "iip3_dbm",
+                   "LO power per side into 50 ohm (dBm); two -30 dBm tones at 1000 and 1010 MHz",
+                   "IIP3, worse side (dBm)", "BOUMIX IIP3 against LO power, five corners")
 
 
 def plot_tones():

@@ -39,95 +39,103 @@ the switch's crossing current density stacked on an rppd that drops the TAIL tar
 
 ## Results
 
-From the CI run of 2026-12-25 (`bash .ci/run` on a clean clone of commit 904e570's sources, empty
-HOME, 8 cores: 706 s, exit 0). Two configurations:
-- `signoff run signoff/bmx_core.toml`: **SIGNOFF PASS** (the drawn core: DRC, LVS, extraction, row
-  core_cg, the layout fault).
-- `signoff run signoff/boumix.toml`: **SIGNOFF OPEN**, not signed off: 11 of 15 rows met; open are
-  model_agreement (no model yet) and three project rows missed at 1.08 V (below). The core bmx_core
-  is simulated **extracted** (Magic, capacitance only); bmx_bias, bmx_lobuf and bmx_sf are xschem
-  schematics. The headroom and nf benches keep the core's **schematic** (they probe device-internal
-  figures, which the extraction renumbers). No figure here comes from a model: the model is not built.
+From the CI run of 2026-12-25: `bash .ci/run` on a clean clone of commit 6008ea3, empty HOME,
+8 cores: **216 s**, exit 0. The datasheet, `doc/datasheet.md`, gives every figure of that run with its
+source (generated from it by `doc/datasheet.py`).
+- `signoff run signoff/bmx_core.toml`: **SIGNOFF PASS** (the drawn core: DRC, LVS, row core_cg, the
+  layout fault).
+- `signoff run signoff/boumix.toml`: **SIGNOFF OPEN**, not signed off: 14 of 17 rows met; open are
+  three project rows missed at 1.08 V after three recorded attempts (below, and `signoff/pending`).
+  Every locked row of the specification is met.
 
-Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C), ff_cold (1.32 V, -40 C),
-ff_hot (1.32 V, 105 C), slow ones with rppd and MIM at wcs, fast at bcs; the gain, IIP3, noise and
-headroom rows also at 1.08 and 1.32 V at every corner. 'Schematic core' is the same CI's
-`signoff sim signoff/boumix.toml mix iip3 lo_only --schematic` (not a sign-off), tabled by
-`doc/tables.py`.
+Sources: **extracted** is the whole mixer on transistors with the drawn core bmx_core extracted from its
+layout (Magic, wiring capacitance, each MOS's fingers merged into one multi-finger device by
+`layout/fingers.py`), the bias, LO buffer and followers as xschem schematics; **schematic** is the same
+with the core's schematic (the headroom and nf benches, which probe inside the core's devices, and CI's
+side run `signoff sim signoff/boumix.toml mix iip3 lo_only --schematic`, tabled by `doc/tables.py`);
+**model** is `model/mixer.py` on parameters that `model/bench.py` simulates at the corner. Corners: tt
+(1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C), ff_cold (1.32 V, -40 C), ff_hot (1.32 V,
+105 C), slow ones with rppd and MIM at wcs, fast at bcs; the gain, IIP3, noise, headroom and model rows
+also at 1.08 and 1.32 V at every corner. Where the tt column has two figures they are 1.08 / 1.32 V.
 
-| row | limit | tt (1.2 V) | worst, extracted core (where) | worst, schematic core (where) | status |
-|---|---|---|---|---|---|
-| cg_typical | >= 10 dB | 11.86 dB extracted | - | 11.79 dB | met |
-| cg_corners | >= 8 dB | 11.86 dB | 9.20 dB (ff_hot, 1.08 V) | 9.15 dB (ff_hot, 1.08 V) | met |
-| iip3 | >= -10 dBm | -4.92 / -0.58 dBm at 1.08 / 1.32 V, extracted | -7.06 dBm (ff_hot, 1.08 V) | -7.38 dBm (ff_hot, 1.08 V) | met |
-| nf_ssb (estimate) | <= 14 dB | 8.71 / 8.59 dB at 1.08 / 1.32 V | - | 9.64 dB (ff_hot, 1.08 V), nf bench | met |
-| lo_leakage, worst of 30 seeds | <= -55 dBm | -72.18 dBm extracted (seed 3) | - | -72.37 dBm (seed 3) | met |
-| if_offset, 3 sigma of 30 seeds | +-20 mV | -2.36 / +3.64 mV extracted | - | 4.20 mV | met |
-| power, 1.2 V 27 C | <= 11 mW | 9.60 mW extracted | - | 9.61 mW | met |
-| model_agreement | +-1 dB | - | - | - | pending: no model yet |
-| p1db_stretch (stretch) | >= -18 dBm | - | - | - | not measured: no model yet |
-| nf_stretch (stretch, estimate) | <= 11 dB | 8.71 dB (1.08 V) | - | 9.64 dB (ff_hot, 1.08 V) | met, gates nothing |
-| project: headroom_gm, M_GM V_DS - V_dsat at the crossing | >= 0.05 V | 0.075 V (1.08 V) | - | 0.054 V (ss_cold, 1.08 V), headroom bench | met |
-| project: headroom_switch, switch V_DS - V_ov at the IF trough | >= 0.05 V | 0.017 V (1.08 V) | - | -0.042 V (ss_hot, 1.08 V), headroom bench | pending after three attempts |
-| project: headroom_sink, follower sink V_DS - V_dsat | >= 0.05 V | 0.225 V (1.08 V) | 0.164 V (ss_cold, 1.08 V) | 0.158 V (ss_cold, 1.08 V) | met |
-| project: headroom_sink_two_tone | >= 0.05 V | 0.178 V (1.08 V) | 0.109 V (ss_cold, 1.08 V) | 0.101 V (ss_cold, 1.08 V) | met |
-| project: offset_settled, drift over the window, every seed | +-0.5 mV | - | -0.050 mV (seed 3) | -0.071 mV (seed 23) | met |
-| project: cg_design_target | >= 9.5 dB | 11.43 dB (1.08 V) | - | 9.15 dB (ff_hot, 1.08 V), headroom bench | pending after three attempts |
-| project: iip3_design_target | >= -6 dBm | -4.92 dBm (1.08 V) | -7.06 dBm (ff_hot, 1.08 V) | -7.38 dBm (ff_hot, 1.08 V) | pending after three attempts |
-| bmx_core: core_cg, gain at the core's IF nodes | >= 8 dB | 12.93 dB extracted (1.08 V) | 10.86 dB (ff_hot, 1.08 V) | 10.82 dB (ff_hot, 1.08 V) | met |
+| row | limit | tt | worst, extracted core (where) | worst, schematic core (where) | source | status |
+|---|---|---|---|---|---|---|
+| cg_typical | >= 10 dB | 11.98 dB | - | 11.79 dB | extracted | met |
+| cg_corners | >= 8 dB | 11.62 / 12.31 dB | 9.35 dB (ff_hot, 1.08 V) | 9.15 dB (ff_hot, 1.08 V) | extracted | met |
+| iip3 | >= -10 dBm | -5.01 / -0.48 dBm | -7.23 dBm (ff_hot, 1.08 V) | -7.38 dBm (ff_hot, 1.08 V) | extracted | met |
+| nf_ssb (estimate) | <= 14 dB | 8.71 / 8.59 dB | - | 9.64 dB (ff_hot, 1.08 V) | schematic, estimate | met |
+| lo_leakage, worst of 30 seeds | <= -55 dBm | -72.60 dBm (seed 23) | - | -72.37 dBm (seed 3) | extracted | met |
+| if_offset, 3 sigma of 30 seeds | +-20 mV | mean -+ 3 sigma -2.89 to +4.96 mV | - | 4.20 mV | extracted | met |
+| power, 1.2 V 27 C | <= 11 mW | 9.60 mW | - | 9.61 mW | extracted | met |
+| model_agreement, cg_error_db | +-1 dB | -0.18 dB | -0.25 dB (ff_cold) | - | model against extracted | met |
+| p1db_stretch (stretch) | >= -18 dBm | -11.72 dBm | -13.93 dBm (ss_cold) | - | model | met, gates nothing |
+| nf_stretch (stretch, estimate) | <= 11 dB | 8.71 / 8.59 dB | - | 9.64 dB (ff_hot, 1.08 V) | schematic, estimate | met, gates nothing |
+| project: model_agreement_supply | +-1 dB | -0.12 / -0.21 dB | -0.25 dB (ff_cold, 1.32 V) | - | model against extracted | met |
+| project: cg_model, the model's gain | >= 8 dB | 11.80 dB | 10.10 dB (ff_hot) | - | model | met |
+| project: headroom_gm | >= 0.05 V | 0.075 / 0.149 V | - | 0.054 V (ss_cold, 1.08 V) | schematic | met |
+| project: headroom_switch | >= 0.05 V | 0.017 / 0.134 V | - | -0.042 V (ss_hot, 1.08 V) | schematic | pending after three attempts |
+| project: headroom_sink | >= 0.05 V | 0.223 / 0.428 V | 0.162 V (ss_cold, 1.08 V) | 0.158 V (ss_cold, 1.08 V) | extracted | met |
+| project: headroom_sink_two_tone | >= 0.05 V | 0.175 / 0.375 V | 0.106 V (ss_cold, 1.08 V) | 0.101 V (ss_cold, 1.08 V) | extracted | met |
+| project: offset_settled | +-0.5 mV | - | -0.089 mV (seed 3) | -0.071 mV (seed 23) | extracted | met |
+| project: cg_design_target | >= 9.5 dB | 11.43 / 12.10 dB | - | 9.15 dB (ff_hot, 1.08 V) | schematic | pending after three attempts |
+| project: iip3_design_target | >= -6 dBm | -5.01 / -0.48 dBm | -7.23 dBm (ff_hot, 1.08 V) | -7.38 dBm (ff_hot, 1.08 V) | extracted | pending after three attempts |
+| bmx_core: core_cg, the core alone | >= 8 dB | 13.06 / 13.65 dB | 11.00 dB (ff_hot, 1.08 V) | - | extracted | met |
 
-IIP3 and noise are judged on the whole mixer at every corner and supply end; the iip3 row's figures
-named 'extracted' come from the boumix run (iip3 simulates the extracted core), the noise figure from
-the nf bench on the core's schematic (signoff/pending, nf-extracted, says why).
-
-Conversion gain at every corner and supply end, and what the extraction costs (extracted minus
-schematic core, same CI run, mix bench):
+Conversion gain at every corner and supply end, and what the extraction costs (extracted minus schematic
+core, same run, mix):
 
 | corner, supply | schematic core (dB) | extracted core (dB) | extraction's cost (dB) |
 |---|---|---|---|
-| tt 1.2 V | 11.79 | 11.86 | +0.07 |
-| tt 1.08 V | 11.43 | 11.49 | +0.05 |
-| tt 1.32 V | 12.10 | 12.18 | +0.08 |
-| ss_cold 1.08 V | 13.08 | 13.12 | +0.04 |
-| ss_cold 1.32 V | 13.71 | 13.77 | +0.06 |
-| ss_hot 1.08 V | 10.10 | 10.04 | -0.06 |
-| ss_hot 1.32 V | 10.86 | 10.87 | +0.00 |
-| ff_cold 1.08 V | 12.31 | 12.44 | +0.13 |
-| ff_cold 1.32 V | 13.04 | 13.19 | +0.15 |
-| ff_hot 1.08 V | 9.15 | 9.20 | +0.05 |
-| ff_hot 1.32 V | 10.01 | 10.10 | +0.09 |
+| tt 1.2 V | 11.79 | 11.98 | +0.20 |
+| tt 1.08 / 1.32 V | 11.43 / 12.10 | 11.62 / 12.31 | +0.18 / +0.20 |
+| ss_cold 1.08 / 1.32 V | 13.08 / 13.71 | 13.25 / 13.89 | +0.17 / +0.18 |
+| ss_hot 1.08 / 1.32 V | 10.10 / 10.86 | 10.20 / 11.01 | +0.10 / +0.15 |
+| ff_cold 1.08 / 1.32 V | 12.31 / 13.04 | 12.54 / 13.29 | +0.24 / +0.25 |
+| ff_hot 1.08 / 1.32 V | 9.15 / 10.01 | 9.35 / 10.24 | +0.20 / +0.23 |
 
-The extraction moves the gain by -0.06 to +0.15 dB, mostly up. The 430 fF of wiring can only lower
-it; the extracted netlist gives each finger as a device of its own, which the kit's model treats
-otherwise than one device of many fingers. Not examined further; well inside the 0.5 dB that the
-architecture allows the extraction.
+The extraction raises the gain by 0.10 to 0.25 dB: the switches' drain and source straps side by side
+(83 fF from TAIL to each IF node) give +0.30 dB at tt, the rest of the wiring -0.11 dB (design notes,
+M4); why a capacitance across a switch raises the gain was not examined further.
 
-**Headroom split at 1.08 V, -40 C (ss_cold)**, same CI run; load drop, IF node and follower from mix
-(extracted core), M_GM and switch margins from the headroom bench (core's schematic):
-load drop 0.41 V (IF node's mean 0.67 V); IF-node swing 0.17 V peak, of which the LO fundamental is
-0.097 V a side; IF trough 0.50 V; TAIL 0.354 V in the on-state and 0.205 V at the LO crossing; the
-switch's V_DS - V_ov at the trough 0.037 V; M_GM's V_dsat 0.151 V and V_DS - V_dsat 0.054 V; the
-follower sink's V_DS - V_dsat 0.164 V (one tone) and 0.109 V (two tones). The switch's margin is the
-one short of 0.05 V at 1.08 V (-0.042 V at ss_hot, the least): `signoff/pending` and
-`doc/design-notes.md` items 18 and 22 record the three attempts.
+**The model against the transistors** (model bench in the same run, each corner at its own supply):
+cg_error_db = CG_model - CG_circuit is -0.18 (tt), -0.19 (ss_cold), -0.03 (ss_hot), -0.25 (ff_cold),
+-0.14 dB (ff_hot), and -0.25 to +0.06 dB over the ten supply points. P1dB from the model: -11.7 (tt),
+-13.9 (ss_cold), -13.2 (ss_hot), -10.9 (ff_cold), -9.6 dBm (ff_hot). The transistors (make sweeps,
+doc/results/rf_power.csv) compress about 3 dB earlier: 0.95 dB at -15 dBm at tt (P1dB near -15 dBm),
+1.60 dB at -15 dBm at ss_cold (near -17 dBm); design notes M3 record two attempts at the model's
+clipping. Model offset 3 sigma 2.88 mV over 1,000 draws, LO leakage -76.1 dBm worst of 30 draws
+(doc/results/model_mismatch.csv).
 
-**The drawn core** (`layout/bmx_core.tcl`, Magic, from the kit's generators): 156.9 x 64.9 um,
-**10177 um^2** (bmx_core.area_um2 in the same CI run); DRC 0 errors in the kit's KLayout deck, LVS
-'10 devices and 8 ports match', 429.7 fF of wiring extracted. The picture is KLayout's render of the
-built GDS (`make layout-png`, generator `layout/render.py`):
+**Headroom split at 1.08 V, -40 C** (ss_cold; mix extracted, headroom bench schematic): load drop
+0.409 V; IF-node swing 0.169 V peak (0.237 V with two tones), of which the LO fundamental 0.097 V a
+side; IF trough 0.502 V; TAIL 0.356 V on and 0.205 V at the crossing; switch V_DS at the trough
+0.146 V, V_DS - V_ov 0.037 V; M_GM's V_dsat 0.151 V, margin 0.054 V; follower sink margin 0.162 V
+(0.106 V with two tones).
+
+**The drawn core** (`layout/bmx_core.tcl`, Magic, the kit's generators): 156.9 x 64.9 um,
+**10177 um^2**; DRC clean in the kit's KLayout deck, LVS '10 devices and 8 ports match'.
 
 ![bmx_core layout](doc/bmx_core_layout.png)
 
-**Planted faults** (each a patch that signoff applies to a copy; same CI run):
-- `tests/faults/load_length_slip.patch` (boumix): the load resistors entered 0.384 um long instead of
-  3.84 um, in the schematic and in the layout script alike; caught by row cg_typical, -34.47 dB at tt.
-- `tests/faults/core_drain_via_slip.patch` (bmx_core): one switch's drain strap drawn without its via;
-  caught by LVS ('sg13_lv_nmos: 15 in the layout, 3 in the schematic ... 22 nets in the layout, 10 in
-  the schematic').
+**Planted faults** (each a patch that signoff applies to a copy; same run):
+- `tests/faults/load_length_slip.patch` (circuit, boumix): the loads 38.4 um long, not 3.84 um, in the
+  schematic and the layout script; caught by cg_typical, -34.79 dB at tt.
+- `tests/faults/coupling_cap_slip.patch` (circuit, boumix, moves the model): the followers' C_AC
+  entered 6.4 x 6.4 um, not 64 x 64 um; the model's a_out factor falls and with it cg_model_db, to
+  -2.78 dB at ff_hot (10.10 dB without the slip, so 12.9 dB lower) and 1.93 dB at best (the faulted
+  copy's model bench logs print each factor); caught by cg_model at all five corners.
+- `tests/faults/core_drain_via_slip.patch` (layout, bmx_core): one switch's drain strap without its
+  via; caught by LVS ('sg13_lv_nmos: 15 in the layout, 3 in the schematic ...').
 
-Tests: `make test`, 67 passed. What is open stands in `signoff/pending`, each with its reason; design
-failures met are in `doc/design-notes.md`, the design review's findings in `doc/review.md`, the
-second review's cases in `doc/design_review.rst`.
+Long sweeps (`make sweeps`, 4 min at JOBS=8 on the same sources, every point ok; CSVs in doc/results/,
+each naming its run): gain at tt 11.54 / 11.98 / 12.13 dB at -6 / 0 / +6 dBm of LO; gain at tt
+12.90 / 11.98 / 7.99 dB at 10 / 100 / 300 MHz IF; IIP3 at tt -2.47 / -2.03 / -2.90 dBm at -6 / 0 / +6
+dBm of LO. Plots: doc/gain_vs_rf.png, doc/corners.png, doc/sweep_*.png (in the datasheet).
+
+Tests: `make test`, 123 passed (the measurement code and the model). What is open stands in
+`signoff/pending`, each with its reason and best figure; design failures met are in
+`doc/design-notes.md`, the design review's findings in `doc/review.md`, the second review's cases in
+`doc/design_review.rst`. The specification asks for no logic: there is no logic bench or flow.
 
 ## Tools the project needs
 
@@ -136,7 +144,8 @@ second review's cases in `doc/design_review.rst`.
   at best, which CI accepts and which is not a sign-off.
 - xschem, ngspice 45, Magic and the IHP SG13G2 kit under `$PDK_ROOT`; KLayout's Python module
   (`$PYTHON_EXE`, for EXTBlock over the rppd and the layout picture); Python 3 with numpy, scipy,
-  pytest (`.ci/run` installs them by pip, and make, patch, coreutils by apt when missing).
+  pytest (`.ci/run` installs them by pip, and make, patch, coreutils by apt when missing); matplotlib
+  for the plots (`make sweeps`, `make plots`; CI draws none).
 
 ## Use
 
@@ -146,18 +155,25 @@ Set-up on a fresh machine, two commands:
     make test    # the tests (the README's test command): python3 -m pytest -q tests
 
 `make netlist` netlists the xschem leaves into `build/xschem/`; `make layout` draws the core into
-`build/layout/bmx_core.gds` and adds EXTBlock over its rppd (both generated, not committed).
+`build/layout/bmx_core.gds`, adds EXTBlock over its rppd and writes the extraction that the benches
+simulate, `build/layout/bmx_core.ext.spice` (all generated, not committed).
 `signoff sim signoff/boumix.toml BENCH --corner tt` runs one bench (mix, headroom, iip3, nf, lo_only,
-or the block checks lobuf_check, bias_sf_check) at one corner while designing; `make core` runs the
-drawn core's own bench (`signoff/bmx_core.toml`). `bash .ci/run` is the CI: netlist, layout, tests,
-then `signoff run` on each configuration in `signoff/`, failing on SIGNOFF FAIL or ERROR, then the
-schematic side of the table above.
+model, or the block checks lobuf_check, bias_sf_check) at one corner while designing; `make model` runs
+the model bench at tt, `make core` the drawn core's own bench (`signoff/bmx_core.toml`).
+`JOBS=8 make sweeps` runs the long sweeps and the model's sweeps into doc/results/ and draws their plots
+(4 min on 8 cores); `make plots RUN="..."` and `make datasheet RUN="..."` draw doc/gain_vs_rf.png and
+doc/corners.png and write doc/datasheet.md from a CI run's build folder. `bash .ci/run` is the CI:
+netlist, layout, tests, then `signoff run` on each configuration in `signoff/` and the schematic side of
+the table above, side by side, failing on SIGNOFF FAIL or ERROR or a missing table entry.
 
 ## Layout of the repository
 
 - `xschem/` leaf schematics; `netlist/` the levels above; `layout/` the core's Magic script, the
-  EXTBlock step and the picture's generator; `benches/` system benches and `benches/blocks/` block
-  checks; `model/measure.py` measurement code (FFT gain, IIP3, the NF sum), `model/post.py` the
-  benches' figures; `tests/` pytest, `tests/cases/` inputs the project writes, `tests/faults/` planted
-  faults; `signoff/` configurations, the locked limits' copies, the pending list; `doc/` design notes,
-  review table, pictures, `doc/tables.py`.
+  EXTBlock step, the extraction for simulation and the picture's generator; `benches/` system benches,
+  `benches/blocks/` block checks, `benches/sweeps/` the sweeps' benches; `model/mixer.py` the model,
+  `model/bench.py` its bench, `model/measure.py` measurement code (FFT gain, IIP3, the NF sum),
+  `model/post.py` and `model/sweep_post.py` the benches' figures; `tests/` pytest, `tests/cases/`
+  inputs the project writes, `tests/faults/` planted faults; `signoff/` configurations, the locked
+  limits' copies, the pending list; `doc/` datasheet (and its generator and template), design notes,
+  review table, plots and their generators, `doc/results/` the sweeps' CSVs and generators,
+  `doc/tables.py`.

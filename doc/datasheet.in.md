@@ -15,7 +15,8 @@ Run of every figure below, unless another is named: **{run}**. `signoff run sign
 ended **{boumix_verdict}** (not signed off while rows stand in `signoff/pending`), `signoff run
 signoff/bmx_core.toml` ended **{core_verdict}**. Source of each figure, as named beside it:
 - **extracted**: the whole mixer on transistors with the drawn core (M_GM, switches, loads) extracted
-  from its layout by Magic (capacitance only), the bias, LO buffer and followers as schematics;
+  from its layout by Magic (wiring capacitance; each MOS's fingers merged into one multi-finger device,
+  layout/extract.tcl and layout/fingers.py), the bias, LO buffer and followers as schematics;
 - **schematic**: the same with the core's schematic (the headroom and nf benches, and CI's side run);
 - **model**: `model/mixer.py` on parameters simulated at the corner (`model/bench.py`).
 The noise figure is an **estimate** wherever it appears (.noise at the IF with the square-wave
@@ -173,6 +174,10 @@ Gain against RF power (model lines, transistor points; `doc/plots.py`):
 Gain and noise estimate over the corners and supply ends (`doc/plots.py`, doc/results/corners.csv):
 ![corners](corners.png)
 
-The long sweeps (`make sweeps`, transistors with the extracted core; `doc/results/plot_sweeps.py`):
-gain against IF frequency, against LO power, IIP3 against LO power, the two-tone output spectrum:
-doc/sweep_*.png, each captioned with its CSV.
+The long sweeps (`make sweeps`, transistors with the extracted core; `doc/results/plot_sweeps.py`),
+each captioned with its CSV and the commit of its run:
+
+![gain against IF frequency](sweep_if_freq.png)
+![gain against LO power](sweep_lo_power.png)
+![IIP3 against LO power](sweep_iip3_lo.png)
+![two-tone output spectrum](sweep_tones.png)
