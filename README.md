@@ -41,7 +41,9 @@ the switch's crossing current density stacked on an rppd that drops the TAIL tar
 
 From the CI run of 2026-12-25: `bash .ci/run` on a clean clone of commit 6008ea3, empty HOME,
 8 cores: **216 s**, exit 0. The datasheet, `doc/datasheet.md`, gives every figure of that run with its
-source (generated from it by `doc/datasheet.py`).
+source (generated from it by `doc/datasheet.py`). The same CI on a clean clone of commit 3f3e438, which
+adds only these documents and their generators, took 219 s, exit 0, and gave the same values.csv of
+both configurations to the last digit.
 - `signoff run signoff/bmx_core.toml`: **SIGNOFF PASS** (the drawn core: DRC, LVS, row core_cg, the
   layout fault).
 - `signoff run signoff/boumix.toml`: **SIGNOFF OPEN**, not signed off: 14 of 17 rows met; open are
