@@ -11,8 +11,8 @@ with ngspice, one thread each, one after the other:
             a DC offset on the core's VBG (G follows VBG at DC) with the real loads, switches and
             followers; AC: a_out (followers, coupling, IF load: output over IF-node voltage) at the IF,
             and v(G) over the RF source's open-circuit voltage at the RF. |Z_diff| at the hold is
-            printed (zdiff_hold_ohm) but not used: with both switches on, the pair is a differential
-            path across the IF nodes that the commutating switches never are.
+            written to params.csv (zdiff_hold_ohm) but not used: with both switches on, the pair is a
+            differential path across the IF nodes that the commutating switches never are.
   lo        the LO running, no RF, real loads, and a small differential current at the IF injected into
             the IF nodes: the LO at the switch gates, the IF node's mean and its LO fundamental, |Z_diff|
             at the IF with the switches commutating, the LO phasor on the RF port; again with 10 mV on
@@ -32,7 +32,6 @@ model's figures and cg_error_db = CG_model - CG_circuit. Any failed simulation o
 stops it with an error (exit 1): no figure is printed from a run that did not complete.
 """
 
-import cmath
 import math
 import os
 import re
@@ -46,7 +45,6 @@ sys.path.insert(0, ROOT)
 from model import measure  # noqa: E402
 
 F_LO, F_RF, F_IF = 900e6, 1e9, 100e6
-T_LO = 1 / F_LO
 ALO = 0.6325           # LO source, V peak open circuit behind 50 ohm: 0 dBm into the buffer's 50 ohm
 DELTA = 5e-3           # the DC offset on G for the commutation runs, V
 VOFS = 10e-3           # the DC step on LOGP for the leakage's mismatch sensitivity, V

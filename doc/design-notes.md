@@ -220,6 +220,10 @@ L5. **The band widened to the left ran into R_B.** Widening the rows to the quad
     the wider row ends 5.5 um right of C_C; R_B keeps its place. 0 errors since.
 
 ### Results
+These are the figures of signoff's own per-finger extraction, before the core was simulated from the
+project's merged extraction (item M4 below); the figures of the merged extraction are in the README and
+the datasheet, from the CI run they name.
+
 Run of 2026-12-25 on commit 3c86f01's sources: `make netlist layout`, then
 `signoff run signoff/bmx_core.toml -j 3` (about 4.5 min: DRC 10 s, spec 241 s): **SIGNOFF PASS**
 - drc: 0 errors in the kit's KLayout deck (density rules run only on cells with density = true,
