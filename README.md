@@ -43,7 +43,10 @@ From the CI run of 2026-12-25: `bash .ci/run` on a clean clone of commit 6008ea3
 8 cores: **216 s**, exit 0. The datasheet, `doc/datasheet.md`, gives every figure of that run with its
 source (generated from it by `doc/datasheet.py`). The same CI on a clean clone of commit 3f3e438, which
 adds only these documents and their generators, took 219 s, exit 0, and gave the same values.csv of
-both configurations to the last digit.
+both configurations to the last digit. The last CI before this line, on a clean clone of commit 77b0972
+(a docstring and unused imports of model/bench.py changed), took 230 s, exit 0; its values.csv equal
+those above but for one model figure in its sixth digit (model_agreement_supply at tt, 1.32 V:
+-0.211952 against -0.211945 dB).
 - `signoff run signoff/bmx_core.toml`: **SIGNOFF PASS** (the drawn core: DRC, LVS, row core_cg, the
   layout fault).
 - `signoff run signoff/boumix.toml`: **SIGNOFF OPEN**, not signed off: 14 of 17 rows met; open are
