@@ -2,10 +2,21 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
-PYTHON   ?= python3
+# the project's Python: a venv under build/ with the packages that the project imports (make venv)
+VENV     := build/venv
+PYTHON   ?= $(VENV)/bin/python
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all netlist mix test clean signoff layout layout-png core model plots datasheet sweeps
+.PHONY: all netlist mix test clean signoff layout layout-png core model plots datasheet sweeps venv
 all: netlist
+
+# Set-up: numpy and scipy (model, measurement), pytest (tests), matplotlib (plots), never into the system Python.
+venv: $(VENV)/.done
+
+$(VENV)/.done:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib
+	touch $@
 
 netlist: $(NETLISTS)
 
@@ -19,12 +30,12 @@ build/xschem/%.spice: xschem/%.sch
 clean:
 	rm -rf build
 
-# The test command of the README: the measurement code's tests.
-test:
+# The test command of the README: the measurement code's, the model's and the extraction's tests.
+test: venv
 	$(PYTHON) -m pytest -q tests
 
 # The main job: the whole mixer at the typical corner, gain, power and the IF spectrum's main tones.
-mix: netlist layout
+mix: netlist layout venv
 	signoff sim signoff/boumix.toml mix --corner tt
 
 # The drawn core: Magic draws it from the kit's generators (layout/bmx_core.tcl); KLayout then adds
@@ -32,38 +43,41 @@ mix: netlist layout
 MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-layout: build/layout/bmx_core.gds
+layout: build/layout/bmx_core.ext.spice
 
-build/layout/bmx_core.gds: layout/bmx_core.tcl layout/extblock.py layout/extract.tcl layout/fingers.py
+build/layout/bmx_core.gds: layout/bmx_core.tcl layout/extblock.py
 	@mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bmx_core.tcl > build/layout/magic.log 2>&1 \
 	  || { tail -20 build/layout/magic.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/magic.log; echo "magic wrote no $@"; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
+
+# the extraction for simulation, with the schematic's device names (it stops on a layout that does not match)
+build/layout/bmx_core.ext.spice: build/layout/bmx_core.gds layout/extract.tcl layout/fingers.py netlist/bmx_core.spice $(NETLISTS) | $(VENV)/.done
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl > extract.log 2>&1 \
 	  || { tail -20 extract.log; exit 1; }
-	$(PYTHON) layout/fingers.py build/layout/bmx_core.merged.spice netlist/bmx_core.spice build/layout/bmx_core.ext.spice
+	$(PYTHON) layout/fingers.py build/layout/bmx_core.merged.spice netlist/bmx_core.spice $@
 
 # The layout picture for the datasheet (committed, < 150 kB) and the core's area.
-layout-png: build/layout/bmx_core.gds
+layout-png: build/layout/bmx_core.gds venv
 	$(PYTHON_EXE) layout/render.py build/layout/bmx_core.gds doc/bmx_core_layout.png
 
 # The core's own gain on the extracted netlist at the typical corner.
-core: netlist layout
+core: netlist layout venv
 	signoff sim signoff/bmx_core.toml core --corner tt
 
 # The model at the typical corner: block simulations, the model's figures, its agreement with the circuit.
-model: netlist layout
+model: netlist layout venv
 	signoff sim signoff/boumix.toml model --corner tt
 
 # The datasheet's model and corner plots from the committed CSVs (matplotlib), and the datasheet itself from a
 # CI run's build folder: make datasheet RUN="what run, when, commit".
-plots:
+plots: venv
 	$(PYTHON) doc/results/corners.py build/signoff/boumix/spec "$(RUN)"
 	$(PYTHON) doc/plots.py
 
-datasheet:
+datasheet: venv
 	$(PYTHON) doc/datasheet.py "$(RUN)" build
 
 # The long transistor sweeps (an hour or more; CI never runs them): gain against RF power, LO power and IF
@@ -72,7 +86,16 @@ datasheet:
 # ONLY="if_freq iip3_lo" runs those sweeps alone.
 # The model's own sweeps (gain against RF power at five corners, offset and leakage over 1,000 draws) run
 # with them, from the model bench at the five corners.
-sweeps: netlist layout
+sweeps: netlist layout venv
 	$(PYTHON) doc/results/sweeps.py $(ONLY)
 	$(PYTHON) doc/results/model_sweeps.py
 	$(PYTHON) doc/results/plot_sweeps.py
+
+# The corner crossings (design review DR-21; CI never runs them): slow MOS with bcs passives and fast MOS with
+# wcs passives, each at -40 and 105 C and at 1.08 and 1.32 V, defined in doc/results/crossings.corners.toml
+# (outside signoff/). mix, iip3, the block checks lobuf_check and bias_sf_check, and the drawn core's bench core,
+# through signoff sim, into doc/results/crossings.csv with a summary of the worst figures. At most JOBS ngspice
+# runs at a time (default 2): make crossings JOBS=4.
+.PHONY: crossings
+crossings: netlist layout venv
+	JOBS=$${JOBS:-2} $(PYTHON) doc/results/crossings.py

@@ -14,9 +14,9 @@
 .param prf=-30 frf=1e9
 .param arf={2*sqrt(2*50*1e-3*10**(prf/10))}
 vrf rfs 0 dc 0 sin(0 {arf} {frf})
-xbias  iref vbn vbg vsfb vdd 0               bmx_bias
+xbias  iref vbn vbg vsfb vbp vdd 0           bmx_bias
 xlobuf lop lon logp logn vbn vdd 0           bmx_lobuf
-xcore  vdd 0 rf vbg logp logn ifp_c ifn_c    bmx_core
+xcore  vdd 0 rf vbg vbp logp logn ifp_c ifn_c bmx_core
 xsfp   ifp_c ifp vsfb vbn vdd 0              bmx_sf
 xsfn   ifn_c ifn vsfb vbn vdd 0              bmx_sf
 .save v(ifp) v(ifn) v(ifp_c) v(ifn_c) v(xcore.g) v(xcore.tail)

@@ -1,26 +1,29 @@
 * BOUMIX lo_only: LO on (900 MHz, 0 dBm per side), RF source at 0 V behind 50 ohm, IF into 2 kohm || 0.3 pF
-* One mismatch sample a run (signoff draws the seeds). Prints (model/post.py lo_only, over two whole IF periods
-* after 60 ns of settling): leak_dbm, the 900 MHz power delivered into the 50 ohm RF source; offset_mv, the
-* differential IF DC offset v(IFP) - v(IFN), averaged; offset_drift_mv, the change of that offset over the
-* window (mean of its second 10 ns less mean of its first); offset_ifc_mv, the same offset on the core's IF nodes.
-* Settled offset (DR-15): the followers' coupling (R_AC x C_AC = 0.19 us) would carry the IF nodes' shift when
-* the LO starts into the output for microseconds. The bench holds each follower's gate at VSFB, the coupling's
-* own settled state (no DC current flows into the gate), until 40 ns, when the LO buffer, the switch gates
-* (R_GB x C_LO = 10.5 ns) and the core have settled, then lets go: from then on the offset is the settled one,
-* and the drift over the window says so. The switches are bench elements, not part of the mixer.
+* From the operating point; model/post.py lo_only reads the last two IF periods, five coupling time constants on.
 .include ../netlist/bmx_top.spice
 .include fixture.inc
 * the whole mixer, every block as transistors (the core as drawn, once it is)
 xdut vdd 0 iref rf lop lon ifp ifn bmx_top
 vrf rfs 0 dc 0
-vhold hold 0 pwl(0 1 40n 1 40.5n 0)
-shp xdut.xsfp.g xdut.vsfb hold 0 sw_hold
-shn xdut.xsfn.g xdut.vsfb hold 0 sw_hold
-.model sw_hold sw vt=0.5 vh=0.1 ron=10 roff=1e15
 .save v(ifp) v(ifn) v(rf) v(xdut.ifp_c) v(xdut.ifn_c)
-.tran 5p 80n 0 5p
 .control
-run
+* each follower's coupling, R_AC x C_AC at this corner and seed; the longer of the two sets the read (DR-20)
+op
+let tau_p = @n.xdut.xsfp.xr_ac.nr1[r_dc]*@c.xdut.xsfp.xc_ac.c1[capacitance]
+let tau_n = @n.xdut.xsfn.xr_ac.nr1[r_dc]*@c.xdut.xsfn.xc_ac.c1[capacitance]
+let tau = tau_p
+if tau_n > tau_p
+  let tau = tau_n
+end
+* the window: two whole IF periods from the first 10 ns mark at or past five time constants
+let t_read = 10n*ceil(5*tau/10n)
+let t_stop = t_read + 20n
+let t_keep = t_read - 10n
+let tau_ns = 1e9*tau
+let read_taus = t_read/tau
+print tau_ns read_taus
+* max step 10 ps: against 5 ps the offset moved < 1 uV and the leakage < 0.02 dB (seeds 3, 23), in half the time
+tran 5p $&t_stop $&t_keep 10p
 set numdgt=15
 set wr_singlescale
 set wr_vecnames

@@ -12,12 +12,14 @@
 * (id_op_ma) is below the running average with the LO on (id_avg_ma, this bench's transient, mix's and headroom's
 * condition): TAIL rises when the LO runs and M_GM's r_o passes it on. Both are printed; the noise of the devices
 * is that of the DC point, the gain (nf_cg_db) and the crossing share s_x those of the transient.
-* The core is its schematic (bmx_top_sch): the estimate sorts the noise by device name, which extraction renumbers.
+* The core is as signoff gives it (extracted; the schematic with --schematic): the estimate sorts the noise by
+* device name and instance path, which the extraction keeps (layout/fingers.py); its wiring capacitors and dummies
+* sit at the core's top level (xdut.xcore.c*, xdut.xcore.x<n>) and make no noise.
 * Default sparse solver: KLU breaks .noise. The analyses run from the .control block, noise first.
-.include ../netlist/bmx_top_sch.spice
+.include ../netlist/bmx_top.spice
 .include fixture.inc
-* the whole mixer with the core's schematic: this bench probes the core's devices
-xdut vdd 0 iref rf lop lon ifp ifn bmx_top_sch
+* the whole mixer; this bench probes the core's devices by their schematic names
+xdut vdd 0 iref rf lop lon ifp ifn bmx_top
 .param prf=-30 frf=1e9
 .param arf={2*sqrt(2*50*1e-3*10**(prf/10))}
 vrf rfs 0 dc 0 ac 1 sin(0 {arf} {frf})

@@ -9,14 +9,19 @@ Usage: python3 doc/datasheet.py RUN_LABEL [BUILD]
                                          each bench run's post.log or command.log
                signoff/boumix-schematic/spec/   the same benches with the core's schematic (CI's side run)
                signoff/bmx_core/report.json     the drawn core: area, wiring, LVS
+               signoff/bmx_core/spec/values.csv the drawn core's own gain (row core_cg)
                signoff/boumix/report.json       the faults and what caught them
-A figure that the run does not hold stops it with an error naming the file: no blank is written.
+           and, from `make crossings` (outside CI), doc/results/crossings.csv: the worst at the eight corner
+           crossings of doc/results/crossings.corners.toml, for each row whose bench they run.
+A figure that the run does not hold stops it with an error naming the file: no blank is written. So does a
+crossing that is absent from crossings.csv or failed there.
 """
 import csv
 import json
 import os
 import re
 import sys
+import tomllib
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
@@ -78,6 +83,59 @@ def csv_rows(name):
     return list(csv.DictReader(lines))
 
 
+# rows that the corner crossings run (make crossings): bench and figure in doc/results/crossings.csv, its format
+CROSSED = {"cg_corners": ("mix", "cg_db", "{:.2f} dB"), "iip3": ("iip3", "iip3_dbm", "{:.2f} dBm"),
+           "iip3_design_target": ("iip3", "iip3_dbm", "{:.2f} dBm"),
+           "headroom_sink": ("mix", "sink_vds_margin", "{:.3f} V"),
+           "headroom_sink_two_tone": ("iip3", "sink_vds_margin", "{:.3f} V"),
+           "core_cg": ("core", "cg_ifc_db", "{:.2f} dB")}
+ROW_FILES = ["signoff/boumix.limits.toml", "signoff/boumix.toml", "signoff/bmx_core.limits.toml"]
+
+
+def row_bounds():
+    """{row: (min, max)} from the configurations that hold the rows."""
+    out = {}
+    for path in ROW_FILES:
+        with open(os.path.join(HERE, "..", path), "rb") as fh:
+            for r in tomllib.load(fh).get("spec", []):
+                out[r["name"]] = (r.get("min"), r.get("max"))
+    return out
+
+
+def crossings():
+    """{ROW: 'worst (where)'} over the eight crossings for each row of CROSSED, and the crossings' run, from
+    doc/results/crossings.csv; every crossing of doc/results/crossings.corners.toml must be there and ok."""
+    path = os.path.join(HERE, "results", "crossings.csv")
+    if not os.path.isfile(path):
+        raise Missing(f"{path} is missing (make crossings writes it)")
+    with open(os.path.join(HERE, "results", "crossings.corners.toml"), "rb") as fh:
+        names = [c["name"] for c in tomllib.load(fh)["corner"]]
+    with open(path, newline="") as f:
+        text = f.readlines()
+    head = {m.group(1): m.group(2) for m in (re.match(r"^# (date|sources): (.*)$", ln.rstrip("\n")) for ln in text) if m}
+    if set(head) != {"date", "sources"}:
+        raise Missing(f"{path} names no date or sources in its header (make crossings writes them)")
+    recs = list(csv.DictReader(ln for ln in text if not ln.startswith("#")))
+    bounds = row_bounds()
+    out = {"crossings_run": f"make crossings of {head['date']}, {head['sources']}"}
+    for row, (bench, figure, fmt) in CROSSED.items():
+        pts = []
+        for name in names:
+            hit = [r for r in recs if r.get("bench") == bench and r.get("figure") == figure and r.get("corner") == name]
+            if len(hit) != 1:
+                raise Missing(f"{path}: {len(hit)} rows of {bench} {figure} at {name}, not one (rerun make crossings)")
+            r = hit[0]
+            if r["status"] != "ok" or not r["value"]:
+                raise Missing(f"{path}: {bench} {figure} at {name} {r['status']}: {r['reason']} (rerun make crossings)")
+            pts.append((f"{r['process']}, {r['passives']}, {float(r['temp_c']):.0f} C, {float(r['vdd']):.2f} V",
+                        float(r["value"])))
+        lo, hi = bounds[row]
+        w, x = worst(pts, "min" if lo is not None else "max")
+        missed = (lo is not None and x < lo) or (hi is not None and x > hi)
+        out[f"{row}_x"] = f"{fmt.format(x)} ({w})" + (" **missed**" if missed else "")
+    return out
+
+
 def main():
     if len(sys.argv) not in (2, 3):
         sys.exit(__doc__)
@@ -106,6 +164,15 @@ def main():
         if r in vs:
             w2, x2 = worst(vs[r], how)
             f[f"{r}_sch_worst"], f[f"{r}_sch_where"] = fmt.format(x2), where(w2)
+    # the drawn core's own row, from its configuration's run
+    vc = values(os.path.join(build, "signoff", "bmx_core", "spec"))
+    if "core_cg" not in vc:
+        raise Missing(f"row core_cg is not in {build}/signoff/bmx_core/spec/values.csv")
+    w, x = worst(vc["core_cg"], "min")
+    f.update(core_cg_worst=f"{x:.2f}", core_cg_where=where(w),
+             core_cg_tt=" / ".join(f"{p[1]:.2f}" for p in vc["core_cg"] if p[0] == "tt" or p[0].startswith("tt ")))
+    # the corner crossings (make crossings, outside CI): the worst of the rows whose benches they run
+    f.update(crossings())
     f["if_offset_lo"] = f"{min(p[1] for p in v['if_offset']):.2f}"
     f["if_offset_hi"] = f"{max(p[1] for p in v['if_offset']):.2f}"
 

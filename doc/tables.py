@@ -3,7 +3,7 @@
 Usage: python3 doc/tables.py EXTRACTED_RUN SCHEMATIC_RUN
   EXTRACTED_RUN  the spec folder of `signoff run signoff/boumix.toml` (build/signoff/boumix/spec), where
                  bmx_core is the drawn core, extracted with its capacitance
-  SCHEMATIC_RUN  the spec folder of `signoff sim signoff/boumix.toml mix iip3 lo_only --schematic`
+  SCHEMATIC_RUN  the spec folder of `signoff sim signoff/boumix.toml mix iip3 lo_only headroom nf --schematic`
                  (build/signoff/boumix-schematic/spec), the same benches with the core's schematic
 Reads each run's values.csv (signoff's figure of every row at every point) and prints markdown: per row
 the worst figure of each run and where it fell, then the conversion gain at every corner and supply end
@@ -25,6 +25,13 @@ ROWS = [
     ("headroom_sink", "min", "V"),
     ("headroom_sink_two_tone", "min", "V"),
     ("offset_settled", "absmax", "mV"),
+    ("nf_ssb", "max", "dB"),
+    ("headroom_switch", "min", "V"),
+    ("headroom_gm", "min", "V"),
+    ("headroom_switch_mismatch", "min", "V"),
+    ("headroom_gm_mismatch", "min", "V"),
+    ("replica_share", "min", "-"),
+    ("replica_share_mismatch", "min", "-"),
 ]
 
 

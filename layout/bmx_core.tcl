@@ -1,4 +1,4 @@
-# bmx_core: the drawn mixer core (bmx_gm, bmx_sw, bmx_load) for IHP SG13G2, from the kit's Magic generators.
+# bmx_core: the drawn mixer core (bmx_gm, bmx_sw, bmx_load, bmx_bleed) for IHP SG13G2, from the kit's Magic generators.
 # Run from the project root (make layout):
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/bmx_core.tcl
 # Writes build/layout/bmx_core.gds (EXTBlock over the rppd bodies is added afterwards by layout/extblock.py).
@@ -6,13 +6,14 @@
 # Floorplan (x right, y up; um):
 #   top     C_FP | C_X | C_FN (cap_cmim) right above the loads, VDD on TopMetal1 above them
 #   left    C_C (RF on TopMetal1 at the left edge, G on its Metal5 plate), R_B beside it
-#   column  from the bottom: G line (Metal2), M_GM row with end dummies, VSS tap band (the shield between
+#   column  from the bottom: G line (Metal2), M_GM row with end dummies (the bleeder M_BL to its right, in its
+#           n-well between two n-taps, VBP below it), VSS tap band (the shield between
 #           G and the LO wires), LOGN line, the switch quad A B B A with end dummies, LOGP line, the IF lines
 #           (Metal3), R_L row D A B A B D, VDD bar (Metal2)
 # Straps: source/drain on Metal3 through the generators' Metal2 strips (the gate straps leave no room
 # below Metal3), verticals on Metal4, capacitor plates on Metal5 and TopMetal1.
 
-# ---- sizes: follow xschem/bmx_gm.sch, bmx_sw.sch, bmx_load.sch ----
+# ---- sizes: follow xschem/bmx_gm.sch, bmx_sw.sch, bmx_load.sch, bmx_bleed.sch ----
 set gm_w   4.0    ;# M_GM finger width (260 um / 65)
 set gm_l   0.26   ;# M_GM length: twice the minimum, for the mirror's V_DS error (DR-8)
 set gm_nf  65     ;# M_GM fingers
@@ -20,15 +21,18 @@ set sw_w   5.0    ;# switch finger width (240 um / 48)
 set sw_l   0.13   ;# switch length: minimum, least C_gs on the LO buffer
 set sw_nf  48     ;# fingers per switch, split in two halves for A B B A
 set rl_w   4.0    ;# R_LP, R_LN width
-set rl_l   3.84   ;# R_LP, R_LN length (267 ohm at tt)
+set rl_l   4.12   ;# R_LP, R_LN length (286 ohm at tt)
 set rl_seg 2      ;# parallel segments per load, interleaved A B A B (netgen adds their widths)
 set rb_w   1.0    ;# R_B
 set rb_l   7.7
 # cap_cmim: the generator clamps w and l to 30 um unless wmax/lmax are raised (every call below raises them)
 set cc_w   52.0   ;# C_C, square
-set cf_w   28.0   ;# C_FP, C_FN, square
-set cx_w   22.0   ;# C_X, square
+set cf_w   27.0   ;# C_FP, C_FN, square
+set cx_w   21.3   ;# C_X, square
 set dum_nf 2      ;# fingers of each end dummy (MOS)
+set bl_w   5.0    ;# M_BL finger width (100 um / 20)
+set bl_l   0.5    ;# M_BL length
+set bl_nf  20     ;# M_BL fingers
 
 # ---- helpers: a rectangle of one layer, a labelled port, a device at a point ----
 proc r {layer x1 y1 x2 y2} {
@@ -62,6 +66,13 @@ proc strap {x0 pitch strips y1 y2 xa xb} {
         r via2 [expr {$xc - 0.1}] [expr {$y1 + 0.1}] [expr {$xc + 0.1}] [expr {$y2 - 0.1}]
     }
     r m3 $xa $y1 $xb $y2
+}
+# n-well tap: n+ diffusion with its contact and Metal1, in an n-well
+proc ntap {x1 y1 x2 y2} {
+    r nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
+    r nsd $x1 $y1 $x2 $y2
+    r nsc [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    r m1 $x1 $y1 $x2 $y2
 }
 proc evens {n} { set l {}; for {set i 0} {$i <= $n} {incr i 2} {lappend l $i}; return $l }
 proc odds  {n} { set l {}; for {set i 1} {$i <= $n} {incr i 2} {lappend l $i}; return $l }
@@ -233,6 +244,55 @@ r m2 [expr {$xa1 + 0.2}] $lp1 $bx1 $lp2
 pin LOGN m2 [expr {$bx1 - 1.0}] $ln1 $bx1 $ln2
 pin LOGP m2 [expr {$bx1 - 1.0}] $lp1 $bx1 $lp2
 
+# ---- bleeder M_BL: right of the M_GM row, past the quad's edge; drains (TAIL) level with M_GM's TAIL strap ----
+# The generated PMOS (guard 0) is 0.3 + nf * (l + 0.38) um wide plus its n-well; strip i sits at x + 0.46 + i * pitch.
+set ybl -0.6
+set xbl [expr {$bx1 + 3.0}]
+set b [dev sg13_lv_pmos m_bl $xbl $ybl w $bl_w l $bl_l nf $bl_nf guard 0 conn_gates 1 viagate 0 topc 0 botc 1]
+set xble [lindex $b 2]
+set bl_top [lindex $b 3]
+set bl_pitch [expr {$bl_l + 0.38}]
+set yc_bl [expr {$ybl + 2.87}]
+# n-taps at both ends, one n-well with the device, on the VDD strap
+ntap [expr {$xbl - 1.0}] [expr {$ybl + 0.4}] [expr {$xbl - 0.4}] [expr {$bl_top - 0.3}]
+ntap [expr {$xble + 0.4}] [expr {$ybl + 0.4}] [expr {$xble + 1.0}] [expr {$bl_top - 0.3}]
+r nwell [expr {$xbl - 1.4}] $ybl [expr {$xble + 1.4}] $bl_top
+# drains (even strips) on TAIL at M_GM's TAIL strap height; sources (odd strips) and the taps on VDD below
+proc blstrap {x0 pitch strips y1 y2 xa xb} {
+    foreach i $strips {
+        set xc [expr {$x0 + 0.46 + $i * $pitch}]
+        r via2 [expr {$xc - 0.1}] [expr {$y1 + 0.1}] [expr {$xc + 0.1}] [expr {$y2 - 0.1}]
+    }
+    r m3 $xa $y1 $xb $y2
+}
+blstrap $xbl $bl_pitch [evens $bl_nf] $gm_ts1 $gm_ts2 [expr {$xbl + 0.3}] [expr {$xble - 0.3}]
+set bl_vs1 [expr {$yc_bl - 1.7}]
+set bl_vs2 [expr {$yc_bl - 0.4}]
+blstrap $xbl $bl_pitch [odds $bl_nf] $bl_vs1 $bl_vs2 [expr {$xbl - 1.0}] [expr {$xble + 1.0}]
+foreach xt [list [expr {$xbl - 1.0}] [expr {$xble + 0.4}]] {
+    r via1 [expr {$xt + 0.2}] [expr {$bl_vs1 + 0.1}] [expr {$xt + 0.4}] [expr {$bl_vs2 - 0.1}]
+    r m2 $xt $bl_vs1 [expr {$xt + 0.6}] $bl_vs2
+    r via2 [expr {$xt + 0.2}] [expr {$bl_vs1 + 0.1}] [expr {$xt + 0.4}] [expr {$bl_vs2 - 0.1}]
+}
+# TAIL: a Metal4 bridge over M_GM's right dummy and tap, from its TAIL strap to the bleeder's
+set tb1 [expr {$xge - 2.0}]
+set tb2 [expr {$xbl + 2.0}]
+r m4 $tb1 $gm_ts1 $tb2 $gm_ts2
+r via3 [expr {$tb1 + 0.1}] [expr {$gm_ts1 + 0.1}] [expr {$tb1 + 1.5}] [expr {$gm_ts2 - 0.1}]
+r via3 [expr {$tb2 - 1.5}] [expr {$gm_ts1 + 0.1}] [expr {$tb2 - 0.1}] [expr {$gm_ts2 - 0.1}]
+# VBP: the gate strap (Metal1) down to a Metal2 line that runs out to the core's right edge
+set yg_bl [expr {$ybl + 0.15}]
+set vp1 [expr {$yg_bl - 1.05}]
+set vp2 [expr {$yg_bl - 0.45}]
+r m1 [expr {$xbl + 0.5}] $vp1 [expr {$xble - 0.5}] [expr {$yg_bl + 0.08}]
+r via1 [expr {$xbl + 0.6}] [expr {$vp1 + 0.1}] [expr {$xble - 0.6}] [expr {$vp2 - 0.1}]
+r m2 [expr {$xbl + 0.5}] $vp1 [expr {$xble + 3.0}] $vp2
+pin VBP m2 [expr {$xble + 2.0}] $vp1 [expr {$xble + 3.0}] $vp2
+# VDD: a Metal4 riser from the source strap up to the loads' VDD bar, which is drawn out to it below
+set xv [expr {$xble - 3.0}]
+r m4 $xv $bl_vs1 [expr {$xv + 2.0}] [expr {$bl_vs2 + 0.1}]
+r via3 [expr {$xv + 0.1}] [expr {$bl_vs1 + 0.1}] [expr {$xv + 1.9}] [expr {$bl_vs2 - 0.1}]
+
 # ---- IF lines (Metal3) and the load row D A B A B D ----
 set ifn1 [expr {$lp2 + 0.8}]
 set ifn2 [expr {$ifn1 + 0.8}]
@@ -337,6 +397,10 @@ r via3 [expr {$vdx + 0.1}] [expr {$vb1 + 0.1}] [expr {$vdx + $vdw - 0.1}] [expr 
 r m3 $vdx $vb1 [expr {$rx0 + $rrow}] $vb2
 r m2 $vdx $vb1 [expr {$rx0 + $rrow}] $vb2
 r via2 [expr {$vdx + 0.1}] [expr {$vb1 + 0.1}] [expr {$rx0 + $rrow - 0.1}] [expr {$vb2 - 0.1}]
+# the bleeder's VDD: the bar's Metal3 on to the riser, which comes up on Metal4 beside the column
+r m3 [expr {$rx0 + $rrow}] $vb1 [expr {$xv + 2.0}] $vb2
+r m4 $xv [expr {$bl_vs2 + 0.1}] [expr {$xv + 2.0}] $vb2
+r via3 [expr {$xv + 0.1}] [expr {$vb1 + 0.1}] [expr {$xv + 1.9}] [expr {$vb2 - 0.1}]
 
 # ================= write =================
 select top cell

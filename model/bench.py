@@ -83,7 +83,7 @@ cifn ifn 0 0.3p
 vab vdd vdd_b dc 0
 vasf vdd vdd_sf dc 0
 val vdd vdd_l dc 0
-xbias  iref vbn vbg vsfb vdd_b 0             bmx_bias
+xbias  iref vbn vbg vsfb vbp vdd_b 0         bmx_bias
 xsfp   ifp_c ifp vsfb vbn vdd_sf 0           bmx_sf
 xsfn   ifn_c ifn vsfb vbn vdd_sf 0           bmx_sf
 """
@@ -106,7 +106,7 @@ xlobuf lop lon logp logn vbn vdd_l 0         bmx_lobuf
 CORE_OFFSET = """ebg vbgx 0 vbg 0 1
 vdv vbgc vbgx dc 0
 vmeas vdd vddc dc 0
-xcore  vddc 0 rf vbgc logp logn ifp_c ifn_c  bmx_core
+xcore  vddc 0 rf vbgc vbp logp logn ifp_c ifn_c bmx_core
 """
 
 WR = "set numdgt=15\nset wr_singlescale\nset wr_vecnames\n"
@@ -127,7 +127,8 @@ let vtail = v(xcore.tail)
 let vg = v(xcore.g)
 let gsf = @n.xsfp.xm_sf.nsg13_lv_nmos[gm]
 let gsk = @n.xsfp.xm_sk.nsg13_lv_nmos[gm]
-wrdata hold_op.dat id_a vlogp vifp vifn vtail vg gsf gsk
+let ibl = abs(@n.xcore.xbl.xm_bl.nsg13_lv_pmos[ids])
+wrdata hold_op.dat id_a vlogp vifp vifn vtail vg gsf gsk ibl
 let i_bias = i(vab)
 let i_sf = i(vasf)
 let i_lobuf = i(val)
@@ -159,7 +160,7 @@ def deck_lo():
     return head("the LO running, no RF (LO levels, IF node, leakage)") + LO_ON + """
 vrf rfs 0 dc 0
 vofs logpc logp dc 0
-xcore  vdd 0 rf vbg logpc logn ifp_c ifn_c   bmx_core
+xcore  vdd 0 rf vbg vbp logpc logn ifp_c ifn_c bmx_core
 * a small differential current at the IF into the IF nodes: their impedance with the switches commutating
 iap 0 ifp_c dc 0 sin(0 """ + f"{I_INJ:g} {F_IF:.6g}" + """ 0 0 0)
 ian 0 ifn_c dc 0 sin(0 """ + f"{I_INJ:g} {F_IF:.6g}" + """ 0 0 180)
@@ -216,7 +217,7 @@ vgn logn 0 dc {v_gb:.6f}
 vss_m vssc 0 dc 0
 vdp ifp_c 0 dc {vdd:.6f}
 vhn ifn_c 0 dc {v_ifn:.6f}
-xcore  vdd vssc rf vbg logp logn ifp_c ifn_c bmx_core
+xcore  vdd vssc rf vbg vbp logp logn ifp_c ifn_c bmx_core
 .control
 """ + WR + "\n".join(lines) + """
 .endc
@@ -250,7 +251,7 @@ def deck_circuit():
 .param prf=-30
 .param arf={{2*sqrt(2*50*1e-3*10**(prf/10))}}
 vrf rfs 0 dc 0 sin(0 {{arf}} {F_RF:.6g})
-xcore  vdd 0 rf vbg logp logn ifp_c ifn_c    bmx_core
+xcore  vdd 0 rf vbg vbp logp logn ifp_c ifn_c bmx_core
 .save v(ifp) v(ifn) v(xcore.g)
 .tran 5p 80n 0 5p
 .control
@@ -332,7 +333,9 @@ def netlist_devices(cell):
         for line in f:
             low = line.strip().lower()
             if low.startswith(".subckt "):
-                inside = low.split()[1] == cell
+                name = low.split()[1]
+                # the extracted core keeps its devices in one wrapper per schematic instance (bmx_core_xgm, ...)
+                inside = name == cell or name.startswith(cell + "_")
             elif low.startswith(".ends"):
                 inside = False
             elif inside and "sg13_lv_nmos" in low:
@@ -389,7 +392,10 @@ def measure_params():
     v_gb, v_ifp, v_ifn = last(op, "vlogp"), last(op, "vifp"), last(op, "vifn")
     v_tail, v_g = last(op, "vtail"), last(op, "vg")
     p["id_ma"] = 1e3 * id_a
-    p["rl_ohm"] = (vdd - 0.5 * (v_ifp + v_ifn)) / (id_a / 2)
+    # the core's supply current is M_GM's I_D; the bleeder carries k of it past the loads
+    i_bl = last(op, "ibl")
+    p["k_bleed"] = i_bl / id_a
+    p["rl_ohm"] = (vdd - 0.5 * (v_ifp + v_ifn)) / ((id_a - i_bl) / 2)
     tr = table("transfer.dat")
     vg = tr[list(tr)[0]]
     id_ma = 1e3 * column(tr, "i(vmeas)")

@@ -8,6 +8,7 @@ the figures of the specification:
     CG      = 20*log10(A_IF(f_IF) / A_RF(f_RF))                                       [dB]
     IIP3    = P_in + (P_fund - P_IM3)/2 = P_in + 10*log10(A_fund / A_IM3)             [dBm]
     NF_SSB  = 10*log10[(pi^2/4)*F_rf + (N_if + s_x*N_x)/(CG^2*S_rs,G)]                 [dB]
+    DC      = mean of y over whole periods; drift = mean of the second half - mean of the first
 
 Every function raises MeasureError (a ValueError) instead of returning a number that the
 waveform does not support: a window that is not whole periods, an uneven step, NaN, or a tone
@@ -28,6 +29,8 @@ __all__ = [
     "iip3_dbm",
     "two_tone_iip3",
     "nf_ssb_db",
+    "last_window",
+    "mean_and_drift",
 ]
 
 REL_TOL = 1e-6            # whole periods, exact bins, uniform step: relative tolerance
@@ -268,6 +271,43 @@ def tone(t, y, freq, t_start, t_window):
     """
     i0, n, _, (k,) = _window(t, {"y": y}, [freq], t_start, t_window)
     return float(_amplitudes(y, i0, n)[k])
+
+
+def last_window(t, t_window):
+    """t_start of the last t_window of a record of uniform steps: the sample t_window before its last.
+
+    A sample of the record itself, so that a window that ends with the record finds its start exactly.
+    MeasureError when the record is shorter than t_window or its last step does not divide t_window.
+    """
+    t = np.asarray(t, dtype=float)
+    if not np.isfinite(t_window) or t_window <= 0:
+        raise MeasureError(f"t_window = {t_window} must be positive")
+    if t.ndim != 1 or t.size < 2 or not np.all(np.isfinite(t[-2:])) or not t[-1] > t[-2]:
+        raise MeasureError("time must end in two increasing samples")
+    n = _whole(t_window / (t[-1] - t[-2]),
+               f"the last step {t[-1] - t[-2]:.6g} s goes {{x:.9g}} times into t_window = {t_window:.6g} s, "
+               "not a whole number")
+    if n > t.size - 1:
+        raise MeasureError(f"too short: {t.size} samples, the window of {t_window:.6g} s needs {n + 1}")
+    return float(t[-1 - n])
+
+
+def mean_and_drift(t, y, freq, t_start, t_window):
+    """(DC, drift) of y over [t_start, t_start+t_window): its mean, and the mean of the window's
+    second half less that of its first.
+
+    The window holds an even number (>= 2) of whole periods of freq, so that each half holds whole
+    periods, on uniform steps (as tone()); a tone at freq or its multiples then adds nothing to either
+    mean, and a ramp of slope s gives drift = s*t_window/2.  MeasureError otherwise.
+    """
+    i0, n, _, _ = _window(t, {"y": y}, [freq], t_start, t_window)
+    periods = _whole(freq * t_window, "")
+    if periods % 2 or n % 2:
+        raise MeasureError(
+            f"the window holds {periods} periods of {freq:.6g} Hz in {n} steps: its halves are not "
+            "whole periods (an even number of both is needed)")
+    seg = np.asarray(y, dtype=float)[i0:i0 + n]
+    return float(np.mean(seg)), float(np.mean(seg[n // 2:]) - np.mean(seg[:n // 2]))
 
 
 def conversion_gain_db(t, v_if, v_rf, f_if, f_rf, t_start, t_window):

@@ -21,6 +21,7 @@ K_BOLTZMANN = 1.380649e-23
 GM = "@n.xdut.xcore.xgm.xm_gm.nsg13_lv_nmos"
 SWP = "@n.xdut.xcore.xsw.xm_swp.nsg13_lv_nmos"
 SWN = "@n.xdut.xcore.xsw.xm_swn.nsg13_lv_nmos"
+REPLICA_F, REPLICA_S2 = "@n.xdut.xlobuf.xm_f.nsg13_lv_nmos", "@n.xdut.xlobuf.xm_s2.nsg13_lv_nmos"
 SINKS = ("@n.xdut.xsfp.xm_sk.nsg13_lv_nmos", "@n.xdut.xsfn.xm_sk.nsg13_lv_nmos")
 SINK_COLUMNS = [f"{sk}[{q}]" for sk in SINKS for q in ("vds", "vdss")]
 
@@ -70,10 +71,12 @@ def mix():
 
 
 def headroom():
-    """mix's conditions on the core's schematic: the figures inside the core's devices."""
+    """mix's conditions, the figures inside the core's devices: on the extracted core (its devices keep the
+    schematic's names, layout/fingers.py) as on the schematic."""
     names = ["v(ifp)", "v(ifn)", "v(xdut.ifp_c)", "v(xdut.ifn_c)", "v(xdut.xcore.g)", "v(xdut.xcore.tail)",
              f"{GM}[ids]", f"{GM}[vds]", f"{GM}[vdss]",
-             f"{SWP}[ids]", f"{SWP}[vds]", f"{SWP}[vgt]", f"{SWN}[ids]", f"{SWN}[vds]", f"{SWN}[vgt]"]
+             f"{SWP}[ids]", f"{SWP}[vds]", f"{SWP}[vgt]", f"{SWN}[ids]", f"{SWN}[vds]", f"{SWN}[vgt]",
+             f"{REPLICA_F}[ids]", f"{REPLICA_S2}[ids]", "v(xdut.xlobuf.vrt)"]
     d = table("headroom.dat", names)
     t = d["time"]
     say("cg_db", measure.conversion_gain_db(t, d["v(ifp)"] - d["v(ifn)"], d["v(xdut.xcore.g)"], F_IF, F_RF, SETTLE, WINDOW))
@@ -93,6 +96,13 @@ def headroom():
     ifc = d["v(xdut.ifp_c)"][w]
     say("ifc_swing", float(np.max(np.abs(ifc - ifc.mean()))))
     say("ifc_trough", float(ifc.min()))
+    # the switch replica's follower: its share of the branch that M_S2 sinks (DR-17), and the level it holds
+    i_f, i_s2 = float(np.mean(d[f"{REPLICA_F}[ids]"][w])), float(np.mean(d[f"{REPLICA_S2}[ids]"][w]))
+    if not i_s2 > 0:
+        raise measure.MeasureError(f"the replica's sink M_S2 carries {i_s2:.3g} A")
+    say("replica_share", i_f / i_s2)
+    say("i_f_ua", 1e6 * i_f)
+    say("vrt", float(np.mean(d["v(xdut.xlobuf.vrt)"][w])))
 
 
 def iip3():
@@ -109,20 +119,21 @@ def iip3():
 
 
 def lo_only():
+    """LO alone: the run's last two IF periods, which the deck starts five coupling time constants on."""
     d = table("lo_only.dat", ["v(ifp)", "v(ifn)", "v(rf)", "v(xdut.ifp_c)", "v(xdut.ifn_c)"])
     t = d["time"]
-    w = in_window(t)
+    t0 = measure.last_window(t, WINDOW)
     # the RF source is 0 V behind 50 ohm: v(rf) is across the 50 ohm, P = V^2/(2*50)
-    v_lo = measure.tone(t, d["v(rf)"], F_LO, SETTLE, WINDOW)
+    v_lo = measure.tone(t, d["v(rf)"], F_LO, t0, WINDOW)
     if v_lo <= 0:
         raise measure.MeasureError("no 900 MHz component on the RF port: the LO does not reach the mixer")
     say("leak_dbm", 10 * math.log10(v_lo ** 2 / (2 * 50) / 1e-3))
-    v_off = (d["v(ifp)"] - d["v(ifn)"])[w]
-    say("offset_mv", 1e3 * float(np.mean(v_off)))
-    # drift over the window: its second IF period's mean less its first (uniform steps after linearize)
-    half = len(v_off) // 2
-    say("offset_drift_mv", 1e3 * float(np.mean(v_off[half:]) - np.mean(v_off[:half])))
-    say("offset_ifc_mv", 1e3 * float(np.mean((d["v(xdut.ifp_c)"] - d["v(xdut.ifn_c)"])[w])))
+    # differential IF DC offset, and its drift: the second IF period's mean less the first's
+    offset, drift = measure.mean_and_drift(t, d["v(ifp)"] - d["v(ifn)"], F_IF, t0, WINDOW)
+    say("offset_mv", 1e3 * offset)
+    say("offset_drift_mv", 1e3 * drift)
+    offset_ifc, _ = measure.mean_and_drift(t, d["v(xdut.ifp_c)"] - d["v(xdut.ifn_c)"], F_IF, t0, WINDOW)
+    say("offset_ifc_mv", 1e3 * offset_ifc)
 
 
 def core():
@@ -178,7 +189,8 @@ def noise_line(name, key):
     raise measure.MeasureError(f"{name}: no line {key!r}")
 
 
-RF_SIDE = ("rrf", "n.xdut.xcore.xgm.", "r.xdut.xcore.xgm.")     # the 50 ohm source, R_B, C_C, M_GM
+BLEEDER = ("n.xdut.xcore.xbl.",)
+RF_SIDE = ("rrf", "n.xdut.xcore.xgm.", "r.xdut.xcore.xgm.") + BLEEDER   # the 50 ohm source, R_B, C_C, M_GM, M_BL
 LO_CHAIN = ("n.xdut.xcore.xsw.", "r.xdut.xcore.xsw.", "n.xdut.xlobuf.", "r.xdut.xlobuf.", "rlop", "rlon")
 BENCH_LOAD = ("rifl",)                                            # the IF load is the next stage's
 
@@ -193,6 +205,9 @@ def nf():
         if not rf.get(rppd, 0.0) > 0.0:
             raise measure.MeasureError(f"nf_rf.txt: the rppd {rppd} makes no noise")
     f_rf = sum(v for k, v in rf.items() if k.startswith(RF_SIDE)) / source
+    if not rf.get("n.xdut.xcore.xbl.xm_bl.nsg13_lv_pmos", 0.0) > 0.0:
+        raise measure.MeasureError("nf_rf.txt: the bleeder M_BL makes no noise at IFP_C")
+    f_bleeder = sum(v for k, v in rf.items() if k.startswith(BLEEDER)) / source
     gate, _ = densities("nf_gate.txt")
     s_rs_g = gate.get("rrf", 0.0)
     at_if, _ = densities("nf_if.txt")
@@ -214,6 +229,9 @@ def nf():
     say("id_op_ma", 1e3 * noise_line("nf_op.txt", GM + "[ids]"))
     say("id_avg_ma", 1e3 * float(np.mean(d[f"{GM}[ids]"][w])))
     say("f_rf_db", 10 * math.log10(f_rf))
+    # the bleeder's part of F_rf (DR-28): its noise over the source's, and its share of F_rf
+    say("f_bleeder", f_bleeder)
+    say("share_bleeder_of_f_rf", f_bleeder / f_rf)
     say("n_if", n_if)
     say("s_x", s_x)
     say("n_x", n_x)

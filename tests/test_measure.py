@@ -15,6 +15,8 @@ from model.measure import (
     MeasureError,
     conversion_gain_db,
     iip3_dbm,
+    last_window,
+    mean_and_drift,
     nf_ssb_db,
     read_wrdata,
     tone,
@@ -401,6 +403,77 @@ def test_garbled_arrays_of_unequal_length():
     t, v_if, v_rf = cg_wave()
     with pytest.raises(MeasureError, match="not the same record"):
         conversion_gain_db(t, v_if[:-1], v_rf, 100e6, 1e9, 5e-9, 20e-9)
+
+
+# ------------------------------------------------------------------ offset and drift (lo_only)
+
+def lo_only_wave(t, offset=1.5e-3, slope=0.0):
+    """lo_only's output: a DC offset, a ramp (a start-up step not settled yet), the LO and its harmonic."""
+    return sines(t, (0.2, 900e6, 0.4), (0.02, 1800e6, 1.1), dc=offset) + slope * t
+
+
+def lo_only_grid(t_keep=910e-9, t_stop=940e-9, dt=5e-12):
+    """The times that lo_only writes, linearized from t_keep to t_stop: ngspice's step is 6.4e-12 long."""
+    n = int(round((t_stop - t_keep) / dt))
+    return t_keep + np.arange(n + 1) * dt * (1 + 6.4e-12)
+
+
+def test_last_window_is_the_sample_two_periods_before_the_end():
+    t = lo_only_grid()
+    t0 = last_window(t, 20e-9)
+    assert t0 == t[-4001] and t0 == pytest.approx(920e-9, abs=1e-15)
+    # the window then holds exactly the last 4000 steps: the LO tone reads its amplitude
+    assert tone(t, lo_only_wave(t), 900e6, t0, 20e-9) == pytest.approx(0.2, rel=1e-9)
+
+
+def test_mean_and_drift_known_offset_and_ramp():
+    t = lo_only_grid()
+    t0 = last_window(t, 20e-9)
+    offset, drift = mean_and_drift(t, lo_only_wave(t), 100e6, t0, 20e-9)
+    assert offset == pytest.approx(1.5e-3, abs=1e-12)       # the LO's whole periods add nothing
+    assert abs(drift) < 1e-12
+    # a ramp of 2 uV/ns: drift = s*t_window/2 = 20 uV; the mean is the ramp's value at the window's middle
+    s = 2e-6 / 1e-9
+    w = (t >= t0 - 1e-15) & (t < t0 + 20e-9 - 1e-15)
+    offset, drift = mean_and_drift(t, lo_only_wave(t, slope=s), 100e6, t0, 20e-9)
+    assert drift == pytest.approx(s * 10e-9, rel=1e-6)
+    assert offset == pytest.approx(1.5e-3 + s * np.mean(t[w]), rel=1e-9)
+
+
+@pytest.mark.parametrize("t_window, match", [
+    (30e-9, "halves are not whole periods"),   # three IF periods: a half is 1.5 periods
+    (25e-9, "not a whole number"),             # 2.5 IF periods
+    (10e-9, "too short"),                      # one period: no drift to read
+])
+def test_mean_and_drift_garbled_window(t_window, match):
+    t = grid(5e-12, 8000)
+    with pytest.raises(MeasureError, match=match):
+        mean_and_drift(t, lo_only_wave(t), 100e6, 0.0, t_window)
+
+
+def test_mean_and_drift_garbled_record():
+    t = lo_only_grid()
+    t0 = last_window(t, 20e-9)
+    y = lo_only_wave(t)
+    y[-100] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        mean_and_drift(t, y, 100e6, t0, 20e-9)
+    t_bad = t.copy()
+    t_bad[-2000] += 1e-2 * 5e-12                 # not linearized
+    with pytest.raises(MeasureError, match="uneven time step"):
+        mean_and_drift(t_bad, lo_only_wave(t_bad), 100e6, t0, 20e-9)
+
+
+def test_last_window_garbled():
+    t = lo_only_grid()
+    with pytest.raises(MeasureError, match="too short"):
+        last_window(t, 40e-9)                    # the record holds 30 ns
+    with pytest.raises(MeasureError, match="not a whole number"):
+        last_window(t, 20.0025e-9)               # half a step more
+    with pytest.raises(MeasureError, match="two increasing samples"):
+        last_window(t[::-1], 20e-9)
+    with pytest.raises(MeasureError, match="positive"):
+        last_window(t, 0.0)
 
 
 # ------------------------------------------------------------------------------- NF model

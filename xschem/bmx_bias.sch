@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {bmx_bias: the reference mirror. IREF (100 uA from the bench) into one NMOS diode sets VBN (sinks), VBG (the
-transconductor's gate through R_B) and VSFB (the followers' gate level, from a follower-on-sink replica). No DC current
-leaves on VBN, VBG or VSFB.} -400 -460 0 0 0.3 0.3 {}
+transconductor's gate through R_B), VSFB (the followers' gate level, from a follower-on-sink replica) and VBP (the
+bleeder's gate, from a PMOS diode on a copy of IREF). No DC current leaves on VBN, VBG, VSFB or VBP.} -400 -460 0 0 0.3 0.3 {}
 T {M_D: W = 8 um in 2 fingers of 4 um, L = 0.26 um: 12.5 uA/um, the density, L and finger of M_GM (65 fingers against 2), of the LO
 buffer's tail and of the follower sinks, so each copies its current by finger count (DR-8: L = 0.26 um).
 R_N, C_N: rppd 1 x 3.6 um (1 kohm) and cap_cmim 36 x 36 um (1.9 pF) from the diode's gate to VBN: IREF and VBN are two
@@ -26,11 +26,16 @@ under both IIP3 tones at ss, 1.08 V, -40 C (the lowest OUT: V_GS,sf highest); rp
 drop was sized with. The followers stay saturated: V_DS - V_dsat >= 0.136 V at the output's peak, both IIP3 tones,
 ff_hot at 1.32 V (least: V_GS,sf lowest), with the sink >= 0.10 V above its V_dsat at ss_cold, 1.08 V (iip3).
 C_SFB: cap_cmim 36 x 36 um (1.9 pF) from VSFB to VDD: VSFB follows VDD, and the two R_AC's common-mode leakage is filtered.
-Budget: 100 uA + 55 uA = 0.16 mA at tt (limit 0.25 mA).} -400 -420 0 0 0.2 0.2 {}
+M_BN: 1 finger of 4 um, L = 0.26 um on VBN: 50 uA into M_BP. M_BP: PMOS diode, 1 finger of 5 um, L = 0.5 um: the finger and L
+of the bleeder M_BL (18 fingers) in bmx_bleed, which so carries 18 x 50 uA = 0.85 mA at tt, k = 0.28 of I_D.
+R_BP, C_BP: rppd 0.5 x 20 um (10 kohm) and cap_cmim 30 x 30 um (1.4 pF) to VDD: the bleeder's gate decoupled, a 10 MHz
+low-pass, so the diode's and M_BN's noise reaches TAIL 40 dB down at 1 GHz (DR-28).
+Budget: 100 uA + 55 uA + 50 uA = 0.21 mA at tt (limit 0.25 mA).} -400 -420 0 0 0.2 0.2 {}
 C {ipin.sym} -380 -160 0 0 {name=p1 lab=IREF}
 C {opin.sym} -380 -130 0 0 {name=p2 lab=VBN}
 C {opin.sym} -380 -100 0 0 {name=p3 lab=VBG}
 C {opin.sym} -380 -70 0 0 {name=p4 lab=VSFB}
+C {opin.sym} -380 -55 0 0 {name=p7 lab=VBP}
 C {iopin.sym} -380 -40 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -380 -10 0 0 {name=p6 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 -100 0 0 {name=M_D l=0.26u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -70,3 +75,19 @@ C {lab_pin.sym} 120 100 0 1 {name=l25 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 200 100 0 0 {name=C_SFB model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 70 0 1 {name=l26 lab=VSFB}
 C {lab_pin.sym} 200 130 0 1 {name=l27 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=M_BN l=0.26u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 70 0 1 {name=l28 lab=VBPD}
+C {lab_pin.sym} 280 100 0 0 {name=l29 lab=VBN}
+C {lab_pin.sym} 320 130 0 1 {name=l30 lab=VSS}
+C {lab_pin.sym} 320 100 0 1 {name=l31 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 100 0 0 {name=M_BP l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 70 0 1 {name=l32 lab=VDD}
+C {lab_pin.sym} 380 100 0 0 {name=l33 lab=VBPD}
+C {lab_pin.sym} 420 130 0 1 {name=l34 lab=VBPD}
+C {lab_pin.sym} 420 100 0 1 {name=l35 lab=VDD}
+C {sg13g2_pr/rppd.sym} 500 100 0 0 {name=R_BP w=0.5e-6 l=20e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 500 70 0 1 {name=l36 lab=VBPD}
+C {lab_pin.sym} 500 130 0 1 {name=l37 lab=VBP}
+C {sg13g2_pr/cap_cmim.sym} 600 100 0 0 {name=C_BP model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 70 0 1 {name=l38 lab=VBP}
+C {lab_pin.sym} 600 130 0 1 {name=l39 lab=VDD}

@@ -8,13 +8,14 @@ T {bmx_lobuf: LO buffer (50 ohm terminated NMOS pair, rppd loads) and the switch
 T {LOP/LON -> C_IN -> LIP/LIN, terminated by 50 ohm rppd to the decoupled input bias VIB (rppd divider from VDD).
 The pair M_P/M_N on the tail M_T (VBN from bmx_bias) switches its tail current between the 250 ohm loads;
 C_LO couples the drains to the switch gates LOGP/LOGN, whose DC level is V_GB through R_GB.
-V_GB is the switch replica (DR-11): fed from VBN, not from VDD. M_RS (a 4 um copy of M_GM's density on VBN)
-sets I_R = 50 uA, in proportion to I_D; the PMOS mirror M_P1/M_P2 feeds it to the diode M_R, one 7.5 um copy of the
-switch at its crossing density (I_D/2 over 240 um). M_R's source VRT is the TAIL target: VRT = VBN - V_GS,F, where VBN
-is the V_GS of M_GM's density (M_D in bmx_bias) and the follower M_F runs in weak inversion, so VRT = V_ov,GM plus
-(V_T - V_GS,F): it follows M_GM's V_dsat over process and temperature and holds M_GM 50 mV out of triode at every
-LO crossing. M_S2 (4.6 um on VBN) sinks I_R plus M_F's 7.5 uA. Over 1.08 to 1.32 V (tt) TAIL at the crossing
-moves 0.05 V (first cut: 0.10 V); the rest is the switches' and M_GM's own V_DS dependence (design notes, DR-11).
+V_GB is the switch replica: V_GB = VRT + I_R R_X + V_GS of M_R, a copy of the switch at its crossing density.
+M_RS on VBN sets I_R (about 40 uA, in proportion to I_D); the PMOS mirror M_P1/M_P2 feeds it to M_R. M_RC, a copy
+of M_R on V_GB, holds M_RS's drain at VRT, so M_RS and M_S2 see the same V_DS and I(M_S2)/I(M_RS) is their width
+ratio, 1.5, at every corner and supply: the follower M_F carries a set third of the branch (DR-17, DR-27).
+VRT = VBN - V_GS,F follows M_GM's V_ov; R_X adds a fixed I_R R_X, so M_F can run dense enough that VRT's
+temperature slope is that of M_GM's V_dsat (a 240 um M_F deep in weak inversion rose 0.10 V from -40 to 105 C).
+TAIL at the LO crossing then sits 65 to 80 mV above M_GM's V_dsat at 1.08 V, and moves 21 to 29 mV from 1.08 to
+1.32 V (design notes).
 LOGP is in phase with LOP (it is M_N's drain).} -400 -1000 0 0 0.2 0.2 {}
 C {ipin.sym} -380 -760 0 0 {name=p1 lab=LOP}
 C {ipin.sym} -380 -730 0 0 {name=p2 lab=LON}
@@ -95,12 +96,18 @@ C {sg13g2_pr/rppd.sym} 1900 -640 0 0 {name=R_GBN w=0.5u l=6.54u model=rppd body=
 C {lab_pin.sym} 1900 -670 0 1 {name=l37 lab=V_GB}
 C {lab_pin.sym} 1900 -610 0 1 {name=l38 lab=LOGN}
 T {as R_GBP} 1960 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -300 0 0 {name=M_RS l=0.26u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 -330 0 1 {name=l39 lab=NR}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -300 0 0 {name=M_RS l=0.52u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -330 0 1 {name=l39 lab=NRS}
 C {lab_pin.sym} 2380 -300 0 0 {name=l40 lab=VBN}
 C {lab_pin.sym} 2420 -270 0 1 {name=l41 lab=VSS}
 C {lab_pin.sym} 2420 -300 0 1 {name=l42 lab=VSS}
-T {I_R: one 4 um finger at M_GM's density on VBN, 50 uA at tt (I_D / 65)} 2460 -320 0 0 0.2 0.2 {}
+T {I_R: 2 fingers of 2 um at L = 0.52 um on VBN, 40 uA at tt; twice the old gate area (spread), the ratio to M_S2 is what counts} 2460 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -400 0 0 {name=M_RC l=0.13u w=9.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -430 0 1 {name=l65 lab=NR}
+C {lab_pin.sym} 2380 -400 0 0 {name=l66 lab=V_GB}
+C {lab_pin.sym} 2420 -370 0 1 {name=l67 lab=NRS}
+C {lab_pin.sym} 2420 -400 0 1 {name=l68 lab=VSS}
+T {cascode: a copy of M_R at I_R on V_GB, so its source NRS sits at VRX (M_R's source): M_RS runs at M_S2's V_DS plus I_R R_X} 2460 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -500 0 0 {name=M_P1 l=2u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -530 0 1 {name=l43 lab=VDD}
 C {lab_pin.sym} 2380 -500 0 0 {name=l44 lab=NR}
@@ -113,26 +120,35 @@ C {lab_pin.sym} 1920 -530 0 1 {name=l49 lab=VDD}
 C {lab_pin.sym} 1880 -500 0 0 {name=l50 lab=NR}
 C {lab_pin.sym} 1920 -470 0 1 {name=l51 lab=V_GB}
 C {lab_pin.sym} 1920 -500 0 1 {name=l52 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -400 0 0 {name=M_R l=0.13u w=7.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -400 0 0 {name=M_R l=0.13u w=9.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 -430 0 1 {name=l53 lab=V_GB}
 C {lab_pin.sym} 1880 -400 0 0 {name=l54 lab=V_GB}
-C {lab_pin.sym} 1920 -370 0 1 {name=l55 lab=VRT}
+C {lab_pin.sym} 1920 -370 0 1 {name=l55 lab=VRX}
 C {lab_pin.sym} 1920 -400 0 1 {name=l56 lab=VSS}
-T {switch replica: 7.5 um of bmx_sw's 240 um at 50 uA, the switch's density at a crossing
-(I_D/2 = 1.5 mA over 240 um), bulk at VSS and source at the TAIL target, as the switch} 1960 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -100 0 0 {name=M_F l=0.26u w=240u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {switch replica: 9.3 um of bmx_sw's 240 um at I_R, the switch's density at a crossing with the bleeder:
+(1 - k) I_D / 2 over 240 um, k = 0.28 (DR-26); bulk at VSS, as the switch} 1960 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -100 0 0 {name=M_F l=0.26u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -130 0 1 {name=l57 lab=VDD}
 C {lab_pin.sym} 2380 -100 0 0 {name=l58 lab=VBN}
 C {lab_pin.sym} 2420 -70 0 1 {name=l59 lab=VRT}
-C {lab_pin.sym} 2420 -100 0 1 {name=l60 lab=VSS}
-T {follower in weak inversion (7.5 uA over 240 um): V_GS,F sits below V_T by about 50 mV plus
-the body effect, so VRT = VBN - V_GS,F = V_dsat,GM + 50 mV at every corner (0.054 V least, ss_cold 1.08 V)} 2460 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -280 0 0 {name=M_S2 l=0.26u w=4.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -100 0 1 {name=l60 lab=VRT}
+T {follower: 60 um in 12 fingers, 20 uA (a third of M_S2's current), bulk at its source in the isolbox D_ISF:
+no body effect, so VRT sits 0.18 (ss_cold) to 0.27 V (ff_hot) with M_F only moderately weak (a gentler slope)} 2460 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2900 -400 0 0 {name=R_X w=1u l=4.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2900 -430 0 1 {name=l69 lab=VRX}
+C {lab_pin.sym} 2900 -370 0 1 {name=l70 lab=VRT}
+T {1.4 kohm: I_R R_X = 55 mV at tt, the TAIL target's fixed part} 2960 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -280 0 0 {name=M_S2 l=0.52u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 -310 0 1 {name=l61 lab=VRT}
 C {lab_pin.sym} 1880 -280 0 0 {name=l62 lab=VBN}
 C {lab_pin.sym} 1920 -250 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 1920 -280 0 1 {name=l64 lab=VSS}
-T {sink of VRT: 4.6 um on VBN, 57.5 uA = I_R + I_F; a copy of M_GM itself, in saturation at VRT} 1960 -300 0 0 0.2 0.2 {}
+T {sink of VRT: 3 fingers of 2 um at L = 0.52 um on VBN, 1.5 x M_RS: 60 uA = I_R + I_F, I_F a third of it} 1960 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/isolbox.sym} 2900 -100 0 0 {name=D_ISF model=isolbox l=10u w=10u spiceprefix=X}
+C {lab_pin.sym} 2900 -160 0 1 {name=l71 lab=VRT}
+C {lab_pin.sym} 2900 -100 0 1 {name=l72 lab=VDD}
+C {lab_pin.sym} 2900 -40 0 1 {name=l73 lab=VSS}
+T {isolated p-well of M_F, 10 x 10 um; isosub on VRT, nwell on VDD} 2960 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1900 -160 0 0 {name=C_GB model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 -190 0 1 {name=l47 lab=V_GB}
 C {lab_pin.sym} 1900 -130 0 1 {name=l48 lab=VSS}

@@ -23,7 +23,7 @@ Vdd vdd 0 {vdd}
 * bias supply meter: carries bmx_bias's own current and the reference's
 Vmb vdd vddb 0
 Iref vddb iref 100u
-Xb iref vbn vbg vsfb vddb 0 bmx_bias
+Xb iref vbn vbg vsfb vbp vddb 0 bmx_bias
 * a start for the diode node: at -40 C the diode conducts nothing at 0 V, so the first Newton step finds
 * IREF, VBN and VBG floating ('singular matrix', then gmin stepping)
 .nodeset v(iref)=0.5

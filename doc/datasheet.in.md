@@ -46,39 +46,47 @@ VBN {dc_vbn_v} V, VBG {dc_vbg_v} V, VSFB {dc_vsfb_v} V (tt, LO at rest).
 | RF source | 50 ohm, 1 GHz, -30 dBm for the gain rows |
 | LO | differential sinusoid, 900 MHz, 0 dBm a side into 50 ohm |
 | IF load | 2 kohm differential, 0.3 pF a side |
+| corner crossings, outside CI | slow MOS with bcs passives and fast MOS with wcs passives, each at -40 and 105 C and 1.08 and 1.32 V (`make crossings`): the 'worst at the crossings' column |
 | mismatch | 30 fixed seeds at tt (offset, leakage) |
 
 ## Every row of the specification
 
 'tt' is the typical corner at 1.2 V, or 1.08 / 1.32 V where the row runs at both supply ends.
 
-| row | limit | tt | worst (where) | source | status |
-|---|---|---|---|---|---|
-| conversion gain at typical (cg_typical) | >= 10 dB | {cg_typical_tt} dB | - | extracted | met |
-| conversion gain, every corner (cg_corners) | >= 8 dB | {cg_corners_tt} dB | {cg_corners_worst} dB ({cg_corners_where}); schematic core {cg_corners_sch_worst} dB ({cg_corners_sch_where}) | extracted | met |
-| IIP3, two -30 dBm tones (iip3) | >= -10 dBm | {iip3_tt} dBm | {iip3_worst} dBm ({iip3_where}); schematic core {iip3_sch_worst} dBm ({iip3_sch_where}) | extracted | met |
-| SSB noise figure at 100 MHz, **estimate** (nf_ssb) | <= 14 dB | {nf_ssb_tt} dB | {nf_ssb_worst} dB ({nf_ssb_where}) | schematic | met |
-| LO leakage into the RF port, worst of 30 seeds (lo_leakage) | <= -55 dBm | {lo_leakage_worst} dBm ({lo_leakage_where}) | - | extracted | met |
-| IF DC offset, 3 sigma of 30 seeds (if_offset) | +-20 mV | mean -+ 3 sigma: {if_offset_lo} to +{if_offset_hi} mV | - | extracted | met |
-| power at 1.2 V, 27 C (power) | <= 11 mW | {power_tt} mW | - | extracted | met |
-| model agreement, each corner (model_agreement) | +-1 dB | {model_agreement_tt} dB | {model_agreement_worst} dB ({model_agreement_where}) | model against extracted | met |
-| stretch: input P1dB from the model's sweep (p1db_stretch) | >= -18 dBm | {p1db_stretch_tt} dBm | {p1db_stretch_worst} dBm ({p1db_stretch_where}) | model | met (stretch; transistors below) |
-| stretch: SSB noise figure, **estimate** (nf_stretch) | <= 11 dB | {nf_stretch_tt} dB | {nf_stretch_worst} dB ({nf_stretch_where}) | schematic | met (stretch) |
+| row | limit | tt | worst (where) | worst at the crossings (where) | source | status |
+|---|---|---|---|---|---|---|
+| conversion gain at typical (cg_typical) | >= 10 dB | {cg_typical_tt} dB | - | - | extracted | met |
+| conversion gain, every corner (cg_corners) | >= 8 dB | {cg_corners_tt} dB | {cg_corners_worst} dB ({cg_corners_where}); schematic core {cg_corners_sch_worst} dB ({cg_corners_sch_where}) | {cg_corners_x} | extracted | met |
+| the drawn core's own gain at IFP_C, IFN_C (bmx_core: core_cg) | >= 8 dB | {core_cg_tt} dB | {core_cg_worst} dB ({core_cg_where}) | {core_cg_x} | extracted (bmx_core.toml) | met |
+| IIP3, two -30 dBm tones (iip3) | >= -10 dBm | {iip3_tt} dBm | {iip3_worst} dBm ({iip3_where}); schematic core {iip3_sch_worst} dBm ({iip3_sch_where}) | {iip3_x} | extracted | met |
+| SSB noise figure at 100 MHz, **estimate** (nf_ssb) | <= 14 dB | {nf_ssb_tt} dB | {nf_ssb_worst} dB ({nf_ssb_where}) | - | schematic | met |
+| LO leakage into the RF port, worst of 30 seeds (lo_leakage) | <= -55 dBm | {lo_leakage_worst} dBm ({lo_leakage_where}) | - | - | extracted | met |
+| IF DC offset, 3 sigma of 30 seeds (if_offset) | +-20 mV | mean -+ 3 sigma: {if_offset_lo} to +{if_offset_hi} mV | - | - | extracted | met |
+| power at 1.2 V, 27 C (power) | <= 11 mW | {power_tt} mW | - | - | extracted | met |
+| model agreement, each corner (model_agreement) | +-1 dB | {model_agreement_tt} dB | {model_agreement_worst} dB ({model_agreement_where}) | - | model against extracted | met |
+| stretch: input P1dB from the model's sweep (p1db_stretch) | >= -18 dBm | {p1db_stretch_tt} dBm | {p1db_stretch_worst} dBm ({p1db_stretch_where}) | - | model | met (stretch; transistors below) |
+| stretch: SSB noise figure, **estimate** (nf_stretch) | <= 11 dB | {nf_stretch_tt} dB | {nf_stretch_worst} dB ({nf_stretch_where}) | - | schematic | met (stretch) |
 
 The project's own rows (budgets of the architecture and the design reviews, not limits of the
 specification):
 
-| row | bound | tt | worst (where) | source | status |
-|---|---|---|---|---|---|
-| model_agreement_supply, every corner at 1.08 and 1.32 V | +-1 dB | {model_agreement_supply_tt} dB | {model_agreement_supply_worst} dB ({model_agreement_supply_where}) | model against extracted | met |
-| cg_model, the model's gain at every corner | >= 8 dB | {cg_model_tt} dB | {cg_model_worst} dB ({cg_model_where}) | model | met |
-| headroom_gm, M_GM's V_DS - V_dsat at the LO crossing | >= 0.05 V | {headroom_gm_tt} V | {headroom_gm_worst} V ({headroom_gm_where}) | schematic | met |
-| headroom_switch, the switch's V_DS - V_ov at the IF trough | >= 0.05 V | {headroom_switch_tt} V | {headroom_switch_worst} V ({headroom_switch_where}) | schematic | **missed at 1.08 V**, pending after three recorded attempts |
-| headroom_sink, the follower sink's V_DS - V_dsat | >= 0.05 V | {headroom_sink_tt} V | {headroom_sink_worst} V ({headroom_sink_where}) | extracted | met |
-| headroom_sink_two_tone, the same with both IIP3 tones | >= 0.05 V | {headroom_sink_two_tone_tt} V | {headroom_sink_two_tone_worst} V ({headroom_sink_two_tone_where}) | extracted | met |
-| offset_settled, drift of the offset over the window, every seed | +-0.5 mV | - | {offset_settled_worst} mV ({offset_settled_where}) | extracted | met |
-| cg_design_target, 9.5 dB on the core's schematic | >= 9.5 dB | {cg_design_target_tt} dB | {cg_design_target_worst} dB ({cg_design_target_where}) | schematic | **missed**, pending after three recorded attempts |
-| iip3_design_target | >= -6 dBm | {iip3_design_target_tt} dBm | {iip3_design_target_worst} dBm ({iip3_design_target_where}) | extracted | **missed** at hot 1.08 V, pending |
+| row | bound | tt | worst (where) | worst at the crossings (where) | source | status |
+|---|---|---|---|---|---|---|
+| model_agreement_supply, every corner at 1.08 and 1.32 V | +-1 dB | {model_agreement_supply_tt} dB | {model_agreement_supply_worst} dB ({model_agreement_supply_where}) | - | model against extracted | met |
+| cg_model, the model's gain at every corner | >= 8 dB | {cg_model_tt} dB | {cg_model_worst} dB ({cg_model_where}) | - | model | met |
+| headroom_gm, M_GM's V_DS - V_dsat at the LO crossing | >= 0.05 V | {headroom_gm_tt} V | {headroom_gm_worst} V ({headroom_gm_where}) | - | schematic | met |
+| headroom_switch, the switch's V_DS - V_ov at the IF trough | >= 0.05 V | {headroom_switch_tt} V | {headroom_switch_worst} V ({headroom_switch_where}) | - | schematic | **missed at 1.08 V**, pending after three recorded attempts |
+| headroom_sink, the follower sink's V_DS - V_dsat | >= 0.05 V | {headroom_sink_tt} V | {headroom_sink_worst} V ({headroom_sink_where}) | {headroom_sink_x} | extracted | met |
+| headroom_sink_two_tone, the same with both IIP3 tones | >= 0.05 V | {headroom_sink_two_tone_tt} V | {headroom_sink_two_tone_worst} V ({headroom_sink_two_tone_where}) | {headroom_sink_two_tone_x} | extracted | met |
+| offset_settled, drift of the offset over the window, every seed | +-0.5 mV | - | {offset_settled_worst} mV ({offset_settled_where}) | - | extracted | met |
+| cg_design_target, 9.5 dB on the core's schematic | >= 9.5 dB | {cg_design_target_tt} dB | {cg_design_target_worst} dB ({cg_design_target_where}) | - | schematic | **missed**, pending after three recorded attempts |
+| iip3_design_target | >= -6 dBm | {iip3_design_target_tt} dBm | {iip3_design_target_worst} dBm ({iip3_design_target_where}) | {iip3_design_target_x} | extracted | **missed** at hot 1.08 V, pending |
+
+**Worst at the crossings**: {crossings_run} (`make crossings`, doc/results/crossings.csv; outside CI, not a
+sign-off). The crossings pair slow MOS with bcs passives and fast MOS with wcs passives (rppd and MIM), each at
+-40 and 105 C and at 1.08 and 1.32 V: eight corners that the five above never reach (design review DR-21). They run
+mix, iip3, the drawn core's own bench and the block checks (extracted core); '-' stands where they do not run
+the row's bench.
 
 ## Headroom at 1.08 V and -40 C (ss_cold)
 

@@ -5,7 +5,7 @@ made them and says its source: up to the Layout section every figure comes from 
 (xschem leaves with estimated wire loads); from the drawn core on, each figure says whether the core
 was simulated extracted or from its schematic. 'mix tt' means `signoff sim signoff/boumix.toml mix --corner tt` on the named state.
 
-## First cut (issue: the whole mixer on transistors)
+## First cut: the whole mixer on transistors
 
 ### Transconductor, switches, loads
 1. **I_D 8 % low from the mirror (DR-8).** With M_GM at 60 fingers (30:1 to the bias diode, same
@@ -13,7 +13,7 @@ was simulated extracted or from its schematic. 'mix tt' means `signoff sim signo
    (0.20 to 0.37 V) while its diode sits at V_GS = 0.47 V, and the current falls with V_DS even at
    twice the minimum L. Fix: 65 fingers; mix tt then prints id_ma = 2.98. Open: over the corners
    I_D runs from 2.68 mA (ss_cold) to 3.31 mA (ff_hot) (first-cut CI run), outside the +-5 % budget;
-   a TAIL replica under the diode is the architecture's other way, for the corners issue.
+   a TAIL replica under the diode is the architecture's other way, left for the corners.
 2. **bmx_load has no VSS port.** The architecture gives it VDD OUTP OUTN; an rppd body or a wire
    load tied to a VSS label inside it would float. Fix: the rppd bodies and the wire-load estimates
    return to VDD, an AC ground like VSS; once drawn they sit on the core's substrate.
@@ -21,7 +21,7 @@ was simulated extracted or from its schematic. 'mix tt' means `signoff sim signo
    ifc_swing = 0.20 V peak on IFP_C (LO fundamental feedthrough: 225 mV at 900 MHz on the
    differential output), iip3 tt 0.26 V with both tones, against the 0.10 V of the architecture's
    split. At tt the headroom holds (first-cut CI run: sw_vds_ov = 0.057 V, gm_vds_margin = 0.052 V),
-   at the slow corners it does not (ss_hot: 0.012 V and -0.035 V; ss_cold: 0.040 V and -0.001 V). Open for the corners issue: re-split 1.08 V with the swing budgeted as
+   at the slow corners it does not (ss_hot: 0.012 V and -0.035 V; ss_cold: 0.040 V and -0.001 V). Open for the corners: re-split 1.08 V with the swing budgeted as
    LO feedthrough plus both tones, choosing R_L, the IF pole and gm/I_D together; the project rows
    headroom_switch and headroom_gm hold the figures at every corner meanwhile.
 
@@ -75,10 +75,10 @@ was simulated extracted or from its schematic. 'mix tt' means `signoff sim signo
     blocks the IF nodes' DC at the operating point, but the shift of those nodes when the LO starts
     reaches the output within the 80 ns run, so offset_mv holds switch and LO-buffer mismatch too, a
     larger figure than the followers' own (3 sigma 14.5 mV measured against about 3 mV by hand).
-    Open: a longer settle, or a start from the LO's average state, for the corners issue; the figure
+    Open: a longer settle, or a start from the LO's average state, for the corners; the figure
     as measured is the one judged.
 
-## Corners and the supply range (issue: corners closed, then the core drawn)
+## Corners and the supply range, then the core drawn
 
 Runs here are schematic runs in scratch folders: 'mix 5x2' is
 `signoff sim signoff/boumix.toml mix --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=1.08,1.32`
@@ -98,6 +98,11 @@ schematic was changed.
     (ss_cold) to 0.097 V (ff_hot), at 1.32 V 0.080 V or more (mix 5x2, candidate r13 in the scratch
     copy, then the schematic). TAIL still moves about 0.05 V from 1.08 to 1.32 V at tt: the switches'
     and M_GM's own V_DS dependence (DIBL at L = 0.13 um, M_GM's r_o, DR-15), which no gate replica holds.
+    **Correction (DR-17).** This account does not hold. In (c) M_S2 sat at VRT, 50 mV above M_GM's V_dsat,
+    while M_RS sat at the PMOS mirror's V_DS, so I(M_S2) - I_R, M_F's current, was a small difference of two
+    mirror errors: 0.03 to 5.9 uA over the corners and supply, not 7.5 uA. VRT was then held by the PMOS
+    mirror's error, not by M_F, TAIL moved 72 mV (ss_cold) to 111 mV (ff_cold) from 1.08 to 1.32 V, and a
+    -9 % draw on M_S2 moved it 58 mV (the review's runs). Item R1 below is the repair.
 18. **The switch's margin at the IF trough is short at 1.08 V (headroom_switch), attempts.** With TAIL at
     its target the conducting switch has V_DS - V_ov = V_IF,trough - TAIL - V_ov,x - A_LO (at the
     trough), and TAIL came up by 0.05 to 0.08 V at 1.08 V. Attempt 1, the replica alone with 80 um
@@ -113,7 +118,7 @@ schematic was changed.
     lower pole does not buy headroom per dB of gain: headroom over gain goes as
     (1 + 1.27 f_p / f_LO) sqrt(1 + (f_IF / f_p)^2), flat within 3 % from 150 to 250 MHz. What is left is
     gm/Id (a wider M_GM needs the bias diode scaled with it, and every VBN mirror with that) or current
-    taken past the switches; neither was tried in this issue. The row stays missed at 1.08 V and is
+    taken past the switches; neither was tried in that round (items B1 to B3 below take the second). The row stays missed at 1.08 V and is
     listed in signoff/pending with its best figure.
 19. **IIP3 at 1.08 V and 105 C falls below the -6 dBm design target** (the locked row, -10 dBm, holds):
     -6.74 dBm at ss_hot and -7.29 dBm at ff_hot with the switches 0.02 to 0.04 V into triode at the
@@ -134,10 +139,10 @@ schematic was changed.
     one of the sink's fingers on VBN), hung from VDD through R_T (2.7 kohm): VSFB = VDD - I(M_SKR) R_T,
     so the sink gets all of VDD but V_GS,sf and about 0.14 V, and its replica runs at the sink's own V_DS;
     the sink has 25 fingers, not 24. Sink margin with both IIP3 tones 0.109 V at ss_cold 1.08 V (least
-    of the 5 x 2 points), with one tone 0.164 V (iip3 and mix in the CI run of issue 6's end, extracted core);
+    of the 5 x 2 points), with one tone 0.164 V (iip3 and mix in the CI run at the end of the corners work, commit 904e570, extracted core);
     the bias takes 0.16 mA (limit 0.25 mA); power at tt 9.60 mW (9.37 mW before).
-22. **Where the 1.08 V figures ended (issue 6).** With the replica of item 17 (c), the follower of item 21
-    and the drawn core, the CI run of issue 6's end gives at 1.08 V: M_GM's margin 0.054 V (ss_cold) to
+22. **Where the 1.08 V figures ended before the bleeder.** With the replica of item 17 (c), the follower of item 21
+    and the drawn core, the CI run at the end of the corners work (commit 904e570) gave at 1.08 V: M_GM's margin 0.054 V (ss_cold) to
     0.097 V (ff_hot), met everywhere; the switch's margin -0.042 V (ss_hot), -0.019 V (ff_hot), 0.017 V
     (tt), 0.037 V (ss_cold), 0.059 V (ff_cold), and 0.084 V or more at 1.32 V (headroom bench, core's
     schematic); gain on the core's schematic 9.15 dB at ff_hot (9.20 dB on the extracted core); IIP3
@@ -145,6 +150,58 @@ schematic was changed.
     and stays in signoff/pending with its best figure, and with it the design targets cg_design_target
     (9.5 dB) and iip3_design_target (-6 dBm), which the same gm/I_D limit holds back: none of the three
     gates anything locked (cg_corners 8 dB and iip3 -10 dBm are met).
+
+## Margin at 1.08 V: a replica that holds, and current taken past the switches
+
+Runs here, unless another is named, are `signoff sim signoff/boumix.toml BENCH` on the named corners, in a
+scratch copy of the project whose netlisted leaves were edited before the schematics were (the core as its
+schematic, `--schematic`), then on the schematics and the drawn core (extracted) in the project itself.
+
+R1. **The replica's follower carried no set share (DR-17, DR-27).** Fix, at the cause: M_RC, a copy of M_R
+    on V_GB, cascodes M_RS, so M_RS's drain sits at M_R's source, 55 mV above VRT, and M_RS and M_S2 see
+    nearly one V_DS; I(M_S2)/I(M_RS) is then their width ratio at every corner and supply. M_S2 is 1.5 x
+    M_RS, both at L = 0.52 um with twice the old gate area (spread). Share I(M_F)/I(M_S2): 0.33 to 0.38
+    over the slow corners and 8 seeds (headroom on the drawn core, before the bleeder's last step), 0.36 at
+    ss_hot nominally; the old branch gave 0.005 to 0.44 over the corners.
+R2. **A wider M_F at three times the current lowered the TAIL target and steepened its slope.** M_F at 800 um
+    and then 420 um (bulk at VSS, 20 to 60 uA) left VRT rising 0.10 V from -40 to 105 C while M_GM's V_dsat
+    rises 0.056 V: M_GM's margin 0.056 V at ss_cold against 0.088 V at ss_hot, and the switch's margin the
+    mirror image (0.17 V ss_cold, 0.068 V ss_hot; headroom 5 corners at 1.08 V, scratch copy). Fix: M_F
+    dense (60 um, 12 fingers, 20 uA) in its own isolated p-well with bulk at its source (no body effect),
+    and a fixed drop I_R R_X (R_X 1.4 kohm rppd) under M_R for the level. M_GM's margin at 1.08 V is then
+    flat, 0.066 to 0.081 V over the five corners (scratch copy), against 0.037 to 0.067 V before.
+R3. **The switch replica copies the switch at (1 - k) I_D / 2 (DR-26).** M_R and M_RC are 9.3 um at I_R
+    (about 40 uA), the switch's density at a crossing with the bleeder; 7.5 um at 50 uA before.
+R4. **A mix at ss_cold, 1.32 V stopped with 'Transient op failed, timestep too small'** in the scratch copy
+    (the core's schematic, first bleeder candidate): gmin stepping failed at -40 C with VBG singular, as in
+    DR-14. The project's netlists converge there (the drawn core extracted, the same leaves; every -40 C
+    run still passes through ngspice's gmin stepping); nodesets on VBN, VBG and VBP in the scratch copy
+    also converged. Not examined further; no run of the final CI logs 'timestep too small'.
+
+The bleeder (bmx_bleed, M_BL, a PMOS from VDD into TAIL on VBP, a PMOS diode in bmx_bias on a copy of IREF,
+its gate filtered by R_BP and C_BP) carries k I_D; the switches and loads carry (1 - k) I_D.
+
+B1. **Candidate 1: k = 0.28, R_L + 4 % (4.0 um), C_F and C_X - 4 %.** mix on the drawn core: 11.97 dB at tt
+    1.08 V, 10.71 dB at ss_hot 1.08 V, 9.98 dB at ff_hot 1.08 V (12.23 dB at tt, 1.2 V, model bench's whole-
+    mixer run); the switch's margin at 1.08 V 0.10 V (ss_hot) to 0.22 V, and under 8 seeds at ss_hot
+    0.060 V at worst (headroom, scratch copy). IIP3 -3.19 dBm at worst (ff_cold 1.08 V), power 9.6 mW at
+    tt. Transistor P1dB at ss_cold 1.08 V (sw_mix, RF -30 to -14 dBm, scratch copy): the gain falls
+    0.64 dB at -16 dBm and 1.46 dB at -14 dBm, P1dB about -15.1 dBm (-17 dBm before the bleeder; the
+    -18 dBm stretch figure holds), and -14.1 dBm at tt 1.08 V. The iip3 bench's two tones at ss_cold
+    1.08 V peak at about 1.2 mA of RF current against (1 - k) I_D = 2.1 mA, so k = 0.28 keeps the 30 % of
+    DR-25 with 0.4 mA for the crossing's loss; no R_B change was needed. Attempt 1 of cg_tt_target:
+    12.23 dB against 12.5 dB.
+B2. **Candidate 2: R_L + 7 % (4.12 um), C_F and C_X - 7 %, k = 0.28.** 12.43 dB at tt 1.2 V, 12.17 dB at tt
+    1.08 V; the switch's margin under 8 seeds at ss_hot 1.08 V fell to 0.044 V (seed 8, I_D 3 % high), below
+    its 50 mV (headroom on the drawn core). Attempt 2 of cg_tt_target: 12.43 dB, and bought with a headroom row.
+B3. **Candidate 3, the design: R_L + 7 %, k = 0.31 (M_BL 20 fingers).** A larger k takes current from the
+    loads without touching g_m R_L, so the gain stays and the drop falls: 12.42 dB at tt 1.2 V, 12.17 dB at
+    tt 1.08 V, 10.92 dB at ss_hot 1.08 V, 10.20 dB at ff_hot 1.08 V (mix on the drawn core); the switch's
+    margin under 8 seeds 0.059 V at worst (ss_hot), M_GM's 0.065 V at worst (both slow corners). Attempt 3
+    of cg_tt_target: 12.42 dB. Analysis: R_L and the IF pole's capacitors each trade gain against the
+    switch's margin at ss_hot, 1.08 V at about 2.5 mV per 0.1 dB, and that margin is held by the worst of
+    eight seeds, whose spread comes from the bias mirror M_D (2 um^2, 3 % of I_D per sigma); k beyond 0.31
+    eats into DR-25's 30 %. The target stays missed by 0.08 dB, listed in signoff/pending.
 
 ## Junction areas
 
@@ -167,7 +224,7 @@ By hand, with the source impedance Z_s = 50 ohm + 1/(j w C_C) (C_C = 4.1 pF, 39 
 The resistor part agrees to 2 %; the transistor part fixes gamma at a plausible value, so the
 bench's per-device sum (and rppd's noise, which is present: R_L and R_B both show) is trusted.
 
-## Layout (issue 6, Part B: the drawn core)
+## Layout: the drawn core
 
 `bmx_core` (bmx_gm, bmx_sw, bmx_load) is drawn by one Magic script, `layout/bmx_core.tcl`, from the
 kit's generators, every size a Tcl variable at its top; `make layout` writes build/layout/bmx_core.gds
@@ -256,9 +313,9 @@ Run of 2026-12-25 on commit 3c86f01's sources: `make netlist layout`, then
   kit's model sees other per-device geometry. This was not examined further; the effect is inside
   the 0.5 dB allowance of DR-6 either way. The same run prints the gain at the followers' outputs
   (cg_db, 9.20 dB at ff_hot, 1.08 V, extracted core): that row (cg_corners) stays judged in boumix,
-  where the lead wires the extracted core in.
+  where the whole mixer wires the extracted core in.
 
-## The model (issue 7: model, long sweeps, datasheet)
+## The model, the long sweeps, the datasheet
 
 `model/mixer.py` holds the equations; `model/bench.py` is the command bench `model` that simulates the
 blocks at the corner through the netlists signoff gives (the drawn core extracted) and writes the
@@ -296,7 +353,7 @@ M3. **The model's P1dB is about 3 dB above the transistors'.** Transistors with 
     and a low drain hands current to the other side): 0.3 dB closer at ss_cold. What the quasi-static
     tables leave out is the suspect: the load's current comes in LO half-periods into a node whose
     pole (about 230 MHz) does not average them, so the conducting side's instantaneous drop exceeds
-    the mean one that both tables see. Not resolved in this issue: the stretch row reads the model's
+    the mean one that both tables see. Not resolved in that round: the stretch row reads the model's
     P1dB, which is above -18 dBm at every corner, and the transistor points, recorded beside it in
     the datasheet, are the figure a user should take.
 M4. **CI took 26 minutes once the model bench and its rows came in** (clean clone, 2026-12-25: 1560 s
