@@ -15,14 +15,13 @@ let tau = tau_p
 if tau_n > tau_p
   let tau = tau_n
 end
-* the window: two whole IF periods from the first 10 ns mark at or past five time constants
+* the window: two whole IF periods from the first 10 ns mark at or past five time constants; the post checks it
 let t_read = 10n*ceil(5*tau/10n)
 let t_stop = t_read + 20n
+* kept from one IF period before it: linearize extrapolates its first sample
 let t_keep = t_read - 10n
-let tau_ns = 1e9*tau
-let read_taus = t_read/tau
-print tau_ns read_taus
-* max step 10 ps: against 5 ps the offset moved < 1 uV and the leakage < 0.02 dB (seeds 3, 23), in half the time
+print tau > lo_only_tau.txt
+* max step 10 ps: against 5 ps the offset moved < 1 uV and the leakage < 0.02 dB (seeds 3, 7, 19, 23), in half the time
 tran 5p $&t_stop $&t_keep 10p
 set numdgt=15
 set wr_singlescale

@@ -151,12 +151,22 @@ def main():
             "if_offset": "absmax", "power": "max", "model_agreement": "absmax", "model_agreement_supply": "absmax",
             "p1db_stretch": "min", "nf_stretch": "max", "cg_model": "min", "headroom_gm": "min",
             "headroom_switch": "min", "headroom_sink": "min", "headroom_sink_two_tone": "min",
-            "offset_settled": "absmax", "cg_design_target": "min", "iip3_design_target": "min"}
+            "offset_settled": "absmax", "cg_design_target": "min", "iip3_design_target": "min",
+            "headroom_switch_mismatch": "min", "headroom_gm_mismatch": "min", "replica_share": "min",
+            "replica_share_mismatch": "min", "cg_tt_target": "min", "power_target": "max"}
+    bounds = row_bounds()
     for r, how in rows.items():
         if r not in v:
             raise Missing(f"row {r} is not in {spec}/values.csv")
-        fmt = "{:.3f}" if r.startswith("headroom") or r == "offset_settled" else "{:.2f}"
+        fmt = "{:.3f}" if r.startswith(("headroom", "replica")) or r == "offset_settled" else "{:.2f}"
         w, x = worst(v[r], how)
+        # the status from the row's own bound, read from the configuration that holds it
+        lo, hi = bounds[r]
+        values_r = [p[1] for p in v[r]]
+        if r == "if_offset":
+            values_r = [min(values_r), max(values_r)]
+        ok = all((lo is None or y >= lo) and (hi is None or y <= hi) for y in values_r)
+        f[f"{r}_status"] = "met" if ok else "**missed**"
         f[f"{r}_worst"] = fmt.format(x)
         f[f"{r}_where"] = where(w)
         tt = [p for p in v[r] if p[0] == "tt" or p[0].startswith("tt ")]
@@ -169,6 +179,7 @@ def main():
     if "core_cg" not in vc:
         raise Missing(f"row core_cg is not in {build}/signoff/bmx_core/spec/values.csv")
     w, x = worst(vc["core_cg"], "min")
+    f["core_cg_status"] = "met" if all(p[1] >= 8 for p in vc["core_cg"]) else "**missed**"
     f.update(core_cg_worst=f"{x:.2f}", core_cg_where=where(w),
              core_cg_tt=" / ".join(f"{p[1]:.2f}" for p in vc["core_cg"] if p[0] == "tt" or p[0].startswith("tt ")))
     # the corner crossings (make crossings, outside CI): the worst of the rows whose benches they run
@@ -202,9 +213,31 @@ def main():
              lo_ifc_tt=f"{mt['ifc_lo_mv']:.0f}", lo_ifc_min=f"{min(lo_ifc):.0f}", lo_ifc_max=f"{max(lo_ifc):.0f}",
              if_tt=f"{mt['tone_if_100mhz_mv']:.1f}", rf_out_tt=f"{mt['tone_rf_1000mhz_mv']:.2f}",
              lo2_out_tt=f"{mt['tone_lo2_1800mhz_mv']:.2f}")
+    # TAIL at the LO crossing at both supply ends of each corner (mix), and its spread over the supply
+    tail_rows = []
+    for c in CORNERS:
+        lo_v, hi_v = run_dir(spec, "mix", c, "1.08")["tail_min"], run_dir(spec, "mix", c, "1.32")["tail_min"]
+        tail_rows.append(f"| {c} | {lo_v:.3f} | {hi_v:.3f} | {1e3 * (hi_v - lo_v):.0f} |")
+    f["tail_table"] = "\n".join(tail_rows)
+    # figure of merit CG + IIP3 - NF - 10 log10(P / 1 mW): at tt (1.2 V), and the least over the corners and
+    # supply ends, each term at the same point (mix, iip3, nf; power of mix at that point)
+    import math
+    foms = []
+    for c in CORNERS:
+        for vdd in ("1.08", "1.32"):
+            m, i3_, n_ = run_dir(spec, "mix", c, vdd), run_dir(spec, "iip3", c, vdd), run_dir(spec, "nf", c, vdd)
+            foms.append((f"{c}, {vdd} V",
+                         m["cg_db"] + i3_["iip3_dbm"] - n_["nf_ssb_db"] - 10 * math.log10(m["power_mw"]),
+                         m["cg_db"], i3_["iip3_dbm"], n_["nf_ssb_db"], m["power_mw"]))
+    tt_lo, tt_hi = foms[0], foms[1]
+    low = min(foms, key=lambda x: x[1])
+    f.update(fom_tt=f"{tt_lo[1]:.1f} / {tt_hi[1]:.1f}",
+             fom_tt_terms=f"{tt_lo[2]:.2f} dB, {tt_lo[3]:.2f} dBm, {tt_lo[4]:.2f} dB, {tt_lo[5]:.2f} mW at 1.08 V",
+             fom_low=f"{low[1]:.1f}", fom_low_where=low[0],
+             fom_low_terms=f"{low[2]:.2f} dB, {low[3]:.2f} dBm, {low[4]:.2f} dB, {low[5]:.2f} mW")
     nt = run_dir(spec, "nf", "tt", "1.08")
     f.update(nf_pole=f"{nt['if_pole_mhz']:.0f}", nf_hif=f"{nt['h_if_db']:.2f}", nf_share_lo=f"{100 * nt['share_lo_chain']:.0f}",
-             nf_frf=f"{nt['f_rf_db']:.2f}")
+             nf_frf=f"{nt['f_rf_db']:.2f}", nf_bleeder=f"{100 * nt['share_bleeder_of_f_rf']:.0f}")
 
     # the model at each corner (its own supply) and its parameters at tt
     model_rows = []

@@ -1,28 +1,169 @@
-BOUMIX: cases of the second review of the plan
-==============================================
+BOUMIX design review: findings and what covers them
+===================================================
 
-The second review read the plan and the specification without simulating. The cases below held
-for the plan; each was taken to the shortest run that shows it. Figures are from the schematic, in
-the first-cut run ``signoff run signoff/boumix.toml`` (2026-12-24).
+Each finding of the design reviews ('BOUMIX design review of the architecture', DR-1 to DR-28) and of the
+project's own second review of the plan (P-1, P-2), with its failing case, its severity, the fix or the
+reason for none, and the test or run that covers it. "CI run" is ``bash .ci/run`` on a clean clone of the
+commit that the README's Results name; its figures are in the README and the datasheet. Severity: *high*
+would miss a locked row or void a figure, *medium* costs margin or a design target, *low* is a document
+or method fault.
 
-1. The model-agreement row would pass a model that reads low
--------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 6 34 24
 
-The locked row bounds cg_error_db by a maximum of 1 dB only. Read as model minus circuit, a model
-4 dB low would pass. The model is not built yet, so the case is met in its description: cg_error_db
-is the absolute difference in dB between the model's gain and the whole circuit's gain with the
-extracted core at the same corner, tested with errors of both signs. State: not built yet; the
-rule stands in the pending rows model and model_agreement.
-
-2. The IF node swings twice its budget, so headroom and gain conflict
----------------------------------------------------------------------
-
-The switches steer all of I_D, so each load carries the LO fundamental; the IF pole passes about a
-quarter of it at 900 MHz, and the two IIP3 tones add more. The run confirms it: the peak swing on
-IFP_C is 0.20 V at tt in the mix bench (0.23 V of 900 MHz on the differential output) and 0.26 V
-with both tones in the iip3 bench, against the 0.10 V of the plan's split. At tt the headroom still
-holds (switch V_DS - V_ov 0.057 V, M_GM V_DS - V_dsat 0.052 V); at the slow corners it does not
-(ss_hot 0.012 V and -0.035 V; ss_cold 0.040 V and -0.001 V). The load drop was not cut, so the gain did
-not fall as the case feared: 9.98 dB at ff_hot, 9.85 dB at ss_hot on the schematic. State: still
-open and listed: the project's rows headroom_switch and headroom_gm hold the figures at every
-corner, pending the re-split of 1.08 V (R_L, IF pole and gm/I_D together) in the corners issue.
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR-1
+     - .noise cannot hold one switch on; NF 0/0 at the balanced point
+     - high
+     - balanced point; F_rf by device at 1 GHz on one IF node, N_if and s_x-weighted N_x at 100 MHz, CG from the bench's own transient
+     - nf at every corner and supply end (CI run, rows nf_ssb, nf_stretch); hand check in the design notes
+   * - DR-2
+     - LO buffer loads of 500 ohm put NF at 12 to 13 dB
+     - medium
+     - buffer loads 250 ohm; the LO chain counted in N_x
+     - nf prints share_lo_chain (CI run)
+   * - DR-3
+     - RF feedthrough and two tones swing the IF node 0.17 V, triode at ss_cold
+     - medium
+     - C_F per side to VDD; the swing counted in the headroom split; the bleeder lowers the drop under it
+     - mix and iip3 print ifc_swing; rows headroom_switch and headroom_switch_mismatch (CI run)
+   * - DR-4
+     - TAIL falls to 0 to 0.05 V at every LO crossing
+     - high
+     - 0.2 to 0.3 V of LO per side; TAIL budgeted at the crossing
+     - mix prints tail_min; rows headroom_gm, headroom_gm_mismatch (CI run)
+   * - DR-5
+     - switch V_DS falls 0.1 V from -40 to 105 C with a fixed gate level
+     - high
+     - switch gates AC-coupled and biased from a switch replica
+     - row headroom_switch at every corner and supply end (CI run)
+   * - DR-6
+     - 7.7 dB at ff_hot after 1.5 dB of extraction loss
+     - high
+     - schematic targets; follower in an isolated p-well; the core drawn and extracted
+     - rows cg_corners (extracted), cg_design_target (schematic, mix_sch); the README's extraction-cost table
+   * - DR-7
+     - model parameters from schematic leaves cannot agree with the extracted core
+     - medium
+     - the model bench simulates the netlists that signoff gives, the drawn core extracted
+     - rows model_agreement, model_agreement_supply (CI run)
+   * - DR-8
+     - M_GM's mirror 10 to 20 % low from its V_DS
+     - medium
+     - L = 0.26 um for M_GM and its diode, 65 fingers against 2
+     - headroom prints id_ma at every corner (CI run); I_D still runs about +-7 % over the corners
+   * - DR-9
+     - the follower's coupling costs 0.6 to 0.9 dB
+     - low
+     - H_AC budget -0.6 dB; IF pole counted with every capacitance
+     - mix prints cg_ifc_db beside cg_db; nf prints h_if_db, if_pole_mhz (CI run)
+   * - DR-10
+     - a cubic model misplaces P1dB
+     - medium
+     - the model's sweep goes through a simulated large-signal transfer and clipping table
+     - model bench (row p1db_stretch, stretch); the model's P1dB against the transistors' is still about 3 dB high (design notes M3), left open
+   * - DR-11
+     - the replica's TAIL target followed VDD (0.18 to 0.28 V at tt)
+     - high
+     - replica fed from VBN; its follower's share then held by DR-17's fix
+     - rows headroom_gm at both supply ends; mix prints tail_min at both ends (CI run)
+   * - DR-12
+     - 8.94 dB at ff_hot, 1.08 V, a corner never run
+     - high
+     - the lock's supply sweep; design targets 9.5 dB (schematic) and -6 dBm
+     - rows cg_corners, cg_design_target, iip3_design_target (CI run)
+   * - DR-13
+     - the follower sink had 0.021 V at ss_cold with two tones
+     - medium
+     - VSFB from a follower-on-sink replica hung from VDD
+     - rows headroom_sink, headroom_sink_two_tone (CI run)
+   * - DR-14
+     - IREF and VBG float at the first Newton step at -40 C
+     - low
+     - ``.nodeset v(iref)=0.5`` in the fixture
+     - CI run: no run log holds 'singular matrix' as an error; every -40 C run still passes through gmin stepping, not examined further
+   * - DR-15
+     - M_GM's r_o carries the LO's TAIL step into the offset; nf's bias is not the running average
+     - medium
+     - offset read after settling; nf prints its DC-point and running I_D
+     - row offset_settled (30 seeds); nf prints id_op_ma, id_avg_ma (CI run)
+   * - DR-16
+     - the IF node's LO fundamental is differential, 0.14 V a side
+     - medium
+     - C_X across the IF nodes; counted in the split
+     - mix prints ifc_lo_mv and the 900 MHz tone at the output (CI run)
+   * - DR-17
+     - the replica's follower carried 0.03 to 5.9 uA, so TAIL moved 72 to 111 mV with VDD
+     - high
+     - M_RS cascoded by a copy of M_R, M_S2 1.5 x M_RS (design notes R1)
+     - rows replica_share (every corner, both supply ends) and replica_share_mismatch (8 seeds); TAIL's spread in the design notes (CI run)
+   * - DR-18
+     - seeds took the switch to -0.071 V and M_GM to 0.048 V at ss_hot 1.08 V
+     - high
+     - the bleeder (k = 0.31) lowers the load drop; the replica's level re-centred (design notes R2, B3)
+     - rows headroom_switch_mismatch, headroom_gm_mismatch (8 seeds at ss_cold and ss_hot, 1.08 V, CI run)
+   * - DR-19
+     - the model's g_m is a DC figure; its agreement comes from cancelling errors
+     - medium
+     - not in this round: g_m from a 1 GHz tone and the transistors' P1dB beside the model's come with the drawn LO buffer, followers and bias
+     - open; model_agreement met in the CI run
+   * - DR-20
+     - the offset was read before the coupling settled, with ideal switches in the bench
+     - medium
+     - lo_only starts from the operating point with no switch and reads five coupling time constants on
+     - rows if_offset, lo_leakage, offset_settled (30 seeds, CI run)
+   * - DR-21
+     - slow MOS with bcs passives at 105 C, 1.08 V gave 8.96 dB, never run
+     - medium
+     - ``make crossings``: mix, iip3 and the block checks at the eight crossings
+     - doc/results/crossings.csv (its run named in the file); the datasheet's crossings column
+   * - DR-22
+     - set-up installed into the system Python
+     - low
+     - ``make venv`` (a venv under build/), used by .ci/run and the Makefile
+     - CI run on a clean clone with an empty HOME
+   * - DR-23
+     - headroom and nf never saw the extraction; inter-block wires carried no load
+     - medium
+     - layout/fingers.py names the extracted devices by their schematic names (matched by nets); cparasitic on LOGP/LOGN, IFP_C/IFN_C, VBG in bmx_top
+     - headroom and nf run on the extracted core (CI run); tests/test_fingers.py
+   * - DR-24
+     - documents named issues, lacked sources, misstated
+     - low
+     - reworded; this table; the README and datasheet state there is no feedback amplifier or self-biased block
+     - read of the documents at the landing
+   * - DR-25
+     - a bleeder takes current the switches need for the RF peaks
+     - high
+     - k = 0.31 with (1 - k) I_D 30 % above the two-tone peak at ss_cold; no R_B change needed
+     - iip3 at every corner (row iip3_design_target); transistor P1dB at ss_cold 1.08 V about -15 dBm (design notes B1)
+   * - DR-26
+     - M_R copied a switch carrying I_D/2
+     - medium
+     - M_R and its cascode at the switch's density with (1 - k) I_D / 2
+     - mix prints tail_min against headroom's vrt (CI run)
+   * - DR-27
+     - a 20 % share through the old M_F lowers VRT and starves M_S2
+     - medium
+     - M_F dense in its own p-well, bulk at source, with R_X setting the level (design notes R2)
+     - rows replica_share_mismatch and headroom_gm_mismatch together (CI run)
+   * - DR-28
+     - the bleeder's noise was not in F_rf
+     - medium
+     - M_BL in F_rf's device list; g_m,p about 0.17 of M_GM's; its gate filtered by R_BP, C_BP
+     - nf prints f_bleeder and share_bleeder_of_f_rf (CI run)
+   * - P-1
+     - the model-agreement row read as a maximum would pass a model 4 dB low
+     - medium
+     - the lock bounds cg_error_db at -1 and +1 dB, signed model minus circuit
+     - tests/test_mixer.py (errors of both signs); row model_agreement
+   * - P-2
+     - the IF node swings twice its budget, so headroom and gain conflict
+     - medium
+     - the bleeder takes k of I_D past the loads (DR-18)
+     - rows headroom_switch, headroom_switch_mismatch (CI run)

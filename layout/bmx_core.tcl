@@ -27,8 +27,8 @@ set rb_w   1.0    ;# R_B
 set rb_l   7.7
 # cap_cmim: the generator clamps w and l to 30 um unless wmax/lmax are raised (every call below raises them)
 set cc_w   52.0   ;# C_C, square
-set cf_w   27.0   ;# C_FP, C_FN, square
-set cx_w   21.3   ;# C_X, square
+set cf_w   25.9   ;# C_FP, C_FN, square
+set cx_w   20.4   ;# C_X, square
 set dum_nf 2      ;# fingers of each end dummy (MOS)
 set bl_w   5.0    ;# M_BL finger width (100 um / 20)
 set bl_l   0.5    ;# M_BL length

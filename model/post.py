@@ -119,10 +119,16 @@ def iip3():
 
 
 def lo_only():
-    """LO alone: the run's last two IF periods, which the deck starts five coupling time constants on."""
+    """LO alone: the run's last two IF periods, at least five of the followers' coupling time constants on."""
     d = table("lo_only.dat", ["v(ifp)", "v(ifn)", "v(rf)", "v(xdut.ifp_c)", "v(xdut.ifn_c)"])
     t = d["time"]
     t0 = measure.last_window(t, WINDOW)
+    # the longer R_AC x C_AC at the corner and seed, as the deck found it (DR-20)
+    tau = noise_line("lo_only_tau.txt", "tau")
+    if not (tau > 0 and t0 >= 5 * tau * (1 - 1e-9)):
+        raise measure.MeasureError(f"the window starts at {t0:.4g} s, not five coupling time constants ({tau:.4g} s) on")
+    say("tau_ns", 1e9 * tau)
+    say("read_taus", t0 / tau)
     # the RF source is 0 V behind 50 ohm: v(rf) is across the 50 ohm, P = V^2/(2*50)
     v_lo = measure.tone(t, d["v(rf)"], F_LO, t0, WINDOW)
     if v_lo <= 0:

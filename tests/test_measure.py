@@ -476,6 +476,43 @@ def test_last_window_garbled():
         last_window(t, 0.0)
 
 
+def write_lo_only(folder, tau, t_keep=910e-9, t_stop=940e-9, offset=1.5e-3, slope=0.0):
+    """What benches/lo_only.sp leaves: lo_only.dat (its five columns) and lo_only_tau.txt."""
+    t = lo_only_grid(t_keep, t_stop)
+    v_if = lo_only_wave(t, offset, slope)
+    v_rf = sines(t, (1e-5, 900e6, 0.2))                 # 1e-5 V peak into 50 ohm: -90 dBm
+    cols = [t, 0.6 + v_if / 2, 0.6 - v_if / 2, v_rf, 0.8 + 2 * v_if, 0.8 - 2 * v_if]
+    names = ["time", "v(ifp)", "v(ifn)", "v(rf)", "v(xdut.ifp_c)", "v(xdut.ifn_c)"]
+    np.savetxt(folder / "lo_only.dat", np.column_stack(cols), fmt="%.15e", header=" ".join(names), comments="")
+    (folder / "lo_only_tau.txt").write_text(f"tau = {tau:.10e}\n")
+
+
+def run_lo_only(folder, monkeypatch, capsys):
+    from model import post
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    post.lo_only()
+    return {k: float(v) for k, v in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def test_post_lo_only_known_run(tmp_path, monkeypatch, capsys):
+    write_lo_only(tmp_path, 182e-9, slope=2e-6 / 1e-9)
+    got = run_lo_only(tmp_path, monkeypatch, capsys)
+    assert got["read_taus"] == pytest.approx(920 / 182, rel=1e-6)
+    assert got["leak_dbm"] == pytest.approx(-90.0, abs=1e-3)
+    assert got["offset_drift_mv"] == pytest.approx(0.02, rel=1e-4)
+    assert got["offset_mv"] == pytest.approx(1.5 + 2e-6 / 1e-9 * 930e-9 * 1e3, rel=1e-4)
+    assert got["offset_ifc_mv"] == pytest.approx(4 * got["offset_mv"], rel=1e-9)
+
+
+def test_post_lo_only_garbled(tmp_path, monkeypatch, capsys):
+    write_lo_only(tmp_path, 190e-9)                     # the window at 920 ns is 4.8 time constants on
+    with pytest.raises(MeasureError, match="not five coupling time constants"):
+        run_lo_only(tmp_path, monkeypatch, capsys)
+    (tmp_path / "lo_only_tau.txt").unlink()
+    with pytest.raises(MeasureError, match="lo_only_tau.txt"):
+        run_lo_only(tmp_path, monkeypatch, capsys)
+
+
 # ------------------------------------------------------------------------------- NF model
 
 def test_nf_ssb_ideal_folding():

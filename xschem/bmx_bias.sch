@@ -27,7 +27,7 @@ drop was sized with. The followers stay saturated: V_DS - V_dsat >= 0.136 V at t
 ff_hot at 1.32 V (least: V_GS,sf lowest), with the sink >= 0.10 V above its V_dsat at ss_cold, 1.08 V (iip3).
 C_SFB: cap_cmim 36 x 36 um (1.9 pF) from VSFB to VDD: VSFB follows VDD, and the two R_AC's common-mode leakage is filtered.
 M_BN: 1 finger of 4 um, L = 0.26 um on VBN: 50 uA into M_BP. M_BP: PMOS diode, 1 finger of 5 um, L = 0.5 um: the finger and L
-of the bleeder M_BL (18 fingers) in bmx_bleed, which so carries 18 x 50 uA = 0.85 mA at tt, k = 0.28 of I_D.
+of the bleeder M_BL (20 fingers) in bmx_bleed, which so carries 20 x 50 uA: 1.0 mA at tt, 1.2 V, k = 0.31 to 0.34 of I_D.
 R_BP, C_BP: rppd 0.5 x 20 um (10 kohm) and cap_cmim 30 x 30 um (1.4 pF) to VDD: the bleeder's gate decoupled, a 10 MHz
 low-pass, so the diode's and M_BN's noise reaches TAIL 40 dB down at 1 GHz (DR-28).
 Budget: 100 uA + 55 uA + 50 uA = 0.21 mA at tt (limit 0.25 mA).} -400 -420 0 0 0.2 0.2 {}

@@ -126,7 +126,7 @@ C {lab_pin.sym} 1880 -400 0 0 {name=l54 lab=V_GB}
 C {lab_pin.sym} 1920 -370 0 1 {name=l55 lab=VRX}
 C {lab_pin.sym} 1920 -400 0 1 {name=l56 lab=VSS}
 T {switch replica: 9.3 um of bmx_sw's 240 um at I_R, the switch's density at a crossing with the bleeder:
-(1 - k) I_D / 2 over 240 um, k = 0.28 (DR-26); bulk at VSS, as the switch} 1960 -420 0 0 0.2 0.2 {}
+(1 - k) I_D / 2 over 240 um, k about 0.3 (DR-26); bulk at VSS, as the switch} 1960 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -100 0 0 {name=M_F l=0.26u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -130 0 1 {name=l57 lab=VDD}
 C {lab_pin.sym} 2380 -100 0 0 {name=l58 lab=VBN}

@@ -38,7 +38,7 @@ import tomllib
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
-from sweeps import ROOT, fmt, git, name_values  # noqa: E402  (doc/results/sweeps.py)
+from sweeps import ROOT, fmt, git, name_values, write_csv  # noqa: E402  (doc/results/sweeps.py)
 
 RESULTS = "doc/results"
 CORNER_FILE = f"{RESULTS}/crossings.corners.toml"
@@ -51,6 +51,7 @@ RUNS = [
     (f"{RESULTS}/crossings.toml", "mixer", {
         "mix": ["cg_db", "cg_ifc_db", "power_mw", "tail_min", "tail_on", "sink_vds_margin", "ifc_swing", "ifc_trough"],
         "iip3": ["iip3_dbm", "iip3_low_dbm", "iip3_high_dbm", "sink_vds_margin", "ifc_swing", "ifc_trough"],
+        "headroom": ["cg_db", "id_ma", "tail_min", "gm_vds_margin", "sw_vds_ov", "replica_share", "vrt"],
         "lobuf_check": ["i_lobuf_ma", "vgb", "vtgt", "amp_logp", "cross_share", "tail_min", "tail_on", "id_ma"],
         "bias_sf_check": ["i_bias_ma", "i_sf_ma", "vbn", "vbg", "vsfb", "replica_margin", "sink_dc_margin",
                           "sf_margin_150mv", "sink_vds_margin", "a_sf_db", "h_ac_db"],
@@ -60,7 +61,7 @@ RUNS = [
     }),
 ]
 # benches that hold the drawn core: their run must have simulated its extraction
-ON_CORE = {"mix", "iip3", "core"}
+ON_CORE = {"mix", "iip3", "headroom", "core"}
 
 # the summary: bench, figure, which end is worst, unit, what it is
 SUMMARY = [
@@ -70,6 +71,9 @@ SUMMARY = [
     ("iip3", "sink_vds_margin", "min", "V", "follower sinks' V_DS - V_dsat, two tones"),
     ("mix", "tail_min", "min", "V", "TAIL at the LO crossing, whole mixer"),
     ("mix", "power_mw", "max", "mW", "power, whole mixer"),
+    ("headroom", "sw_vds_ov", "min", "V", "conducting switch's V_DS - V_ov at the IF trough"),
+    ("headroom", "gm_vds_margin", "min", "V", "M_GM's V_DS - V_dsat at the LO crossing"),
+    ("headroom", "replica_share", "min", "", "the switch replica's follower's share of its branch"),
     ("core", "cg_ifc_db", "min", "dB", "the drawn core's gain at IFP_C, IFN_C"),
     ("core", "tail_min", "min", "V", "TAIL at the LO crossing, core bench"),
     ("lobuf_check", "tail_min", "min", "V", "TAIL at the crossing, LO buffer on the switch pair"),
@@ -292,18 +296,6 @@ def inputs():
     return found
 
 
-def write_csv(header, rows):
-    path = os.path.join(ROOT, CSV_NAME)
-    with open(path, "w", newline="") as fh:
-        for line in header:
-            fh.write(f"# {line}\n")
-        w = csv.writer(fh, lineterminator="\n")
-        w.writerow(COLUMNS)
-        for row in rows:
-            w.writerow(["" if row.get(k) is None else fmt(row[k]) for k in COLUMNS])
-    print(f"crossings: wrote {CSV_NAME} ({len(rows)} rows)", flush=True)
-
-
 def main():
     if len(sys.argv) > 1:
         sys.exit(__doc__)
@@ -317,8 +309,8 @@ def main():
             at = [c for c in cs if c["vdd"] == vdd]
             out = f"{OUT}/{tag}_{vdd * 100:.0f}"
             text, rc, lines = sim(config, list(benches), [c["corner"] for c in at], vdd, out)
-            commands.append(text)
-            last = next((ln.strip() for ln in reversed(lines) if ln.strip()), "no output")[:120]
+            last = next((ln.strip() for ln in reversed(lines) if ln.strip()), "no output")[:160]
+            commands += [text, f"  exit {rc} (not the judge): {last}"]
             for bench, want in benches.items():
                 for c in at:
                     rows += judge(out, bench, c, want, lines, rc, last)
@@ -346,16 +338,16 @@ def main():
         f"sources: {state}",
         f"corners: {CORNER_FILE}, included by {RESULTS}/crossings.toml (signoff/boumix.toml) and "
         f"{RESULTS}/crossings_core.toml (signoff/bmx_core.toml); outside signoff/, so CI never runs them",
-        "netlists: mix, iip3 and core on bmx_core drawn and extracted (Magic, capacitance only; the core column says "
-        "what each run's cells.spice held); bmx_bias, bmx_lobuf and bmx_sf xschem schematics; lobuf_check and "
-        "bias_sf_check on schematics alone (core -)",
+        "netlists: each call's last line above names them; mix, iip3 and core on bmx_core drawn and extracted (Magic, "
+        "capacitance only; the core column says what each run's cells.spice held), the other blocks xschem schematics; "
+        "lobuf_check and bias_sf_check on schematics alone (core -)",
         "kit: IHP SG13G2 sg13_lv MOS under $PDK_ROOT, ngspice through signoff sim",
         f"runs: {n_runs} (bench and crossing), {n_runs - n_failed} ok, {n_failed} failed",
         *[f"summary: {ln}" for ln in lines],
         "status: ok, or failed with the reason (signoff's line for the run, or what this script found wrong); "
         "a failed run keeps a row for each figure it had to print",
     ]
-    write_csv(header, rows)
+    write_csv("crossings", header, COLUMNS, rows)
     print(f"crossings: {n_runs} runs, {n_failed} failed, in {took / 60:.1f} min ({state})")
     for ln in lines:
         print(f"crossings: {ln}")

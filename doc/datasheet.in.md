@@ -8,16 +8,20 @@ an industrial wireless sensor hub, on IHP SG13G2 `sg13_lv` MOS at 1.2 V. An LO-s
 current-commutating pair above a common-source transconductor; every DC level of the core is set by a
 replica of the device it protects (the switch gate bias from a switch copy fed in proportion to I_D, the
 follower supply from a follower-on-sink copy), so that the load drop gets the headroom that 1.08 V
-leaves. The IF is buffered by AC-coupled source followers. There is no logic: the specification asks
-for none, and the IP has no logic bench or flow.
+leaves. A PMOS bleeder carries about a third of the transconductor's current into TAIL past the switches
+and loads, so the loads drop less at the same gain. The IF is buffered by AC-coupled source followers.
+There is no logic: the specification asks for none, and the IP has no logic bench or flow. There is no
+feedback amplifier and no self-biased block (every bias mirrors the reference current that the system
+supplies), so no stability or start-up row applies.
 
 Run of every figure below, unless another is named: **{run}**. `signoff run signoff/boumix.toml`
 ended **{boumix_verdict}** (not signed off while rows stand in `signoff/pending`), `signoff run
 signoff/bmx_core.toml` ended **{core_verdict}**. Source of each figure, as named beside it:
-- **extracted**: the whole mixer on transistors with the drawn core (M_GM, switches, loads) extracted
-  from its layout by Magic (wiring capacitance; each MOS's fingers merged into one multi-finger device,
-  layout/extract.tcl and layout/fingers.py), the bias, LO buffer and followers as schematics;
-- **schematic**: the same with the core's schematic (the headroom and nf benches, and CI's side run);
+- **extracted**: the whole mixer on transistors with the drawn core (M_GM, switches, loads, bleeder)
+  extracted from its layout by Magic (wiring capacitance; each MOS's fingers merged into one multi-finger
+  device that keeps its schematic name, layout/extract.tcl and layout/fingers.py), the bias, LO buffer and
+  followers as schematics with estimated wire loads between them and the core;
+- **schematic**: the same with the core's schematic (the mix_sch bench of the design target, and CI's side run);
 - **model**: `model/mixer.py` on parameters simulated at the corner (`model/bench.py`).
 The noise figure is an **estimate** wherever it appears (.noise at the IF with the square-wave
 noise-folding sum; ngspice has no periodic noise analysis).
@@ -47,7 +51,7 @@ VBN {dc_vbn_v} V, VBG {dc_vbg_v} V, VSFB {dc_vsfb_v} V (tt, LO at rest).
 | LO | differential sinusoid, 900 MHz, 0 dBm a side into 50 ohm |
 | IF load | 2 kohm differential, 0.3 pF a side |
 | corner crossings, outside CI | slow MOS with bcs passives and fast MOS with wcs passives, each at -40 and 105 C and 1.08 and 1.32 V (`make crossings`): the 'worst at the crossings' column |
-| mismatch | 30 fixed seeds at tt (offset, leakage) |
+| mismatch | 30 fixed seeds at tt (offset, leakage); 8 at ss_cold and ss_hot (headroom, the replica's share) |
 
 ## Every row of the specification
 
@@ -55,43 +59,53 @@ VBN {dc_vbn_v} V, VBG {dc_vbg_v} V, VSFB {dc_vsfb_v} V (tt, LO at rest).
 
 | row | limit | tt | worst (where) | worst at the crossings (where) | source | status |
 |---|---|---|---|---|---|---|
-| conversion gain at typical (cg_typical) | >= 10 dB | {cg_typical_tt} dB | - | - | extracted | met |
-| conversion gain, every corner (cg_corners) | >= 8 dB | {cg_corners_tt} dB | {cg_corners_worst} dB ({cg_corners_where}); schematic core {cg_corners_sch_worst} dB ({cg_corners_sch_where}) | {cg_corners_x} | extracted | met |
-| the drawn core's own gain at IFP_C, IFN_C (bmx_core: core_cg) | >= 8 dB | {core_cg_tt} dB | {core_cg_worst} dB ({core_cg_where}) | {core_cg_x} | extracted (bmx_core.toml) | met |
-| IIP3, two -30 dBm tones (iip3) | >= -10 dBm | {iip3_tt} dBm | {iip3_worst} dBm ({iip3_where}); schematic core {iip3_sch_worst} dBm ({iip3_sch_where}) | {iip3_x} | extracted | met |
-| SSB noise figure at 100 MHz, **estimate** (nf_ssb) | <= 14 dB | {nf_ssb_tt} dB | {nf_ssb_worst} dB ({nf_ssb_where}) | - | schematic | met |
-| LO leakage into the RF port, worst of 30 seeds (lo_leakage) | <= -55 dBm | {lo_leakage_worst} dBm ({lo_leakage_where}) | - | - | extracted | met |
-| IF DC offset, 3 sigma of 30 seeds (if_offset) | +-20 mV | mean -+ 3 sigma: {if_offset_lo} to +{if_offset_hi} mV | - | - | extracted | met |
-| power at 1.2 V, 27 C (power) | <= 11 mW | {power_tt} mW | - | - | extracted | met |
-| model agreement, each corner (model_agreement) | +-1 dB | {model_agreement_tt} dB | {model_agreement_worst} dB ({model_agreement_where}) | - | model against extracted | met |
-| stretch: input P1dB from the model's sweep (p1db_stretch) | >= -18 dBm | {p1db_stretch_tt} dBm | {p1db_stretch_worst} dBm ({p1db_stretch_where}) | - | model | met (stretch; transistors below) |
-| stretch: SSB noise figure, **estimate** (nf_stretch) | <= 11 dB | {nf_stretch_tt} dB | {nf_stretch_worst} dB ({nf_stretch_where}) | - | schematic | met (stretch) |
+| conversion gain at typical (cg_typical) | >= 10 dB | {cg_typical_tt} dB | - | - | extracted | {cg_typical_status} |
+| conversion gain, every corner (cg_corners) | >= 8 dB | {cg_corners_tt} dB | {cg_corners_worst} dB ({cg_corners_where}); schematic core {cg_corners_sch_worst} dB ({cg_corners_sch_where}) | {cg_corners_x} | extracted | {cg_corners_status} |
+| the drawn core's own gain at IFP_C, IFN_C (bmx_core: core_cg) | >= 8 dB | {core_cg_tt} dB | {core_cg_worst} dB ({core_cg_where}) | {core_cg_x} | extracted (bmx_core.toml) | {core_cg_status} |
+| IIP3, two -30 dBm tones (iip3) | >= -10 dBm | {iip3_tt} dBm | {iip3_worst} dBm ({iip3_where}); schematic core {iip3_sch_worst} dBm ({iip3_sch_where}) | {iip3_x} | extracted | {iip3_status} |
+| SSB noise figure at 100 MHz, **estimate** (nf_ssb) | <= 14 dB | {nf_ssb_tt} dB | {nf_ssb_worst} dB ({nf_ssb_where}); schematic core {nf_ssb_sch_worst} dB ({nf_ssb_sch_where}) | - | extracted, estimate | {nf_ssb_status} |
+| LO leakage into the RF port, worst of 30 seeds (lo_leakage) | <= -55 dBm | {lo_leakage_worst} dBm ({lo_leakage_where}) | - | - | extracted | {lo_leakage_status} |
+| IF DC offset, untrimmed, 3 sigma of 30 seeds (if_offset) | +-20 mV | mean -+ 3 sigma: {if_offset_lo} to +{if_offset_hi} mV | - | - | extracted | {if_offset_status} |
+| power at 1.2 V, 27 C (power) | <= 11 mW | {power_tt} mW | - | - | extracted | {power_status} |
+| model agreement, each corner (model_agreement) | +-1 dB | {model_agreement_tt} dB | {model_agreement_worst} dB ({model_agreement_where}) | - | model against extracted | {model_agreement_status} |
+| stretch: input P1dB from the model's sweep (p1db_stretch) | >= -18 dBm | {p1db_stretch_tt} dBm | {p1db_stretch_worst} dBm ({p1db_stretch_where}) | - | model | {p1db_stretch_status} (stretch; transistors below) |
+| stretch: SSB noise figure, **estimate** (nf_stretch) | <= 11 dB | {nf_stretch_tt} dB | {nf_stretch_worst} dB ({nf_stretch_where}) | - | extracted, estimate | {nf_stretch_status} (stretch) |
 
 The project's own rows (budgets of the architecture and the design reviews, not limits of the
 specification):
 
 | row | bound | tt | worst (where) | worst at the crossings (where) | source | status |
 |---|---|---|---|---|---|---|
-| model_agreement_supply, every corner at 1.08 and 1.32 V | +-1 dB | {model_agreement_supply_tt} dB | {model_agreement_supply_worst} dB ({model_agreement_supply_where}) | - | model against extracted | met |
-| cg_model, the model's gain at every corner | >= 8 dB | {cg_model_tt} dB | {cg_model_worst} dB ({cg_model_where}) | - | model | met |
-| headroom_gm, M_GM's V_DS - V_dsat at the LO crossing | >= 0.05 V | {headroom_gm_tt} V | {headroom_gm_worst} V ({headroom_gm_where}) | - | schematic | met |
-| headroom_switch, the switch's V_DS - V_ov at the IF trough | >= 0.05 V | {headroom_switch_tt} V | {headroom_switch_worst} V ({headroom_switch_where}) | - | schematic | **missed at 1.08 V**, pending after three recorded attempts |
-| headroom_sink, the follower sink's V_DS - V_dsat | >= 0.05 V | {headroom_sink_tt} V | {headroom_sink_worst} V ({headroom_sink_where}) | {headroom_sink_x} | extracted | met |
-| headroom_sink_two_tone, the same with both IIP3 tones | >= 0.05 V | {headroom_sink_two_tone_tt} V | {headroom_sink_two_tone_worst} V ({headroom_sink_two_tone_where}) | {headroom_sink_two_tone_x} | extracted | met |
-| offset_settled, drift of the offset over the window, every seed | +-0.5 mV | - | {offset_settled_worst} mV ({offset_settled_where}) | - | extracted | met |
-| cg_design_target, 9.5 dB on the core's schematic | >= 9.5 dB | {cg_design_target_tt} dB | {cg_design_target_worst} dB ({cg_design_target_where}) | - | schematic | **missed**, pending after three recorded attempts |
-| iip3_design_target | >= -6 dBm | {iip3_design_target_tt} dBm | {iip3_design_target_worst} dBm ({iip3_design_target_where}) | {iip3_design_target_x} | extracted | **missed** at hot 1.08 V, pending |
+| model_agreement_supply, every corner at 1.08 and 1.32 V | +-1 dB | {model_agreement_supply_tt} dB | {model_agreement_supply_worst} dB ({model_agreement_supply_where}) | - | model against extracted | {model_agreement_supply_status} |
+| cg_model, the model's gain at every corner | >= 8 dB | {cg_model_tt} dB | {cg_model_worst} dB ({cg_model_where}) | - | model | {cg_model_status} |
+| headroom_gm, M_GM's V_DS - V_dsat at the LO crossing | >= 0.05 V | {headroom_gm_tt} V | {headroom_gm_worst} V ({headroom_gm_where}) | - | extracted | {headroom_gm_status} |
+| headroom_gm_mismatch, the same, 8 seeds at ss_cold and ss_hot, 1.08 V | >= 0.05 V | - | {headroom_gm_mismatch_worst} V ({headroom_gm_mismatch_where}) | - | extracted | {headroom_gm_mismatch_status} |
+| headroom_switch, the switch's V_DS - V_ov at the IF trough | >= 0.05 V | {headroom_switch_tt} V | {headroom_switch_worst} V ({headroom_switch_where}) | - | extracted | {headroom_switch_status} |
+| headroom_switch_mismatch, the same, 8 seeds at ss_cold and ss_hot, 1.08 V | >= 0.05 V | - | {headroom_switch_mismatch_worst} V ({headroom_switch_mismatch_where}) | - | extracted | {headroom_switch_mismatch_status} |
+| replica_share, I(M_F) over its branch in the switch replica | >= 0.2 | {replica_share_tt} | {replica_share_worst} ({replica_share_where}) | - | extracted | {replica_share_status} |
+| replica_share_mismatch, the same, 8 seeds at ss_cold and ss_hot | >= 0.2 | - | {replica_share_mismatch_worst} ({replica_share_mismatch_where}) | - | extracted | {replica_share_mismatch_status} |
+| headroom_sink, the follower sink's V_DS - V_dsat | >= 0.05 V | {headroom_sink_tt} V | {headroom_sink_worst} V ({headroom_sink_where}) | {headroom_sink_x} | extracted | {headroom_sink_status} |
+| headroom_sink_two_tone, the same with both IIP3 tones | >= 0.05 V | {headroom_sink_two_tone_tt} V | {headroom_sink_two_tone_worst} V ({headroom_sink_two_tone_where}) | {headroom_sink_two_tone_x} | extracted | {headroom_sink_two_tone_status} |
+| offset_settled, drift of the offset over the window, every seed | +-0.5 mV | - | {offset_settled_worst} mV ({offset_settled_where}) | - | extracted | {offset_settled_status} |
+| cg_design_target, 9.5 dB on the core's schematic | >= 9.5 dB | {cg_design_target_tt} dB | {cg_design_target_worst} dB ({cg_design_target_where}) | - | schematic | {cg_design_target_status} |
+| iip3_design_target | >= -6 dBm | {iip3_design_target_tt} dBm | {iip3_design_target_worst} dBm ({iip3_design_target_where}) | {iip3_design_target_x} | extracted | {iip3_design_target_status} |
+| cg_tt_target, the gain at tt, 1.2 V | >= 12.5 dB | {cg_tt_target_tt} dB | - | - | extracted | {cg_tt_target_status} |
+| power_target, at 1.2 V, 27 C | <= 10 mW | {power_target_tt} mW | - | - | extracted | {power_target_status} |
 
 **Worst at the crossings**: {crossings_run} (`make crossings`, doc/results/crossings.csv; outside CI, not a
 sign-off). The crossings pair slow MOS with bcs passives and fast MOS with wcs passives (rppd and MIM), each at
 -40 and 105 C and at 1.08 and 1.32 V: eight corners that the five above never reach (design review DR-21). They run
-mix, iip3, the drawn core's own bench and the block checks (extracted core); '-' stands where they do not run
-the row's bench.
+mix, iip3, headroom, the drawn core's own bench and the block checks (extracted core); '-' stands where they do
+not run the row's bench, or where the row is held at one corner or under mismatch.
+
+**Figure of merit** CG + IIP3 - NF - 10 log10(P / 1 mW), each term at the same point (mix, iip3, nf, extracted
+core): {fom_tt} dB at tt, 1.08 / 1.32 V ({fom_tt_terms}); least {fom_low} dB at {fom_low_where}
+({fom_low_terms}).
 
 ## Headroom at 1.08 V and -40 C (ss_cold)
 
-From mix (extracted core, RF -30 dBm), iip3 (two tones) and headroom (core's schematic, for the figures
-inside the core's devices), the run above:
+From mix (RF -30 dBm), iip3 (two tones) and headroom (the figures inside the core's devices), all on the
+extracted core, the run above:
 
 | item | figure |
 |---|---|
@@ -105,9 +119,12 @@ inside the core's devices), the run above:
 | M_GM's V_dsat, and its V_DS - V_dsat at the crossing | {hr_gm_vdsat} V, {hr_gm_margin} V (I_D {hr_id} mA) |
 | follower sink's V_DS - V_dsat, one tone / two tones | {hr_sink} V / {hr_sink2} V |
 
-The switch's margin falls short of its 0.05 V budget at 1.08 V (least {headroom_switch_worst} V at
-{headroom_switch_where}); the gain, IIP3 and noise rows are met there. The design notes (items 18
-and 22) record the three attempts.
+TAIL at the LO crossing (mix, least over the window) at both supply ends, and how far it moves with the
+supply: the switch replica holds it to M_GM's V_dsat plus its margin at every corner (design notes R1, R2).
+
+| corner | 1.08 V | 1.32 V | moves (mV) |
+|---|---|---|---|
+{tail_table}
 
 ## LO and other tones at the IF output (DR-16)
 
@@ -116,7 +133,7 @@ The 900 MHz LO at the IF output, differential: {lo_out_tt} mV peak at tt, {lo_ou
 ({lo_ifc_min} to {lo_ifc_max} mV). At tt with RF -30 dBm the IF tone is {if_tt} mV, the RF
 feedthrough {rf_out_tt} mV and the 1.8 GHz (2 LO) tone {lo2_out_tt} mV at the output (mix, extracted
 core). The IF node's single-pole equivalent is {nf_pole} MHz at tt 1.08 V (H_IF {nf_hif} dB; nf bench,
-schematic). A following stage should filter 900 MHz.
+extracted core); the bleeder makes {nf_bleeder} % of F_rf there. A following stage should filter 900 MHz.
 
 ## Power by block
 
@@ -164,11 +181,13 @@ transistor points, about -15 dBm at tt and -17 dBm at ss_cold.
 ## The drawn core
 
 `bmx_core` (M_GM with end dummies, the switch pair as ABBA common centroid, interdigitated loads, the
-IF capacitors beside them), drawn by `layout/bmx_core.tcl` in Magic from the kit's generators:
-**{area} um^2**, 156.9 x 64.9 um; DRC clean in the kit's KLayout deck, LVS match, {wiring} fF of wiring
+IF capacitors beside them, the bleeder beside M_GM), drawn by `layout/bmx_core.tcl` in Magic from the kit's
+generators: **{area} um^2**; DRC clean in the kit's KLayout deck, LVS match, {wiring} fF of wiring
 extracted (bmx_core.toml, the same run).
 
 ![layout](bmx_core_layout.png)
+
+The layout as drawn (`layout/render.py` from the GDS that `make layout` writes).
 
 ## Planted faults and what caught them
 

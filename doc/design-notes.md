@@ -201,7 +201,74 @@ B3. **Candidate 3, the design: R_L + 7 %, k = 0.31 (M_BL 20 fingers).** A larger
     of cg_tt_target: 12.42 dB. Analysis: R_L and the IF pole's capacitors each trade gain against the
     switch's margin at ss_hot, 1.08 V at about 2.5 mV per 0.1 dB, and that margin is held by the worst of
     eight seeds, whose spread comes from the bias mirror M_D (2 um^2, 3 % of I_D per sigma); k beyond 0.31
-    eats into DR-25's 30 %. The target stays missed by 0.08 dB, listed in signoff/pending.
+    eats into DR-25's 30 %.
+B4. **The design: candidate 3 with the IF pole raised to its budget.** Candidate 3's pole sat at 218 MHz at
+    tt (nf), below the 225 to 245 MHz of the architecture: C_F 25.9 um and C_X 20.4 um square (8 % less
+    area) put it at 225 to 231 MHz (nf tt, 1.08 and 1.32 V). 12.53 dB at tt 1.2 V (mix, drawn core), and
+    the larger LO ripple on the IF node costs the switch 6 mV: 0.053 V at its worst seed (ss_hot 1.08 V,
+    seed 8) against 50 mV. NF estimate 8.33 dB at tt 1.08 V, the bleeder 0.11 of F_rf. At tt, 1.2 V the
+    bleeder carries 1.02 mA of M_GM's 2.85 mA at the DC point (g_m 5.5 mS against 32.7 mS, V_SD - V_dsat
+    0.62 V), k = 0.34 of the running I_D of 3.04 mA; at ss_cold 1.08 V, k = 0.31.
+    Transistor P1dB with it (sw_mix, RF -30 to -14 dBm, the drawn core extracted): the gain falls 0.85 dB at
+    -16 dBm and 1.23 dB at -15 dBm at ss_cold 1.08 V, P1dB about -15.6 dBm; at tt 1.08 V about -14.7 dBm.
+
+### The extraction with the schematic's names (layout/fingers.py)
+E1. **The extracted core now keeps the schematic's device names**, each matched by the nets it connects and
+    placed in one wrapper per schematic instance (bmx_core_xgm, bmx_core_xsw, bmx_core_xload, bmx_core_xbl),
+    so probes such as xcore.xgm.xm_gm are the same on both and headroom and nf run on the extracted core.
+    Failures met on the way, each fixed: (a) the model bench found M_GM and the switches by scanning the
+    lines of `.subckt bmx_core` and stopped with an IndexError once they sat in the wrappers: it reads the
+    wrappers too; (b) the planted drain-via fault stopped counting as caught, since fingers.py (rightly)
+    refuses a layout that does not match, inside the fault's build: the extraction is its own make rule and
+    the fault builds the GDS alone; (c) each load resistor is drawn as two 2 um pieces that Magic leaves
+    apart, one schematic device against two: parallel rppd pieces of one length are joined as w = k w, as
+    LVS does (+0.017 dB at tt: the kit widens each piece by 0.006 um); (d) R_LP's and R_LN's body is VDD on
+    the schematic (bmx_load has no VSS port) and VSS in the layout, both AC ground: a body tied to the
+    resistor's own end is not compared, and the netlist's header names the device.
+E2. **Why the extraction raises the gain, with the bleeder.** Extracted against schematic core, mix at 1.08 V:
+    +0.18 dB at tt (12.27 against 12.10 dB) and +0.20 dB at ff_hot (10.26 against 10.06 dB). Taking the two
+    83 fF capacitors between TAIL and IFP_C, IFN_C (the switches' drain and source straps side by side on
+    Metal3: each switch's C_ds) out of the extracted netlist gives 11.99 and 9.95 dB: they account for
+    +0.29 and +0.31 dB, the rest of the wiring for -0.11 dB, as before the bleeder (design notes M4: +0.30
+    and -0.11 dB at tt). The mechanism DR-23 gives, I_D raised through C_ds, does not carry it here: headroom
+    at tt 1.08 V gives I_D 3.043 mA with the capacitors and 3.042 mA without. The bleeder does not change
+    the effect; its mechanism was not examined further (scratch copy of the project, `signoff sim` mix and
+    headroom at tt and ff_hot, 1.08 V).
+E3. **Wire loads between the drawn core and the undrawn blocks** (DR-23): the kit's cparasitic on LOGP, LOGN
+    (8 fF, about 80 um), IFP_C, IFN_C (5 fF, 50 um) and VBG (6 fF, 60 um) in bmx_top, about 0.1 fF/um from
+    the kit's Magic rules for Metal2 and Metal3. They cost 0.017 dB at tt (mix, before the bleeder).
+
+### The settled offset (lo_only)
+O1. **The old lo_only read a released state, not the settled one (DR-20).** It held the follower gates at
+    VSFB with ideal switches until 40 ns, so C_AC kept the IF nodes' instantaneous LO ripple (90 mV rms
+    differential) at the instant of release instead of its average: old minus new offset +1.19 mV on
+    average (sigma 0.21 mV) on every one of 30 seeds at tt, still decaying in the window (drift -0.05 to
+    -0.09 mV), the per-seed error correlating -0.77 with the ripple at 40.3 ns. Fix: no switch and no initial
+    condition; the run starts from the operating point and reads two whole IF periods from the first 10 ns
+    mark past five R_AC C_AC, the time constant taken from the devices' own values at the corner and seed
+    (181.5 to 183.4 ns at tt), which the post checks. Mean -+ 3 sigma -3.76 to +3.87 mV against -2.68 to
+    +5.16 mV with the old bench on the same netlists; the leakage agrees within 0.2 dB per seed. Reading at
+    10 tau instead moves the offset by at most 0.14 mV (seed 7), the tail of the LO's start-up step. Each run
+    takes 39 s against 9.5 s (max step 10 ps: against 5 ps the offset moved < 0.6 uV, the leakage < 0.004 dB
+    on seeds 7, 19, 23; 20 ps moved the leakage 0.08 dB).
+O2. **tran with a start time leaves linearize's first sample extrapolated** (0.4 mV off on a test RC): the
+    output is kept from one IF period before the window and the last 20 ns are read.
+O3. **A window one sample too long showed a false drift** (4001 samples against 4000 gave 0.107 mV: its
+    halves were not whole LO periods of a 0.2 V ripple). measure.mean_and_drift refuses any window whose
+    halves are not whole periods.
+
+### The corner crossings (make crossings)
+X1. **A locked row was missed at a crossing before the bleeder.** On commit 828c54f, IIP3 at fast MOS, wcs
+    passives, 105 C, 1.08 V was -10.08 dBm against the locked -10 dBm (two runs), and the gain at slow MOS,
+    bcs, 105 C, 1.08 V 8.96 to 8.98 dB: the five locked corners never pair fast silicon with high rppd hot
+    at low supply. The bleeder design gives -5.02 dBm and 9.72 dB there (make crossings on e1e08f9 with the
+    leaves of that hour). The crossings are outside CI: a change that brings the miss back shows only when
+    make crossings is run again, so it is run on every design change that lands (its CSV names its commit).
+X2. **The first crossings run mixed two designs:** `make layout` ran with a changed fingers.py during it.
+    Fix: crossings.py hashes every file the runs read before and after and fails every run if any changed.
+X3. **signoff sim's exit code cannot judge the crossings** (the tt-only rows are read at them and end the
+    call with exit 1), and each row's own supply sweep ran every crossing three times: each run is judged
+    by signoff's own line for it, with one call per supply end (--at vdd).
 
 ## Junction areas
 
