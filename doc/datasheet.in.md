@@ -175,8 +175,8 @@ doc/results/rf_power.csv; gain in dB, compression against -30 dBm in brackets):
 |---|---|---|---|---|
 {p1db_tran_table}
 
-The transistors compress about 3 dB earlier than the model (design notes, M3): read P1dB from the
-transistor points, about -15 dBm at tt and -17 dBm at ss_cold.
+The transistors compress earlier than the model (design notes, M3, B4): read P1dB from the transistor
+points above (about -15.6 dBm at ss_cold 1.08 V, where the table's -15 dBm point has lost 1.2 dB).
 
 ## The drawn core
 
