@@ -226,9 +226,12 @@ def main():
     for c in CORNERS:
         for vdd in ("1.08", "1.32"):
             m, i3_, n_ = run_dir(spec, "mix", c, vdd), run_dir(spec, "iip3", c, vdd), run_dir(spec, "nf", c, vdd)
-            foms.append((f"{c}, {vdd} V",
-                         m["cg_db"] + i3_["iip3_dbm"] - n_["nf_ssb_db"] - 10 * math.log10(m["power_mw"]),
-                         m["cg_db"], i3_["iip3_dbm"], n_["nf_ssb_db"], m["power_mw"]))
+            # mix prints its power from the deck (ngspice's own log), the rest from its post
+            p_mw = read_figures(os.path.join(spec, "mix", f"{c}_vdd_{vdd}", "run.log")).get("power_mw")
+            if p_mw is None:
+                raise Missing(f"power_mw is not in the mix run.log of {c}, {vdd} V")
+            foms.append((f"{c}, {vdd} V", m["cg_db"] + i3_["iip3_dbm"] - n_["nf_ssb_db"] - 10 * math.log10(p_mw),
+                         m["cg_db"], i3_["iip3_dbm"], n_["nf_ssb_db"], p_mw))
     tt_lo, tt_hi = foms[0], foms[1]
     low = min(foms, key=lambda x: x[1])
     f.update(fom_tt=f"{tt_lo[1]:.1f} / {tt_hi[1]:.1f}",

@@ -3,8 +3,8 @@ BOUMIX design review: findings and what covers them
 
 Each finding of the design reviews ('BOUMIX design review of the architecture', DR-1 to DR-28) and of the
 project's own second review of the plan (P-1, P-2), with its failing case, its severity, the fix or the
-reason for none, and the test or run that covers it. "CI run" is ``bash .ci/run`` on a clean clone of the
-commit that the README's Results name; its figures are in the README and the datasheet. Severity: *high*
+reason for none, and the test or run that covers it. "CI run" is ``bash .ci/run`` on a clean clone of
+commit 5e44924 (2026-12-25, 588 s, exit 0), whose figures the README and the datasheet give. Severity: *high*
 would miss a locked row or void a figure, *medium* costs margin or a design target, *low* is a document
 or method fault.
 
@@ -86,7 +86,7 @@ or method fault.
      - IREF and VBG float at the first Newton step at -40 C
      - low
      - ``.nodeset v(iref)=0.5`` in the fixture
-     - CI run: no run log holds 'singular matrix' as an error; every -40 C run still passes through gmin stepping, not examined further
+     - CI run: no run log of boumix's spec holds 'singular matrix'; 34 of its 42 -40 C runs (and 62 others) still start their operating point with gmin stepping, which completes; not examined further
    * - DR-15
      - M_GM's r_o carries the LO's TAIL step into the offset; nf's bias is not the running average
      - medium
@@ -133,7 +133,7 @@ or method fault.
      - layout/fingers.py names the extracted devices by their schematic names (matched by nets); cparasitic on LOGP/LOGN, IFP_C/IFN_C, VBG in bmx_top
      - headroom and nf run on the extracted core (CI run); tests/test_fingers.py
    * - DR-24
-     - documents named issues, lacked sources, misstated
+     - documents spoke of work items rather than the project, lacked sources, misstated
      - low
      - reworded; this table; the README and datasheet state there is no feedback amplifier or self-biased block
      - read of the documents at the landing

@@ -14,7 +14,7 @@ of M_R on V_GB, holds M_RS's drain at VRT, so M_RS and M_S2 see the same V_DS an
 ratio, 1.5, at every corner and supply: the follower M_F carries a set third of the branch (DR-17, DR-27).
 VRT = VBN - V_GS,F follows M_GM's V_ov; R_X adds a fixed I_R R_X, so M_F can run dense enough that VRT's
 temperature slope is that of M_GM's V_dsat (a 240 um M_F deep in weak inversion rose 0.10 V from -40 to 105 C).
-TAIL at the LO crossing then sits 65 to 80 mV above M_GM's V_dsat at 1.08 V, and moves 21 to 29 mV from 1.08 to
+TAIL at the LO crossing then sits 74 to 83 mV above M_GM's V_dsat at 1.08 V, and moves 23 to 33 mV from 1.08 to
 1.32 V (design notes).
 LOGP is in phase with LOP (it is M_N's drain).} -400 -1000 0 0 0.2 0.2 {}
 C {ipin.sym} -380 -760 0 0 {name=p1 lab=LOP}

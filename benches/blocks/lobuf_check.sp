@@ -1,8 +1,8 @@
 lobuf_check: bmx_lobuf driven as the specification's LO, loading the real switch pair
 * LO: a differential 900 MHz sine, 0 dBm per side into 50 ohm: 0.632 V peak (open circuit) behind
-* 50 ohm per side. Next stage: bmx_sw with 267 ohm drain resistors to vdd and a nominal 3.0 mA sink on TAIL
-* (the transconductor's mirror: 240u/0.26u on its own 8u/0.26u diode from 100 uA), so TAIL and the
-* gate load behave as in the mixer (at TAIL = 0.24 to 0.32 V it gives about 2.7 mA: id_ma).
+* 50 ohm per side. Next stage: bmx_sw with 286 ohm drain resistors to vdd and a sink on TAIL of what the
+* switches carry in the mixer, (1 - k) of the transconductor's 3.0 mA with the bleeder's k about 0.3
+* (168u/0.26u on its own 8u/0.26u diode from 100 uA), so TAIL and the gate load behave as in the mixer.
 * VBN as bmx_bias makes it: 100 uA into an 8u/0.26u diode.
 * Window: settle 50 ns from the operating point (the gate coupling R_GB*C_LO is 10.5 ns: 4.8 time
 * constants, V_GB within 1 mV of its final value), then 10 whole LO periods (11.111 ns).
@@ -31,18 +31,18 @@ Xdut LOP LON LOGP LOGN VBN vdd_lob 0 bmx_lobuf
 
 * next stage: the switch pair, its loads and the 3.0 mA sink
 Xsw OUTP OUTN LOGP LOGN TAIL 0 bmx_sw
-Rdp vdd OUTP 267
-Rdn vdd OUTN 267
+Rdp vdd OUTP 286
+Rdn vdd OUTN 286
 Iref vdd NREF 100u
 XMref NREF NREF 0 0 sg13_lv_nmos w=8u l=0.26u ng=2 m=1
 Cref NREF 0 10p
-XMsink TAIL NREF 0 0 sg13_lv_nmos w=240u l=0.26u ng=60 m=1
+XMsink TAIL NREF 0 0 sg13_lv_nmos w=168u l=0.26u ng=42 m=1
 
 * derived waveforms: block current in mA; switch currents from the drain resistors; 1 while both
 * switches carry more than 10 % of the instantaneous I_D (their sum), else 0
 Bilob ilob 0 V = i(Vlob)*1000
-Bisp isp 0 V = (v(vdd)-v(OUTP))/267
-Bisn isn 0 V = (v(vdd)-v(OUTN))/267
+Bisp isp 0 V = (v(vdd)-v(OUTP))/286
+Bisn isn 0 V = (v(vdd)-v(OUTN))/286
 Bx xon 0 V = u(v(isp)-0.1*(v(isp)+v(isn))) * u(v(isn)-0.1*(v(isp)+v(isn)))
 
 .save v(LOGP) v(LOGN) v(TAIL) v(ilob) v(isp) v(isn) v(xon) v(xdut.V_GB) v(xdut.VRT)

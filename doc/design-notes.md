@@ -160,9 +160,10 @@ schematic, `--schematic`), then on the schematics and the drawn core (extracted)
 R1. **The replica's follower carried no set share (DR-17, DR-27).** Fix, at the cause: M_RC, a copy of M_R
     on V_GB, cascodes M_RS, so M_RS's drain sits at M_R's source, 55 mV above VRT, and M_RS and M_S2 see
     nearly one V_DS; I(M_S2)/I(M_RS) is then their width ratio at every corner and supply. M_S2 is 1.5 x
-    M_RS, both at L = 0.52 um with twice the old gate area (spread). Share I(M_F)/I(M_S2): 0.33 to 0.38
-    over the slow corners and 8 seeds (headroom on the drawn core, before the bleeder's last step), 0.36 at
-    ss_hot nominally; the old branch gave 0.005 to 0.44 over the corners.
+    M_RS, both at L = 0.52 um with twice the old gate area (spread). Share I(M_F)/I(M_S2): 0.312 at
+    worst over the five corners and both supply ends, 0.291 at worst over 8 seeds at the slow corners (CI
+    run of commit 5e44924, rows replica_share and replica_share_mismatch); the old follower carried 0.03
+    to 5.9 uA of a branch of about 55 uA (DR-17), a share of 0.001 to 0.11.
 R2. **A wider M_F at three times the current lowered the TAIL target and steepened its slope.** M_F at 800 um
     and then 420 um (bulk at VSS, 20 to 60 uA) left VRT rising 0.10 V from -40 to 105 C while M_GM's V_dsat
     rises 0.056 V: M_GM's margin 0.056 V at ss_cold against 0.088 V at ss_hot, and the switch's margin the
@@ -174,8 +175,8 @@ R3. **The switch replica copies the switch at (1 - k) I_D / 2 (DR-26).** M_R and
     (about 40 uA), the switch's density at a crossing with the bleeder; 7.5 um at 50 uA before.
 R4. **A mix at ss_cold, 1.32 V stopped with 'Transient op failed, timestep too small'** in the scratch copy
     (the core's schematic, first bleeder candidate): gmin stepping failed at -40 C with VBG singular, as in
-    DR-14. The project's netlists converge there (the drawn core extracted, the same leaves; every -40 C
-    run still passes through ngspice's gmin stepping); nodesets on VBN, VBG and VBP in the scratch copy
+    DR-14. The project's netlists converge there (the drawn core extracted, the same leaves; most -40 C
+    runs still pass through ngspice's gmin stepping); nodesets on VBN, VBG and VBP in the scratch copy
     also converged. Not examined further; no run of the final CI logs 'timestep too small'.
 
 The bleeder (bmx_bleed, M_BL, a PMOS from VDD into TAIL on VBP, a PMOS diode in bmx_bias on a copy of IREF,
