@@ -1,7 +1,8 @@
 * BOUMIX nf: SSB noise figure at the 100 MHz IF, an ESTIMATE (ngspice has no periodic noise analysis and its
 * devices are silent in transient). Method of the architecture (Budgets, Noise; DR-1, DR-2), at the balanced
 * operating point (the LO sources at 0 V, both switches on at the crossing level, the true time average):
-*   F_rf  = RF-side devices (the 50 ohm source, R_B, C_C, M_GM) over the source alone, .noise at 1 GHz on IFP_C
+*   F_rf  = RF-side devices (the 50 ohm source, R_B, C_C, M_GM, the bleeder M_BL) over the source alone, .noise at
+*           1 GHz on IFP_C; f_bleeder and share_bleeder_of_f_rf are the bleeder's part (DR-28)
 *   N_if  = loads, coupling, followers and bias at 100 MHz on the differential output v(IFP,IFN)
 *   N_x   = switches and the LO chain (buffer, its replica, the LO source resistors) at 100 MHz, differential
 *   s_x   = share of the LO period in which both switches conduct (each > 10 % of I_D), from this bench's transient

@@ -10,10 +10,11 @@ The pair M_P/M_N on the tail M_T (VBN from bmx_bias) switches its tail current b
 C_LO couples the drains to the switch gates LOGP/LOGN, whose DC level is V_GB through R_GB.
 V_GB is the switch replica: V_GB = VRT + I_R R_X + V_GS of M_R, a copy of the switch at its crossing density.
 M_RS on VBN sets I_R (about 40 uA, in proportion to I_D); the PMOS mirror M_P1/M_P2 feeds it to M_R. M_RC, a copy
-of M_R on V_GB, holds M_RS's drain at VRT, so M_RS and M_S2 see the same V_DS and I(M_S2)/I(M_RS) is their width
-ratio, 1.5, at every corner and supply: the follower M_F carries a set third of the branch (DR-17, DR-27).
+of M_R on V_GB, holds M_RS's drain at VRX, I_R R_X above VRT, so M_RS and M_S2 see nearly one V_DS and
+I(M_S2)/I(M_RS) is their width ratio, 1.5, at every corner and supply: the follower M_F carries a set third of the
+branch (0.29 at the least, DR-17, DR-27).
 VRT = VBN - V_GS,F follows M_GM's V_ov; R_X adds a fixed I_R R_X, so M_F can run dense enough that VRT's
-temperature slope is that of M_GM's V_dsat (a 240 um M_F deep in weak inversion rose 0.10 V from -40 to 105 C).
+temperature slope is that of M_GM's V_dsat (with a 420 um M_F deep in weak inversion VRT rose 0.10 V from -40 to 105 C).
 TAIL at the LO crossing then sits 74 to 83 mV above M_GM's V_dsat at 1.08 V, and moves 23 to 33 mV from 1.08 to
 1.32 V (design notes).
 LOGP is in phase with LOP (it is M_N's drain).} -400 -1000 0 0 0.2 0.2 {}

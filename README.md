@@ -65,7 +65,8 @@ bench of cg_design_target, and CI's side run `signoff sim signoff/boumix.toml mi
 (1.08 V, 105 C), ff_cold (1.32 V, -40 C), ff_hot (1.32 V, 105 C), slow ones with rppd and MIM at wcs, fast
 at bcs; the gain, IIP3, noise, headroom and model rows also at 1.08 and 1.32 V at every corner. Where the
 tt column has two figures they are 1.08 / 1.32 V. The crossings column is `make crossings` on commit
-fe0884c, whose circuit is that of the CI run (the commits after it change documents, CSVs and plots).
+a547f0c, whose circuit is that of the CI run (the commits between them change documents, CSVs, plots and the
+block check lobuf_check, which no row reads).
 
 | row | limit | tt | worst, extracted core (where) | worst, schematic core (where) | worst at the crossings (where) | status |
 |---|---|---|---|---|---|---|

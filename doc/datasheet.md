@@ -92,7 +92,7 @@ specification):
 | cg_tt_target, the gain at tt, 1.2 V | >= 12.5 dB | 12.53 dB | - | - | extracted | met |
 | power_target, at 1.2 V, 27 C | <= 10 mW | 9.62 mW | - | - | extracted | met |
 
-**Worst at the crossings**: make crossings of 2026-12-25 06:39 UTC, 1.7 min, commit fe0884c, work tree clean (`make crossings`, doc/results/crossings.csv; outside CI, not a
+**Worst at the crossings**: make crossings of 2026-12-25 07:03 UTC, 1.3 min, commit a547f0c, work tree clean (`make crossings`, doc/results/crossings.csv; outside CI, not a
 sign-off). The crossings pair slow MOS with bcs passives and fast MOS with wcs passives (rppd and MIM), each at
 -40 and 105 C and at 1.08 and 1.32 V: eight corners that the five above never reach (design review DR-21). They run
 mix, iip3, headroom, the drawn core's own bench and the block checks (extracted core); '-' stands where they do

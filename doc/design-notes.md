@@ -270,8 +270,8 @@ X2. **The first crossings run mixed two designs:** `make layout` ran with a chan
 X3. **signoff sim's exit code cannot judge the crossings** (the tt-only rows are read at them and end the
     call with exit 1), and each row's own supply sweep ran every crossing three times: each run is judged
     by signoff's own line for it, with one call per supply end (--at vdd).
-X4. **The switch's margin at one crossing is met by less than a millivolt.** make crossings on commit
-    fe0884c: headroom's sw_vds_ov 0.0507 V at fast MOS with wcs passives, 105 C, 1.08 V, against 50 mV
+X4. **The switch's margin at one crossing is met by less than a millivolt.** make crossings on commits
+    fe0884c and a547f0c: headroom's sw_vds_ov 0.0507 V at fast MOS with wcs passives, 105 C, 1.08 V, against 50 mV
     (the lowest of the eight; 0.053 V is the worst seed at ss_hot 1.08 V in CI). High rppd raises R_L's
     drop by about 10 % there, which the switch replica does not see (it copies the switch and M_GM, not the
     load). Met without mismatch; the crossings run no seeds, so a seed there would likely take it under.
