@@ -47,7 +47,10 @@ the system supplies on IREF, so no stability or start-up row applies.
 
 From the CI run of 2026-12-25: `bash .ci/run` on a clean clone of commit 5e44924, empty HOME, 8 cores:
 **588 s**, exit 0. The datasheet, `doc/datasheet.md`, gives every figure of that run with its source
-(generated from it by `doc/datasheet.py`).
+(generated from it by `doc/datasheet.py`). The same CI on a clean clone of commit 33b7f0c (documents, the
+crossings' CSV, comments and the block check lobuf_check changed since) took 607 s, exit 0, with the same
+verdicts and the same values.csv of both configurations and of the schematic side, but for five drift
+figures of offset_settled in their seventh digit (for example -0.000739372 against -0.000739371 mV).
 - `signoff run signoff/bmx_core.toml`: **SIGNOFF PASS** (the drawn core: DRC, LVS, row core_cg, the
   layout fault).
 - `signoff run signoff/boumix.toml`: **SIGNOFF PASS**, all 23 rows met: every locked row of the
