@@ -195,6 +195,7 @@ B1. **Candidate 1: k = 0.28, R_L + 4 % (4.0 um), C_F and C_X - 4 %.** mix on the
 B2. **Candidate 2: R_L + 7 % (4.12 um), C_F and C_X - 7 %, k = 0.28.** 12.43 dB at tt 1.2 V, 12.17 dB at tt
     1.08 V; the switch's margin under 8 seeds at ss_hot 1.08 V fell to 0.044 V (seed 8, I_D 3 % high), below
     its 50 mV (headroom on the drawn core). Attempt 2 of cg_tt_target: 12.43 dB, and bought with a headroom row.
+    mix at ss_hot and ff_hot was not run for this candidate: its headroom row failed first.
 B3. **Candidate 3, the design: R_L + 7 %, k = 0.31 (M_BL 20 fingers).** A larger k takes current from the
     loads without touching g_m R_L, so the gain stays and the drop falls: 12.42 dB at tt 1.2 V, 12.17 dB at
     tt 1.08 V, 10.92 dB at ss_hot 1.08 V, 10.20 dB at ff_hot 1.08 V (mix on the drawn core); the switch's
@@ -210,6 +211,10 @@ B4. **The design: candidate 3 with the IF pole raised to its budget.** Candidate
     seed 8) against 50 mV. NF estimate 8.33 dB at tt 1.08 V, the bleeder 0.11 of F_rf. At tt, 1.2 V the
     bleeder carries 1.02 mA of M_GM's 2.85 mA at the DC point (g_m 5.5 mS against 32.7 mS, V_SD - V_dsat
     0.62 V), k = 0.34 of the running I_D of 3.04 mA; at ss_cold 1.08 V, k = 0.31.
+    TAIL at the LO crossing over the supply (mix, CI run of commit 5e44924, 1.08 / 1.32 V): tt 0.255 /
+    0.283 V, ss_cold 0.226 / 0.251 V, ss_hot 0.282 / 0.314 V, ff_cold 0.234 / 0.257 V, ff_hot 0.295 /
+    0.323 V, a spread of 27, 25, 33, 23 and 29 mV (72 to 111 mV before R1); M_GM's margin at 1.08 V 0.074
+    to 0.083 V over the five corners, and 0.065 V at the worst of 8 seeds.
     Transistor P1dB with it (sw_mix, RF -30 to -14 dBm, the drawn core extracted): the gain falls 0.85 dB at
     -16 dBm and 1.23 dB at -15 dBm at ss_cold 1.08 V, P1dB about -15.6 dBm; at tt 1.08 V about -14.7 dBm.
 
