@@ -255,7 +255,7 @@ def main():
     mt_ = run_dir(spec, "model", "tt")
     for k in ("dc_iref_v", "dc_lop_v", "dc_ifp_v", "dc_vbn_v", "dc_vbg_v", "dc_vsfb_v"):
         f[k] = fig(mt_, k, "model tt", "{:.3f}")
-    blocks = [("i_core_ma", "core (M_GM through the switches and loads)"), ("i_lobuf_ma", "LO buffer and switch replica"),
+    blocks = [("i_core_ma", "core (M_GM's current, from VDD through the loads and the bleeder)"), ("i_lobuf_ma", "LO buffer and switch replica"),
               ("i_followers_ma", "two IF followers"), ("i_bias_ma", "bias, with the 100 uA reference")]
     total = sum(mt_[k] for k, _ in blocks)
     f["power_blocks"] = "\n".join(f"| {name} | {mt_[k]:.2f} | {1.2 * mt_[k]:.2f} |" for k, name in blocks) + \

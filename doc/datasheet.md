@@ -146,7 +146,7 @@ the whole mixer draws 9.62 mW (mix, the power row).
 
 | block | current (mA) | power at 1.2 V (mW) |
 |---|---|---|
-| core (M_GM through the switches and loads) | 2.85 | 3.42 |
+| core (M_GM's current, from VDD through the loads and the bleeder) | 2.85 | 3.42 |
 | LO buffer and switch replica | 1.86 | 2.24 |
 | two IF followers | 2.77 | 3.32 |
 | bias, with the 100 uA reference | 0.21 | 0.25 |
