@@ -18,10 +18,15 @@ xcore  VDD VSS RF VBG VBP LOGP LOGN IFP_C IFN_C bmx_core
 * AC-coupled source followers, one a side
 xsfp   IFP_C IFP VSFB VBN VDD VSS           bmx_sf
 xsfn   IFN_C IFN VSFB VBN VDD VSS           bmx_sf
+* the wires between the drawn core and the blocks not drawn yet
+xwires LOGP LOGN IFP_C IFN_C VBG VSS         bmx_wires
+.ends bmx_top
+
 * Wire loads between the drawn core and the blocks not drawn yet (DR-23), the kit's cparasitic to VSS, until
 * both ends are drawn. About 0.1 fF per um: a 1 um line on Metal2 or Metal3 over the field is 0.075 to 0.09 fF/um
 * in the kit's Magic rules (12 to 18 aF/um2, 31 to 35 aF/um an edge), rounded up for crossings and neighbours.
 * Floorplan assumed: the LO buffer right of the core, the followers' C_AC above its capacitor row, the bias below.
+.subckt bmx_wires LOGP LOGN IFP_C IFN_C VBG VSS
 * LOGP, LOGN: 38 um from the core's LO pins (Metal2, the switch column's right edge) to the core's right edge,
 * about 40 um on to the buffer's C_LO and R_GB: 80 um
 XC_WLOGP LOGP  VSS cparasitic C=8f
@@ -33,4 +38,4 @@ XC_WIFN  IFN_C VSS cparasitic C=5f
 * VBG: R_B's top terminal down the gap between C_C and the device column to the core's bottom edge (10 um),
 * and about 50 um on to the bias's VBG filter: 60 um
 XC_WVBG  VBG   VSS cparasitic C=6f
-.ends bmx_top
+.ends bmx_wires

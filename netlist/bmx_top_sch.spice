@@ -1,10 +1,8 @@
 * bmx_top_sch: bmx_top with the core's schematic (bmx_core_sch) under its own name, for the schematic design target
 * (benches/mix_sch.sp); every other bench runs bmx_top, whose core signoff gives extracted (or as its schematic with
-* --schematic). Ports, inner nets and wire loads as bmx_top.
+* --schematic). Ports, inner nets and wire loads (bmx_wires) as bmx_top.
+.include bmx_top.spice
 .include bmx_core_sch.spice
-.include ../build/xschem/bmx_bias.spice
-.include ../build/xschem/bmx_lobuf.spice
-.include ../build/xschem/bmx_sf.spice
 
 .subckt bmx_top_sch VDD VSS IREF RF LOP LON IFP IFN
 * mirror of IREF: VBN for the sinks, filtered VBG for the transconductor, VSFB for the followers, VBP for the bleeder
@@ -22,13 +20,5 @@ xsfn   IFN_C IFN VSFB VBN VDD VSS           bmx_sf
 * Floorplan assumed: the LO buffer right of the core, the followers' C_AC above its capacitor row, the bias below.
 * LOGP, LOGN: 38 um from the core's LO pins (Metal2, the switch column's right edge) to the core's right edge,
 * about 40 um on to the buffer's C_LO and R_GB: 80 um
-XC_WLOGP LOGP  VSS cparasitic C=8f
-XC_WLOGN LOGN  VSS cparasitic C=8f
-* IFP_C, IFN_C: from C_FP's and C_FN's plates at the core's top edge into the follower's C_AC, 64 um square
-* above it, to its plate's near half: about 50 um each, the same both sides
-XC_WIFP  IFP_C VSS cparasitic C=5f
-XC_WIFN  IFN_C VSS cparasitic C=5f
-* VBG: R_B's top terminal down the gap between C_C and the device column to the core's bottom edge (10 um),
-* and about 50 um on to the bias's VBG filter: 60 um
-XC_WVBG  VBG   VSS cparasitic C=6f
+xwires LOGP LOGN IFP_C IFN_C VBG VSS         bmx_wires
 .ends bmx_top_sch
