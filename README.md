@@ -50,7 +50,9 @@ From the CI run of 2026-12-25: `bash .ci/run` on a clean clone of commit 5e44924
 (generated from it by `doc/datasheet.py`). The same CI on a clean clone of commit 33b7f0c (documents, the
 crossings' CSV, comments and the block check lobuf_check changed since) took 607 s, exit 0, with the same
 verdicts and the same values.csv of both configurations and of the schematic side, but for five drift
-figures of offset_settled in their seventh digit (for example -0.000739372 against -0.000739371 mV).
+figures of offset_settled in their seventh digit (for example -0.000739372 against -0.000739371 mV). The last
+CI, on a clean clone of commit e34b8e3 (bmx_top_sch reuses bmx_top's wire-load subcircuit), took 582 s,
+exit 0, with the same verdicts and values.csv, again but for offset_settled drifts in their seventh digit.
 - `signoff run signoff/bmx_core.toml`: **SIGNOFF PASS** (the drawn core: DRC, LVS, row core_cg, the
   layout fault).
 - `signoff run signoff/boumix.toml`: **SIGNOFF PASS**, all 23 rows met: every locked row of the
