@@ -38,30 +38,36 @@ test: venv
 mix: netlist layout venv
 	signoff sim signoff/boumix.toml mix --corner tt
 
-# The drawn core: Magic draws it from the kit's generators (layout/bmx_core.tcl); KLayout then adds
-# EXTBlock over every rppd, which Magic omits. Nothing under build/ is committed.
+# The drawn blocks: Magic draws each from the kit's generators (layout/CELL.tcl); KLayout then adds EXTBlock over
+# every rppd, which Magic omits. Nothing under build/ is committed.
 MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
+DRAWN     := bmx_core bmx_lobuf bmx_sf bmx_bias
+DRAWN     := $(filter $(DRAWN),$(basename $(notdir $(wildcard layout/bmx_*.tcl))))
 
-layout: build/layout/bmx_core.ext.spice
+layout: $(DRAWN:%=build/layout/%.ext.spice)
 
-build/layout/bmx_core.gds: layout/bmx_core.tcl layout/extblock.py
+build/layout/%.gds: layout/%.tcl layout/extblock.py
 	@mkdir -p build/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bmx_core.tcl > build/layout/magic.log 2>&1 \
-	  || { tail -20 build/layout/magic.log; exit 1; }
-	@test -s $@ || { tail -20 build/layout/magic.log; echo "magic wrote no $@"; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl > build/layout/$*.magic.log 2>&1 \
+	  || { tail -20 build/layout/$*.magic.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/$*.magic.log; echo "magic wrote no $@"; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
 
-# the extraction for simulation, with the schematic's device names (it stops on a layout that does not match)
-build/layout/bmx_core.ext.spice: build/layout/bmx_core.gds layout/extract.tcl layout/fingers.py netlist/bmx_core.spice $(NETLISTS) | $(VENV)/.done
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl > extract.log 2>&1 \
-	  || { tail -20 extract.log; exit 1; }
-	$(PYTHON) layout/fingers.py build/layout/bmx_core.merged.spice netlist/bmx_core.spice $@
+# the schematic that each drawn block's extraction is named from: the core's hand-written level, a leaf's netlist
+schematic_of = $(if $(filter bmx_core,$(1)),netlist/bmx_core.spice,build/xschem/$(1).spice)
 
-# The layout picture for the datasheet (committed, < 150 kB) and the core's area.
-layout-png: build/layout/bmx_core.gds venv
-	$(PYTHON_EXE) layout/render.py build/layout/bmx_core.gds doc/bmx_core_layout.png
+# the extraction for simulation, with the schematic's device names (it stops on a layout that does not match)
+.SECONDEXPANSION:
+build/layout/%.ext.spice: build/layout/%.gds layout/extract.tcl layout/fingers.py $$(call schematic_of,$$*) $(NETLISTS) | $(VENV)/.done
+	mkdir -p build/layout/$*.ext.d && cd build/layout/$*.ext.d && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/extract.tcl > ../$*.extract.log 2>&1 \
+	  || { tail -20 build/layout/$*.extract.log; exit 1; }
+	$(PYTHON) layout/fingers.py build/layout/$*.merged.spice $(call schematic_of,$*) $@
+
+# The layout pictures for the datasheet (committed, < 150 kB each) and the blocks' areas.
+layout-png: $(DRAWN:%=build/layout/%.gds) venv
+	for c in $(DRAWN); do $(PYTHON_EXE) layout/render.py build/layout/$$c.gds doc/$${c}_layout.png || exit 1; done
 
 # The core's own gain on the extracted netlist at the typical corner.
 core: netlist layout venv

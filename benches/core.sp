@@ -4,7 +4,7 @@
 * per side 900 MHz LO behind 50 ohm and sets the switch gates' bias; the two bmx_sf followers load IFP_C and
 * IFN_C as in the mixer and drive the specification's IF load (2 kohm differential, 0.3 pF a side).
 * RF -30 dBm at 1 GHz from 50 ohm into RF; supply, IREF, LO drive and IF load from the fixture.
-* Prints (model/post.py core, FFT over two whole 10 ns IF periods after 60 ns of settling): cg_ifc_db (the
+* Prints (measure/post.py core, FFT over two whole 10 ns IF periods after 60 ns of settling): cg_ifc_db (the
 * differential IF at IFP_C, IFN_C over v(G), the row core_cg), cg_db (at the follower outputs), tail_min,
 * tail_on, ifc_swing and ifc_trough. Probes only nets labelled in the drawn core (G, TAIL, IFP_C, IFN_C).
 .include ../build/xschem/bmx_bias.spice

@@ -1,5 +1,5 @@
 * BOUMIX lo_only: LO on (900 MHz, 0 dBm per side), RF source at 0 V behind 50 ohm, IF into 2 kohm || 0.3 pF
-* From the operating point; model/post.py lo_only reads the last two IF periods, five coupling time constants on.
+* From the operating point; measure/post.py lo_only reads the last two IF periods, five coupling time constants on.
 .include ../netlist/bmx_top.spice
 .include fixture.inc
 * the whole mixer, every block as transistors (the core as drawn, once it is)

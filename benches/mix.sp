@@ -1,5 +1,5 @@
 * BOUMIX mix: the whole mixer at 1 GHz RF (-30 dBm from 50 ohm), 900 MHz LO (0 dBm per side), IF into 2 kohm || 0.3 pF
-* Prints (model/post.py mix, FFT over two whole 10 ns IF periods after 60 ns of settling): cg_db (differential IF at
+* Prints (measure/post.py mix, FFT over two whole 10 ns IF periods after 60 ns of settling): cg_db (differential IF at
 * the buffer output over v(G)), cg_ifc_db (at the core's IF nodes), power_mw, tail_min and tail_on (TAIL's least
 * and most), sink_vds_margin (the follower sinks' V_DS - V_dsat, least of both sides), ifc_swing (peak swing on
 * IFP_C about its mean), ifc_trough and the IF spectrum's main tones. It probes nets only (G, TAIL, IFP_C, IFN_C

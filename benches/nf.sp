@@ -7,7 +7,7 @@
 *   N_x   = switches and the LO chain (buffer, its replica, the LO source resistors) at 100 MHz, differential
 *   s_x   = share of the LO period in which both switches conduct (each > 10 % of I_D), from this bench's transient
 *   CG    = this bench's own conversion gain from the same transient (-30 dBm), S_rs,G the source's noise at G
-*   NF_SSB = 10*log10[(pi^2/4)*F_rf + (N_if + s_x*N_x)/(CG^2*S_rs,G)]          (model/post.py nf)
+*   NF_SSB = 10*log10[(pi^2/4)*F_rf + (N_if + s_x*N_x)/(CG^2*S_rs,G)]          (measure/post.py nf)
 * Also h_if_db and if_pole_mhz: the IF node's response at 100 MHz against 1 MHz, every capacitance counted.
 * Bias as it is (DR-15): the .noise analyses run at the DC operating point with the LO at 0 V, where M_GM's I_D
 * (id_op_ma) is below the running average with the LO on (id_avg_ma, this bench's transient, mix's and headroom's

@@ -406,8 +406,8 @@ r via3 [expr {$xv + 0.1}] [expr {$vb1 + 0.1}] [expr {$xv + 1.9}] [expr {$vb2 - 0
 select top cell
 drc catchup
 puts "magic_drc_count = [drc count total]"
-file mkdir build/layout/mag
-cd build/layout/mag
+file mkdir build/layout/bmx_core.mag.d
+cd build/layout/bmx_core.mag.d
 writeall force
 gds write ../bmx_core.gds
 quit -noprompt

@@ -1,4 +1,4 @@
-"""Write the drawn core's extracted netlist for simulation: Magic's merged extraction with each MOS's
+"""Write a drawn block's extracted netlist for simulation: Magic's merged extraction with each MOS's
 parallel fingers as one multi-finger device of the kit, and every device under its schematic name
 (make layout; signoff reads it through the [[cell]] key extracted).
 
@@ -29,6 +29,10 @@ match, or a match that is not unique (two extracted devices for one schematic de
 an extracted device that is neither matched nor a dummy stops it (exit 1), as does any line it does not
 understand.
 
+Wells. An isolbox (the kit's isolated p-well: its junctions to the n-well ring and the substrate) has no
+extracted device in Magic's rules; it is carried from the schematic under its name, on the extracted nets
+that the schematic's devices mapped (each of its nets must be one), and the header lists it.
+
 Wiring. Every capacitor line (the wiring) stays as extracted, at the core's top level. The subcircuit gets
 the schematic's port order; the nets that Magic made ports of because the layout labels them (G, TAIL)
 become inner nets. Magic's names with '/' or '#' become '_'. Capacitors to pieces that no device or port
@@ -44,6 +48,7 @@ ODD = re.compile(r"[/#]")
 MOS = re.compile(r"^sg13_(lv|hv)_(nmos|pmos)$", re.I)
 RESISTORS = {"rppd", "rsil", "rhigh"}       # ends, then the body
 CAPACITORS = {"cap_cmim"}                   # two plates
+WELLS = {"isolbox"}                         # isolated p-well: Magic extracts no device for it (carried over)
 DROP = {"ad", "as", "pd", "ps"}             # junction areas: the kit computes them from W and ng
 
 
@@ -136,7 +141,7 @@ class Node:
     def __init__(self, path, name, cell, formals, actuals):
         self.path, self.name, self.cell = path, name, cell
         self.formals, self.actuals = formals, actuals       # actuals: flat schematic nets, folded
-        self.devices, self.children = [], []
+        self.devices, self.children, self.wells = [], [], []
 
 
 class Device:
@@ -168,6 +173,8 @@ def flatten(subckts, cell, path, name, actuals, devices):
         where = f"{path}.{inst.lower()}" if path else inst.lower()
         if model.lower() in subckts:
             node.children.append(flatten(subckts, model, where, inst, [flat(n) for n in nets], devices))
+        elif model.lower() in WELLS:
+            node.wells.append(Device(inst, model, [flat(n) for n in nets], params, node, where))
         elif kind(model):
             d = Device(inst, model, [flat(n) for n in nets], params, node, where)
             check_terminals(d, where)
@@ -175,7 +182,7 @@ def flatten(subckts, cell, path, name, actuals, devices):
             devices.append(d)
         else:
             raise Stop(f"schematic {where}: model {model} is neither a subcircuit of the schematic nor a device "
-                       f"the layout has (MOS, {', '.join(sorted(RESISTORS | CAPACITORS))})")
+                       f"the layout has (MOS, {', '.join(sorted(RESISTORS | CAPACITORS | WELLS))})")
     return node
 
 
@@ -383,6 +390,21 @@ def device_line(name, e, order, local):
     return " ".join([name] + nets + [e.model] + [f"{k}={v}" for k, v in e.params])
 
 
+def well_nets(w, sch2ext):
+    """An isolated well's nets in the extraction: each must be a net that an extracted device or a port reaches."""
+    nets = []
+    for n in w.nets:
+        if n != "0" and n not in sch2ext:
+            raise Stop(f"schematic {describe(w)}: its net {n} reaches no extracted device or port")
+        nets.append(sch2ext.get(n, n).lower())
+    return nets
+
+
+def well_line(w, sch2ext, local):
+    return " ".join([w.name] + [local[n] for n in well_nets(w, sch2ext)] + [w.model] +
+                    [f"{k}={v}" for k, v in w.params])
+
+
 def write_wrappers(node, cell, matched, sch2ext, ext_name, subckts, out_defs):
     """Define node's wrapper (children first); return its instance's extracted nets in port order."""
     child_ports = [(c, write_wrappers(c, cell, matched, sch2ext, ext_name, subckts, out_defs))
@@ -403,6 +425,8 @@ def write_wrappers(node, cell, matched, sch2ext, ext_name, subckts, out_defs):
     for d in node.devices:
         e, _ = matched[id(d)]
         used.update(n.lower() for n in e.nets)
+    for w in node.wells:
+        used.update(well_nets(w, sch2ext))
     for _, nets in child_ports:
         used.update(nets)
     extras = []
@@ -421,6 +445,8 @@ def write_wrappers(node, cell, matched, sch2ext, ext_name, subckts, out_defs):
     for d in node.devices:
         e, order = matched[id(d)]
         lines.append(device_line(d.name, e, order, local))
+    for w in node.wells:
+        lines.append(well_line(w, sch2ext, local))
     for c, nets in child_ports:
         lines.append(" ".join([c.name] + [local[n] for n in nets] + [f"{cell}_{c.path.replace('.', '_')}"]))
     lines.append(f".ends {wrapper}")
@@ -471,6 +497,8 @@ def fingers(src, schematic, out):
     for d in root.devices:
         e, order = matched[id(d)]
         body.append(device_line(d.name, e, order, top_local))
+    for w in root.wells:
+        body.append(well_line(w, sch2ext, top_local))
     taken = {d.name.lower() for d in root.devices} | {c.name.lower() for c in root.children}
     for c in root.children:
         nets = write_wrappers(c, cell, matched, sch2ext, ext_name, subckts, defs)
@@ -497,7 +525,7 @@ def fingers(src, schematic, out):
     n_mos = sum(1 for e in ext if e.kind == "mos")
     wrappers = ", ".join(f"{c.name}: {cell}_{c.path}" for c in root.children)
     listed = ", ".join(f"{e.name} {e.model}" for e in dummies)
-    header = [f"* {cell}: the drawn core extracted by Magic (layout/extract.tcl), each MOS's parallel fingers as one",
+    header = [f"* {cell}: drawn, and extracted by Magic (layout/extract.tcl), each MOS's parallel fingers as one",
               "* multi-finger device, each device under its schematic name in a wrapper per schematic instance",
               f"* ({wrappers}) (layout/fingers.py); generated, not committed",
               f"* named: {len(sch)} devices of the schematic; dummies at the top level under Magic's names: "
@@ -506,6 +534,15 @@ def fingers(src, schematic, out):
     for s in bodies:
         header.append(f"* body of {s.path}: {ext_name(matched[id(s)][0].nets[2].lower())} in the layout "
                       f"(the schematic ties it to its own end, {ext_name(s.nets[2])})")
+    carried = []
+    todo = [root]
+    while todo:
+        node = todo.pop()
+        carried += [w.path for w in node.wells]
+        todo += node.children
+    if carried:
+        header.append(f"* carried from the schematic, as Magic extracts no device for an isolated p-well: "
+                      f"{', '.join(sorted(carried))}")
     header.append(f"* left out: {dropped_n} capacitors of 0 fF or to pieces that no device or port touches, "
                   f"{dropped_ff:.2f} fF in all")
     with open(out, "w") as f:

@@ -42,7 +42,7 @@ import numpy as np
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, ROOT)
-from model import measure  # noqa: E402
+from measure import measure  # noqa: E402
 
 F_LO, F_RF, F_IF = 900e6, 1e9, 100e6
 ALO = 0.6325           # LO source, V peak open circuit behind 50 ohm: 0 dBm into the buffer's 50 ohm

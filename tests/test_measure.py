@@ -1,4 +1,4 @@
-"""Tests of model/measure.py: known tones, both tone orders, and garbled waveforms.
+"""Tests of measure/measure.py: known tones, both tone orders, and garbled waveforms.
 
 Inputs are the wrdata files of tests/cases/ (written by tests/cases/gen_cases.py) and
 waveforms made here.  A garbled waveform must raise MeasureError and never return a number.
@@ -11,7 +11,7 @@ import os
 import numpy as np
 import pytest
 
-from model.measure import (
+from measure.measure import (
     MeasureError,
     conversion_gain_db,
     iip3_dbm,
@@ -488,7 +488,7 @@ def write_lo_only(folder, tau, t_keep=910e-9, t_stop=940e-9, offset=1.5e-3, slop
 
 
 def run_lo_only(folder, monkeypatch, capsys):
-    from model import post
+    from measure import post
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     post.lo_only()
     return {k: float(v) for k, v in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}

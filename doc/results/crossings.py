@@ -91,7 +91,7 @@ ROW_FILES = ["signoff/boumix.limits.toml", "signoff/boumix.toml", "signoff/bmx_c
 # what the runs read: a change to any of them while the crossings run (another designer's `make netlist layout`)
 # leaves runs of two designs side by side, so every run is then failed
 INPUTS = ["build/layout/bmx_core.ext.spice", "build/xschem/*.spice", "netlist/*", "benches/*", "benches/blocks/*",
-          "model/__init__.py", "model/post.py", "model/measure.py", "signoff/*.toml", f"{RESULTS}/crossings*.toml"]
+          "model/__init__.py", "measure/post.py", "measure/measure.py", "signoff/*.toml", f"{RESULTS}/crossings*.toml"]
 
 COLUMNS = ["bench", "corner", "process", "passives", "temp_c", "vdd", "figure", "value", "core", "status", "reason",
            "run"]

@@ -31,7 +31,7 @@ import time
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
 sys.path.insert(0, ROOT)
-from model.sweep_post import fft_window  # noqa: E402
+from measure.sweep_post import fft_window  # noqa: E402
 
 CONFIG = "signoff/boumix.toml"
 OUT = "build/sweeps"

@@ -1,6 +1,6 @@
 """Figures of the BOUMIX sweep benches (benches/sweeps/), from the waveforms their decks write.
 
-Run by signoff after each run of a sweep deck (post = "python3 model/sweep_post.py BENCH"), in the
+Run by signoff after each run of a sweep deck (post = "python3 measure/sweep_post.py BENCH"), in the
 project's root, with the run's folder in $SIGNOFF_DIR; prints each figure as 'name = number'. The
 swept quantities are deck parameters that `signoff sim --at` overrides; each deck writes the values
 it ran with into BENCH_params.txt, and the figures are read at that run's frequencies and window:
@@ -20,9 +20,9 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from model import measure  # noqa: E402
+from measure import measure  # noqa: E402
 
-SETTLE = 60e-9          # the benches' settling, as model/post.py
+SETTLE = 60e-9          # the benches' settling, as measure/post.py
 STEP = 5e-12            # the decks' .tran step and linearize grid
 LEAST_WINDOW = 20e-9    # two IF periods at 100 MHz, as mix
 TONE_STEP = 10e6        # the two-tone spectrum's grid: the tone spacing

@@ -1,6 +1,6 @@
 """Figures of the BOUMIX system benches, from the waveforms and noise tables their decks write.
 
-Run by signoff after each run of a deck (post = "python3 model/post.py BENCH"), in the project's
+Run by signoff after each run of a deck (post = "python3 measure/post.py BENCH"), in the project's
 root, with the run's folder in $SIGNOFF_DIR; prints each figure as 'name = number'. Any table that
 is missing, garbled or holds no tone stops it with an error and no figure (exit 1).
 """
@@ -12,7 +12,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from model import measure  # noqa: E402
+from measure import measure  # noqa: E402
 
 F_LO, F_RF, F_IF = 900e6, 1e9, 100e6
 SETTLE, WINDOW = 60e-9, 20e-9          # two whole IF periods after the coupling corners settle

@@ -197,8 +197,8 @@ the table above, side by side, failing on SIGNOFF FAIL or ERROR or a missing tab
 - `xschem/` leaf schematics; `netlist/` the levels above; `layout/` the core's Magic script, the
   EXTBlock step, the extraction for simulation and the picture's generator; `benches/` system benches,
   `benches/blocks/` block checks, `benches/sweeps/` the sweeps' benches; `model/mixer.py` the model,
-  `model/bench.py` its bench, `model/measure.py` measurement code (FFT gain, IIP3, the NF sum),
-  `model/post.py` and `model/sweep_post.py` the benches' figures; `tests/` pytest, `tests/cases/`
+  `model/bench.py` its bench, `measure/measure.py` measurement code (FFT gain, IIP3, the NF sum),
+  `measure/post.py` and `measure/sweep_post.py` the benches' figures; `tests/` pytest, `tests/cases/`
   inputs the project writes, `tests/faults/` planted faults; `signoff/` configurations, the locked
   limits' copies, the pending list; `doc/` datasheet (and its generator and template), design notes,
   review table, plots and their generators, `doc/results/` the sweeps' and the crossings' CSVs, their

@@ -313,7 +313,7 @@ The estimated wire loads (C_WG, C_WLOGP, C_WLOGN, C_WTAIL, C_WP, C_WN) are gone 
 bmx_sf keeps its C_WG. The configuration is `signoff/bmx_core.toml` (kind analog, including the locked
 `signoff/bmx_core.limits.toml`); its bench `benches/core.sp` drives the core as the whole mixer does
 (bmx_bias, bmx_lobuf and the two bmx_sf followers as schematics around it, the fixture's sources and
-IF load) and prints cg_ifc_db (`model/post.py core`).
+IF load) and prints cg_ifc_db (`measure/post.py core`).
 
 Floorplan: C_C at the left (RF on TopMetal1 at the left edge, G on its Metal5 plate); R_B beside it; a
 device column with, from the bottom, the G line (Metal2), M_GM (65 fingers, a 2-finger dummy and a tap at
