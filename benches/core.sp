@@ -1,12 +1,5 @@
-* BOUMIX core: the drawn core alone (bmx_core, extracted), driven as in the whole mixer
-* The blocks around it are the whole mixer's own schematics, instanced as netlist/bmx_top.spice does:
-* bmx_bias mirrors the bench's 100 uA into VBG, VBN and VSFB; bmx_lobuf drives LOGP/LOGN from a 0 dBm
-* per side 900 MHz LO behind 50 ohm and sets the switch gates' bias; the two bmx_sf followers load IFP_C and
-* IFN_C as in the mixer and drive the specification's IF load (2 kohm differential, 0.3 pF a side).
-* RF -30 dBm at 1 GHz from 50 ohm into RF; supply, IREF, LO drive and IF load from the fixture.
-* Prints (measure/post.py core, FFT over two whole 10 ns IF periods after 60 ns of settling): cg_ifc_db (the
-* differential IF at IFP_C, IFN_C over v(G), the row core_cg), cg_db (at the follower outputs), tail_min,
-* tail_on, ifc_swing and ifc_trough. Probes only nets labelled in the drawn core (G, TAIL, IFP_C, IFN_C).
+* BOUMIX core: the drawn core alone (extracted), driven as in the whole mixer by the other blocks' schematics
+* RF -30 dBm at 1 GHz, LO 0 dBm a side at 900 MHz, the followers on IFP_C, IFN_C (measure/post.py core)
 .include ../build/xschem/bmx_bias.spice
 .include ../build/xschem/bmx_lobuf.spice
 .include ../build/xschem/bmx_sf.spice

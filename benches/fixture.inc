@@ -1,6 +1,5 @@
 * BOUMIX bench fixture, shared by the system benches: supply, reference current, LO drive, IF load
-* Each bench adds the mixer (xdut, bmx_top or bmx_top_sch) and its own RF source on node rfs (behind 50 ohm into RF).
-* The supply follows the corner: signoff sets vdd.
+* Each bench adds the mixer (xdut) and its own RF source on node rfs (behind 50 ohm into RF).
 vdd vdd 0 {vdd}
 * reference current: 100 uA from the supply into IREF (the bench supplies it, by the specification)
 iref vdd iref 100u

@@ -1,11 +1,4 @@
-* BOUMIX headroom: mix's conditions (RF -30 dBm at 1 GHz from 50 ohm, LO 0 dBm per side at 900 MHz, IF into
-* 2 kohm || 0.3 pF) on the whole mixer (bmx_top) with the drawn core as signoff gives it (extracted; the schematic
-* with --schematic), for the figures inside the core's devices: the extraction keeps the schematic's device names
-* and instance paths (layout/fingers.py), so xcore.xgm.xm_gm is the same device on both. Prints (measure/post.py
-* headroom, over two whole IF periods after 60 ns of settling): id_ma (M_GM's mean I_D), tail_min, gm_vds_margin
-* (M_GM's V_DS - V_dsat, least, at the LO crossing), sw_vds_ov (the conducting switch's V_DS - V_ov, least, at
-* the IF trough), ifc_swing and ifc_trough (IFP_C about its mean, and its least), cg_db (as mix, for reference),
-* replica_share (the switch replica's follower M_F over its branch, I(M_F) / I(M_S2) in bmx_lobuf) and vrt.
+* BOUMIX headroom: mix's conditions, for the figures inside the core's devices (measure/post.py headroom)
 .include ../netlist/bmx_top.spice
 .include fixture.inc
 * the whole mixer; this bench probes the core's devices by their schematic names

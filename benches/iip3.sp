@@ -1,8 +1,5 @@
 * BOUMIX iip3: two -30 dBm tones at 1000 and 1010 MHz from 50 ohm, LO 900 MHz at 0 dBm per side, IF into 2 kohm || 0.3 pF
-* Prints (measure/post.py iip3, FFT over one whole 100 ns period of the 10 MHz spacing after 60 ns of settling):
-* iip3_dbm = P_in + (P_fund - P_IM3)/2, fundamentals at 100 and 110 MHz, IM3 at 90 and 120 MHz, the worse side;
-* iip3_low_dbm, iip3_high_dbm, ifc_swing (peak swing on IFP_C about its mean with both tones, DR-3) and
-* sink_vds_margin (the follower sinks' V_DS - V_dsat, least of both sides over the window, DR-13).
+* FFT over one 100 ns period of the 10 MHz spacing after 60 ns (measure/post.py iip3)
 .include ../netlist/bmx_top.spice
 .include fixture.inc
 * the whole mixer, every block as transistors (the core as drawn, once it is)

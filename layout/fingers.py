@@ -27,7 +27,8 @@ Extracted devices with all terminals but the bulk on one net that no schematic d
 they stay at the core's top level under Magic's names, counted in the header. A schematic device with no
 match, or a match that is not unique (two extracted devices for one schematic device, or the reverse), or
 an extracted device that is neither matched nor a dummy stops it (exit 1), as does any line it does not
-understand.
+understand, and so does a matched device whose drawn W or L (a MOS's W summed over its fingers) is more than
+1 % from the schematic's.
 
 Wells. An isolbox (the kit's isolated p-well: its junctions to the n-well ring and the substrate) has no
 extracted device in Magic's rules; it is carried from the schematic under its name, on the extracted nets
@@ -384,6 +385,37 @@ def match(sch, ext, ext_nets):
     return matched, sch2ext, errors
 
 
+# ---------------------------------------------------------------- sizes
+SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
+SIZE_TOL = 0.01              # a matched device's W and L against the schematic's, relative
+
+
+def metres(value, where):
+    """A size as the schematic or Magic writes it (64e-6, 100u, 0.26u), in metres."""
+    m = re.fullmatch(r"([\d.]+(?:e[-+]?\d+)?)([munp]?)", value.strip().lower())
+    if not m:
+        raise Stop(f"{where}: a size it cannot read: '{value}'")
+    return float(m.group(1)) * SCALE[m.group(2)]
+
+
+def check_sizes(sch, matched):
+    """Each matched device's drawn W and L (a MOS's W summed over its fingers) against the schematic's,
+    within SIZE_TOL: a device with the right nets and the wrong size is not the schematic's."""
+    errors = []
+    for s in sch:
+        e, _ = matched[id(s)]
+        ps, pe = (dict((k.lower(), v) for k, v in d.params) for d in (s, e))
+        for key in ("w", "l"):
+            if key not in ps or key not in pe:
+                errors.append(f"{describe(s)}: no {key}= in the schematic or in the layout")
+                continue
+            a, b = metres(ps[key], s.path), metres(pe[key], e.name)
+            if abs(b / a - 1) > SIZE_TOL:
+                errors.append(f"{describe(s)}: {key} = {a * 1e6:.4g} um in the schematic, "
+                              f"{b * 1e6:.4g} um drawn ({e.name})")
+    return errors
+
+
 # ---------------------------------------------------------------- writing
 def device_line(name, e, order, local):
     nets = [local[e.nets[i].lower()] for i in order]
@@ -482,6 +514,8 @@ def fingers(src, schematic, out):
     for p in ports:
         ext_nets.setdefault(p.lower(), p)
     matched, sch2ext, errors = match(sch, ext, ext_nets)
+    if not errors:
+        errors = check_sizes(sch, matched)
     if errors:
         raise Stop(f"{src} against {schematic}:\n  " + "\n  ".join(errors))
 

@@ -1,9 +1,5 @@
-"""Figures of the BOUMIX system benches, from the waveforms and noise tables their decks write.
-
-Run by signoff after each run of a deck (post = "python3 measure/post.py BENCH"), in the project's
-root, with the run's folder in $SIGNOFF_DIR; prints each figure as 'name = number'. Any table that
-is missing, garbled or holds no tone stops it with an error and no figure (exit 1).
-"""
+"""Figures of the BOUMIX system benches from the tables their decks write (post = "python3 measure/post.py BENCH").
+Prints 'name = number' per figure; a missing, garbled or toneless table stops it with no figure (exit 1)."""
 
 import math
 import os

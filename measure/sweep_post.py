@@ -1,17 +1,5 @@
-"""Figures of the BOUMIX sweep benches (benches/sweeps/), from the waveforms their decks write.
-
-Run by signoff after each run of a sweep deck (post = "python3 measure/sweep_post.py BENCH"), in the
-project's root, with the run's folder in $SIGNOFF_DIR; prints each figure as 'name = number'. The
-swept quantities are deck parameters that `signoff sim --at` overrides; each deck writes the values
-it ran with into BENCH_params.txt, and the figures are read at that run's frequencies and window:
-
-    window  = [60 ns, 60 ns + twin), twin whole periods of every tone read and of the 5 ps step
-    CG      = 20*log10(A_IF(f_IF) / A_G(f_RF)),  f_RF = f_LO + f_IF                          [dB]
-    IIP3    = P_in + (P_fund - P_IM3)/2, the worse of 100/90 and 110/120 MHz                   [dBm]
-    A(f)    = 2*|Y[k]|/N of v(IFP) - v(IFN), k = f*N*dt                                     [mV peak]
-
-Any table that is missing, garbled or holds no tone stops it with an error and no figure (exit 1).
-"""
+"""Figures of the BOUMIX sweep benches (benches/sweeps/), read at each run's own frequencies and window.
+Prints 'name = number' per figure; a missing, garbled or toneless table stops it with no figure (exit 1)."""
 
 import math
 import os

@@ -1,42 +1,12 @@
 """The model bench: BOUMIX's blocks simulated at the corner, the model's parameters from them, and the
-whole mixer's short transient to compare (signoff's command bench `model`).
-
-signoff runs it once for each corner, from the project's root, with $SIGNOFF_HEADER (the corner's
-models, temperature and vdd) and $SIGNOFF_NETLIST (the listed cells: the drawn core extracted, the
-other leaves as schematics), and works in $SIGNOFF_DIR. It writes its own decks there and runs them
-with ngspice, one thread each, one after the other:
-
-  hold      the balanced hold: LO inputs at rest, so both switch gates sit at V_GB. Operating point
-            (I_D, R_L from the loads' drop, the followers' g_m); M_GM's large-signal transfer I_D(v) by
-            a DC offset on the core's VBG (G follows VBG at DC) with the real loads, switches and
-            followers; AC: a_out (followers, coupling, IF load: output over IF-node voltage) at the IF,
-            and v(G) over the RF source's open-circuit voltage at the RF. |Z_diff| at the hold is
-            written to params.csv (zdiff_hold_ohm) but not used: with both switches on, the pair is a
-            differential path across the IF nodes that the commutating switches never are.
-  lo        the LO running, no RF, real loads, and a small differential current at the IF injected into
-            the IF nodes: the LO at the switch gates, the IF node's mean and its LO fundamental, |Z_diff|
-            at the IF with the switches commutating, the LO phasor on the RF port; again with 10 mV on
-            LOGP (as a switch V_T difference), for the leakage's sensitivity to mismatch.
-  commute   the LO running, the IF nodes held at their DC level by sources, a DC offset of +-5 mV on
-            G: the switch currents' difference over whole LO periods gives g_m(t) s(t), its LO
-            fundamental W1, gc = W1/2 and eta_sw; their sum gives the mean g_m with the LO on.
-  clip      IFN_C held at its mean, IFP_C swept, the switch gates at 16 phases of the LO (DC sweeps,
-            quasi-static): the LO fundamental of the switches' differential current against IFP_C's
-            voltage, over its value at the IF node's mean (the clipping table of the large-signal sweep).
-  gamma     one finger of M_GM at the hold's V_GS and V_DS: drain noise over 4kT g_m at the RF.
-  circuit   the whole mixer as mix runs it (RF -30 dBm at 1 GHz, LO 0 dBm a side, 60 ns settling,
-            FFT over two IF periods): CG_circuit.
-
-It writes params.csv, transfer.csv and switch.csv (model/mixer.py reads them), then prints the
-model's figures and cg_error_db = CG_model - CG_circuit. Any failed simulation or unreadable table
-stops it with an error (exit 1): no figure is printed from a run that did not complete.
-"""
+whole mixer's gain and P1dB to compare (signoff's command bench `model`; one function a run, below)."""
 
 import math
 import os
 import re
 import subprocess
 import sys
+import tomllib
 
 import numpy as np
 
@@ -51,6 +21,19 @@ VOFS = 10e-3           # the DC step on LOGP for the leakage's mismatch sensitiv
 I_INJ = 0.1e-3         # the IF current injected into the IF nodes, A peak a side (the -30 dBm signal gives ~0.4 mA)
 SETTLE, WINDOW = 60e-9, 20e-9
 K_BOLTZMANN = 1.380649e-23
+P_SMALL_DBM = -40.0    # the small RF tone of the rf run (G swings about 6 mV)
+RF_T0, RF_WINDOW = 16e-9, 10e-9     # rf run: whole periods of f_RF, f_LO and f_IF from 16 ns
+P_CIRCUIT_DBM = (-30.0, -20.0, -16.0, -14.0, -12.0, -10.0, -8.0, -6.0, -5.0)   # the transistors' P1dB sweep
+GM_IDS = "@n.xcore.xgm.xm_gm.nsg13_lv_nmos[ids]"
+A_FOLLOWER_V = (0.005, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.5, 0.6)   # IF amplitudes a side
+
+
+def rf_amplitude(p_dbm):
+    """The RF source's open-circuit amplitude behind 50 ohm for an available power, V peak."""
+    return 2 * math.sqrt(2 * 50 * 1e-3 * 10 ** (p_dbm / 10))
+
+
+A_RF_SMALL = rf_amplitude(P_SMALL_DBM)
 
 
 class BenchError(RuntimeError):
@@ -246,18 +229,100 @@ wrdata gamma_noise.dat sd
 """
 
 
-def deck_circuit():
-    return head("the whole mixer, as mix runs it") + LO_ON + f"""
-.param prf=-30
-.param arf={{2*sqrt(2*50*1e-3*10**(prf/10))}}
-vrf rfs 0 dc 0 sin(0 {{arf}} {F_RF:.6g})
+def deck_cds(v_gb, a_gate, v_ifp, v_ifn):
+    """AC at f_RF with the P switch on and the N switch off (gates static at V_GB +- the LO's amplitude),
+    the IF nodes held: the off switch's C_ds from TAIL's voltage and the current into IFN_C."""
+    return head("the off switch's C_ds at the RF (gates static, IF nodes held)") + f"""
+vrf rfs 0 dc 0 ac 1
+vgp logp 0 dc {v_gb + a_gate:.6f}
+vgn logn 0 dc {v_gb - a_gate:.6f}
+vhp ifp_c 0 dc {v_ifp:.6f}
+vhn ifn_c 0 dc {v_ifn:.6f}
+xcore  vdd 0 rf vbg vbp logp logn ifp_c ifn_c bmx_core
+.control
+""" + WR + f"""ac lin 1 {F_RF:.6g} {F_RF:.6g}
+let vt_re = real(v(xcore.tail))
+let vt_im = imag(v(xcore.tail))
+let in_re = real(i(vhn))
+let in_im = imag(i(vhn))
+wrdata cds.dat vt_re vt_im in_re in_im
+.endc
+.end
+"""
+
+
+def deck_tail(v_ifp, v_ifn):
+    """The LO running, the IF nodes held at the hold's levels, a small tone at f_RF: TAIL's admittance to the
+    switches' sources and its capacitance, with the switches' drains at AC ground."""
+    return head("TAIL at the RF, the LO running, the IF nodes held") + LO_ON + f"""
+vrf rfs 0 dc 0 sin(0 {A_RF_SMALL:.6g} {F_RF:.6g})
+vhp ifp_c 0 dc {v_ifp:.6f}
+vhn ifn_c 0 dc {v_ifn:.6f}
+xcore  vdd 0 rf vbg vbp logp logn ifp_c ifn_c bmx_core
+.save v(xcore.g) v(xcore.tail) i(vhp) i(vhn) {GM_IDS}
+.tran 5p {RF_T0 + RF_WINDOW:.6g} 0 5p
+.control
+""" + WR + f"""run
+linearize v(xcore.g) v(xcore.tail) i(vhp) i(vhn) {GM_IDS}
+wrdata tail.dat v(xcore.g) v(xcore.tail) i(vhp) i(vhn) {GM_IDS}
+.endc
+.end
+"""
+
+
+def deck_follower(v_dc):
+    """The two followers on the bias, their IF load, their inputs driven at the IF node's level with a
+    differential sine at f_IF of each amplitude of A_FOLLOWER_V a side."""
+    steps = []
+    for k, a in enumerate(A_FOLLOWER_V):
+        if k:
+            steps.append(f"alter @vfp[sin] = [ {v_dc:.6f} {a:g} {F_IF:.6g} 0 0 0 ]\n"
+                         f"alter @vfn[sin] = [ {v_dc:.6f} {a:g} {F_IF:.6g} 0 0 180 ]\ntran 20p 80n 0 20p")
+        steps.append(f"linearize v(ifp) v(ifn)\nwrdata follower{k}.dat v(ifp) v(ifn)")
+    a0 = A_FOLLOWER_V[0]
+    return head("the followers alone over the IF amplitude") + f"""
+vrf rfs 0 dc 0
+vfp ifp_c 0 dc {v_dc:.6f} sin({v_dc:.6f} {a0:g} {F_IF:.6g} 0 0 0)
+vfn ifn_c 0 dc {v_dc:.6f} sin({v_dc:.6f} {a0:g} {F_IF:.6g} 0 0 180)
+.save v(ifp) v(ifn)
+.tran 20p 80n 0 20p
+.control
+""" + WR + "run\n" + "\n".join(steps) + """
+.endc
+.end
+"""
+
+
+def deck_rf():
+    """The LO running, loads real, a small tone at f_RF: M_GM's channel current, G and TAIL at f_RF."""
+    return head("a small RF tone, the LO running, TAIL and loads as in the mixer") + LO_ON + f"""
+vrf rfs 0 dc 0 sin(0 {A_RF_SMALL:.6g} {F_RF:.6g})
+xcore  vdd 0 rf vbg vbp logp logn ifp_c ifn_c bmx_core
+.save v(xcore.g) v(xcore.tail) v(ifp_c) v(ifn_c) {GM_IDS}
+.tran 5p {RF_T0 + RF_WINDOW:.6g} 0 5p
+.control
+""" + WR + f"""run
+linearize v(xcore.g) v(xcore.tail) v(ifp_c) v(ifn_c) {GM_IDS}
+wrdata rf.dat v(xcore.g) v(xcore.tail) v(ifp_c) v(ifn_c) {GM_IDS}
+.endc
+.end
+"""
+
+
+def deck_circuit(powers):
+    """The whole mixer as mix runs it, at each power of powers (the first is mix's -30 dBm)."""
+    steps = []
+    for k, prf in enumerate(powers):
+        if k:
+            steps.append(f"alter @vrf[sin] = [ 0 {rf_amplitude(prf):.6g} {F_RF:.6g} ]\ntran 5p 80n 0 5p")
+        steps.append(f"linearize v(ifp) v(ifn) v(xcore.g)\nwrdata circuit{k}.dat v(ifp) v(ifn) v(xcore.g)")
+    return head("the whole mixer, as mix runs it, over the RF power") + LO_ON + f"""
+vrf rfs 0 dc 0 sin(0 {rf_amplitude(powers[0]):.6g} {F_RF:.6g})
 xcore  vdd 0 rf vbg vbp logp logn ifp_c ifn_c bmx_core
 .save v(ifp) v(ifn) v(xcore.g)
 .tran 5p 80n 0 5p
 .control
-""" + WR + """run
-linearize v(ifp) v(ifn) v(xcore.g)
-wrdata circuit.dat v(ifp) v(ifn) v(xcore.g)
+""" + WR + "run\n" + "\n".join(steps) + """
 .endc
 .end
 """
@@ -374,35 +439,41 @@ def kit_avt_mv_um():
 
 
 # ------------------------------------------------------------------------------------------------
-# The bench
+# The bench: one function a run, each adding its parameters to p and their source to SOURCES
 # ------------------------------------------------------------------------------------------------
 
-def measure_params():
-    """Run the block simulations; return the parameters, the two tables and CG_circuit."""
-    folder = env("SIGNOFF_DIR")
-    vdd = float(env("SIGNOFF_VDD"))
-    temp = float(env("SIGNOFF_TEMP"))
-    write_spiceinit(folder)
-    p = {"vdd_v": vdd, "temp_c": temp, "frf_hz": F_RF, "flo_hz": F_LO, "fif_hz": F_IF, "rs_ohm": 50.0}
+SOURCES = {}
 
-    # hold: operating point, transfer, AC
+
+def put(p, run_name, **values):
+    """Set parameters and say which run they came from (the bench prints it)."""
+    for k, v in values.items():
+        p[k] = v
+        SOURCES[k] = run_name
+
+
+def hold_run(p):
+    """The balanced hold: operating point, M_GM's transfer, a_out and G's divider (AC)."""
+    vdd = p["vdd_v"]
     run("hold", deck_hold())
     op = table("hold_op.dat")
     id_a = last(op, "id_a")
-    v_gb, v_ifp, v_ifn = last(op, "vlogp"), last(op, "vifp"), last(op, "vifn")
-    v_tail, v_g = last(op, "vtail"), last(op, "vg")
-    p["id_ma"] = 1e3 * id_a
+    v_ifp, v_ifn = last(op, "vifp"), last(op, "vifn")
     # the core's supply current is M_GM's I_D; the bleeder carries k of it past the loads
     i_bl = last(op, "ibl")
-    p["k_bleed"] = i_bl / id_a
-    p["rl_ohm"] = (vdd - 0.5 * (v_ifp + v_ifn)) / ((id_a - i_bl) / 2)
+    put(p, "hold (operating point)", id_ma=1e3 * id_a, i_bl_ma=1e3 * i_bl, k_bleed=i_bl / id_a,
+        rl_ohm=(vdd - 0.5 * (v_ifp + v_ifn)) / ((id_a - i_bl) / 2))
     tr = table("transfer.dat")
     vg = tr[list(tr)[0]]
     id_ma = 1e3 * column(tr, "i(vmeas)")
     if not np.all(np.diff(vg) > 0):
         raise BenchError("transfer: the sweep is not increasing")
     i0 = int(np.argmin(np.abs(vg)))
-    p["gm_ms"] = float((id_ma[i0 + 1] - id_ma[i0 - 1]) / (vg[i0 + 1] - vg[i0 - 1]))
+    put(p, "hold (DC sweep of VBG)", gm_ms=float((id_ma[i0 + 1] - id_ma[i0 - 1]) / (vg[i0 + 1] - vg[i0 - 1])))
+    # the loads' differential resistance: H_IF of the breakdown is zdiff_if over it
+    put(p, "hold (operating point)", zdiff_dc_ohm=2 * p["rl_ohm"])
+    put(p, "hold (AC at the IF)", zdiff_hold_ohm=last(table("zif.dat"), "zif"), a_out=last(table("zif.dat"), "aout"))
+    put(p, "hold (AC at the RF)", vg_over_voc=last(table("gdiv.dat"), "gdiv"))
     # DC levels and currents by block at the hold (the LO at rest), for the datasheet
     dc = table("hold_dc.dat")
     hold_dc = {f"dc_{k[2:]}_v": last(dc, k) for k in ("d_iref", "d_lop", "d_ifp", "d_vbn", "d_vbg", "d_vsfb")}
@@ -410,26 +481,23 @@ def measure_params():
                     "i_followers_ma": 1e3 * abs(last(dc, "i_sf")),
                     # the bias's own branches and the 100 uA reference that the bench supplies from VDD
                     "i_bias_ma": 1e3 * abs(last(dc, "i_bias")) + 0.1})
-    # the loads' differential resistance: H_IF of the breakdown is zdiff_if over it
-    p["zdiff_dc_ohm"] = 2 * p["rl_ohm"]
-    p["zdiff_hold_ohm"] = last(table("zif.dat"), "zif")
-    p["a_out"] = last(table("zif.dat"), "aout")
-    p["vg_over_voc"] = last(table("gdiv.dat"), "gdiv")
+    return op, (vg, id_ma), hold_dc
 
-    # LO running: gate level, IF node, leakage and its mismatch sensitivity
+
+def lo_run(p):
+    """The LO running, no RF: gate level, IF node, leakage and its mismatch sensitivity."""
     run("lo", deck_lo())
     lo0, lo1 = table("lo0.dat"), table("lo1.dat")
     t0, t1 = lo0["time"], lo1["time"]
     n_lo = 18                                   # whole LO periods in 20 ns (and two IF periods), from 6 ns
     tw, logp = whole_periods(t0, column(lo0, "v(logp)"), F_LO, 6e-9, n_lo)
-    p["a_lo_gate_v"] = abs(phasor(tw, logp, F_LO))
     tw, ifc = whole_periods(t0, column(lo0, "v(ifp_c)"), F_LO, 6e-9, n_lo)
     _, ifn = whole_periods(t0, column(lo0, "v(ifn_c)"), F_LO, 6e-9, n_lo)
-    p["v_ifc_dc_v"] = float(np.mean(ifc))
-    # the LO fundamental a side, with the injected IF taken out (it is at another frequency anyway)
-    p["v_lo_ifc_v"] = abs(phasor(tw, ifc, F_LO))
-    # the IF nodes' differential impedance at the IF, the switches commutating: +I_INJ into P, -I_INJ into N
-    p["zdiff_if_ohm"] = abs(phasor(tw, ifc - ifn, F_IF)) / I_INJ
+    # the LO fundamental a side (the injected IF is at another frequency); the IF nodes' differential
+    # impedance at the IF, the switches commutating: +I_INJ into P, -I_INJ into N
+    put(p, "lo (LO running, IF current injected)", a_lo_gate_v=abs(phasor(tw, logp, F_LO)),
+        v_ifc_dc_v=float(np.mean(ifc)), v_lo_ifc_v=abs(phasor(tw, ifc, F_LO)),
+        zdiff_if_ohm=abs(phasor(tw, ifc - ifn, F_IF)) / I_INJ)
     # the leakage phasor over the same 9 LO periods (6 to 16 ns) of both runs
     tw, rf0 = whole_periods(t0, column(lo0, "v(rf)"), F_LO, 6e-9, 9)
     leak0 = phasor(tw, rf0, F_LO)
@@ -437,10 +505,12 @@ def measure_params():
     leak1 = phasor(tw1, rf1, F_LO)
     # +VOFS on LOGP's gate acts as a V_T lower by VOFS on the P switch: dVT_P - dVT_N = -VOFS
     kvt = (leak1 - leak0) / (-VOFS)
-    p["leak0_re_v"], p["leak0_im_v"] = leak0.real, leak0.imag
-    p["kvt_re"], p["kvt_im"] = kvt.real, kvt.imag
+    put(p, "lo (LO running; again with 10 mV on LOGP)", leak0_re_v=leak0.real, leak0_im_v=leak0.imag,
+        kvt_re=kvt.real, kvt_im=kvt.imag)
 
-    # commutation with the IF nodes held at the hold's levels
+
+def commute_run(p, v_ifp, v_ifn):
+    """Commutation with the IF nodes held at the hold's levels, +-5 mV DC on G."""
     run("commute", deck_commute(v_ifp, v_ifn))
     cp, cm = table("commute_plus.dat"), table("commute_minus.dat")
     n_c = 9
@@ -453,16 +523,85 @@ def measure_params():
     # the held sources take the switch currents' changes (less the fixed load currents): per volt on G
     w_t = ((ip_p - in_p) - (ip_m - in_m)) / (2 * DELTA)
     s_t = ((ip_p + in_p) - (ip_m + in_m)) / (2 * DELTA)
-    p["gc_ms"] = 1e3 * abs(phasor(tw, w_t, F_LO)) / 2
-    p["gm_lo_ms"] = 1e3 * abs(float(np.mean(s_t)))
-    p["eta_sw"] = p["gc_ms"] / (2 / math.pi * p["gm_lo_ms"])
+    gc = 1e3 * abs(phasor(tw, w_t, F_LO)) / 2
+    gm_lo = 1e3 * abs(float(np.mean(s_t)))
+    put(p, "commute (IF nodes held, +-5 mV DC on G)", gc_ms=gc, gm_lo_ms=gm_lo,
+        eta_sw=gc / (2 / math.pi * gm_lo))
 
-    # clipping: IFN_C held at its mean, IFP_C swept, the gates at N_PHASE phases of the LO (quasi-static).
-    # At each phase the switches' differential current is i_P - i_N: M_GM's current (into VSS) less twice
-    # the N switch's, which is R_LN's fixed (VDD - v_ifn)/R_L less what vhn takes. Its LO fundamental over
-    # the phases, S1(v_D), is what commutation turns into IF current; the table is S1 over its value with
-    # IFP_C at the IF node's mean. As IFP_C falls, TAIL follows it and, near the crossings, the other switch
-    # takes the current: that steering, and then M_GM's own triode, is where the gain is lost.
+
+def cds_run(p, v_gb, v_ifp, v_ifn):
+    """The off switch's C_ds: AC at f_RF, P on, N off, the IF nodes held; C_ds = Im(I_N / V_TAIL) / w."""
+    run("cds", deck_cds(v_gb, p["a_lo_gate_v"], v_ifp, v_ifn))
+    d = table("cds.dat")
+    v_t = complex(last(d, "vt_re"), last(d, "vt_im"))
+    i_n = complex(last(d, "in_re"), last(d, "in_im"))
+    c_ds = (i_n / v_t).imag / (2 * math.pi * F_RF)
+    if not c_ds > 0:
+        raise BenchError(f"cds: the off switch's C_ds came out {1e15 * c_ds:.3g} fF, not a capacitance")
+    put(p, "cds (AC at the RF, P switch on, N off, IF nodes held)", c_ds_off_ff=1e15 * c_ds)
+
+
+def rf_run(p):
+    """A small RF tone with the LO running, TAIL and the loads real: M_GM's g_m at f_RF, |I_DS / V_G|."""
+    run("rf", deck_rf())
+    d = table("rf.dat")
+    t = d["time"]
+    tw, g = whole_periods(t, column(d, "v(xcore.g)"), F_IF, RF_T0, 1)
+    _, ids = whole_periods(t, column(d, GM_IDS), F_IF, RF_T0, 1)
+    _, ifp = whole_periods(t, column(d, "v(ifp_c)"), F_IF, RF_T0, 1)
+    _, ifn = whole_periods(t, column(d, "v(ifn_c)"), F_IF, RF_T0, 1)
+    v_g, i_d = phasor(tw, g, F_RF), phasor(tw, ids, F_RF)
+    put(p, "rf (-40 dBm at 1 GHz, LO running, TAIL and loads real)", gm_rf_ms=1e3 * abs(i_d / v_g))
+    # the same run's IF at the core's IF nodes over G: the transistors' small-signal gain there, to set the
+    # model's product against (not an input of the model)
+    p["cg_ifc_rf_run_db"] = 20 * math.log10(abs(phasor(tw, ifp - ifn, F_IF)) / abs(v_g))
+    SOURCES["cg_ifc_rf_run_db"] = "rf (the IF at IFP_C, IFN_C over G; a check, not a model input)"
+
+
+def tail_run(p, v_ifp, v_ifn):
+    """TAIL at f_RF with the switches' drains held: Y = -I_DS / V_TAIL = g_s + j w (C_tail + C_ds), the
+    switches' mean source conductance and TAIL's capacitance (C_ds from the cds run taken out)."""
+    run("tail", deck_tail(v_ifp, v_ifn))
+    d = table("tail.dat")
+    t = d["time"]
+    tw, g = whole_periods(t, column(d, "v(xcore.g)"), F_IF, RF_T0, 1)
+    _, tail = whole_periods(t, column(d, "v(xcore.tail)"), F_IF, RF_T0, 1)
+    _, ids = whole_periods(t, column(d, GM_IDS), F_IF, RF_T0, 1)
+    _, ip = whole_periods(t, column(d, "i(vhp)"), F_IF, RF_T0, 1)
+    _, i_n = whole_periods(t, column(d, "i(vhn)"), F_IF, RF_T0, 1)
+    v_g, v_t, i_d = (phasor(tw, y, F_RF) for y in (g, tail, ids))
+    y_tail = -i_d / v_t
+    w = 2 * math.pi * F_RF
+    put(p, "tail (-40 dBm at 1 GHz, LO running, IF nodes held)", gs_tail_ms=1e3 * y_tail.real,
+        c_tail_ff=1e15 * y_tail.imag / w - p["c_ds_off_ff"])
+    if not p["gs_tail_ms"] > 0 or p["c_tail_ff"] < 0:
+        raise BenchError(f"tail: TAIL's admittance {y_tail:.4g} S less the off switch's C_ds is not a "
+                         "conductance with a capacitance")
+    # the held IF current at f_IF over G: the transistors' gc at the RF (a check, not a model input)
+    p["gc_tail_run_ms"] = 1e3 * abs(phasor(tw, ip - i_n, F_IF)) / abs(v_g)
+    SOURCES["gc_tail_run_ms"] = "tail (the IF current into the held IF nodes over G; a check, not a model input)"
+
+
+def follower_run(p):
+    """The followers' gain against the IF amplitude a side, over its value at the smallest (follower.csv)."""
+    run("follower", deck_follower(p["v_ifc_dc_v"]))
+    gains = []
+    for k, a in enumerate(A_FOLLOWER_V):
+        d = table(f"follower{k}.dat")
+        tw, out = whole_periods(d["time"], column(d, "v(ifp)") - column(d, "v(ifn)"), F_IF, SETTLE, 2)
+        gains.append(abs(phasor(tw, out, F_IF)) / (2 * a))
+    SOURCES["follower.csv"] = "follower (the followers alone, 100 MHz at the IF node's level, 80 ns a point)"
+    return np.array(A_FOLLOWER_V), np.array(gains) / gains[0]
+
+
+def clip_run(p, v_gb, v_ifn):
+    """The switch clipping table: IFN_C held at its mean, IFP_C swept, the gates at N_PHASE phases of the LO
+    (quasi-static). At each phase the switches' differential current is i_P - i_N: M_GM's current (into VSS)
+    less twice the N switch's, which is R_LN's fixed (VDD - v_ifn)/R_L less what vhn takes. Its LO
+    fundamental over the phases, S1(v_D), is what commutation turns into IF current; the table is S1 over its
+    value with IFP_C at the IF node's mean. As IFP_C falls, TAIL follows it and, near the crossings, the other
+    switch takes the current: that steering, and then M_GM's own triode, is where the gain is lost."""
+    vdd = p["vdd_v"]
     run("clip", deck_clip(v_gb, p["a_lo_gate_v"], v_ifn, vdd))
     s1 = 0.0
     for k in range(N_PHASE):
@@ -474,69 +613,137 @@ def measure_params():
     s1_mean = float(np.interp(p["v_ifc_dc_v"], vd, s1))
     # with IFP_C pulled below TAIL the P switch's current reverses: no signal current is delivered there,
     # and the table says 0 (the sweep's low end, reached only past P1dB)
-    i_ratio = np.maximum(s1 / s1_mean, 0.0)
+    return vd, np.maximum(s1 / s1_mean, 0.0)
 
-    # M_GM's channel noise factor: one finger of the drawn M_GM at the hold's bias
+
+def gamma_run(p, v_g, v_tail):
+    """M_GM's channel noise factor: one finger of the drawn M_GM at the hold's bias."""
     gm_fingers = [d for d in netlist_devices("bmx_core") if d[3] == "g"]
     w_f, l_f = gm_fingers[0][1], gm_fingers[0][2]
     run("gamma", deck_gamma(v_g, v_tail, w_f, l_f))
     gm1 = last(table("gamma_ac.dat"), "gm")
     sd = last(table("gamma_noise.dat"), "sd")
-    p["gamma"] = sd / (4 * K_BOLTZMANN * (temp + 273.15) * gm1)
+    put(p, "gamma (one finger of M_GM, .noise at the RF)",
+        gamma=sd / (4 * K_BOLTZMANN * (p["temp_c"] + 273.15) * gm1))
 
-    # sizes from the netlist that signoff gives: the switches (drawn, summed over fingers), follower, sink
+
+def sizes(p, op):
+    """Sizes from the netlist that signoff gives: the switches (summed over fingers), follower, sink."""
     sw = [d for d in netlist_devices("bmx_core") if d[3] == "logp"]
-    p["w_sw_um"], p["l_sw_um"] = sum(d[1] for d in sw), sw[0][2]
     sf = {d[0].lower(): d for d in netlist_devices("bmx_sf")}
     if "xm_sf" not in sf or "xm_sk" not in sf:
         raise BenchError(f"bmx_sf has no XM_SF or XM_SK: {sorted(sf)}")
-    p["w_sf_um"], p["l_sf_um"] = sf["xm_sf"][1], sf["xm_sf"][2]
-    p["w_sk_um"], p["l_sk_um"] = sf["xm_sk"][1], sf["xm_sk"][2]
+    put(p, "the netlist (device sizes)", w_sw_um=sum(d[1] for d in sw), l_sw_um=sw[0][2],
+        w_sf_um=sf["xm_sf"][1], l_sf_um=sf["xm_sf"][2], w_sk_um=sf["xm_sk"][1], l_sk_um=sf["xm_sk"][2])
     # follower and sink carry one current: the ratio of their transconductances at the hold's operating point
-    p["gm_sk_over_gm_sf"] = last(op, "gsk") / last(op, "gsf")
-    p["avt_mv_um"] = kit_avt_mv_um()
+    put(p, "hold (operating point)", gm_sk_over_gm_sf=last(op, "gsk") / last(op, "gsf"))
+    put(p, "the kit's mismatch library", avt_mv_um=kit_avt_mv_um())
 
-    # the whole mixer, as mix runs it
-    run("circuit", deck_circuit())
-    c = table("circuit.dat")
-    cg_circuit = measure.conversion_gain_db(c["time"], column(c, "v(ifp)") - column(c, "v(ifn)"),
-                                            column(c, "v(xcore.g)"), F_IF, F_RF, SETTLE, WINDOW)
 
-    return p, (vg, id_ma), (vd, i_ratio), cg_circuit, hold_dc
+def own_supply():
+    """True where this run's supply is its corner's own (the locked corner table), where the row on the
+    model's P1dB reads it; at the other supply ends only CG_circuit is needed."""
+    with open(os.path.join(ROOT, "signoff", "boumix.limits.toml"), "rb") as f:
+        corners = {c["name"]: c["vdd"] for c in tomllib.load(f).get("corner", [])}
+    name = env("SIGNOFF_CORNER")
+    if name not in corners:
+        raise BenchError(f"corner {name} is not in signoff/boumix.limits.toml")
+    return abs(corners[name] - float(env("SIGNOFF_VDD"))) < 1e-9
+
+
+def circuit_run(powers):
+    """The whole mixer as mix runs it, over powers: its gain at each power (the first is CG_circuit) and,
+    over more than one, the transistors' P1dB, where the gain has fallen 1 dB below the first point's
+    (linear between)."""
+    run("circuit", deck_circuit(powers))
+    gains = []
+    for k in range(len(powers)):
+        c = table(f"circuit{k}.dat")
+        gains.append(measure.conversion_gain_db(c["time"], column(c, "v(ifp)") - column(c, "v(ifn)"),
+                                                column(c, "v(xcore.g)"), F_IF, F_RF, SETTLE, WINDOW))
+    target = gains[0] - 1.0
+    for k in range(1, len(gains)):
+        if gains[k] <= target:
+            g0, g1 = gains[k - 1], gains[k]
+            p0, p1 = powers[k - 1], powers[k]
+            return gains, p0 + (target - g0) * (p1 - p0) / (g1 - g0)
+    return gains, None
+
+
+def measure_params():
+    """Run the block simulations; return the parameters, the two tables, the circuit's gains and P1dB."""
+    write_spiceinit(env("SIGNOFF_DIR"))
+    p = {"vdd_v": float(env("SIGNOFF_VDD")), "temp_c": float(env("SIGNOFF_TEMP")),
+         "frf_hz": F_RF, "flo_hz": F_LO, "fif_hz": F_IF, "rs_ohm": 50.0}
+    op, transfer, hold_dc = hold_run(p)
+    v_gb, v_ifp, v_ifn = last(op, "vlogp"), last(op, "vifp"), last(op, "vifn")
+    lo_run(p)
+    commute_run(p, v_ifp, v_ifn)
+    cds_run(p, v_gb, v_ifp, v_ifn)
+    rf_run(p)
+    tail_run(p, v_ifp, v_ifn)
+    switch = clip_run(p, v_gb, v_ifn)
+    follower = follower_run(p)
+    gamma_run(p, last(op, "vg"), last(op, "vtail"))
+    sizes(p, op)
+    powers = P_CIRCUIT_DBM if own_supply() else P_CIRCUIT_DBM[:1]
+    gains, p1db_circuit = circuit_run(powers)
+    return p, transfer, switch, follower, powers, gains, p1db_circuit, hold_dc
+
+
+def model_p1db(folder, figs):
+    """The model's P1dB; where the gain has not fallen 1 dB by -10 dBm the same sweep goes on in 0.5 dB steps
+    to -4 dBm (the gate then swings 0.33 V of the transfer's 0.4 V), so that P1dB is found, not bounded."""
+    from model import mixer
+    if figs.get("p1db_dbm") is not None:
+        return figs["p1db_dbm"]
+    print(f"P1dB not reached from -30 to -10 dBm: the gain fell "
+          f"{figs.get('p1db_compression_end_db', float('nan')):.3g} dB at -10 dBm; the sweep goes on to -4 dBm")
+    longer = mixer.p1db_sweep(mixer.load_params(os.path.join(folder, "params.csv")),
+                              mixer.load_transfer(os.path.join(folder, "transfer.csv")),
+                              mixer.load_switch(os.path.join(folder, "switch.csv")),
+                              pin_dbm=np.arange(-30.0, -3.99, 0.5),
+                              follower=mixer.load_follower(os.path.join(folder, "follower.csv")))
+    if longer["p1db_dbm"] is None:
+        raise BenchError(f"P1dB not reached by -4 dBm either (the gain fell {longer['compression_end_db']:.3g} dB)")
+    return longer["p1db_dbm"]
 
 
 def main():
     folder = env("SIGNOFF_DIR")
     from model import mixer
-    p, (vg, id_ma), (vd, i_ratio), cg_circuit, hold_dc = measure_params()
+    p, (vg, id_ma), (vd, i_ratio), (a_if, r_out), powers, gains, p1db_circuit, hold_dc = measure_params()
     write_params(folder, p)
     write_table(os.path.join(folder, "transfer.csv"), "vg_v,id_ma", vg, id_ma,
                 "M_GM's drain current against a DC offset on G, at the balanced hold")
     write_table(os.path.join(folder, "switch.csv"), "vd_v,i_ratio", vd, i_ratio,
                 "the LO fundamental of the switches' differential current against IFP_C's voltage, over its "
                 "value at the IF node's mean (16 LO phases, DC)")
+    write_table(os.path.join(folder, "follower.csv"), "a_if_v,a_out_ratio", a_if, r_out,
+                "the followers' gain against the IF amplitude a side, over its value at the smallest")
+    cg_circuit = gains[0]
     figs = mixer.figures(folder, cg_circuit_db=cg_circuit)
-    if figs.get("p1db_dbm") is None:
-        # the gain has not fallen 1 dB by -10 dBm: the same sweep goes on in 0.5 dB steps to -4 dBm (the
-        # gate then swings 0.33 V of the transfer's 0.4 V), so that P1dB is found, not bounded
-        print(f"P1dB not reached from -30 to -10 dBm: the gain fell "
-              f"{figs.get('p1db_compression_end_db', float('nan')):.3g} dB at -10 dBm; the sweep goes on to -4 dBm")
-        longer = mixer.p1db_sweep(mixer.load_params(os.path.join(folder, "params.csv")),
-                                  mixer.load_transfer(os.path.join(folder, "transfer.csv")),
-                                  mixer.load_switch(os.path.join(folder, "switch.csv")),
-                                  pin_dbm=np.arange(-30.0, -3.99, 0.5))
-        if longer["p1db_dbm"] is None:
-            raise BenchError(f"P1dB not reached by -4 dBm either (the gain fell "
-                             f"{longer['compression_end_db']:.3g} dB)")
-        figs["p1db_dbm"] = longer["p1db_dbm"]
-        figs["p1db_sweep_end_dbm"] = -4.0
+    figs["p1db_dbm"] = model_p1db(folder, figs)
     print(f"cg_circuit_db = {cg_circuit:.6g}")
+    for pw, g in zip(powers, gains):
+        print(f"circuit_gain_{-pw:g}dbm_db = {g:.6g}")
+    if len(powers) == 1:
+        print("the transistors' P1dB sweep runs at the corner's own supply only (the row on the model's P1dB "
+              "reads it there); at this supply end the circuit ran at -30 dBm")
+    elif p1db_circuit is None:
+        print(f"the transistors' P1dB: not reached by {powers[-1]:g} dBm (gain {gains[-1]:.4g} dB, "
+              f"{gains[0]:.4g} dB at {powers[0]:g} dBm): no figure")
     for name, value in figs.items():
-        if value is None:
-            continue
-        print(f"{name} = {value:.6g}")
-    for k in ("gm_ms", "gc_ms", "gm_lo_ms", "eta_sw", "rl_ohm", "zdiff_if_ohm", "a_out", "gamma"):
+        if value is not None:
+            print(f"{name} = {value:.6g}")
+    if p1db_circuit is not None:
+        print(f"p1db_circuit_dbm = {p1db_circuit:.6g}")
+        print(f"p1db_error_db = {figs['p1db_dbm'] - p1db_circuit:.6g}")
+    for k in ("gm_ms", "gm_rf_ms", "gc_ms", "gm_lo_ms", "eta_sw", "gs_tail_ms", "c_tail_ff", "c_ds_off_ff",
+              "i_bl_ma", "rl_ohm", "zdiff_if_ohm", "a_out", "gamma", "cg_ifc_rf_run_db", "gc_tail_run_ms"):
         print(f"param_{k} = {p[k]:.6g}")
+    for k in sorted(SOURCES):
+        print(f"source of {k}: run {SOURCES[k]}")
     for k, v in hold_dc.items():
         print(f"{k} = {v:.6g}")
 
@@ -545,6 +752,8 @@ def write_params(folder, p):
     with open(os.path.join(folder, "params.csv"), "w") as f:
         f.write(f"# the model's parameters at {os.environ.get('SIGNOFF_CORNER', '?')}, "
                 f"written by model/bench.py from the block simulations in this folder\n")
+        for k in p:
+            f.write(f"# {k}: run {SOURCES.get(k, '(the bench)')}\n")
         f.write("name,value,unit\n")
         for k, v in p.items():
             unit = k.rsplit("_", 1)[-1] if "_" in k else "-"

@@ -4,19 +4,27 @@ It reads what the block benches measure at one corner, in one folder:
     params.csv    name,value,unit     one row per parameter (REQUIRED below)
     transfer.csv  vg_v,id_ma          M_GM's drain current against its gate offset from the bias
     switch.csv    vd_v,i_ratio        the on-switch's current over its saturated value against its drain
+    follower.csv  a_if_v,a_out_ratio  the followers' gain against the IF amplitude a side, over its small-signal value
 and reduces them to the figures below.  Units are those of the names (_ms mS, _ma mA, _ohm ohm,
-_v V, _hz Hz, avt_mv_um mV*um, _um um); eta_sw, gamma, a_out, vg_over_voc, gm_sk_over_gm_sf are
+_v V, _hz Hz, _ff fF, avt_mv_um mV*um, _um um); eta_sw, gamma, a_out, vg_over_voc, gm_sk_over_gm_sf are
 ratios, leak0 is the LO fundamental at the RF port in V, kvt in V per V of Delta V_T.  vdd_v, temp_c
 and a_lo_gate_v are required and read but enter no equation here; fif_hz is checked against
 |frf_hz - flo_hz|, eta_sw against gc_ms/((2/pi)*gm_lo_ms), and the transfer table against id_ma and
 gm_ms at v = 0 (check_hold).
 
-Conversion gain (gc: differential IF current amplitude per volt of RF amplitude at the gate G; W1 the
-LO-fundamental amplitude of g_m(t)*s(t), gc = W1/2; ideal switches gc = (2/pi)*g_m):
+Conversion gain (gc: differential IF current amplitude per volt of RF amplitude at the gate G):
+    gc     = (2/pi) * gm_rf * eta_sw * eta_tail
+      gm_rf     M_GM's transconductance at f_RF (a small tone at G, the LO running, TAIL and loads real)
+      eta_sw    = gc_dc / ((2/pi)*gm_lo): the commutation's loss at the LO crossings, quasi-static (gc_dc
+                the LO fundamental of g_m(t)*s(t) over 2 from a DC step on G, gm_lo its mean g_m)
+      eta_tail  = |g_s - j w C_ds| / |g_s + j w (C_tail + C_ds)|,  w = 2 pi f_RF: M_GM's RF current
+                divides at TAIL between the switches' sources (g_s, their mean conductance at f_RF), TAIL's
+                capacitance to ground C_tail (the switches' C_gs and C_sb, M_GM's and the bleeder's
+                drains, the wiring) and the off switch's C_ds, whose current reaches the other IF node
     CG_ifc = gc * |Z_diff(f_IF)| / 2                     at the core's IF nodes IFP_C, IFN_C
     CG     = gc * |Z_diff(f_IF)| / 2 * a_out             at the buffered output
-           = (2/pi)*gm_lo*R_L * eta_sw * H_IF * Z_dc * a_out,  with
-             eta_sw = gc / ((2/pi)*gm_lo),  H_IF = zdiff_if/zdiff_dc,  Z_dc = zdiff_dc/(2*R_L)
+           = (2/pi)*gm_rf*R_L * eta_sw * eta_tail * H_IF * Z_dc * a_out,  with
+             H_IF = zdiff_if/zdiff_dc,  Z_dc = zdiff_dc/(2*R_L)
     Z_dc is 1 (0 dB) for pure resistors; it closes the product exactly when the DC load is not 2*R_L.
 Noise figure, an estimate with ideal switches (J.M. Dutertre, 'Introduction to RF simulation of a
 downconversion mixer', 2007, annex on noise folding, in translation), g_m = gm_lo, R_L = rl_ohm:
@@ -29,12 +37,15 @@ LO leakage: phasor = leak0 + kvt*(dVT_P - dVT_N), dVT ~ N(0, A_VT/sqrt(w_sw*l_sw
     P = |phasor|^2/(2*50 ohm)
 Large-signal sweep (P1dB), for each available power Pin from -30 to -10 dBm in 0.5 dB:
     V_oc = 2*sqrt(2*R_s*Pin),  A = vg_over_voc*V_oc                          peak at G
-    I1(A) = (1/pi) int_0^2pi id(A cos t) cos t dt,  I0(A) = (1/2pi) int_0^2pi id(A cos t) dt
+    i_sw(v) = max(id(v) - I_bl, 0)     the switches' current: the bleeder's I_bl = k*I_D comes past them,
+                                       so they run out of current at id = I_bl, (1 - k)*I_D below the hold
+    I1(A) = (1/pi) int_0^2pi i_sw(A cos t) cos t dt,  I0(A) = (1/2pi) int_0^2pi i_sw(A cos t) dt
     dI0 = I0(A) - I0(0)                                                       the rectified current
     i_if = gc*I1(A)/gm_ms,  a_lin = i_if*zdiff_if/4                           per side, linear
     V_m = v_ifc_dc_v - rl_ohm*dI0/2                                           IF node mean
     k(a) = (2/pi) int_0^pi c(V_m - v_lo_ifc_v - a cos t) cos^2 t dt           switch clipping
-    a = a_lin*k(a)  (brentq),  v_out = 2*a*a_out,  gain = 20*log10(v_out/A)
+    a = a_lin*k(a)  (brentq),  v_out = 2*a*a_out*r(a),  gain = 20*log10(v_out/A)
+  r is follower.csv's a_out_ratio (linear between rows): the followers' own compression.
   c is switch.csv's i_ratio; the LO ripple v_lo_ifc_v is taken at its peak, a worst case that puts
   the IF trough and the LO trough together.  At small signal (c = 1, I1 = gm_ms*A) gain = CG.
   P1dB is the Pin where the gain has fallen 1 dB below its value at the sweep's first point (linear
@@ -57,8 +68,8 @@ from scipy.optimize import brentq
 
 __all__ = [
     "ModelInputError", "Params", "Table", "REQUIRED",
-    "load_params", "load_transfer", "load_switch", "check_hold",
-    "conversion_gain", "transfer_poly", "describing_function", "iip3_dbm", "nf_ssb_db",
+    "load_params", "load_transfer", "load_switch", "load_follower", "check_hold",
+    "conversion_gain", "tail_efficiency", "transfer_poly", "describing_function", "iip3_dbm", "nf_ssb_db",
     "offset_3sigma_mv", "offset_draws_mv", "leakage_draws_dbm", "clip_factor", "p1db_sweep",
     "cg_error_db", "figures", "main",
 ]
@@ -71,13 +82,15 @@ REQUIRED = (
     "gamma",
     "avt_mv_um", "w_sf_um", "l_sf_um", "w_sk_um", "l_sk_um", "gm_sk_over_gm_sf", "w_sw_um", "l_sw_um",
     "a_lo_gate_v", "leak0_re_v", "leak0_im_v", "kvt_re", "kvt_im",
+    "gm_rf_ms", "gs_tail_ms", "c_tail_ff", "c_ds_off_ff", "i_bl_ma",
 )
 POSITIVE = (
     "vdd_v", "frf_hz", "flo_hz", "fif_hz", "rs_ohm", "id_ma", "gm_ms", "gc_ms", "gm_lo_ms", "eta_sw",
     "rl_ohm", "zdiff_if_ohm", "zdiff_dc_ohm", "a_out", "vg_over_voc", "v_ifc_dc_v", "gamma",
     "avt_mv_um", "w_sf_um", "l_sf_um", "w_sk_um", "l_sk_um", "w_sw_um", "l_sw_um",
+    "gm_rf_ms", "gs_tail_ms",
 )
-NON_NEGATIVE = ("v_lo_ifc_v", "gm_sk_over_gm_sf", "a_lo_gate_v")
+NON_NEGATIVE = ("v_lo_ifc_v", "gm_sk_over_gm_sf", "a_lo_gate_v", "c_tail_ff", "c_ds_off_ff", "i_bl_ma")
 
 R_PORT = 50.0                # ohm: the RF port that the LO leaks into
 FIT_HALF_WIDTH_V = 0.05      # the polynomial fit's window about v = 0
@@ -239,6 +252,27 @@ def load_switch(path):
     return t
 
 
+def load_follower(path):
+    """follower.csv (a_if_v, a_out_ratio): a_if_v strictly increasing from at most 0.01 V, the ratio in
+    0..I_RATIO_MAX."""
+    t = _table(path, "a_if_v,a_out_ratio", SWITCH_MIN_ROWS)
+    if t.x[0] > 0.01:
+        raise ModelInputError(f"{path}: a_if_v starts at {t.x[0]:g} V, not at small signal (at most 0.01 V)")
+    if np.any(t.y <= 0) or np.any(t.y > I_RATIO_MAX):
+        raise ModelInputError(f"{path}: a_out_ratio spans {t.y.min():g} to {t.y.max():g}, not a gain ratio")
+    return t
+
+
+def follower_ratio(follower, a):
+    """r(a) from follower.csv, linear between rows; ModelInputError past its last row (no extrapolation)."""
+    if follower is None:
+        return 1.0
+    if a > follower.x[-1]:
+        raise ModelInputError(f"{follower.path}: an IF amplitude of {a:.4g} V a side is past the table's "
+                              f"{follower.x[-1]:g} V (no extrapolation)")
+    return float(np.interp(a, follower.x, follower.y))
+
+
 def check_hold(p, transfer):
     """The transfer table and params.csv describe one balanced hold: id(0) = id_ma, id'(0) = gm_ms
     within HOLD_TOL, or ModelInputError."""
@@ -262,19 +296,36 @@ def _dbm(p_w):
     return 10.0 * np.log10(np.asarray(p_w) / 1e-3)
 
 
+def tail_efficiency(p):
+    """eta_tail = |g_s - j w C_ds| / |g_s + j w (C_tail + C_ds)| at w = 2 pi f_RF: the share of M_GM's
+    RF current that the switches commutate into the right IF node."""
+    w = 2 * math.pi * p["frf_hz"]
+    g_s = p["gs_tail_ms"] * 1e-3
+    c_ds, c_tail = p["c_ds_off_ff"] * 1e-15, p["c_tail_ff"] * 1e-15
+    return abs(complex(g_s, -w * c_ds)) / abs(complex(g_s, w * (c_tail + c_ds)))
+
+
+def gc_rf_ms(p):
+    """gc = (2/pi) * gm_rf * eta_sw * eta_tail, mS."""
+    eta_sw = p["gc_ms"] / ((2 / math.pi) * p["gm_lo_ms"])
+    return (2 / math.pi) * p["gm_rf_ms"] * eta_sw * tail_efficiency(p)
+
+
 def conversion_gain(p):
-    """{'cg_db', 'cg_ifc_db', 'factors_db'}: CG at the output and at the IF nodes, and the factors in
-    dB, which add up to cg_db: gm_rl ((2/pi)*gm_lo*R_L), eta_sw, h_if, z_dc, a_out."""
-    gc, gm_lo = p["gc_ms"] * 1e-3, p["gm_lo_ms"] * 1e-3
+    """{'cg_db', 'cg_ifc_db', 'gc_ms', 'factors_db'}: CG at the output and at the IF nodes, gc, and the
+    factors in dB, which add up to cg_db: gm_rl ((2/pi)*gm_rf*R_L), eta_sw, eta_tail, h_if, z_dc, a_out."""
+    gc = gc_rf_ms(p) * 1e-3
     cg_ifc = gc * p["zdiff_if_ohm"] / 2
     factors = {
-        "gm_rl": _db((2 / math.pi) * gm_lo * p["rl_ohm"]),
-        "eta_sw": _db(gc / ((2 / math.pi) * gm_lo)),
+        "gm_rl": _db((2 / math.pi) * p["gm_rf_ms"] * 1e-3 * p["rl_ohm"]),
+        "eta_sw": _db(p["gc_ms"] / ((2 / math.pi) * p["gm_lo_ms"])),
+        "eta_tail": _db(tail_efficiency(p)),
         "h_if": _db(p["zdiff_if_ohm"] / p["zdiff_dc_ohm"]),
         "z_dc": _db(p["zdiff_dc_ohm"] / (2 * p["rl_ohm"])),
         "a_out": _db(p["a_out"]),
     }
-    return {"cg_db": _db(cg_ifc * p["a_out"]), "cg_ifc_db": _db(cg_ifc), "factors_db": factors}
+    return {"cg_db": _db(cg_ifc * p["a_out"]), "cg_ifc_db": _db(cg_ifc), "gc_ms": 1e3 * gc,
+            "factors_db": factors}
 
 
 def transfer_poly(transfer, half_width=FIT_HALF_WIDTH_V, degree=FIT_DEGREE):
@@ -303,8 +354,9 @@ def _spline(transfer):
     return CubicSpline(transfer.x, transfer.y)
 
 
-def describing_function(transfer, a, spline=None):
-    """(I1, I0) in mA of id(A cos theta): the fundamental amplitude and the mean.  ModelInputError
+def describing_function(transfer, a, spline=None, floor_ma=None):
+    """(I1, I0) in mA of id(A cos theta), or of max(id - floor_ma, 0) when a floor is given (the
+    switches' current past the bleeder): the fundamental amplitude and the mean.  ModelInputError
     when A reaches past the table."""
     reach = min(-transfer.x[0], transfer.x[-1])
     if not 0 <= a <= reach:
@@ -314,6 +366,8 @@ def describing_function(transfer, a, spline=None):
     f = spline or _spline(transfer)
     theta = 2 * np.pi * np.arange(N_THETA_DF) / N_THETA_DF
     i_d = f(a * np.cos(theta))
+    if floor_ma is not None:
+        i_d = np.maximum(i_d - floor_ma, 0.0)
     return float(2 * np.mean(i_d * np.cos(theta))), float(np.mean(i_d))
 
 
@@ -376,7 +430,7 @@ def _pins():
     return np.linspace(PIN_START_DBM, PIN_STOP_DBM, n)
 
 
-def p1db_sweep(p, transfer, switch, pin_dbm=None):
+def p1db_sweep(p, transfer, switch, pin_dbm=None, follower=None):
     """The large-signal sweep (module docstring).  Returns a dict of arrays over pin_dbm (default -30
     to -10 dBm in 0.5 dB): a_gate_v, i1_ma, di0_ma, i_if_ma, a_lin_v, v_m_v, k, a_v, v_out_v, gain_db;
     and p1db_dbm (None when the gain has not fallen 1 dB by the last point), compression_end_db
@@ -385,7 +439,9 @@ def p1db_sweep(p, transfer, switch, pin_dbm=None):
     if pin.ndim != 1 or pin.size < 2 or not np.all(np.diff(pin) > 0):
         raise ModelInputError("p1db_sweep: pin_dbm must be at least 2 increasing powers")
     f = _spline(transfer)
-    i0_rest = float(f(0.0))
+    i_bl = p["i_bl_ma"]
+    i0_rest = max(float(f(0.0)) - i_bl, 0.0)
+    gc = gc_rf_ms(p)
     c_max = max(1.0, float(switch.y.max()))
     out = {k: np.empty(pin.size) for k in
            ("a_gate_v", "i1_ma", "di0_ma", "i_if_ma", "a_lin_v", "v_m_v", "k", "a_v", "v_out_v", "gain_db")}
@@ -398,9 +454,9 @@ def p1db_sweep(p, transfer, switch, pin_dbm=None):
                 f"{transfer.path}: at {pw:g} dBm the gate swings {a_g:.4g} V peak (vg_over_voc = "
                 f"{p['vg_over_voc']:g}), past the table's {transfer.x[0]:g} to {transfer.x[-1]:g} V "
                 "(no extrapolation): extend the table")
-        i1, i0 = describing_function(transfer, a_g, f)
+        i1, i0 = describing_function(transfer, a_g, f, floor_ma=i_bl)
         di0 = i0 - i0_rest
-        i_if = p["gc_ms"] * i1 / p["gm_ms"]                           # mA
+        i_if = gc * i1 / p["gm_ms"]                                   # mA
         a_lin = 1e-3 * i_if * p["zdiff_if_ohm"] / 4                   # V per side
         v_m = p["v_ifc_dc_v"] - p["rl_ohm"] * 1e-3 * di0 / 2
         v_lo = p["v_lo_ifc_v"]
@@ -416,7 +472,7 @@ def p1db_sweep(p, transfer, switch, pin_dbm=None):
         hi = a_lin * c_max
         # g(hi) >= 0 since k <= c_max; at or below rounding (c = c_max over the whole swing) a = hi
         a = hi if g(hi) <= 1e-12 * hi else brentq(g, 0.0, hi, xtol=1e-12, rtol=1e-12)
-        v_out = 2 * a * p["a_out"]
+        v_out = 2 * a * p["a_out"] * follower_ratio(follower, a)
         for key, val in (("a_gate_v", a_g), ("i1_ma", i1), ("di0_ma", di0), ("i_if_ma", i_if),
                          ("a_lin_v", a_lin), ("v_m_v", v_m), ("k", a / a_lin), ("a_v", a),
                          ("v_out_v", v_out), ("gain_db", _db(v_out / a_g))):
@@ -442,17 +498,19 @@ def cg_error_db(cg_model_db, cg_circuit_db):
 
 
 def figures(folder, cg_circuit_db=None):
-    """The named figures of one corner's folder (params.csv, transfer.csv, switch.csv)."""
+    """The named figures of one corner's folder (params.csv, transfer.csv, switch.csv, follower.csv)."""
     p = load_params(os.path.join(folder, "params.csv"))
     transfer = load_transfer(os.path.join(folder, "transfer.csv"))
     switch = load_switch(os.path.join(folder, "switch.csv"))
+    follower = load_follower(os.path.join(folder, "follower.csv"))
     check_hold(p, transfer)
     cg = conversion_gain(p)
-    sweep = p1db_sweep(p, transfer, switch)
+    sweep = p1db_sweep(p, transfer, switch, follower=follower)
     leak = leakage_draws_dbm(p)
     fig = {
         "cg_model_db": cg["cg_db"],
         "cg_ifc_model_db": cg["cg_ifc_db"],
+        "gc_model_ms": cg["gc_ms"],
     }
     fig.update({f"cg_{name}_db": v for name, v in cg["factors_db"].items()})
     fig.update({
@@ -473,7 +531,7 @@ def figures(folder, cg_circuit_db=None):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="mixer.py", description="BOUMIX behavioural model: figures of one corner's folder")
-    ap.add_argument("folder", help="folder with params.csv, transfer.csv and switch.csv")
+    ap.add_argument("folder", help="folder with params.csv, transfer.csv, switch.csv and follower.csv")
     ap.add_argument("--cg-circuit", type=float, metavar="DB", help="the circuit's CG (dB) for cg_error_db")
     args = ap.parse_args(argv)
     try:

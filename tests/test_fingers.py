@@ -103,6 +103,21 @@ def test_extra_device_that_is_no_dummy_stops(tmp_path):
     check_stops(done, text, "extracted X10", "no schematic device connects these nets")
 
 
+def test_a_device_of_the_wrong_size_stops(tmp_path):
+    done, text = run("long_load.merged.spice", "core.spice", tmp_path)
+    check_stops(done, text, "xload.xr_lp", "l = 3.84 um in the schematic, 38.4 um drawn")
+
+
+def test_an_isolated_well_is_carried_onto_the_extracted_nets(tmp_path):
+    done, text = run("follower.merged.spice", "follower.spice", tmp_path)
+    assert done.returncode == 0, done.stderr
+    top = subckts(text)["tsf"]
+    assert top[0].split()[2:] == ["IN", "OUT", "VBN", "VDD", "VSS"]
+    assert line_of(top, "XD_ISO") == ["XD_ISO", "OUT", "VDD", "VSS", "isolbox", "l=10u", "w=10u"]
+    assert line_of(top, "XM_SF")[1:5] == ["VDD", "a_n3_n5_", "OUT", "OUT"]
+    assert "* carried from the schematic, as Magic extracts no device for an isolated p-well: xd_iso" in text
+
+
 def test_pmos_bleeder_with_an_inner_net(tmp_path):
     done, text = run("pmos.merged.spice", "pmos.spice", tmp_path)
     assert done.returncode == 0, done.stderr

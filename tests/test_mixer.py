@@ -34,6 +34,7 @@ from model.mixer import (
     offset_3sigma_mv,
     offset_draws_mv,
     p1db_sweep,
+    tail_efficiency,
 )
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -113,6 +114,35 @@ def test_conversion_gain_dc_load_not_two_rl():
     assert cg["factors_db"]["z_dc"] == pytest.approx(20 * math.log10(0.9), abs=1e-12)
     assert cg["cg_db"] == pytest.approx(6.020600, abs=1e-5)
     assert sum(cg["factors_db"].values()) == pytest.approx(cg["cg_db"], abs=1e-9)
+
+
+# ------------------------------------------------------------------------------ TAIL at the RF
+
+def test_tail_efficiency_by_hand():
+    p, _, _ = folder("round")
+    w = 2 * math.pi * 1e9
+    assert tail_efficiency(p) == pytest.approx(1.0, abs=1e-12)
+    # C_ds alone: |g - jwC| / |g + jwC| = 1 (the off side's current turns the phase, not the size)
+    assert tail_efficiency(changed(p, c_ds_off_ff=200.0)) == pytest.approx(1.0, abs=1e-12)
+    # C_tail alone, w*C = g: 1/sqrt(2)
+    c = 20e-3 / w * 1e15
+    assert tail_efficiency(changed(p, c_tail_ff=c)) == pytest.approx(1 / math.sqrt(2), abs=1e-12)
+    cg = conversion_gain(changed(p, c_tail_ff=c))
+    assert cg["factors_db"]["eta_tail"] == pytest.approx(-3.0103, abs=1e-4)
+    assert sum(cg["factors_db"].values()) == pytest.approx(cg["cg_db"], abs=1e-9)
+
+
+def test_bleeder_floor_clips_the_switch_current():
+    # id = 2 + 20 v (mA): with I_bl = 1 mA the switches run out at v = -0.05 V
+    t = table(lambda v: 2 + 20 * v)
+    i1, i0 = describing_function(t, 0.04, floor_ma=1.0)
+    assert i1 == pytest.approx(0.8, abs=1e-9) and i0 == pytest.approx(1.0, abs=1e-9)
+    i1, i0 = describing_function(t, 0.1, floor_ma=1.0)
+    # 1 + 2 cos t clipped at 0 below cos t = -1/2: mean and fundamental by hand
+    phi = 2 * math.pi / 3
+    mean = (phi + 2 * math.sin(phi)) / math.pi
+    fund = (2 * math.sin(phi) + 2 * phi + math.sin(2 * phi)) / math.pi
+    assert i0 == pytest.approx(mean, rel=1e-3) and i1 == pytest.approx(fund, rel=1e-3)
 
 
 # ------------------------------------------------------------------------- describing function
@@ -386,10 +416,10 @@ REFUSED = [
     (load_params, "bad_params_nan.csv", r"line 12, column 'value': nan is not finite"),
     (load_params, "bad_params_header_only.csv", "header only"),
     (load_params, "bad_params_empty.csv", "empty file"),
-    (load_params, "bad_params_row_cut.csv", r"line 35: 2 fields"),
+    (load_params, "bad_params_row_cut.csv", r"line 40: 2 fields"),
     (load_params, "bad_params_missing_column.csv", r"line 3: header is 'name,value'"),
     (load_params, "bad_params_missing_gamma.csv", "missing required parameters: gamma, kvt_im"),
-    (load_params, "bad_params_duplicate.csv", r"line 36: duplicate parameter 'gm_ms' \(first on line 11\)"),
+    (load_params, "bad_params_duplicate.csv", r"line 41: duplicate parameter 'gm_ms' \(first on line 11\)"),
     (load_params, "bad_params_eta.csv", "eta_sw = 0.9"),
     (load_transfer, "bad_transfer_non_increasing.csv", r"line 45: vg_v = 0.1 after 0.1, not strictly increasing"),
     (load_transfer, "bad_transfer_few_rows.csv", "4 data rows, at least 5"),

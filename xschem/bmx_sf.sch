@@ -20,8 +20,7 @@ C_AC: cap_cmim 64 x 64 um, 6.1 pF: against the 0.18 pF input, -0.25 dB. Top plat
 bottom plate's substrate parasitic loads the low-impedance IF node, not the high-impedance gate.
 R_AC: rppd 0.5 x 58 um, 30 kohm: across the IF node's 270 ohm, -0.08 dB; with C_AC a 0.9 MHz high-pass (tau 0.19 us);
 no DC current (gate only), so neither its tolerance nor its mismatch moves the gate level.
-D_ISO: isolbox 16 x 24 um around M_SF (four rows of 20 fingers); isosub on OUT, nwell on VDD, substrate on VSS.
-C_WG: wire-load estimate on the gate until the block is drawn.} -400 -380 0 0 0.2 0.2 {}
+D_ISO: isolbox 16 x 24 um around M_SF (four rows of 20 fingers); isosub on OUT, nwell on VDD, substrate on VSS.} -400 -380 0 0 0.2 0.2 {}
 C {ipin.sym} -380 -160 0 0 {name=p1 lab=IN}
 C {opin.sym} -380 -130 0 0 {name=p2 lab=OUT}
 C {ipin.sym} -380 -100 0 0 {name=p3 lab=VSFB}
@@ -48,6 +47,3 @@ C {lab_pin.sym} 120 70 0 1 {name=l12 lab=OUT}
 C {lab_pin.sym} 80 100 0 0 {name=l13 lab=VBN}
 C {lab_pin.sym} 120 130 0 1 {name=l14 lab=VSS}
 C {lab_pin.sym} 120 100 0 1 {name=l15 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 -100 0 0 {name=C_WG model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 400 -130 0 1 {name=l16 lab=G}
-C {lab_pin.sym} 400 -70 0 1 {name=l17 lab=VSS}

@@ -1,20 +1,5 @@
 * bias_sf_check: bmx_bias on an ideal 100 uA reference and the two IF source followers (bmx_sf) as in the mixer
-* Each IN is fed from the IF node's Thevenin equivalent: {vdd-0.4} DC (the IF level at tt) plus a 100 MHz sine of
-* 20 mV peak, antiphase on the two sides, behind 270 ohm (R_L). The outputs drive the product's load: 2 kohm
-* between OUTP and OUTN and 0.3 pF from each to ground.
-* Figures: i_bias_ma (bmx_bias with IREF), i_sf_ma (one follower branch), vbn, vbg, vsfb, vout_dc,
-* the VSFB replica's levels (DR-13): vtop (VDD - VSFB, the drop on R_T), vr (the replica follower's source, the real
-* OUT's DC level by design), i_skr_ua (the sink replica's current), vgs_sfr and vgs_sf (replica and real follower V_GS at
-* the operating point), replica_margin (vr less the sink replica's V_dsat) and sink_dc_margin (the real sink's V_DS
-* less its V_dsat at the operating point), sf_margin_150mv (the follower's V_DS less its V_dsat with 0.15 V of output
-* swing above the DC level, the most the iip3 bench shows),
-* a_sf_db = diff. out / diff. gate at 100 MHz, h_ac_db = diff. gate / diff. source EMF (the ideal sources
-* behind the 270 ohm, not the IN pins), sink_vds_margin = the sink's V_DS at the output's trough minus its
-* V_dsat (the model's vdss at the operating point), sink_margin_100mv = the same with the design's 0.1 V peak of
-* output swing below the DC level (this bench's own swing is smaller), and from a small-signal run at 100 MHz the load that one
-* follower puts on its IF node (cin_in_ff, rin_in_kohm) and the follower's own gate capacitance (cin_gate_ff).
-* The transient starts from the operating point, settles 100 ns (the coupling's time constant is 0.1 us and the
-* sine starts at zero phase), then reads 10 whole periods of 10 ns.
+* Each IN from the IF node's Thevenin equivalent (100 MHz, 20 mV, antiphase, behind 270 ohm); 100 ns settling
 
 .include build/xschem/bmx_bias.spice
 .include build/xschem/bmx_sf.spice

@@ -1,14 +1,5 @@
-lobuf_check: bmx_lobuf driven as the specification's LO, loading the real switch pair
-* LO: a differential 900 MHz sine, 0 dBm per side into 50 ohm: 0.632 V peak (open circuit) behind
-* 50 ohm per side. Next stage: bmx_sw with 286 ohm drain resistors to vdd and a sink on TAIL of what the
-* switches carry in the mixer, (1 - k) of the transconductor's 3.0 mA with the bleeder's k about 0.3
-* (168u/0.26u on its own 8u/0.26u diode from 100 uA), so TAIL and the gate load behave as in the mixer.
-* VBN as bmx_bias makes it: 100 uA into an 8u/0.26u diode.
-* Window: settle 50 ns from the operating point (the gate coupling R_GB*C_LO is 10.5 ns: 4.8 time
-* constants, V_GB within 1 mV of its final value), then 10 whole LO periods (11.111 ns).
-* Figures: i_lobuf_ma (block supply incl. replica and input bias), vgb, vtgt (the replica's source,
-* the TAIL target), amp_logp, cross_share, tail_min (at the crossings), tail_on, and id_ma (the
-* switch current that the fixture sink gives).
+lobuf_check: bmx_lobuf driven as the specification's LO, loading the switch pair and a sink of (1 - k) I_D
+* 50 ns settling (R_GB*C_LO is 10.5 ns), then 10 whole LO periods
 .include build/xschem/bmx_sw.spice
 .include build/xschem/bmx_lobuf.spice
 

@@ -1,9 +1,5 @@
-* BOUMIX sw_iip3: benches/iip3.sp for the sweeps, with the FFT window as a parameter
-* Two -30 dBm tones at 1000 and 1010 MHz from 50 ohm, LO 900 MHz from the fixture (its drive alo swept by
-* `signoff sim --at`), IF into 2 kohm || 0.3 pF. The deck writes the values it ran with into sw_iip3_params.txt.
-* Prints (measure/sweep_post.py, FFT over twin after 60 ns of settling, whole periods of the 10 MHz spacing):
-* sw_iip3: iip3_dbm = P_in + (P_fund - P_IM3)/2 at 100/110 and 90/120 MHz, the worse side, and both sides;
-* sw_tones (twin = 200 ns, two periods of 10 MHz): the output's tones at every 10 MHz from 10 to 300 MHz.
+* BOUMIX sw_iip3: benches/iip3.sp for the sweeps, with the LO drive and the FFT window as parameters
+* It writes the values it ran with into sw_iip3_params.txt (measure/sweep_post.py sw_iip3, sw_tones)
 .include ../../netlist/bmx_top.spice
 .include ../fixture.inc
 * the whole mixer, every block as transistors (the core as drawn)

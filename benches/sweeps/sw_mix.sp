@@ -1,9 +1,5 @@
-* BOUMIX sw_mix: benches/mix.sp for the sweeps, with the IF frequency, the RF power and the FFT window as parameters
-* LO 900 MHz from the fixture (its drive alo too), RF = LO + IF from 50 ohm, IF into 2 kohm || 0.3 pF. Each
-* parameter is swept by `signoff sim --at`; the deck writes the values it ran with into sw_mix_params.txt, so
-* that measure/sweep_post.py reads the tone at the IF of this run. Prints (measure/sweep_post.py sw_mix, FFT over
-* twin after 60 ns of settling): cg_db (differential IF at the buffer output over v(G)), cg_ifc_db (at the core's
-* IF nodes), a_if_mv, a_rf_mv, power_mw. Nets only, so it runs on the extracted core as on the schematic.
+* BOUMIX sw_mix: benches/mix.sp for the sweeps, with the IF frequency, RF power, LO drive and FFT window as parameters
+* It writes the values it ran with into sw_mix_params.txt (measure/sweep_post.py sw_mix)
 .include ../../netlist/bmx_top.spice
 .include ../fixture.inc
 * the whole mixer, every block as transistors (the core as drawn)

@@ -1,7 +1,7 @@
 """Generates the parameter files of tests/test_mixer.py in this folder (python3 gen_model_cases.py).
 
 Every .csv file below this folder is written by this script, in the format that the bench writes for
-model/mixer.py (params.csv, transfer.csv, switch.csv), and its first line says so.  The numbers are
+model/mixer.py (params.csv, transfer.csv, switch.csv, follower.csv), and its first line says so.  The numbers are
 round and the transfer is a polynomial, so that the tests know the answers by hand; they are not
 simulated.  The bad_* files carry one fault each.  Deterministic: running it again rewrites the same
 bytes (a test checks this).
@@ -39,6 +39,9 @@ ROUND = [
     ("a_lo_gate_v", 0.4, "V"),
     ("leak0_re_v", 1e-4, "V"), ("leak0_im_v", 0.0, "V"),  # -70 dBm into 50 ohm
     ("kvt_re", 0.03, "V/V"), ("kvt_im", 0.04, "V/V"),     # |kvt| = 0.05
+    # at RF as at DC: gm_rf = gm_lo, no capacitance at TAIL (eta_tail = 1), no bleeder
+    ("gm_rf_ms", 20.0, "mS"), ("gs_tail_ms", 20.0, "mS"), ("c_tail_ff", 0.0, "fF"), ("c_ds_off_ff", 0.0, "fF"),
+    ("i_bl_ma", 0.0, "mA"),
 ]
 
 G1_MS, G3_ROUND, G3_MILD, ID0_MA = 20.0, -460.0, -46.0, 2.0
@@ -93,10 +96,16 @@ def files():
     t_mild = transfer_text(cubic(G3_MILD), "pure cubic id = 2 + 20 v - 46 v^3 (mA, V)")
     s_flat = switch_text(triode(0.3), "square-law triode below 0.3 V, saturated (1) above")
     s_clip = switch_text(knee(0.5, 0.6), "hard clipping: 0 below 0.5 V, linear to 1 at 0.6 V, 1 above")
+    f_flat = transfer_text([(round(0.01 * k, 2), 1.0) for k in range(0, 101)],
+                           "linear followers: a_out at every IF amplitude as at small signal",
+                           header="a_if_v,a_out_ratio")
     out = {
         "round/params.csv": p_round, "round/transfer.csv": t_round, "round/switch.csv": s_flat,
+        "round/follower.csv": f_flat,
         "mild/params.csv": p_round, "mild/transfer.csv": t_mild, "mild/switch.csv": s_flat,
+        "mild/follower.csv": f_flat,
         "clip/params.csv": p_round, "clip/transfer.csv": t_mild, "clip/switch.csv": s_clip,
+        "clip/follower.csv": f_flat,
         "bad_missing_file/params.csv": p_round, "bad_missing_file/transfer.csv": t_round,
     }
     body = p_round.splitlines()
