@@ -3,6 +3,8 @@
 .include fixture.inc
 * the whole mixer; this bench probes the core's devices by their schematic names
 xdut vdd 0 iref rf lop lon ifp ifn bmx_top
+* VBN and VBG near IREF's level: at -40 C gmin stepping can find VBG singular (design notes R4)
+.nodeset v(xdut.vbn)=0.5 v(xdut.vbg)=0.5
 .param prf=-30 frf=1e9
 .param arf={2*sqrt(2*50*1e-3*10**(prf/10))}
 vrf rfs 0 dc 0 sin(0 {arf} {frf})

@@ -4,6 +4,8 @@
 .include fixture.inc
 * the whole mixer, every block as transistors (the core as drawn, once it is)
 xdut vdd 0 iref rf lop lon ifp ifn bmx_top
+* VBN and VBG near IREF's level: at -40 C gmin stepping can find VBG singular (design notes R4)
+.nodeset v(xdut.vbn)=0.5 v(xdut.vbg)=0.5
 .param prf=-30 f1=1000e6 f2=1010e6
 .param arf={2*sqrt(2*50*1e-3*10**(prf/10))}
 * two tones in series: each alone is -30 dBm available from the 50 ohm source

@@ -4,6 +4,8 @@
 .include fixture.inc
 * the whole mixer, every block as transistors (the core as drawn, once it is)
 xdut vdd 0 iref rf lop lon ifp ifn bmx_top
+* VBN and VBG near IREF's level: at -40 C gmin stepping can find VBG singular (design notes R4)
+.nodeset v(xdut.vbn)=0.5 v(xdut.vbg)=0.5
 vrf rfs 0 dc 0
 .save v(ifp) v(ifn) v(rf) v(xdut.ifp_c) v(xdut.ifn_c)
 .control

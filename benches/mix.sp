@@ -4,4 +4,6 @@
 .include fixture.inc
 * the whole mixer, every block as transistors (the core as drawn, once it is)
 xdut vdd 0 iref rf lop lon ifp ifn bmx_top
+* VBN and VBG near IREF's level: at -40 C gmin stepping can find VBG singular (design notes R4)
+.nodeset v(xdut.vbn)=0.5 v(xdut.vbg)=0.5
 .include mix_body.inc

@@ -3,4 +3,6 @@
 .include ../netlist/bmx_top_sch.spice
 .include fixture.inc
 xdut vdd 0 iref rf lop lon ifp ifn bmx_top_sch
+* VBN and VBG near IREF's level: at -40 C gmin stepping can find VBG singular (design notes R4)
+.nodeset v(xdut.vbn)=0.5 v(xdut.vbg)=0.5
 .include mix_body.inc

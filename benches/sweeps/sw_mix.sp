@@ -4,6 +4,8 @@
 .include ../fixture.inc
 * the whole mixer, every block as transistors (the core as drawn)
 xdut vdd 0 iref rf lop lon ifp ifn bmx_top
+* VBN and VBG near IREF's level: at -40 C gmin stepping can find VBG singular (design notes R4)
+.nodeset v(xdut.vbn)=0.5 v(xdut.vbg)=0.5
 * fif: IF frequency; twin: FFT window, whole periods of the IF, the RF, the LO and the 5 ps step (20 ns at 100 MHz)
 .param prf=-30 fif=100e6 twin=20n
 .param frf={flo+fif}
