@@ -8,8 +8,8 @@ Usage: python3 doc/datasheet.py RUN_LABEL [BUILD]
                signoff/boumix/spec/      `signoff run signoff/boumix.toml` (extracted core): values.csv and
                                          each bench run's post.log or command.log
                signoff/boumix-schematic/spec/   the same benches with the core's schematic (CI's side run)
-               signoff/bmx_core/report.json     the drawn core: area, wiring, LVS
-               signoff/bmx_core/spec/values.csv the drawn core's own gain (row core_cg)
+               signoff/CELL/report.json         each drawn block: area, wiring, DRC, LVS, verdict
+               signoff/CELL/spec/values.csv     each drawn block's own row
                signoff/boumix/report.json       the faults and what caught them
            and, from `make crossings` (outside CI), doc/results/crossings.csv: the worst at the eight corner
            crossings of doc/results/crossings.corners.toml, for each row whose bench they run.
@@ -89,7 +89,13 @@ CROSSED = {"cg_corners": ("mix", "cg_db", "{:.2f} dB"), "iip3": ("iip3", "iip3_d
            "headroom_sink": ("mix", "sink_vds_margin", "{:.3f} V"),
            "headroom_sink_two_tone": ("iip3", "sink_vds_margin", "{:.3f} V"),
            "core_cg": ("core", "cg_ifc_db", "{:.2f} dB")}
-ROW_FILES = ["signoff/boumix.limits.toml", "signoff/boumix.toml", "signoff/bmx_core.limits.toml"]
+ROW_FILES = ["signoff/boumix.limits.toml", "signoff/boumix.toml", "signoff/bmx_core.limits.toml",
+             "signoff/bmx_lobuf.toml", "signoff/bmx_sf.toml", "signoff/bmx_bias.toml"]
+# the drawn blocks: configuration, its one row, what the row reads, its format
+DRAWN = [("bmx_core", "core_cg", "the core's gain at IFP_C, IFN_C", "{:.2f} dB"),
+         ("bmx_lobuf", "lobuf_gm_headroom", "M_GM's V_DS - V_dsat at the LO crossing", "{:.3f} V"),
+         ("bmx_sf", "sf_h_ac", "the input coupling's H_AC at 100 MHz", "{:.3f} dB"),
+         ("bmx_bias", "bias_current", "the bias's current with IREF", "{:.3f} mA")]
 
 
 def row_bounds():
@@ -153,7 +159,8 @@ def main():
             "headroom_switch": "min", "headroom_sink": "min", "headroom_sink_two_tone": "min",
             "offset_settled": "absmax", "cg_design_target": "min", "iip3_design_target": "min",
             "headroom_switch_mismatch": "min", "headroom_gm_mismatch": "min", "replica_share": "min",
-            "replica_share_mismatch": "min", "cg_tt_target": "min", "power_target": "max"}
+            "replica_share_mismatch": "min", "cg_tt_target": "min", "power_target": "max",
+            "p1db_agreement": "absmax"}
     bounds = row_bounds()
     for r, how in rows.items():
         if r not in v:
@@ -247,10 +254,12 @@ def main():
     for c in CORNERS:
         m = run_dir(spec, "model", c)
         p1 = f"{m['p1db_dbm']:.1f}" if "p1db_dbm" in m else "not reached"
+        p1c = f"{m['p1db_circuit_dbm']:.1f}" if "p1db_circuit_dbm" in m else "not reached by -5 dBm"
+        d1 = f"{m['p1db_error_db']:+.2f}" if "p1db_error_db" in m else "-"
         model_rows.append(
             f"| {c} ({OWN_VDD[c]} V) | {m['cg_model_db']:.2f} | {m['cg_circuit_db']:.2f} | {m['cg_error_db']:+.2f} | "
-            f"{m['cg_gm_rl_db']:.2f} / {m['cg_eta_sw_db']:+.2f} / {m['cg_h_if_db']:+.2f} / {m['cg_a_out_db']:+.2f} | "
-            f"{p1} | {m['iip3_model_dbm']:.1f} | {m['nf_model_db']:.1f} |")
+            f"{m['cg_gm_rl_db']:.2f} / {m['cg_eta_sw_db']:+.2f} / {m['cg_eta_tail_db']:+.2f} / {m['cg_h_if_db']:+.2f} / "
+            f"{m['cg_a_out_db']:+.2f} | {p1} | {p1c} | {d1} | {m['iip3_model_dbm']:.1f} | {m['nf_model_db']:.1f} |")
     f["model_table"] = "\n".join(model_rows)
     mt_ = run_dir(spec, "model", "tt")
     for k in ("dc_iref_v", "dc_lop_v", "dc_ifp_v", "dc_vbn_v", "dc_vbg_v", "dc_vsfb_v"):
@@ -265,23 +274,36 @@ def main():
              leak_model999=fig(mt_, "leak_p999_dbm", "model tt", "{:.1f}"),
              gamma=fig(mt_, "param_gamma", "model tt"), eta=fig(mt_, "param_eta_sw", "model tt", "{:.3f}"),
              zif=fig(mt_, "param_zdiff_if_ohm", "model tt", "{:.0f}"), rl=fig(mt_, "param_rl_ohm", "model tt", "{:.0f}"),
-             aout=fig(mt_, "param_a_out", "model tt", "{:.3f}"), gm=fig(mt_, "param_gm_lo_ms", "model tt", "{:.1f}"))
+             aout=fig(mt_, "param_a_out", "model tt", "{:.3f}"), gm=fig(mt_, "param_gm_rf_ms", "model tt", "{:.1f}"),
+             gm_lo=fig(mt_, "param_gm_lo_ms", "model tt", "{:.1f}"), gs=fig(mt_, "param_gs_tail_ms", "model tt", "{:.1f}"),
+             c_tail=fig(mt_, "param_c_tail_ff", "model tt", "{:.0f}"), c_ds=fig(mt_, "param_c_ds_off_ff", "model tt", "{:.0f}"),
+             i_bl=fig(mt_, "param_i_bl_ma", "model tt", "{:.2f}"))
 
-    # transistor P1dB points (make sweeps: doc/results/rf_power.csv)
-    tr = csv_rows("rf_power.csv")
-    lines = []
-    for c in CORNERS:
-        pts = {r["prf_dbm"]: r for r in tr if r["corner"] == c and r["status"] == "ok"}
-        if pts:
-            lines.append(f"| {c} | " + " | ".join(
-                f"{float(pts[k]['cg_db']):.2f} ({float(pts[k]['compression_db']):.2f})" if k in pts else "missing"
-                for k in ("-30", "-20", "-15", "-10")) + " |")
-        else:
-            lines.append(f"| {c} | missing | missing | missing | missing |")
-    f["p1db_tran_table"] = "\n".join(lines)
-
-    # the drawn core and the faults
-    core = json.load(open(os.path.join(build, "signoff", "bmx_core", "report.json")))
+    # the drawn blocks: each one's configuration run (area, wiring, DRC, LVS, verdict, its own row)
+    pending = open(os.path.join(HERE, "..", "signoff", "pending")).read()
+    reports, lines, total = {}, [], 0.0
+    for cell, row, what, fmt in DRAWN:
+        rep = json.load(open(os.path.join(build, "signoff", cell, "report.json")))
+        reports[cell] = rep
+        area, wiring = rep["figures"][f"{cell}.area_um2"], rep["figures"][f"{cell}.wiring_fF"]
+        total += area
+        checks = rep["checks"]
+        lvs = checks["lvs"]["status"]
+        if lvs != "pass":
+            lvs = f"{lvs}, pending ({cell}:lvs, tool)" if f"{cell}:lvs" in pending else f"**{lvs}**"
+        vb = values(os.path.join(build, "signoff", cell, "spec"))
+        if row not in vb:
+            raise Missing(f"row {row} is not in {build}/signoff/{cell}/spec/values.csv")
+        lo, hi = row_bounds()[row]
+        w, x = worst(vb[row], "min" if lo is not None else "max")
+        ok = all((lo is None or p[1] >= lo) and (hi is None or p[1] <= hi) for p in vb[row])
+        bound = f">= {lo:g}" if lo is not None else f"<= {hi:g}"
+        lines.append(f"| {cell} | {area:.0f} | {wiring:.0f} | {checks['drc']['status']} | {lvs} | {row}: {what}, "
+                     f"{bound} | {fmt.format(x)} ({where(w)}) | {'met' if ok else '**missed**'} | {rep['verdict']} |")
+        f[f"{cell}_verdict"] = rep["verdict"]
+    f["drawn_table"] = "\n".join(lines)
+    f["area_total"] = f"{total:.0f}"
+    core = reports["bmx_core"]
     f["area"] = f"{core['figures']['bmx_core.area_um2']:.0f}"
     f["wiring"] = f"{core['figures']['bmx_core.wiring_fF']:.0f}"
     f["core_verdict"] = core["verdict"]

@@ -110,8 +110,8 @@ or method fault.
    * - DR-19
      - the model's g_m is a DC figure; its agreement comes from cancelling errors
      - medium
-     - not in this round: g_m from a 1 GHz tone and the transistors' P1dB beside the model's come with the drawn LO buffer, followers and bias
-     - open; model_agreement met in the CI run
+     - g_m from a -40 dBm tone at 1 GHz with TAIL and the loads real; TAIL's capacitance and the off switch's C_ds from block runs at 1 GHz with the IF nodes held (design notes M6); the switches' current clipped at (1 - k) I_D; the model bench sweeps mix's circuit from -30 to -5 dBm and prints the transistors' P1dB beside the model's; three attempts at the large signal recorded (M7)
+     - model_agreement, model_agreement_supply and cg_model met (CI run); p1db_agreement (+-1 dB at every corner) missed, pending with its best figure
    * - DR-20
      - the offset was read before the coupling settled, with ideal switches in the bench
      - medium
@@ -130,8 +130,8 @@ or method fault.
    * - DR-23
      - headroom and nf never saw the extraction; inter-block wires carried no load
      - medium
-     - layout/fingers.py names the extracted devices by their schematic names (matched by nets); cparasitic on LOGP/LOGN, IFP_C/IFN_C, VBG in bmx_top
-     - headroom and nf run on the extracted core (CI run); tests/test_fingers.py
+     - layout/fingers.py names the extracted devices by their schematic names (matched by nets, W and L); all four leaves drawn and extracted, each block's wiring up to its ports from its extraction; cparasitic on the top level's wires LOGP/LOGN, IFP_C/IFN_C, VBG in bmx_top, which no drawn level holds
+     - every bench, headroom and nf included, runs on the four extracted leaves (CI run); tests/test_fingers.py
    * - DR-24
      - documents spoke of work items rather than the project, lacked sources, misstated
      - low

@@ -18,13 +18,15 @@ xcore  VDD VSS RF VBG VBP LOGP LOGN IFP_C IFN_C bmx_core
 * AC-coupled source followers, one a side
 xsfp   IFP_C IFP VSFB VBN VDD VSS           bmx_sf
 xsfn   IFN_C IFN VSFB VBN VDD VSS           bmx_sf
-* the wires between the drawn core and the blocks not drawn yet
+* the wires between the drawn blocks, which no drawn level holds
 xwires LOGP LOGN IFP_C IFN_C VBG VSS         bmx_wires
 .ends bmx_top
 
-* Wire loads between the drawn core and the blocks not drawn yet (DR-23), the kit's cparasitic to VSS, until
-* both ends are drawn. About 0.1 fF per um: a 1 um line on Metal2 or Metal3 over the field is 0.075 to 0.09 fF/um
-* in the kit's Magic rules (12 to 18 aF/um2, 31 to 35 aF/um an edge), rounded up for crossings and neighbours.
+* Wire loads of the top level's wires between the four drawn blocks (DR-23), the kit's cparasitic to VSS: each
+* block's own wiring up to its ports comes from its extraction, and no layout of bmx_top exists yet, so these wires
+* keep the estimates made when only the core was drawn (the whole length, a margin now that the blocks' ends are
+* extracted). About 0.1 fF per um: a 1 um line on Metal2 or Metal3 over the field is 0.075 to 0.09 fF/um in the
+* kit's Magic rules (12 to 18 aF/um2, 31 to 35 aF/um an edge), rounded up for crossings and neighbours.
 * Floorplan assumed: the LO buffer right of the core, the followers' C_AC above its capacitor row, the bias below.
 .subckt bmx_wires LOGP LOGN IFP_C IFN_C VBG VSS
 * LOGP, LOGN: 38 um from the core's LO pins (Metal2, the switch column's right edge) to the core's right edge,

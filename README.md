@@ -159,6 +159,29 @@ open stands in `signoff/pending` with its reason; design failures met are in `do
 design review finding with its failing case and covering run in `doc/design_review.rst`. The
 specification asks for no logic: there is no logic bench or flow.
 
+## Benches
+
+Plain ngspice decks in `benches/` (each opens with its title line); `measure/post.py BENCH` reads what a deck
+writes and prints its figures. Conditions common to the system benches (`benches/fixture.inc`): the corner's
+supply, 100 uA into IREF, the LO a differential 900 MHz sine of 0 dBm per side behind 50 ohm, RF behind
+50 ohm, the IF load 2 kohm differential with 0.3 pF a side; every transient starts from the operating point.
+
+| bench | what it runs | what it prints |
+|---|---|---|
+| `mix` (`mix.sp`, `mix_body.inc`) | the whole mixer (bmx_top), RF -30 dBm at 1 GHz; FFT over two whole 10 ns IF periods after 60 ns | cg_db (differential IF at the output over v(G)), cg_ifc_db (at IFP_C, IFN_C), power_mw, tail_min and tail_on (TAIL's least and most), sink_vds_margin (the follower sinks' V_DS - V_dsat, least of both), ifc_swing and ifc_trough (IFP_C about its mean, and its least), the IF spectrum's main tones |
+| `mix_sch` | mix on bmx_top_sch, the core's schematic (the design target cg_design_target) | as mix |
+| `headroom` | mix's conditions; reads devices inside the core and the LO buffer by their schematic names | id_ma, tail_min, gm_vds_margin (M_GM's V_DS - V_dsat, least, at the LO crossing), sw_vds_ov (the conducting switch's V_DS - V_ov, least, at the IF trough), ifc_swing, ifc_trough, cg_db, replica_share (I(M_F) / I(M_S2) in bmx_lobuf), vrt |
+| `iip3` | two -30 dBm tones at 1000 and 1010 MHz; FFT over one 100 ns period after 60 ns | iip3_dbm = P_in + (P_fund - P_IM3)/2 at 100/90 and 110/120 MHz, the worse side; iip3_low_dbm, iip3_high_dbm, ifc_swing, sink_vds_margin |
+| `nf` | .noise by device at the balanced operating point (LO at 0 V), and a short transient for CG and s_x | nf_ssb_db = 10 log10[(pi^2/4) F_rf + (N_if + s_x N_x)/(CG^2 S_rs,G)], an estimate: F_rf the RF-side devices (source, R_B, C_C, M_GM, the bleeder) over the source at 1 GHz, N_if loads, coupling, followers and bias at 100 MHz, N_x switches and LO chain at 100 MHz, s_x the share of the LO period with both switches on; f_bleeder, share_bleeder_of_f_rf, h_if_db and if_pole_mhz (the IF node at 100 MHz against 1 MHz), id_op_ma and id_avg_ma (I_D at the .noise point and with the LO running), nf_cg_db |
+| `lo_only` | LO on, the RF source at 0 V; the last two IF periods, five coupling time constants after the start; 30 mismatch seeds | leak_dbm (the LO at the RF port), offset_mv (the differential IF DC offset), offset_drift_mv (its drift over the window) |
+| `model` (`model/bench.py`) | block runs at the corner (hold, lo, commute, cds, rf, tail, clip, follower, gamma) and the whole mixer over the RF power (-30 to -5 dBm at the corner's own supply, -30 dBm at the other supply ends) | cg_model_db and its factors (cg_gm_rl_db, cg_eta_sw_db, cg_eta_tail_db, cg_h_if_db, cg_z_dc_db, cg_a_out_db), cg_circuit_db, cg_error_db, iip3_model_dbm, nf_model_db, offset_3sigma_mv, leak_worst30_dbm, p1db_dbm (the model's), circuit_gain_*dbm_db, p1db_circuit_dbm and p1db_error_db (the transistors'), param_* with the run each came from |
+| `core` (signoff/bmx_core.toml) | the drawn core alone, extracted, among the other blocks' schematics, as mix | cg_ifc_db (the row core_cg), cg_db, tail_min, tail_on, ifc_swing, ifc_trough |
+| `lobuf_block` (signoff/bmx_lobuf.toml) | the drawn LO buffer alone, extracted, driving the core's schematic as in the whole mixer, RF quiet; ten LO periods after 60 ns | gm_vds_margin (the row lobuf_gm_headroom), amp_logp, vgb, vrt, cross_share, i_lobuf_ma, tail_min |
+| `sf_block` (signoff/bmx_sf.toml) | both drawn followers, extracted, on the bias's schematic, each IN from the IF node's Thevenin equivalent, into the IF load | h_ac_db (the row sf_h_ac), a_sf_db, sink_vds_margin, i_sf_ma, vout_dc, vgate_dc |
+| `bias_block` (signoff/bmx_bias.toml) | the drawn bias, extracted, among the other blocks' schematics, LO on, RF quiet; means over 20 LO periods after 40 ns | i_bias_ma (the row bias_current), vbn, vbg, vsfb, vbp, i_sink_ma, i_gm_ma, i_bleed_ma |
+| `lobuf_check`, `bias_sf_check` (`benches/blocks/`) | design checks of the LO buffer on the switch pair and of the bias with the followers (no row reads them) | i_lobuf_ma, vgb, vtgt, amp_logp, cross_share, tail_min, tail_on, id_ma; i_bias_ma, i_sf_ma, vbn, vbg, vsfb, vout_dc, the VSFB replica's levels, margins with swing, a_sf_db, h_ac_db, the follower's input load |
+| `sw_mix`, `sw_iip3`, `sw_tones` (`benches/sweeps/`) | mix and iip3 with the swept quantity as a deck parameter (make sweeps; no row reads them) | cg_db, cg_ifc_db, a_if_mv, a_rf_mv, power_mw; iip3_dbm at each side; the output's tones every 10 MHz |
+
 ## Tools the project needs
 
 - `signoff`, the project's tested sign-off (installed on the machine; `signoff help`). Only a last

@@ -15,20 +15,22 @@ feedback amplifier and no self-biased block (every bias mirrors the reference cu
 supplies), so no stability or start-up row applies.
 
 Run of every figure below, unless another is named: **{run}**. `signoff run signoff/boumix.toml`
-ended **{boumix_verdict}** (not signed off while rows stand in `signoff/pending`), `signoff run
-signoff/bmx_core.toml` ended **{core_verdict}**. Source of each figure, as named beside it:
-- **extracted**: the whole mixer on transistors with the drawn core (M_GM, switches, loads, bleeder)
-  extracted from its layout by Magic (wiring capacitance; each MOS's fingers merged into one multi-finger
-  device that keeps its schematic name, layout/extract.tcl and layout/fingers.py), the bias, LO buffer and
-  followers as schematics with estimated wire loads between them and the core;
-- **schematic**: the same with the core's schematic (the mix_sch bench of the design target, and CI's side run);
+ended **{boumix_verdict}** (not signed off while rows stand in `signoff/pending`); the drawn blocks' own
+configurations: bmx_core **{bmx_core_verdict}**, bmx_lobuf **{bmx_lobuf_verdict}**, bmx_sf **{bmx_sf_verdict}**,
+bmx_bias **{bmx_bias_verdict}**. Source of each figure, as named beside it:
+- **extracted**: the whole mixer on transistors with all four leaves drawn and extracted from their layouts by
+  Magic (the core, the LO buffer, the followers, the bias; wiring capacitance; each MOS's fingers merged into one
+  multi-finger device that keeps its schematic name, layout/extract.tcl and layout/fingers.py), with estimated
+  wire loads on the top level's wires between them (no top layout is drawn);
+- **schematic**: the same with every leaf's schematic (CI's side run, `--schematic`); the mix_sch bench of the
+  design target has the core's schematic with the other leaves as signoff gives them (extracted);
 - **model**: `model/mixer.py` on parameters simulated at the corner (`model/bench.py`).
 The noise figure is an **estimate** wherever it appears (.noise at the IF with the square-wave
 noise-folding sum; ngspice has no periodic noise analysis).
 
 ## Pins
 
-| pin | function | DC level (tt, LO at rest; model bench's operating point, extracted core) |
+| pin | function | DC level (tt, LO at rest; model bench's operating point, extracted) |
 |---|---|---|
 | VDD | supply, 1.08 to 1.32 V | 1.2 V |
 | VSS | ground | 0 V |
@@ -60,10 +62,10 @@ VBN {dc_vbn_v} V, VBG {dc_vbg_v} V, VSFB {dc_vsfb_v} V (tt, LO at rest).
 | row | limit | tt | worst (where) | worst at the crossings (where) | source | status |
 |---|---|---|---|---|---|---|
 | conversion gain at typical (cg_typical) | >= 10 dB | {cg_typical_tt} dB | - | - | extracted | {cg_typical_status} |
-| conversion gain, every corner (cg_corners) | >= 8 dB | {cg_corners_tt} dB | {cg_corners_worst} dB ({cg_corners_where}); schematic core {cg_corners_sch_worst} dB ({cg_corners_sch_where}) | {cg_corners_x} | extracted | {cg_corners_status} |
+| conversion gain, every corner (cg_corners) | >= 8 dB | {cg_corners_tt} dB | {cg_corners_worst} dB ({cg_corners_where}); all schematics {cg_corners_sch_worst} dB ({cg_corners_sch_where}) | {cg_corners_x} | extracted | {cg_corners_status} |
 | the drawn core's own gain at IFP_C, IFN_C (bmx_core: core_cg) | >= 8 dB | {core_cg_tt} dB | {core_cg_worst} dB ({core_cg_where}) | {core_cg_x} | extracted (bmx_core.toml) | {core_cg_status} |
-| IIP3, two -30 dBm tones (iip3) | >= -10 dBm | {iip3_tt} dBm | {iip3_worst} dBm ({iip3_where}); schematic core {iip3_sch_worst} dBm ({iip3_sch_where}) | {iip3_x} | extracted | {iip3_status} |
-| SSB noise figure at 100 MHz, **estimate** (nf_ssb) | <= 14 dB | {nf_ssb_tt} dB | {nf_ssb_worst} dB ({nf_ssb_where}); schematic core {nf_ssb_sch_worst} dB ({nf_ssb_sch_where}) | - | extracted, estimate | {nf_ssb_status} |
+| IIP3, two -30 dBm tones (iip3) | >= -10 dBm | {iip3_tt} dBm | {iip3_worst} dBm ({iip3_where}); all schematics {iip3_sch_worst} dBm ({iip3_sch_where}) | {iip3_x} | extracted | {iip3_status} |
+| SSB noise figure at 100 MHz, **estimate** (nf_ssb) | <= 14 dB | {nf_ssb_tt} dB | {nf_ssb_worst} dB ({nf_ssb_where}); all schematics {nf_ssb_sch_worst} dB ({nf_ssb_sch_where}) | - | extracted, estimate | {nf_ssb_status} |
 | LO leakage into the RF port, worst of 30 seeds (lo_leakage) | <= -55 dBm | {lo_leakage_worst} dBm ({lo_leakage_where}) | - | - | extracted | {lo_leakage_status} |
 | IF DC offset, untrimmed, 3 sigma of 30 seeds (if_offset) | +-20 mV | mean -+ 3 sigma: {if_offset_lo} to +{if_offset_hi} mV | - | - | extracted | {if_offset_status} |
 | power at 1.2 V, 27 C (power) | <= 11 mW | {power_tt} mW | - | - | extracted | {power_status} |
@@ -91,6 +93,7 @@ specification):
 | iip3_design_target | >= -6 dBm | {iip3_design_target_tt} dBm | {iip3_design_target_worst} dBm ({iip3_design_target_where}) | {iip3_design_target_x} | extracted | {iip3_design_target_status} |
 | cg_tt_target, the gain at tt, 1.2 V | >= 12.5 dB | {cg_tt_target_tt} dB | - | - | extracted | {cg_tt_target_status} |
 | power_target, at 1.2 V, 27 C | <= 10 mW | {power_target_tt} mW | - | - | extracted | {power_target_status} |
+| p1db_agreement, the model's P1dB less the transistors' (DR-19) | +-1 dB | {p1db_agreement_tt} dB | {p1db_agreement_worst} dB ({p1db_agreement_where}) | - | model against extracted | {p1db_agreement_status} |
 
 **Worst at the crossings**: {crossings_run} (`make crossings`, doc/results/crossings.csv; outside CI, not a
 sign-off). The crossings pair slow MOS with bcs passives and fast MOS with wcs passives (rppd and MIM), each at
@@ -105,7 +108,7 @@ core): {fom_tt} dB at tt, 1.08 / 1.32 V ({fom_tt_terms}); least {fom_low} dB at 
 ## Headroom at 1.08 V and -40 C (ss_cold)
 
 From mix (RF -30 dBm), iip3 (two tones) and headroom (the figures inside the core's devices), all on the
-extracted core, the run above:
+extracted blocks, the run above:
 
 | item | figure |
 |---|---|
@@ -133,11 +136,11 @@ The 900 MHz LO at the IF output, differential: {lo_out_tt} mV peak at tt, {lo_ou
 ({lo_ifc_min} to {lo_ifc_max} mV). At tt with RF -30 dBm the IF tone is {if_tt} mV, the RF
 feedthrough {rf_out_tt} mV and the 1.8 GHz (2 LO) tone {lo2_out_tt} mV at the output (mix, extracted
 core). The IF node's single-pole equivalent is {nf_pole} MHz at tt 1.08 V (H_IF {nf_hif} dB; nf bench,
-extracted core); the bleeder makes {nf_bleeder} % of F_rf there. A following stage should filter 900 MHz.
+extracted); the bleeder makes {nf_bleeder} % of F_rf there. A following stage should filter 900 MHz.
 
 ## Power by block
 
-At tt, 1.2 V, 27 C, LO at rest (model bench's operating point, extracted core); with the LO running,
+At tt, 1.2 V, 27 C, LO at rest (model bench's operating point, extracted); with the LO running,
 the whole mixer draws {power_tt} mW (mix, the power row).
 
 | block | current (mA) | power at 1.2 V (mW) |
@@ -146,19 +149,24 @@ the whole mixer draws {power_tt} mW (mix, the power row).
 
 ## The model against the transistors
 
-`model/mixer.py` computes CG = (2/pi) g_m R_L . eta_sw . H_IF . a_out from parameters that
-`model/bench.py` simulates at the corner on signoff's netlists (extracted core): g_m and the
-transconductor's large-signal transfer at the balanced hold, the commutation's LO fundamental with the IF
-nodes held (eta_sw), the IF nodes' impedance with the switches commutating, the followers' a_out, a
-clipping table of the switches against the IF node's voltage. cg_circuit is the whole mixer's transient
-in the same bench run. Factors in dB: (2/pi) g_m R_L / eta_sw / H_IF / a_out.
+`model/mixer.py` computes CG = (2/pi) g_m,rf R_L . eta_sw . eta_tail . H_IF . a_out from parameters that
+`model/bench.py` simulates at the corner on signoff's netlists (all four leaves extracted): M_GM's g_m from a
+-40 dBm tone at 1 GHz with the LO running and TAIL and the loads real, eta_sw the commutation's loss from a DC
+step with the IF nodes held, eta_tail = |g_s - j w C_ds| / |g_s + j w (C_tail + C_ds)| from TAIL's admittance
+at 1 GHz with the IF nodes held and the off switch's C_ds from an AC run, the IF nodes' impedance with the
+switches commutating, the followers' a_out, and for the large signal the transconductor's DC transfer with
+the switches' current clipped where the bleeder's k I_D leaves none, a clipping table of the switches against
+the IF node's voltage and the followers' own compression. cg_circuit and the transistors' P1dB are the whole
+mixer's transients in the same bench run (mix's circuit, -30 to -5 dBm). Factors in dB:
+(2/pi) g_m,rf R_L / eta_sw / eta_tail / H_IF / a_out.
 
-| corner | model CG (dB) | circuit CG (dB) | cg_error (dB) | factors (dB) | model P1dB (dBm) | model IIP3, transconductor alone (dBm) | model NF, ideal switches (dB, estimate) |
-|---|---|---|---|---|---|---|---|
+| corner | model CG (dB) | circuit CG (dB) | cg_error (dB) | factors (dB) | model P1dB (dBm) | transistors' P1dB (dBm) | P1dB, model less transistors (dB) | model IIP3, transconductor alone (dBm) | model NF, ideal switches (dB, estimate) |
+|---|---|---|---|---|---|---|---|---|---|
 {model_table}
 
-At tt: g_m with the LO running {gm} mS, eta_sw {eta}, R_L {rl} ohm, |Z_diff| at 100 MHz {zif} ohm,
-a_out {aout}, M_GM's gamma {gamma}. The model's IIP3 counts the transconductor only and its noise figure
+At tt: g_m at 1 GHz {gm} mS (the DC step's mean with the LO on {gm_lo} mS), eta_sw {eta}, TAIL's g_s {gs} mS,
+C_tail {c_tail} fF, the off switch's C_ds {c_ds} fF, the bleeder's {i_bl} mA, R_L {rl} ohm, |Z_diff| at 100 MHz
+{zif} ohm, a_out {aout}, M_GM's gamma {gamma}; the bench's output names the run each parameter came from. The model's IIP3 counts the transconductor only and its noise figure
 ideal switches (the architecture's formula): both are far from the circuit's (the switches' triode at
 the trough limits IIP3, the switches and the LO chain add noise), and neither gates anything.
 
@@ -167,27 +175,33 @@ Mismatch at tt: offset 3 sigma {offset_model} mV from Pelgrom (A_VT from the kit
 over the 30 transistor seeds; LO leakage worst of the first 30 draws {leak_model30} dBm, 99.9th percentile of 1,000
 {leak_model999} dBm, against {lo_leakage_worst} dBm over the transistor seeds.
 
-**P1dB.** The model's sweep (-30 to -10 dBm, on to -4 dBm where -10 dBm does not reach it) gives the
-P1dB in the table above. Transistor transients with the extracted core (`make sweeps`,
-doc/results/rf_power.csv; gain in dB, compression against -30 dBm in brackets):
+**P1dB.** The model's sweep (-30 to -10 dBm, on to -4 dBm where -10 dBm does not reach it) against the
+transistors' (mix's circuit in the model bench, -30, -20, -16, -14, -12, -10, -8, -6 and -5 dBm, linear between
+points): the table above. The transistors compress earlier than the model, by more than the 1 dB that the row
+p1db_agreement allows (pending; design notes M7): read P1dB from the transistors' column.
 
-| corner | -30 dBm | -20 dBm | -15 dBm | -10 dBm |
-|---|---|---|---|---|
-{p1db_tran_table}
+## The drawn blocks
 
-The transistors compress earlier than the model (design notes, M3, B4): read P1dB from the transistor
-points above (about -15.6 dBm at ss_cold 1.08 V, where the table's -15 dBm point has lost 1.2 dB).
+Each leaf is drawn by one short Magic script from the kit's generators (`layout/CELL.tcl`, `make layout`) and
+signed off as its own configuration (signoff/CELL.toml, kind analog: the kit's KLayout DRC deck, LVS, the
+extraction, and one row on the block alone, driven and loaded as in the whole mixer, at every corner and both
+supply ends). The four together: **{area_total} um^2** (the sum of their bounding boxes; no top level is drawn).
 
-## The drawn core
+| block | area (um^2) | wiring (fF) | DRC | LVS | its own row | worst (where) | status | verdict |
+|---|---|---|---|---|---|---|---|---|
+{drawn_table}
 
-`bmx_core` (M_GM with end dummies, the switch pair as ABBA common centroid, interdigitated loads, the
-IF capacitors beside them, the bleeder beside M_GM), drawn by `layout/bmx_core.tcl` in Magic from the kit's
-generators: **{area} um^2**; DRC clean in the kit's KLayout deck, LVS match, {wiring} fF of wiring
-extracted (bmx_core.toml, the same run).
+LVS of the three blocks with an isolated p-well (isolbox) stands in signoff/pending as a 'tool:' item: signoff
+refuses the schematic's isolbox before comparing; the project's extraction is matched device by device by nets, W
+and L (layout/fingers.py) and signoff's netgen comparison of it with the schematic matches (design notes T1).
 
-![layout](bmx_core_layout.png)
+![bmx_core layout](bmx_core_layout.png)
+![bmx_lobuf layout](bmx_lobuf_layout.png)
+![bmx_sf layout](bmx_sf_layout.png)
+![bmx_bias layout](bmx_bias_layout.png)
 
-The layout as drawn (`layout/render.py` from the GDS that `make layout` writes).
+The layouts as drawn: bmx_core, bmx_lobuf, bmx_sf, bmx_bias (`layout/render.py` from the GDS that `make layout`
+writes).
 
 ## Planted faults and what caught them
 

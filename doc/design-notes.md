@@ -469,3 +469,87 @@ S2. **Every point 'failed: the core was schematic' once the project's extraction
     `JOBS=8 make sweeps` of 2026-12-25). Cause: sweeps.py recognised the extracted core by signoff's
     header line 'bmx_core, extracted by Magic'; with the [[cell]] key extracted signoff writes
     'bmx_core, extracted by the project'. Fix: both lines count as extracted; the sweeps ran again.
+
+## The whole mixer drawn: LO buffer, followers and bias, and the model's g_m at RF
+
+The LO buffer, the IF follower and the bias are drawn by one short Magic script each (layout/bmx_lobuf.tcl,
+bmx_sf.tcl, bmx_bias.tcl; first cuts by three helpers, their failures entered here) and signed off as their own
+kind analog configurations (signoff/bmx_lobuf.toml, bmx_sf.toml, bmx_bias.toml, one row each). `make layout`
+builds all four blocks; each extraction keeps the schematic's device names (layout/fingers.py).
+
+### Layout failures met
+L6. **An NMOS in an isolated p-well got a body net of its own** (bmx_sf's M_SF rows, bmx_lobuf's M_F,
+    bmx_bias's M_SFR: fingers stopped, 'no extracted device connects these nets'). Magic rebuilds the p-well
+    of each generated subcell from that cell's own diffusion; under the deep n-well that p-well is not the
+    substrate, so no tap in the parent reaches it. Fix: the device is flattened into the top cell
+    (`flatten -doinplace`, its copied terminal labels erased), so its diffusion and the p-tap on the source
+    net share one p-well; in bmx_bias the generator's guard ring (`guard 1`, with `topc 1 botc 1` against
+    pSD.j) is that tap.
+L7. **The kit's deep-n-well generator fails nmosi.d in the KLayout deck** (n-well over nBuLay 0.365 um, 0.62 um
+    needed); Magic's default DRC style does not flag it. Fix: n-well bands 0.7 um wide inside the ring. With the
+    kit's 1.05 um ring a 20-finger row needed a 16.4 um well (nmosi.b, nmosi.c); bmx_sf's ring is 0.8 um to keep
+    the schematic's 16 x 24 um, bmx_bias's ring diffusion sits 1.35 um inside the nBuLay (nmosi.b, 1.24 um).
+L8. **The rppd generator's snake gave garbage devices in Magic's extraction** (l = 3.5 mm and 0.3 um pieces,
+    bmx_lobuf's 219 um R_IB2). Fix: R_IB2 drawn straight along the right edge, R_IB1 along the top.
+L9. **EXTB.b between two resistors end to end** (R_GBP and R_GBN 0.6 um apart: their EXTBlock, grown 0.18 um,
+    0.24 um apart against 0.31 um); Magic does not know the layer. Fix: 0.8 um apart.
+L10. **rppd 0.5 um wide misses M2.d in its generator's head** (0.36 x 0.37 um of Metal2, 0.144 um2 needed):
+    R_AC, R_F and R_BP keep 0.5 um; the blocks' own Metal2 on both ends makes the area.
+L11. **Magic's 'Metal6 overlap of via5 < 0.32'** in bmx_bias's via stacks (TopVia1 inset 0.25 um). Fix: 0.4 um.
+L12. **The substrate's wiring capacitance landed on VR** (84 fF in bmx_bias's extraction, 13 fF of it from VBG)
+    while M_SFR was a subcell whose guard ring is wired to VR. Fix: M_SFR flattened (L6); it now lands on VSS.
+L13. **The devices picture framed a long resistor** (bmx_sf's R_AC standing beside C_AC gave a 1400 x 3199 px
+    picture of 336 kB). Fix: R_AC along the capacitor's top edge. layout/render.py frames every MOS and rppd, so
+    bmx_lobuf's and bmx_bias's device pictures still show most of the block (R_IB1, R_IB2, R_F span it).
+
+### The isolated p-wells in sign-off
+T1. **signoff's LVS refuses the schematic's isolbox** in all three blocks: 'in the schematic, XD_ISO uses
+    isolbox, which is neither a defined subcircuit nor a device of the kit', after it took the kit's KLayout deck
+    for the isolbox (which that deck extracts). A schematic in the kit's LVS format (`D_ISO ... isolbox`, as
+    xschem's lvs_format writes it) is read as XD_ISO all the same. The schematics keep their isolbox (its
+    junctions are simulated) and no LVS-only netlist is written; the three lvs items stand in signoff/pending
+    with 'tool:' reasons. Standing in: layout/fingers.py now also stops on a matched device whose drawn W or L
+    is more than 1 % from the schematic's (tests/test_fingers.py: a load drawn 38.4 um for 3.84 um), and it
+    carries the isolbox onto the extracted nets; signoff's netgen comparison of the project's extraction with
+    the schematic printed 'Circuits match uniquely' for bmx_lobuf (33 devices, 18 nets) and bmx_bias.
+
+### The model at RF (DR-19)
+Runs: `signoff sim signoff/boumix.toml model --corner tt` while designing, and the figures below from
+`signoff sim signoff/boumix.toml model --corner tt,ss_cold` on commit b191773's sources (bmx_sf extracted with the
+core, bmx_lobuf and bmx_bias still schematics); model against the whole mixer's transistors in the same runs.
+
+M6. **g_m read at RF, TAIL's capacitance and C_ds as parameters.** The model's gc is now
+    (2/pi) gm_rf eta_sw eta_tail: gm_rf = |I_DS / V_G| of M_GM at 1 GHz from a -40 dBm tone with the LO running and
+    TAIL and the loads real (run rf); eta_sw the commutation's quasi-static loss from the DC step (run commute);
+    eta_tail = |g_s - j w C_ds| / |g_s + j w (C_tail + C_ds)| with the off switch's C_ds from an AC run at 1 GHz
+    with one switch on and the IF nodes held (run cds) and TAIL's admittance Y = -I_DS / V_TAIL from the tone
+    with the IF nodes held (run tail). First cut: Y read with the loads real, 19.3 + j 5.1 mS at tt, taken as
+    732 fF at TAIL: eta_tail -0.29 dB and the model 0.59 dB below the circuit (12.0 against 12.5 dB). Cause:
+    with the loads real the IF nodes are no RF ground, and the IF node's own impedance in series with the
+    switch shows in Y as a capacitance whose current still reaches the IF node. Fix: the tail run holds the IF
+    nodes: Y = 28.0 + j 1.8 mS, C_tail 201 fF and C_ds 83 fF (the switches' straps side by side, as E2
+    found), eta_tail -0.016 dB. Term by term at tt: gm_rf 31.34 mS (the DC step's mean with the LO on 32.25 mS),
+    (2/pi) gm_rf R_L 15.08 dB, eta_sw +0.09 dB (the switches steer with g_m(t) in phase), eta_tail -0.02 dB,
+    H_IF -1.64 dB, a_out -1.32 dB: 12.19 dB against the circuit's 12.47 dB (cg_error_db -0.28 dB; ss_cold
+    -0.26 dB). At the core's IF nodes the model gives 13.51 dB and the same rf run's transistors 13.90 dB; the
+    tail run's own IF current gives gc 20.60 mS where the model's product gives 20.11 mS: of the 0.28 dB, 0.21 dB
+    is M_GM's g_m with the loads real (TAIL swings 1.56 times G there, 1.15 times with the IF nodes held) against
+    the commutation measured with the IF nodes held; it was not split further.
+M7. **The transistors compress earlier than the model: P1dB 1.2 to 1.5 dB apart (row p1db_agreement, pending).**
+    The model bench now sweeps mix's circuit itself, -30 to -5 dBm at the corner's own supply, and prints its P1dB
+    beside the model's. Three attempts, each at tt 1.2 V / tt 1.08 V / tt 1.32 V (model less transistors):
+    (1) the switches' current runs out at (1 - k) I_D, the bleeder's current taken past them (i_sw = max(id - I_bl,
+    0) on the DC transfer; before it the model's P1dB was -11.7 dBm at tt): +1.20 / +1.96 / +0.74 dB;
+    (2) TAIL's capacitance from the held run and the followers' own compression (follower.csv, the followers
+    alone over the IF amplitude: 0.2 % at 0.3 V a side, nothing): +1.17 / +1.94 / +0.71 dB;
+    (3) TAIL integrated over the RF period as one node (C_T dV/dt = I_bl(V) + g_s max(V_on - V, 0) - id(t), the
+    bleeder to its triode, so that the charge stored while the switches are off comes out of the next lobe):
+    +1.34 / +2.05 / +0.92 dB, worse, and taken out again. With the whole of M6 in: +1.19 dB at tt, +1.48 dB at
+    ss_cold (-14.22 against -15.70 dBm). What the transistors show and the model's quasi-static tables do not
+    (tt, -10 dBm, the circuit run with the IF nodes saved): the core's own gain at IFP_C, IFN_C falls 2.85 dB
+    (the model's 2.08), the followers add 0.43 dB in the mixer although alone at the same IF amplitude they are
+    linear, TAIL's mean rises 23 mV and its least falls to 0.135 V (M_GM into triode at the current peaks), and
+    the spread over the supply is twice the model's (1.9 against 0.8 dB from 1.08 to 1.32 V): headroom at the IF
+    trough under the rectified current, which the tables read at the hold's DC levels. Left open with its best
+    figure; the stretch row p1db_stretch keeps reading the model's P1dB, and the transistors' P1dB now stands
+    beside it at every corner in the model bench's output.
