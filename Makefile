@@ -47,7 +47,7 @@ DRAWN     := $(filter $(DRAWN),$(basename $(notdir $(wildcard layout/bmx_*.tcl))
 
 layout: $(DRAWN:%=build/layout/%.ext.spice)
 
-build/layout/%.gds: layout/%.tcl layout/extblock.py
+build/layout/%.gds: layout/%.tcl layout/procs.tcl layout/extblock.py
 	@mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl > build/layout/$*.magic.log 2>&1 \

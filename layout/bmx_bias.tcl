@@ -38,46 +38,8 @@ set cbp_w  30.0   ;# C_BP 1.4 pF
 set iso_w  8.0    ;# D_ISR: the nBuLay square of the schematic's isolbox (l = w = 8 um)
 # a generated cap_cmim is w + 1.2 um square (Metal5 0.6 um around the MIM); its TopMetal1 plate is 0.8 um in
 
-# ---- helpers: a rectangle of one layer, a labelled port, a device at a point ----
-proc r {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-proc pin {name layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-    label $name c $layer
-    port make
-}
-proc dev {gen name x y args} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    magic::gencell sg13g2::$gen $name {*}$args
-    select cell $name
-    set b [box values]
-    select clear
-    return $b
-}
-# substrate tap: p+ diffusion with its contact and Metal1
-proc ptap {x1 y1 x2 y2} {
-    r psd $x1 $y1 $x2 $y2
-    r psc [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
-    r m1 $x1 $y1 $x2 $y2
-}
-# n-well tap: n+ diffusion with its contact and Metal1, in an n-well
-proc ntap {x1 y1 x2 y2} {
-    r nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
-    r nsd $x1 $y1 $x2 $y2
-    r nsc [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
-    r m1 $x1 $y1 $x2 $y2
-}
-# via2 on every listed source/drain strip of an NMOS (strip i at x0 + 0.15 + i * pitch), under one Metal3 strap
-proc strap {x0 pitch strips y1 y2 xa xb} {
-    foreach i $strips {
-        set xc [expr {$x0 + 0.15 + $i * $pitch}]
-        r via2 [expr {$xc - 0.1}] [expr {$y1 + 0.1}] [expr {$xc + 0.1}] [expr {$y2 - 0.1}]
-    }
-    r m3 $xa $y1 $xb $y2
-}
+# the shared procedures (r, pin, dev, ptap, ntap, strap, evens, odds)
+source layout/procs.tcl
 # a via stack on a square pad from Metal$lo up to Metal$hi (6 = TopMetal1)
 proc stack {x1 y1 x2 y2 lo hi} {
     for {set k $lo} {$k <= $hi} {incr k} {

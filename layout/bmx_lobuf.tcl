@@ -59,40 +59,10 @@ set dum_nf 2      ;# fingers of each end dummy (MOS)
 set tapw  0.6     ;# width of the tap columns beside the end dummies
 set nbl_in 1.3    ;# nBuLay edge to active inside the isolated p-well (>= 1.24 um)
 
-# ---- helpers: a rectangle of one layer, a labelled port, a device at a point ----
-proc r {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-proc pin {name layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-    label $name c $layer
-    port make
-}
-proc dev {gen name x y args} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    magic::gencell sg13g2::$gen $name {*}$args
-    select cell $name
-    set b [box values]
-    select clear
-    return $b
-}
-# substrate tap: p+ diffusion with its contact and Metal1
-proc ptap {x1 y1 x2 y2} {
-    r psd $x1 $y1 $x2 $y2
-    r psc [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
-    r m1 $x1 $y1 $x2 $y2
-}
-# n-well tap: n+ diffusion with its contact and Metal1, in an n-well
-proc ntap {x1 y1 x2 y2} {
-    r nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
-    r nsd $x1 $y1 $x2 $y2
-    r nsc [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
-    r m1 $x1 $y1 $x2 $y2
-}
+# the shared procedures (r, pin, dev, ptap, ntap, strap, evens, odds)
+source layout/procs.tcl
 # via2 on every listed source/drain strip of a MOS row (strip 0 at x0 + off), under one Metal3 strap from xa to xb
-proc strap {x0 off pitch strips y1 y2 xa xb} {
+proc strap_at {x0 off pitch strips y1 y2 xa xb} {
     foreach i $strips {
         set xc [expr {$x0 + $off + $i * $pitch}]
         r via2 [expr {$xc - 0.1}] [expr {$y1 + 0.1}] [expr {$xc + 0.1}] [expr {$y2 - 0.1}]
@@ -117,8 +87,6 @@ proc riser {xa xb y1 y2 ya yb} {
     r via3 [expr {$xa + 0.1}] [expr {$y1 + 0.1}] [expr {$xb - 0.1}] [expr {$y2 - 0.1}]
     r via3 [expr {$xa + 0.1}] [expr {$ya + 0.1}] [expr {$xb - 0.1}] [expr {$yb - 0.1}]
 }
-proc evens {n} { set l {}; for {set i 0} {$i <= $n} {incr i 2} {lappend l $i}; return $l }
-proc odds  {n} { set l {}; for {set i 1} {$i <= $n} {incr i 2} {lappend l $i}; return $l }
 # a generated NMOS (guard 0) has its strip i at x + 0.15 + i (l + 0.38), a PMOS at x + 0.46 + i (l + 0.38);
 # with the gate contacts on top (topc) its Metal2 strips run from y + 0.21 to y + w + 0.15, below (botc) from
 # y + 0.4 to y + w + 0.34, and the gate strap (Metal1) lies 0.07 to 0.23 um inside the cell's top or bottom edge
@@ -181,12 +149,12 @@ r m1 $xtd2 $yT $q1 $ttop
 set ycT [expr {$yT + 0.37 + $t_w / 2.0}]
 set t_s1 [expr {$ycT + 0.4}]
 set t_s2 [expr {$ycT + 2.0}]
-strap $xt 0.15 $t_pitch [evens $t_nf] $t_s1 $t_s2 [expr {$xt + 0.05}] [expr {$xte - 0.05}]
+strap_at $xt 0.15 $t_pitch [evens $t_nf] $t_s1 $t_s2 [expr {$xt + 0.05}] [expr {$xte - 0.05}]
 set t_v1 [expr {$ycT - 1.7}]
 set t_v2 [expr {$ycT - 0.4}]
-strap $xt 0.15 $t_pitch [odds $t_nf] $t_v1 $t_v2 $xtd1 [expr {$q1 - 0.1}]
-strap $xtd1 0.15 $t_pitch [evens $dum_nf] $t_v1 $t_v2 $xtd1 $xtd1e
-strap $xtd2 0.15 $t_pitch [evens $dum_nf] $t_v1 $t_v2 $xtd2 $xtd2e
+strap_at $xt 0.15 $t_pitch [odds $t_nf] $t_v1 $t_v2 $xtd1 [expr {$q1 - 0.1}]
+strap_at $xtd1 0.15 $t_pitch [evens $dum_nf] $t_v1 $t_v2 $xtd1 $xtd1e
+strap_at $xtd2 0.15 $t_pitch [evens $dum_nf] $t_v1 $t_v2 $xtd2 $xtd2e
 # VBN: M_T's gate strap down to the VBN line (Metal2), which runs left under the replica's sinks to M_F
 set vbn1 [expr {$yT - 0.9}]
 set vbn2 [expr {$yT - 0.3}]
@@ -200,12 +168,12 @@ set p_ts2 [expr {$yc - 0.6}]
 set p_ds1 [expr {$yc + 0.4}]
 set p_ds2 [expr {$yc + 2.0}]
 foreach xi [list $xa1 $xb1 $xb2 $xa2] {
-    strap $xi 0.15 $p_pitch [evens $half] $p_ts1 $p_ts2 $xa1 $xa2e
+    strap_at $xi 0.15 $p_pitch [evens $half] $p_ts1 $p_ts2 $xa1 $xa2e
 }
-strap $xa1 0.15 $p_pitch [odds $half] $p_ds1 $p_ds2 [expr {$xa1 + 0.05}] [expr {$xa1e - 0.05}]
-strap $xa2 0.15 $p_pitch [odds $half] $p_ds1 $p_ds2 [expr {$xa2 + 0.05}] [expr {$xa2e - 0.05}]
-strap $xb1 0.15 $p_pitch [odds $half] $p_ds1 $p_ds2 [expr {$xb1 + 0.05}] [expr {$xb2e - 0.05}]
-strap $xb2 0.15 $p_pitch [odds $half] $p_ds1 $p_ds2 [expr {$xb1 + 0.05}] [expr {$xb2e - 0.05}]
+strap_at $xa1 0.15 $p_pitch [odds $half] $p_ds1 $p_ds2 [expr {$xa1 + 0.05}] [expr {$xa1e - 0.05}]
+strap_at $xa2 0.15 $p_pitch [odds $half] $p_ds1 $p_ds2 [expr {$xa2 + 0.05}] [expr {$xa2e - 0.05}]
+strap_at $xb1 0.15 $p_pitch [odds $half] $p_ds1 $p_ds2 [expr {$xb1 + 0.05}] [expr {$xb2e - 0.05}]
+strap_at $xb2 0.15 $p_pitch [odds $half] $p_ds1 $p_ds2 [expr {$xb1 + 0.05}] [expr {$xb2e - 0.05}]
 # SRC trunk on Metal3 from M_T's upper strap up to the pair's lower strap, over the LIN line
 r m3 [expr {$xm - 1.5}] $t_s1 [expr {$xm + 1.5}] $p_ts2
 # LIN below the pair (B gates), LIP above it (A gates), both out to the right (R_T and the input capacitors)
@@ -307,8 +275,8 @@ r via1 [expr {$xs2 + 0.3}] [expr {$vbn1 + 0.1}] [expr {$xrse - 0.3}] [expr {$vbn
 # VSS: M_S2's odd strips and M_RS's outer strips on one lower strap, out to the column's left tap
 set s_v1 [expr {$yT + 0.5}]
 set s_v2 [expr {$yT + 1.1}]
-strap $xs2 0.15 $rs_pitch [odds $s2_nf] $s_v1 $s_v2 [expr {$xs2 + 0.15 + $rs_pitch - 0.15}] [expr {$q0 + $tapw}]
-strap $xrs 0.15 $rs_pitch [evens $rs_nf] $s_v1 $s_v2 $xrs $xrse
+strap_at $xs2 0.15 $rs_pitch [odds $s2_nf] $s_v1 $s_v2 [expr {$xs2 + 0.15 + $rs_pitch - 0.15}] [expr {$q0 + $tapw}]
+strap_at $xrs 0.15 $rs_pitch [evens $rs_nf] $s_v1 $s_v2 $xrs $xrse
 r m2 $q0 [expr {$s_v1 - 0.05}] [expr {$q0 + $tapw}] [expr {$s_v2 + 0.05}]
 r via1 [expr {$q0 + 0.15}] [expr {$s_v1 + 0.05}] [expr {$q0 + $tapw - 0.15}] [expr {$s_v2 - 0.05}]
 r via2 [expr {$q0 + 0.15}] [expr {$s_v1 + 0.1}] [expr {$q0 + $tapw - 0.15}] [expr {$s_v2 - 0.1}]
@@ -327,7 +295,7 @@ set yrx [expr {$s_d1 + 0.11}]
 set b [dev rppd r_x $xrx $yrx w $rx_w l $rx_l guard 0 bar 0]
 set rx_top [lindex $b 3]
 # VRT: M_S2's even strips on the upper strap, out to R_X's lower terminal
-strap $xs2 0.15 $rs_pitch [evens $s2_nf] $s_d1 $s_d2 $xrx [expr {$xs2 + 0.15 + 2 * $rs_pitch + 0.1}]
+strap_at $xs2 0.15 $rs_pitch [evens $s2_nf] $s_d1 $s_d2 $xrx [expr {$xs2 + 0.15 + 2 * $rs_pitch + 0.1}]
 r m2 $xrx $s_d1 [expr {$xrx + $rx_w}] $s_d2
 r via2 [expr {$xrx + 0.3}] [expr {$s_d1 + 0.1}] [expr {$xrx + $rx_w - 0.3}] [expr {$s_d2 - 0.1}]
 # VRX: R_X's upper terminal to M_R's source strip on Metal3
@@ -363,8 +331,8 @@ r m2 [expr {$xp2 + 0.5}] $nr1 [expr {$xrc + 0.81}] $nr2
 set pd1 [expr {$yP + 0.6}]
 set pd2 [expr {$yP + 1.6}]
 foreach xp [list $xp2 $xp1] {
-    strap $xp 0.46 $pm_pitch {0 2} $pd1 $pd2 [expr {$xp + 0.36}] [expr {$xp + $pmw - 0.36}]
-    strap $xp 0.46 $pm_pitch {1} $vb1 $vb2 [expr {$xp + 0.36}] [expr {$xp + $pmw - 0.36}]
+    strap_at $xp 0.46 $pm_pitch {0 2} $pd1 $pd2 [expr {$xp + 0.36}] [expr {$xp + $pmw - 0.36}]
+    strap_at $xp 0.46 $pm_pitch {1} $vb1 $vb2 [expr {$xp + 0.36}] [expr {$xp + $pmw - 0.36}]
 }
 foreach xt [list [expr {$xp2 - 1.0}] [expr {$xp1e + 0.4}]] {
     r via1 [expr {$xt + 0.2}] [expr {$vb1 + 0.1}] [expr {$xt + 0.4}] [expr {$vb2 - 0.1}]
@@ -417,8 +385,8 @@ set f_r1 [expr {$yF + 3.0}]
 set f_r2 [expr {$yF + 4.6}]
 set f_v1 [expr {$yF + 0.6}]
 set f_v2 [expr {$yF + 2.2}]
-strap $xf 0.15 $f_pitch [evens $f_nf] $f_r1 $f_r2 [expr {$xf + 0.05}] [expr {$xfe - 0.05}]
-strap $xf 0.15 $f_pitch [odds $f_nf] $f_v1 $f_v2 [expr {$q0 - 16.5}] [expr {$xfe - 0.05}]
+strap_at $xf 0.15 $f_pitch [evens $f_nf] $f_r1 $f_r2 [expr {$xf + 0.05}] [expr {$xfe - 0.05}]
+strap_at $xf 0.15 $f_pitch [odds $f_nf] $f_v1 $f_v2 [expr {$q0 - 16.5}] [expr {$xfe - 0.05}]
 # the ring's left side onto the VDD strap
 vstack 1 3 [expr {$dx1 - 0.4}] $f_v1 [expr {$dx1 + 0.3}] $f_v2
 # VRT from M_S2's strap and R_X down to M_F's strap on Metal3, over the VBN line and the ring

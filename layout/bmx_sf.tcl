@@ -31,39 +31,8 @@ set ring   0.8    ;# n-well ring width: an n-tap of 0.32 um with 0.24 um of n-we
 set nbl_in 0.1    ;# nBuLay edge inside the ring's outer edge: 0.7 um of nBuLay under the ring (nmosi.d: 0.62)
 set nbl_act 1.24  ;# nBuLay enclosure of active in the isolated p-well (nmosi.b)
 
-# ---- helpers: a rectangle of one layer, a labelled port, a device at a point ----
-proc r {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-proc pin {name layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-    label $name c $layer
-    port make
-}
-proc dev {gen name x y args} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    magic::gencell sg13g2::$gen $name {*}$args
-    select cell $name
-    set b [box values]
-    select clear
-    return $b
-}
-# p+ tap: diffusion with its contact and Metal1
-proc ptap {x1 y1 x2 y2} {
-    r psd $x1 $y1 $x2 $y2
-    r psc [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
-    r m1 $x1 $y1 $x2 $y2
-}
-# via2 on every listed source/drain strip of a MOS row, under one Metal3 strap from xa to xb
-proc strap {x0 pitch strips y1 y2 xa xb} {
-    foreach i $strips {
-        set xc [expr {$x0 + 0.15 + $i * $pitch}]
-        r via2 [expr {$xc - 0.1}] [expr {$y1 + 0.1}] [expr {$xc + 0.1}] [expr {$y2 - 0.1}]
-    }
-    r m3 $xa $y1 $xb $y2
-}
+# the shared procedures (r, pin, dev, ptap, ntap, strap, evens, odds)
+source layout/procs.tcl
 # a pad on each metal from m(lo) to m(hi) with the vias between them (a via stack)
 proc stack {lo hi x1 y1 x2 y2} {
     for {set k $lo} {$k <= $hi} {incr k} {
@@ -73,8 +42,6 @@ proc stack {lo hi x1 y1 x2 y2} {
         }
     }
 }
-proc evens {n} { set l {}; for {set i 0} {$i <= $n} {incr i 2} {lappend l $i}; return $l }
-proc odds  {n} { set l {}; for {set i 1} {$i <= $n} {incr i 2} {lappend l $i}; return $l }
 
 cellname rename (UNNAMED) bmx_sf
 

@@ -22,8 +22,8 @@ Xdut LOP LON LOGP LOGN VBN vdd_lob 0 bmx_lobuf
 
 * next stage: the switch pair, its loads and the 3.0 mA sink
 Xsw OUTP OUTN LOGP LOGN TAIL 0 bmx_sw
-Rdp vdd OUTP 286
-Rdn vdd OUTN 286
+Rdp vdd OUTP 294
+Rdn vdd OUTN 294
 Iref vdd NREF 100u
 XMref NREF NREF 0 0 sg13_lv_nmos w=8u l=0.26u ng=2 m=1
 Cref NREF 0 10p
@@ -32,8 +32,8 @@ XMsink TAIL NREF 0 0 sg13_lv_nmos w=168u l=0.26u ng=42 m=1
 * derived waveforms: block current in mA; switch currents from the drain resistors; 1 while both
 * switches carry more than 10 % of the instantaneous I_D (their sum), else 0
 Bilob ilob 0 V = i(Vlob)*1000
-Bisp isp 0 V = (v(vdd)-v(OUTP))/286
-Bisn isn 0 V = (v(vdd)-v(OUTN))/286
+Bisp isp 0 V = (v(vdd)-v(OUTP))/294
+Bisn isn 0 V = (v(vdd)-v(OUTN))/294
 Bx xon 0 V = u(v(isp)-0.1*(v(isp)+v(isn))) * u(v(isn)-0.1*(v(isp)+v(isn)))
 
 .save v(LOGP) v(LOGN) v(TAIL) v(ilob) v(isp) v(isn) v(xon) v(xdut.V_GB) v(xdut.VRT)

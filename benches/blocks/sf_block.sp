@@ -14,11 +14,11 @@ Xsfp inp outp vsfb vbn vddp 0 bmx_sf
 Xsfn inn outn vsfb vbn vdd 0 bmx_sf
 
 * the IF nodes' Thevenin equivalent: the IF level (VDD - 0.4 V) and a 100 MHz sine, 20 mV peak a side in
-* antiphase, behind R_L at tt (286 ohm, the upper end: the IF pole's C_F lowers it to 270 ohm at 100 MHz)
+* antiphase, behind R_L at tt (294 ohm, the upper end: the IF pole's C_F lowers it at 100 MHz)
 Vsp emfp 0 dc {vdd-0.4} ac 0.5 sin({vdd-0.4} 20m 100meg 0 0 0)
-Rsp emfp inp 286
+Rsp emfp inp 294
 Vsn emfn 0 dc {vdd-0.4} ac 0.5 180 sin({vdd-0.4} -20m 100meg 0 0 0)
-Rsn emfn inn 286
+Rsn emfn inn 294
 
 * the product's IF load: 2 kohm differential, 0.3 pF a side
 RL outp outn 2k

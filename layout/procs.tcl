@@ -1,0 +1,43 @@
+# BOUMIX layout: the few procedures that every block's Magic script sources (a rectangle, a labelled port,
+# a generated device at a point, taps, a source/drain strap, finger lists); each script draws its own block.
+proc r {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+proc pin {name layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+    label $name c $layer
+    port make
+}
+proc dev {gen name x y args} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sg13g2::$gen $name {*}$args
+    select cell $name
+    set b [box values]
+    select clear
+    return $b
+}
+# substrate tap: p+ diffusion with its contact and Metal1
+proc ptap {x1 y1 x2 y2} {
+    r psd $x1 $y1 $x2 $y2
+    r psc [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    r m1 $x1 $y1 $x2 $y2
+}
+# n-well tap: n+ diffusion with its contact and Metal1, in an n-well
+proc ntap {x1 y1 x2 y2} {
+    r nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
+    r nsd $x1 $y1 $x2 $y2
+    r nsc [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    r m1 $x1 $y1 $x2 $y2
+}
+# via2 on every listed source/drain strip of a MOS row, under one Metal3 strap from xa to xb
+proc strap {x0 pitch strips y1 y2 xa xb} {
+    foreach i $strips {
+        set xc [expr {$x0 + 0.15 + $i * $pitch}]
+        r via2 [expr {$xc - 0.1}] [expr {$y1 + 0.1}] [expr {$xc + 0.1}] [expr {$y2 - 0.1}]
+    }
+    r m3 $xa $y1 $xb $y2
+}
+proc evens {n} { set l {}; for {set i 0} {$i <= $n} {incr i 2} {lappend l $i}; return $l }
+proc odds  {n} { set l {}; for {set i 1} {$i <= $n} {incr i 2} {lappend l $i}; return $l }

@@ -139,7 +139,7 @@ picture is drawn by `layout/render.py` from the GDS that `make layout` writes.
 ![bmx_core layout](doc/bmx_core_layout.png)
 
 **Planted faults** (each a patch that signoff applies to a copy; same run):
-- `tests/faults/load_length_slip.patch` (circuit, boumix): the loads 41.2 um long, not 4.12 um, in the
+- `tests/faults/load_length_slip.patch` (circuit, boumix): the loads 42.4 um long, not 4.24 um, in the
   schematic and the layout script; caught by cg_typical, -14.70 dB at tt.
 - `tests/faults/coupling_cap_slip.patch` (circuit, boumix, moves the model): the followers' C_AC
   entered 6.4 x 6.4 um, not 64 x 64 um; the model's gain falls to -2.10 dB at ff_hot and 2.79 dB at

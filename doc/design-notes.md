@@ -553,3 +553,19 @@ M7. **The transistors compress earlier than the model: P1dB 1.2 to 1.5 dB apart 
     trough under the rectified current, which the tables read at the hold's DC levels. Left open with its best
     figure; the stretch row p1db_stretch keeps reading the model's P1dB, and the transistors' P1dB now stands
     beside it at every corner in the model bench's output.
+
+### The whole mixer extracted
+G1. **cg_tt_target was missed once all four leaves were extracted: 12.38 dB at tt against 12.5 dB.** mix at tt
+    on commit bceb14e's sources (all four extracted, R_L 4.12 um): 12.376 dB; with one leaf at a
+    time back on its schematic (`signoff sim` with a scratch configuration): bmx_lobuf's extraction costs
+    0.082 dB, bmx_sf's 0.086 dB (H_AC 0.035 to 0.040 dB of it, the gate's wiring), bmx_bias's nothing. The same
+    extraction gave the switch more room at the IF trough: headroom_switch_mismatch 0.077 V at ss_hot 1.08 V
+    (seed 4), against 0.053 V with only the core drawn. Fix (commit 917d4d4): R_L 3 % up (4.12 to 4.24 um, 294 ohm), C_F and C_X
+    3 % down (25.5 and 20.1 um) to keep the IF pole: mix at tt 12.58 dB; headroom_switch_mismatch 0.065 V,
+    headroom_gm_mismatch 0.065 V (ss_cold 1.08 V, seed 2), the replica's share 0.29 at least (probe runs of
+    `signoff sim signoff/boumix.toml headroom --corner ss_hot,ss_cold` and `mix --corner tt,ff_hot`); the IF
+    pole at tt 229 / 223 MHz at 1.08 / 1.32 V (nf). An intermediate 4.19 um gave 12.496 dB.
+N1. **An operating point at ss_cold, 1.32 V failed under mismatch** (seed 7 of headroom: 'Transient op failed,
+    timestep too small', gmin stepping with VBG singular, as R4 and DR-14) once the LO buffer and the bias were
+    extracted. Fix in the benches: nodesets on VBN and VBG beside the one on IREF (the whole mixer's benches and
+    the model bench); all 8 seeds then converge there.
