@@ -254,8 +254,10 @@ def main():
     for c in CORNERS:
         m = run_dir(spec, "model", c)
         p1 = f"{m['p1db_dbm']:.1f}" if "p1db_dbm" in m else "not reached"
-        p1c = f"{m['p1db_circuit_dbm']:.1f}" if "p1db_circuit_dbm" in m else "not reached by -5 dBm"
-        d1 = f"{m['p1db_error_db']:+.2f}" if "p1db_error_db" in m else "-"
+        # the transistors' P1dB: the model bench's run with p1db_sweep = 1 (the row p1db_agreement)
+        sw = read_figures(os.path.join(spec, "model", f"{c}_p1db_sweep_1", "command.log"))
+        p1c = f"{sw['p1db_circuit_dbm']:.1f}" if "p1db_circuit_dbm" in sw else "not reached by -5 dBm"
+        d1 = f"{sw['p1db_error_db']:+.2f}" if "p1db_error_db" in sw else "-"
         model_rows.append(
             f"| {c} ({OWN_VDD[c]} V) | {m['cg_model_db']:.2f} | {m['cg_circuit_db']:.2f} | {m['cg_error_db']:+.2f} | "
             f"{m['cg_gm_rl_db']:.2f} / {m['cg_eta_sw_db']:+.2f} / {m['cg_eta_tail_db']:+.2f} / {m['cg_h_if_db']:+.2f} / "

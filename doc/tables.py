@@ -1,15 +1,8 @@
-"""The README's side-by-side table: each row's figure with the core extracted and on its schematic.
+"""The README's side-by-side table: each row's figure with the four leaves extracted and on their schematics.
 
-Usage: python3 doc/tables.py EXTRACTED_RUN SCHEMATIC_RUN
-  EXTRACTED_RUN  the spec folder of `signoff run signoff/boumix.toml` (build/signoff/boumix/spec), where
-                 bmx_core is the drawn core, extracted with its capacitance
-  SCHEMATIC_RUN  the spec folder of `signoff sim signoff/boumix.toml mix iip3 lo_only headroom nf --schematic`
-                 (build/signoff/boumix-schematic/spec), the same benches with the core's schematic
-Reads each run's values.csv (signoff's figure of every row at every point) and prints markdown: per row
-the worst figure of each run and where it fell, then the conversion gain at every corner and supply end
-in both runs with the extraction's cost (extracted minus schematic). A row or a point missing from
-either run is an error, not a blank.
-"""
+Usage: python3 doc/tables.py EXTRACTED_RUN SCHEMATIC_RUN  (the spec folders of CI's two runs; see .ci/run)
+Prints per row the worst of each run, where it fell and over how many points, and the extraction's cost at the
+extracted worst point; then the gain at every corner and supply end in both runs. A missing row is an error."""
 import csv
 import os
 import sys
@@ -61,16 +54,18 @@ def main():
     if len(sys.argv) != 3:
         sys.exit(__doc__)
     ext, sch = values(sys.argv[1]), values(sys.argv[2])
-    print("| row | schematic core: worst (where) | extracted core: worst (where) |")
-    print("|---|---|---|")
+    print("| row | schematic: worst (where; points) | extracted: worst (where; points) | extraction's cost there |")
+    print("|---|---|---|---|")
     for name, how, unit in ROWS:
         for run, label in ((ext, "extracted"), (sch, "schematic")):
             if name not in run:
                 sys.exit(f"tables: row {name} is missing from the {label} run")
         (ws, vs), (we, ve) = worst(sch[name], how), worst(ext[name], how)
-        print(f"| {name} | {vs:.4g} {unit} ({ws}) | {ve:.4g} {unit} ({we}) |")
+        at = dict(sch[name])
+        cost = f"{ve - at[we]:+.3g} {unit}" if we in at else "- (not run on the schematic)"
+        print(f"| {name} | {vs:.4g} {unit} ({ws}; {len(sch[name])}) | {ve:.4g} {unit} ({we}; {len(ext[name])}) | {cost} |")
     print()
-    print("| corner, supply | cg schematic core (dB) | cg extracted core (dB) | extraction's cost (dB) |")
+    print("| corner, supply | cg schematic (dB) | cg extracted (dB) | extraction's cost (dB) |")
     print("|---|---|---|---|")
     gain_s = dict(sch["cg_corners"] + sch["cg_typical"])
     gain_e = dict(ext["cg_corners"] + ext["cg_typical"])

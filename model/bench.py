@@ -6,7 +6,6 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 
 import numpy as np
 
@@ -640,15 +639,13 @@ def sizes(p, op):
     put(p, "the kit's mismatch library", avt_mv_um=kit_avt_mv_um())
 
 
-def own_supply():
-    """True where this run's supply is its corner's own (the locked corner table), where the row on the
-    model's P1dB reads it; at the other supply ends only CG_circuit is needed."""
-    with open(os.path.join(ROOT, "signoff", "boumix.limits.toml"), "rb") as f:
-        corners = {c["name"]: c["vdd"] for c in tomllib.load(f).get("corner", [])}
-    name = env("SIGNOFF_CORNER")
-    if name not in corners:
-        raise BenchError(f"corner {name} is not in signoff/boumix.limits.toml")
-    return abs(corners[name] - float(env("SIGNOFF_VDD"))) < 1e-9
+def sweep_asked():
+    """True where the run's parameter p1db_sweep is 1 (the row on the model's P1dB asks for the transistors'
+    sweep); elsewhere only CG_circuit at -30 dBm is needed."""
+    value = os.environ.get("SIGNOFF_P1DB_SWEEP", "0")
+    if value not in ("0", "1"):
+        raise BenchError(f"p1db_sweep = {value}: 0 or 1")
+    return value == "1"
 
 
 def circuit_run(powers):
@@ -686,7 +683,7 @@ def measure_params():
     follower = follower_run(p)
     gamma_run(p, last(op, "vg"), last(op, "vtail"))
     sizes(p, op)
-    powers = P_CIRCUIT_DBM if own_supply() else P_CIRCUIT_DBM[:1]
+    powers = P_CIRCUIT_DBM if sweep_asked() else P_CIRCUIT_DBM[:1]
     gains, p1db_circuit = circuit_run(powers)
     return p, transfer, switch, follower, powers, gains, p1db_circuit, hold_dc
 
@@ -728,8 +725,8 @@ def main():
     for pw, g in zip(powers, gains):
         print(f"circuit_gain_{-pw:g}dbm_db = {g:.6g}")
     if len(powers) == 1:
-        print("the transistors' P1dB sweep runs at the corner's own supply only (the row on the model's P1dB "
-              "reads it there); at this supply end the circuit ran at -30 dBm")
+        print("the transistors' P1dB sweep runs where p1db_sweep = 1 (the row p1db_agreement); this run took the "
+              "circuit at -30 dBm only")
     elif p1db_circuit is None:
         print(f"the transistors' P1dB: not reached by {powers[-1]:g} dBm (gain {gains[-1]:.4g} dB, "
               f"{gains[0]:.4g} dB at {powers[0]:g} dBm): no figure")

@@ -3,9 +3,9 @@
 BOUMIX is the 1 GHz receive downconversion mixer of an industrial wireless sensor-hub chip: a
 single-balanced active mixer on IHP SG13G2 `sg13_lv` MOS at 1.2 V (1.08 to 1.32 V, -40 to 105 C).
 RF at 1 GHz from a 50 ohm source and a differential 900 MHz LO (0 dBm per side into 50 ohm) give a
-100 MHz IF, buffered into 2 kohm differential with 0.3 pF per side. It is product IP: six leaf
-blocks as xschem schematics, hand-written SPICE above them, plain ngspice benches, measurement
-code in Python, signed off by `signoff`.
+100 MHz IF, buffered into 2 kohm differential with 0.3 pF per side. It is product IP: seven leaf
+blocks as xschem schematics, hand-written SPICE above them, four drawn blocks (one short Magic script each),
+plain ngspice benches, measurement code and a behavioural model in Python, signed off by `signoff`.
 
 What sets it apart: every DC level of the core is set by a replica of the device it protects, so
 that the load drop gets the headroom that 1.08 V leaves. The IF followers are AC-coupled (the core's
@@ -31,17 +31,17 @@ the system supplies on IREF, so no stability or start-up row applies.
  (50 ohm)  R_B (rppd) ─ VBG ─ bmx_bias ─ IREF (100 uA from the bench); VBN, VSFB, VBP (bleeder gate)
 ```
 
-| block | file | ports |
-|---|---|---|
-| transconductor | `xschem/bmx_gm.sch` | RF G TAIL VBG VSS |
-| switching pair | `xschem/bmx_sw.sch` | OUTP OUTN LOGP LOGN TAIL VSS |
-| loads | `xschem/bmx_load.sch` | VDD OUTP OUTN |
-| LO buffer and switch replica | `xschem/bmx_lobuf.sch` | LOP LON LOGP LOGN VBN VDD VSS |
-| bleeder into TAIL | `xschem/bmx_bleed.sch` | VDD VBP TAIL |
-| bias | `xschem/bmx_bias.sch` | IREF VBN VBG VSFB VBP VDD VSS |
-| IF source follower | `xschem/bmx_sf.sch` | IN OUT VSFB VBN VDD VSS |
-| core (gm, switches, loads, bleeder), drawn | `netlist/bmx_core.spice` (its LVS schematic), `layout/bmx_core.tcl` (Magic) | VDD VSS RF VBG VBP LOGP LOGN IFP_C IFN_C |
-| whole mixer | `netlist/bmx_top.spice` | VDD VSS IREF RF LOP LON IFP IFN |
+| block | schematic | layout (Magic) | ports |
+|---|---|---|---|
+| transconductor | `xschem/bmx_gm.sch` | in `layout/bmx_core.tcl` | RF G TAIL VBG VSS |
+| switching pair | `xschem/bmx_sw.sch` | in `layout/bmx_core.tcl` | OUTP OUTN LOGP LOGN TAIL VSS |
+| loads | `xschem/bmx_load.sch` | in `layout/bmx_core.tcl` | VDD OUTP OUTN |
+| bleeder into TAIL | `xschem/bmx_bleed.sch` | in `layout/bmx_core.tcl` | VDD VBP TAIL |
+| core (gm, switches, loads, bleeder), drawn | `netlist/bmx_core.spice` (its LVS schematic) | `layout/bmx_core.tcl` | VDD VSS RF VBG VBP LOGP LOGN IFP_C IFN_C |
+| LO buffer and switch replica, drawn | `xschem/bmx_lobuf.sch` | `layout/bmx_lobuf.tcl` | LOP LON LOGP LOGN VBN VDD VSS |
+| bias, drawn | `xschem/bmx_bias.sch` | `layout/bmx_bias.tcl` | IREF VBN VBG VSFB VBP VDD VSS |
+| IF source follower, drawn (one layout, both sides) | `xschem/bmx_sf.sch` | `layout/bmx_sf.tcl` | IN OUT VSFB VBN VDD VSS |
+| whole mixer | `netlist/bmx_top.spice` | not drawn (the four blocks' wires between them carry estimated loads) | VDD VSS IREF RF LOP LON IFP IFN |
 
 ## Results
 
@@ -201,13 +201,16 @@ Set-up on a fresh machine, then the main job and the tests:
     make mix     # the whole mixer at typical (netlists and draws the core first): gain, power, IF tones
     make test    # the tests (the README's test command): the venv's python -m pytest -q tests
 
-`make netlist` netlists the xschem leaves into `build/xschem/`; `make layout` draws the core into
-`build/layout/bmx_core.gds`, adds EXTBlock over its rppd and writes the extraction that the benches
-simulate, `build/layout/bmx_core.ext.spice` (all generated, not committed).
+`make netlist` netlists the xschem leaves into `build/xschem/`; `make layout` draws the four blocks into
+`build/layout/CELL.gds` (bmx_core, bmx_lobuf, bmx_sf, bmx_bias; each script sources `layout/procs.tcl`), adds
+EXTBlock over their rppd and writes the extractions that the benches simulate, `build/layout/CELL.ext.spice`
+(all generated, not committed); `make layout-png` draws their pictures into doc/.
 `signoff sim signoff/boumix.toml BENCH --corner tt` runs one bench (mix, mix_sch, headroom, iip3, nf,
 lo_only, model, or the block checks lobuf_check, bias_sf_check) at one corner while designing (with
 `export PATH=$PWD/build/venv/bin:$PATH`, so that the benches' post scripts find their packages); `make model` runs
-the model bench at tt, `make core` the drawn core's own bench (`signoff/bmx_core.toml`).
+the model bench at tt, `make core` the drawn core's own bench (`signoff/bmx_core.toml`); `signoff sim
+signoff/bmx_lobuf.toml lobuf_block --corner tt` (and `bmx_sf.toml sf_block`, `bmx_bias.toml bias_block`) the
+other drawn blocks' own benches.
 `JOBS=8 make sweeps` runs the long sweeps and the model's sweeps into doc/results/ and draws their plots
 (7.5 min on 8 cores); `JOBS=4 make crossings` runs mix, iip3, headroom, the core's bench and the block
 checks at the eight corner crossings into doc/results/crossings.csv (2 min); `make plots RUN="..."` and `make datasheet RUN="..."` draw doc/gain_vs_rf.png and
@@ -217,12 +220,13 @@ the table above, side by side, failing on SIGNOFF FAIL or ERROR or a missing tab
 
 ## Layout of the repository
 
-- `xschem/` leaf schematics; `netlist/` the levels above; `layout/` the core's Magic script, the
-  EXTBlock step, the extraction for simulation and the picture's generator; `benches/` system benches,
+- `xschem/` leaf schematics; `netlist/` the levels above; `layout/` the four blocks' Magic scripts and the
+  procedures they share, the EXTBlock step, the extraction for simulation (`extract.tcl`, `fingers.py`) and the
+  pictures' generator; `benches/` system benches,
   `benches/blocks/` block checks, `benches/sweeps/` the sweeps' benches; `model/mixer.py` the model,
   `model/bench.py` its bench, `measure/measure.py` measurement code (FFT gain, IIP3, the NF sum),
   `measure/post.py` and `measure/sweep_post.py` the benches' figures; `tests/` pytest, `tests/cases/`
-  inputs the project writes, `tests/faults/` planted faults; `signoff/` configurations, the locked
-  limits' copies, the pending list; `doc/` datasheet (and its generator and template), design notes,
+  inputs the project writes, `tests/faults/` planted faults; `signoff/` configurations (boumix, and one per drawn
+  block; `signoff/blocks/corners.toml` the blocks' corners), the locked limits' copies, the pending list; `doc/` datasheet (and its generator and template), design notes,
   review table, plots and their generators, `doc/results/` the sweeps' and the crossings' CSVs, their
   generators and the crossings' configurations (outside `signoff/`, so CI does not run them), `doc/tables.py`.
