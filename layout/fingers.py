@@ -24,7 +24,9 @@ name: the leaves stay defined in the same deck) that is instanced under the sche
 that xcore.xgm.xm_gm is the same path on the extracted core as on the schematic. A wrapper's ports are the
 leaf's, then any other net its devices reach (an rppd's body on the substrate, a leaf's inner net).
 Extracted devices with all terminals but the bulk on one net that no schematic device claims are dummies:
-they stay at the core's top level under Magic's names, counted in the header. A schematic device with no
+they stay at the core's top level under Magic's names, counted in the header; a dummy whose every terminal is on
+the cell's ports (all on VSS, or an rppd from VDD to VDD over VSS) carries nothing and is left out of the
+simulated netlist, listed in the header. A schematic device with no
 match, or a match that is not unique (two extracted devices for one schematic device, or the reverse), or
 an extracted device that is neither matched nor a dummy stops it (exit 1), as does any line it does not
 understand, and so does a matched device whose drawn W or L (a MOS's W summed over its fingers) is more than
@@ -537,7 +539,13 @@ def fingers(src, schematic, out):
     for c in root.children:
         nets = write_wrappers(c, cell, matched, sch2ext, ext_name, subckts, defs)
         body.append(" ".join([c.name] + [ext_name(n) for n in nets] + [f"{cell}_{c.path}"]))
+    # a dummy with every terminal on the cell's ports (VSS, or an rppd between VDD and VDD over VSS) carries no
+    # current and no charge that a supply does not hold: it is left out of the simulation, and listed
+    port_set = {p.lower() for p in ports}
+    inert = [e for e in dummies if all(n.lower() in port_set for n in e.nets)]
     for e in dummies:
+        if e in inert:
+            continue
         name = e.name if e.name.lower() not in taken else f"xdum_{e.name}"
         body.append(device_line(name, e, list(range(len(e.nets))), top_local))
     # Magic's unlabelled pieces that no device or port touches (the rppd cells' inner poly and diffusion):
@@ -565,6 +573,9 @@ def fingers(src, schematic, out):
               f"* named: {len(sch)} devices of the schematic; dummies at the top level under Magic's names: "
               f"{len(dummies)}" + (f" ({listed})" if dummies else ""),
               f"* rppd segments merged into the resistor they belong to: {n_segments}"]
+    if inert:
+        header.append("* dummies left out of the simulation, every terminal on the cell's ports: " +
+                      ", ".join(" ".join([e.name, e.model] + [top_local[n.lower()] for n in e.nets]) for e in inert))
     for s in bodies:
         header.append(f"* body of {s.path}: {ext_name(matched[id(s)][0].nets[2].lower())} in the layout "
                       f"(the schematic ties it to its own end, {ext_name(s.nets[2])})")

@@ -66,10 +66,11 @@ def test_names_follow_the_schematic(tmp_path):
     assert line_of(cells["tcore_xload"], "XR_LP") == ["XR_LP", "VDD", "OUTP", "VSS", "rppd", "l=3.84u", "w=4u"]
     assert line_of(cells["tcore_xload"], "XR_LN")[1:3] == ["VDD", "OUTN"]
     assert line_of(cells["tcore_xload"], "XC_X")[1:4] == ["OUTP", "OUTN", "cap_cmim"]
-    # dummies keep Magic's names at the top level, and the header counts them
-    assert line_of(top, "X3")[1:5] == ["VSS"] * 4
-    assert line_of(top, "X10")[1:4] == ["VDD", "VDD", "VSS"]
+    # the header counts the dummies; with every terminal on the ports they are left out of the simulation
     assert "dummies at the top level under Magic's names: 2 (X3 sg13_lv_nmos, X10 rppd)" in text
+    assert ("dummies left out of the simulation, every terminal on the cell's ports: "
+            "X3 sg13_lv_nmos VSS VSS VSS VSS, X10 rppd VDD VDD VSS") in text
+    assert not [line for line in top if line.split()[0] in ("X3", "X10")]
     # the wiring stays at the top level; the floating piece's capacitor and the 0 fF one are left out
     assert [line.split()[0] for line in top if line.startswith("C")] == ["C0", "C1", "C3"]
     assert "left out: 2 capacitors of 0 fF or to pieces that no device or port touches, 0.15 fF in all" in text
@@ -130,8 +131,8 @@ def test_pmos_bleeder_with_an_inner_net(tmp_path):
     assert line_of(bleed, "XR_F")[1:5] == ["VBP", "vbpf", "VSS", "rppd"]
     assert line_of(bleed, "XC_D")[1:4] == ["vbpf", "VDD", "cap_cmim"]
     assert line_of(cells["tcore"], "C5")[1:3] == ["m_bl_a_n40_200_", "VSS"]
-    assert line_of(cells["tcore"], "X13")[1:6] == ["VDD"] * 4 + ["sg13_lv_pmos"]
     assert "dummies at the top level under Magic's names: 3" in text
+    assert "X13 sg13_lv_pmos VDD VDD VDD VDD" in text.split(".subckt")[0]      # listed in the header, not simulated
 
 
 @pytest.mark.parametrize("args", [[], ["only-one-argument"]])
