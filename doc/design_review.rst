@@ -4,7 +4,8 @@ BOUMIX design review: findings and what covers them
 Each finding of the design reviews ('BOUMIX design review of the architecture', DR-1 to DR-28) and of the
 project's own second review of the plan (P-1, P-2), with its failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. "CI run" is ``bash .ci/run`` on a clean clone of
-commit 5e44924 (2026-12-25, 588 s, exit 0), whose figures the README and the datasheet give. Severity: *high*
+commit 7b68c12 (2026-12-25, 758 s, exit 0; all four leaves drawn and extracted), whose figures the README and the
+datasheet give. Severity: *high*
 would miss a locked row or void a figure, *medium* costs margin or a design target, *low* is a document
 or method fault.
 
@@ -85,8 +86,8 @@ or method fault.
    * - DR-14
      - IREF and VBG float at the first Newton step at -40 C
      - low
-     - ``.nodeset v(iref)=0.5`` in the fixture
-     - CI run: no run log of boumix's spec holds 'singular matrix'; 34 of its 42 -40 C runs (and 62 others) still start their operating point with gmin stepping, which completes; not examined further
+     - ``.nodeset v(iref)=0.5`` in the fixture; nodesets on VBN and VBG beside it in the whole mixer's benches and the model bench once the LO buffer and bias were extracted (design notes N1)
+     - CI run: no log of boumix's spec holds 'singular matrix'; all 36 of its -40 C deck runs (and 62 others) still start their operating point with gmin stepping, which completes; not examined further
    * - DR-15
      - M_GM's r_o carries the LO's TAIL step into the offset; nf's bias is not the running average
      - medium

@@ -45,119 +45,136 @@ the system supplies on IREF, so no stability or start-up row applies.
 
 ## Results
 
-From the CI run of 2026-12-25: `bash .ci/run` on a clean clone of commit 5e44924, empty HOME, 8 cores:
-**588 s**, exit 0. The datasheet, `doc/datasheet.md`, gives every figure of that run with its source
-(generated from it by `doc/datasheet.py`). The same CI on a clean clone of commit 33b7f0c (documents, the
-crossings' CSV, comments and the block check lobuf_check changed since) took 607 s, exit 0, with the same
-verdicts and the same values.csv of both configurations and of the schematic side, but for five drift
-figures of offset_settled in their seventh digit (for example -0.000739372 against -0.000739371 mV). The last
-CI, on a clean clone of commit e34b8e3 (bmx_top_sch reuses bmx_top's wire-load subcircuit), took 582 s,
-exit 0, with the same verdicts and values.csv, again but for offset_settled drifts in their seventh digit.
-- `signoff run signoff/bmx_core.toml`: **SIGNOFF PASS** (the drawn core: DRC, LVS, row core_cg, the
-  layout fault).
-- `signoff run signoff/boumix.toml`: **SIGNOFF PASS**, all 23 rows met: every locked row of the
-  specification and every project row, headroom under mismatch and the design targets among them.
-- `signoff/pending` holds one item, not a row: the specification's own LU.b and wide-metal script,
-  not built because signoff's DRC runs the kit's deck with exactly those rules (its reason stands there).
+From the CI run of 2026-12-25: `bash .ci/run` on a clean clone of commit 7b68c12, empty HOME, 8 cores:
+**758 s**, exit 0. The datasheet, `doc/datasheet.md`, gives every figure of that run with its source
+(generated from it by `doc/datasheet.py`). The commits after it change documents only: this README, the
+datasheet, the design notes, the review table, the wording of signoff/pending, and the crossings' and
+corners' CSVs and plots.
+- `signoff run signoff/boumix.toml`: **SIGNOFF OPEN**, 23 of 24 rows met: every locked row of the
+  specification and every project row but p1db_agreement (the model's P1dB against the transistors', pending).
+- `signoff run signoff/bmx_core.toml`: **SIGNOFF PASS** (the drawn core: DRC, LVS, row core_cg, the layout fault).
+- `signoff run signoff/bmx_lobuf.toml`, `bmx_sf.toml`, `bmx_bias.toml`: **SIGNOFF OPEN** each: DRC clean, the
+  extraction, the block's own row met at every corner and both supply ends; LVS open as a 'tool:' item
+  (signoff refuses the schematic's isolated p-well, isolbox, before comparing; see below).
+- `signoff/pending` holds five items: the three LVS items ('tool:'), the row p1db_agreement (missed after
+  three recorded attempts, design notes M7), and the specification's own LU.b and wide-metal script, not built
+  because signoff's DRC runs the kit's deck with exactly those rules. Each stands there with its reason.
 
-Sources: **extracted** is the whole mixer on transistors with the drawn core bmx_core extracted from its
-layout (Magic, wiring capacitance, each MOS's fingers merged into one multi-finger device that keeps its
-schematic name, `layout/fingers.py`), the bias, LO buffer and followers as xschem schematics with estimated
-wire loads between them and the core; **schematic** is the same with the core's schematic (the mix_sch
-bench of cg_design_target, and CI's side run `signoff sim signoff/boumix.toml mix iip3 lo_only headroom nf
---schematic`, tabled by `doc/tables.py`); **model** is `model/mixer.py` on parameters that
-`model/bench.py` simulates at the corner. Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot
-(1.08 V, 105 C), ff_cold (1.32 V, -40 C), ff_hot (1.32 V, 105 C), slow ones with rppd and MIM at wcs, fast
-at bcs; the gain, IIP3, noise, headroom and model rows also at 1.08 and 1.32 V at every corner. Where the
-tt column has two figures they are 1.08 / 1.32 V. The crossings column is `make crossings` on commit
-a547f0c, whose circuit is that of the CI run (the commits between them change documents, CSVs, plots and the
-block check lobuf_check, which no row reads).
+Sources: **extracted** is the whole mixer on transistors with all four leaves drawn and extracted from their
+layouts (Magic, wiring capacitance, each MOS's fingers merged into one multi-finger device that keeps its
+schematic name, `layout/fingers.py`), the top level's wires between them with estimated loads (no top layout
+is drawn); **schematic** is the same benches with every leaf's schematic (CI's side run `signoff sim
+signoff/boumix.toml mix iip3 lo_only headroom nf --schematic --samples 8`, tabled by `doc/tables.py`: the
+mismatch rows over 8 seeds, lo_only's seeds 1 to 8 of the 30 that boumix runs); **model** is
+`model/mixer.py` on parameters that `model/bench.py` simulates at the corner on the extracted leaves.
+Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C), ff_cold (1.32 V, -40 C), ff_hot
+(1.32 V, 105 C), slow ones with rppd and MIM at wcs, fast at bcs; the gain, IIP3, noise, headroom and model
+rows also at 1.08 and 1.32 V at every corner. Where the tt column has two figures they are 1.08 / 1.32 V. The
+extraction's cost is the extracted figure less the schematic's at the extracted run's worst point ('-' where
+the schematic side does not run that point).
 
-| row | limit | tt | worst, extracted core (where) | worst, schematic core (where) | worst at the crossings (where) | status |
+| row | limit | tt | worst, extracted (where) | worst, schematic (where) | extraction's cost there | status |
 |---|---|---|---|---|---|---|
-| cg_typical | >= 10 dB | 12.53 dB | - | 12.35 dB | - | met |
-| cg_corners | >= 8 dB | 12.27 / 12.74 dB | 10.26 dB (ff_hot, 1.08 V) | 10.06 dB (ff_hot, 1.08 V) | 9.72 dB (ss, bcs, 105 C, 1.08 V) | met |
-| iip3 | >= -10 dBm | -3.66 / -2.90 dBm | -4.49 dBm (ff_cold, 1.08 V) | -3.82 dBm (ff_cold, 1.08 V) | -5.02 dBm (ff, wcs, 105 C, 1.08 V) | met |
-| nf_ssb (estimate) | <= 14 dB | 8.33 / 8.22 dB | 9.12 dB (ff_hot, 1.08 V) | 9.14 dB (ff_hot, 1.08 V) | - | met |
-| lo_leakage, worst of 30 seeds | <= -55 dBm | -69.16 dBm (seed 7) | - | -69.75 dBm (seed 7) | - | met |
-| if_offset, untrimmed, 3 sigma of 30 seeds | +-20 mV | mean -+ 3 sigma -3.76 to +3.87 mV | - | 3.76 mV | - | met |
-| power, 1.2 V 27 C | <= 11 mW | 9.62 mW | - | 9.62 mW | - | met |
-| model_agreement, cg_error_db | +-1 dB | -0.04 dB | -0.09 dB (ff_cold) | - | - | met (model against extracted) |
-| p1db_stretch (stretch) | >= -18 dBm | -11.87 dBm | -13.92 dBm (ss_cold) | - | - | met (model), gates nothing |
-| nf_stretch (stretch, estimate) | <= 11 dB | 8.33 / 8.22 dB | 9.12 dB (ff_hot, 1.08 V) | 9.14 dB (ff_hot, 1.08 V) | - | met, gates nothing |
-| project: model_agreement_supply | +-1 dB | -0.02 / -0.05 dB | -0.09 dB (ff_cold, 1.32 V) | - | - | met (model against extracted) |
-| project: cg_model, the model's gain | >= 8 dB | 12.50 dB | 10.76 dB (ff_hot) | - | - | met (model) |
-| project: headroom_gm | >= 0.05 V | 0.077 / 0.105 V | 0.074 V (ss_hot, 1.08 V) | 0.069 V (ss_hot, 1.08 V) | 0.070 V (ss, bcs, -40 C, 1.08 V) | met |
-| project: headroom_gm_mismatch, 8 seeds | >= 0.05 V | - | 0.065 V (ss_hot, 1.08 V, seed 3) | 0.060 V (ss_hot, seed 3) | - | met |
-| project: headroom_switch | >= 0.05 V | 0.173 / 0.388 V | 0.102 V (ss_hot, 1.08 V) | 0.100 V (ss_hot, 1.08 V) | 0.051 V (ff, wcs, 105 C, 1.08 V) | met |
-| project: headroom_switch_mismatch, 8 seeds | >= 0.05 V | - | 0.053 V (ss_hot, 1.08 V, seed 8) | 0.051 V (ss_hot, seed 8) | - | met |
-| project: replica_share | >= 0.2 | 0.343 / 0.322 | 0.312 (ff_cold, 1.32 V) | 0.312 (ff_cold, 1.32 V) | 0.313 (ff, wcs, -40 C, 1.32 V) | met |
-| project: replica_share_mismatch, 8 seeds | >= 0.2 | - | 0.291 (ss_cold, 1.32 V, seed 4) | 0.291 | - | met |
-| project: headroom_sink | >= 0.05 V | 0.234 / 0.446 V | 0.170 V (ss_cold, 1.08 V) | 0.166 V (ss_cold, 1.08 V) | 0.200 V (ss, bcs, -40 C, 1.08 V) | met |
-| project: headroom_sink_two_tone | >= 0.05 V | 0.183 / 0.392 V | 0.109 V (ss_cold, 1.08 V) | 0.102 V (ss_cold, 1.08 V) | 0.144 V (ss, bcs, -40 C, 1.08 V) | met |
-| project: offset_settled, drift, 30 seeds | +-0.5 mV | - | 0.007 mV (seed 7) | 0.007 mV (seed 7) | - | met |
-| project: cg_design_target | >= 9.5 dB | 12.10 / 12.56 dB | - | 10.06 dB (ff_hot, 1.08 V) | - | met (schematic, mix_sch) |
-| project: iip3_design_target | >= -6 dBm | -3.66 / -2.90 dBm | -4.49 dBm (ff_cold, 1.08 V) | -3.82 dBm (ff_cold, 1.08 V) | -5.02 dBm (ff, wcs, 105 C, 1.08 V) | met |
-| project: cg_tt_target, tt 1.2 V | >= 12.5 dB | 12.53 dB | - | 12.35 dB (not judged there) | - | met (extracted) |
-| project: power_target, tt 1.2 V | <= 10 mW | 9.62 mW | - | 9.62 mW | - | met |
-| bmx_core: core_cg, the core alone | >= 8 dB | 13.71 / 14.07 dB | 11.89 dB (ff_hot, 1.08 V) | - | 11.39 dB (ss, bcs, 105 C, 1.08 V) | met |
+| cg_typical | >= 10 dB | 12.58 dB | 12.58 dB (tt) | 12.57 dB (tt) | +0.01 dB | met |
+| cg_corners | >= 8 dB | 12.31 / 12.80 dB | 10.27 dB (ff_hot, 1.08 V) | 10.26 dB (ff_hot, 1.08 V) | +0.01 dB | met |
+| iip3 | >= -10 dBm | -4.07 / -3.45 dBm | -4.94 dBm (ff_cold, 1.08 V) | -3.98 dBm (ss_cold, 1.08 V) | -0.96 dBm | met |
+| nf_ssb | <= 14 dB | 8.47 / 8.33 dB | 9.25 dB (ff_hot, 1.08 V) | 9.12 dB (ff_hot, 1.08 V) | +0.13 dB | met |
+| lo_leakage | <= -55 dBm | - | -69.46 dBm (tt, seed 7) | -69.75 dBm (tt, seed 7) | +0.29 dBm | met |
+| if_offset | -20 to 20 mV | - | -3.75 mV (tt, 3sigma of 30 samples) | -2.48 mV (tt, 3sigma of 8 samples) | - | met |
+| power | <= 11 mW | 9.61 mW | 9.61 mW (tt) | 9.62 mW (tt) | -0.01 mW | met |
+| model_agreement | -1 to 1 dB | -0.28 dB | -0.32 dB (ff_cold) | - | - | met (model) |
+| p1db_stretch | >= -18 dBm | -12.61 dBm | -14.34 dBm (ss_cold) | - | - | met, stretch (gates nothing) (model) |
+| nf_stretch | <= 11 dB | 8.47 / 8.33 dB | 9.25 dB (ff_hot, 1.08 V) | 9.12 dB (ff_hot, 1.08 V) | +0.13 dB | met, stretch (gates nothing) |
+| project: model_agreement_supply | -1 to 1 dB | -0.27 / -0.28 dB | -0.32 dB (ff_cold, 1.32 V) | - | - | met (model) |
+| project: p1db_agreement | -1 to 1 dB | 1.26 dB | 2.39 dB (ss_hot) | - | - | **missed**, pending (model) |
+| project: cg_model | >= 8 dB | 12.32 dB | 10.58 dB (ff_hot) | - | - | met (model) |
+| project: headroom_gm | >= 0.05 V | 0.075 / 0.103 V | 0.072 V (ss_hot, 1.08 V) | 0.069 V (ss_hot, 1.08 V) | +0.003 V | met |
+| project: headroom_gm_mismatch | >= 0.05 V | - | 0.062 V (ss_hot, 1.08 V, seed 3) | 0.059 V (ss_hot, 1.08 V, seed 3) | +0.003 V | met |
+| project: headroom_switch | >= 0.05 V | 0.177 / 0.392 V | 0.106 V (ss_hot, 1.08 V) | 0.088 V (ss_hot, 1.08 V) | +0.018 V | met |
+| project: headroom_switch_mismatch | >= 0.05 V | - | 0.056 V (ss_hot, 1.08 V, seed 8) | 0.038 V (ss_hot, 1.08 V, seed 8) | +0.018 V | met |
+| project: replica_share | >= 0.2 | 0.343 / 0.322 | 0.312 (ff_cold, 1.32 V) | 0.312 (ff_cold, 1.32 V) | +0.000 | met |
+| project: replica_share_mismatch | >= 0.2 | - | 0.291 (ss_cold, 1.32 V, seed 4) | 0.291 (ss_cold, 1.32 V, seed 4) | +0.000 | met |
+| project: headroom_sink | >= 0.05 V | 0.237 / 0.449 V | 0.172 V (ss_cold, 1.08 V) | 0.161 V (ss_cold, 1.08 V) | +0.011 V | met |
+| project: headroom_sink_two_tone | >= 0.05 V | 0.185 / 0.395 V | 0.111 V (ss_cold, 1.08 V) | 0.096 V (ss_cold, 1.08 V) | +0.015 V | met |
+| project: offset_settled | -0.5 to 0.5 mV | - | 0.007 mV (tt, seed 7) | 0.007 mV (tt, seed 7) | +0.000 mV | met |
+| project: cg_design_target | >= 9.5 dB | 12.15 / 12.64 dB | 10.08 dB (ff_hot, 1.08 V) | - | - | met (the core's schematic, mix_sch) |
+| project: iip3_design_target | >= -6 dBm | -4.07 / -3.45 dBm | -4.94 dBm (ff_cold, 1.08 V) | -3.98 dBm (ss_cold, 1.08 V) | -0.96 dBm | met |
+| project: cg_tt_target | >= 12.5 dB | 12.58 dB | 12.58 dB (tt) | 12.57 dB (tt) | +0.01 dB | met |
+| project: power_target | <= 10 mW | 9.61 mW | 9.61 mW (tt) | 9.62 mW (tt) | -0.01 mW | met |
 
-The switch's margin at the crossing of fast MOS, wcs passives, 105 C and 1.08 V is met by 0.7 mV without
-mismatch; the crossings run no seeds (design notes X4).
+The drawn blocks, each signed off on its own (`signoff/CELL.toml`, kind analog, the same run; areas are the
+bounding boxes, the four together **65281 um^2**; pictures by `layout/render.py` in the datasheet):
 
-**TAIL at the LO crossing over the supply** (mix, extracted core, least over the window, 1.08 V / 1.32 V):
-tt 0.255 / 0.283 V, ss_cold 0.226 / 0.251 V, ss_hot 0.282 / 0.314 V, ff_cold 0.234 / 0.257 V, ff_hot
-0.295 / 0.323 V: it moves 23 to 33 mV over the supply range at each corner (72 to 111 mV before the
-replica's repair, design review DR-17), and M_GM's V_DS - V_dsat at the crossing is 0.074 to 0.083 V at
-1.08 V over the five corners.
+| block | area (um^2) | wiring (fF) | DRC | LVS | its own row | tt | worst (where) | status |
+|---|---|---|---|---|---|---|---|---|
+| bmx_core | 9470 | 439 | clean | match | core_cg >= 8 dB | 13.92 / 14.29 dB | 12.09 dB (ff_hot, 1.08 V) | met |
+| bmx_lobuf | 40339 | 458 | clean | open: pending ('tool:') | lobuf_gm_headroom >= 0.05 V | 0.100 / 0.127 V | 0.094 V (ss_hot, 1.08 V) | met |
+| bmx_sf | 6076 | 213 | clean | open: pending ('tool:') | sf_h_ac >= -0.6 dB | -0.364 / -0.360 dB | -0.418 dB (ff_hot, 1.08 V) | met |
+| bmx_bias | 9396 | 98 | clean | open: pending ('tool:') | bias_current <= 0.25 mA | 0.199 / 0.211 mA | 0.219 mA (ff_hot, 1.32 V) | met |
 
-**Figure of merit** CG + IIP3 - NF - 10 log10(P / 1 mW), each term at the same point (mix, iip3, nf on the
-extracted core): -8.9 dB at tt 1.08 V (12.27 dB, -3.66 dBm, 8.33 dB, 8.34 mW) and -8.8 dB at tt 1.32 V;
-least -11.7 dB at ff_hot 1.08 V (10.26 dB, -3.24 dBm, 9.12 dB, 9.01 mW). Power at tt, 1.2 V: 9.62 mW.
+LVS of bmx_lobuf, bmx_sf and bmx_bias: signoff takes the kit's KLayout deck for their isolated p-wells and
+then refuses the schematic's isolbox ('neither a defined subcircuit nor a device of the kit'), so the layout is
+not compared there. Standing in: `make layout` stops unless layout/fingers.py matches every schematic device to
+exactly one extracted device on the same nets with the same W and L (within 1 %), and signoff's own netgen
+comparison of that extraction (the isolbox carried over) with the schematic printed 'Circuits match uniquely'
+for all three (design notes T1).
 
-Conversion gain at every corner and supply end, and what the extraction costs (extracted minus schematic
-core, same run, mix):
+Conversion gain at every corner and supply end, extracted against schematic (mix, same run):
 
-| corner, supply | schematic core (dB) | extracted core (dB) | extraction's cost (dB) |
+| corner, supply | schematic (dB) | extracted (dB) | extraction's cost (dB) |
 |---|---|---|---|
-| tt 1.2 V | 12.35 | 12.53 | +0.18 |
-| tt 1.08 / 1.32 V | 12.10 / 12.56 | 12.27 / 12.74 | +0.17 / +0.18 |
-| ss_cold 1.08 / 1.32 V | 13.76 / 14.16 | 13.91 / 14.32 | +0.16 / +0.16 |
-| ss_hot 1.08 / 1.32 V | 10.94 / 11.47 | 11.05 / 11.58 | +0.11 / +0.12 |
-| ff_cold 1.08 / 1.32 V | 12.88 / 13.29 | 13.11 / 13.52 | +0.23 / +0.23 |
-| ff_hot 1.08 / 1.32 V | 10.06 / 10.61 | 10.26 / 10.81 | +0.20 / +0.21 |
+| tt 1.2 V | 12.57 | 12.58 | +0.01 |
+| tt 1.08 / 1.32 V | 12.31 / 12.78 | 12.31 / 12.80 | +0.00 / +0.02 |
+| ss_cold 1.08 / 1.32 V | 13.98 / 14.39 | 13.97 / 14.39 | -0.01 / -0.00 |
+| ss_hot 1.08 / 1.32 V | 11.15 / 11.69 | 11.08 / 11.63 | -0.08 / -0.06 |
+| ff_cold 1.08 / 1.32 V | 13.09 / 13.51 | 13.16 / 13.59 | +0.07 / +0.08 |
+| ff_hot 1.08 / 1.32 V | 10.26 / 10.82 | 10.27 / 10.86 | +0.01 / +0.04 |
 
-The extraction raises the gain by 0.11 to 0.23 dB: the switches' drain and source straps side by side
-(83 fF from TAIL to each IF node, each switch's C_ds) give +0.29 dB at tt 1.08 V, the rest of the wiring
--0.11 dB, as before the bleeder (design notes E2, from runs outside CI); I_D does not move with them, so the
-mechanism was not the one the design review supposed, and it was not examined further.
+The extraction moves the gain by -0.08 to +0.08 dB; the largest single cost is IIP3's, about 1 dB at ff_cold
+1.08 V (the schematic's worst is at ss_cold): it was not examined further, and iip3_design_target holds with
+1.06 dB to spare. The switch's margin at the IF trough (headroom_switch_mismatch) is 0.056 V extracted and
+0.038 V on the schematics (ss_hot, 1.08 V, seed 8), below the 0.05 V budget there: the drawn LO buffer's gate swing is lower
+(lobuf_block, extracted: 0.18 to 0.23 V a side; 0.20 / 0.22 V at tt, 1.08 / 1.32 V, on its schematic), which
+lowers the conducting switch's overdrive at the trough; that cause was not checked at the seed itself. The row
+is judged on the extracted mixer, and R_L was raised 3 % on the margin the extraction gave, to hold cg_tt_target
+(design notes G1): the schematic alone no longer meets the switch's budget under mismatch.
 
-**The drawn core** (`layout/bmx_core.tcl`, Magic, the kit's generators), with the bleeder beside M_GM:
-151.1 x 63.4 um, **9582 um^2**, 439 fF of wiring; DRC clean in the kit's KLayout deck, LVS match. The
-picture is drawn by `layout/render.py` from the GDS that `make layout` writes.
+**The model against the transistors** (model bench, same run): cg_error_db -0.32 to -0.21 dB over the corners and
+supply ends. P1dB, model and transistors (mix's circuit swept -30 to -5 dBm in the bench), dBm:
 
-![bmx_core layout](doc/bmx_core_layout.png)
+| corner | model | transistors | model less transistors (dB) |
+|---|---|---|---|
+| tt | -12.61 | -13.87 | +1.26 |
+| ss_cold | -14.34 | -15.84 | +1.50 |
+| ss_hot | -12.65 | -15.04 | +2.39 |
+| ff_cold | -13.14 | -14.00 | +0.86 |
+| ff_hot | -10.91 | -12.48 | +1.57 |
+
+The transistors compress earlier than the model at every corner, by more than the 1 dB that p1db_agreement
+allows at four of the five: read P1dB from the transistors' column (design notes M7).
 
 **Planted faults** (each a patch that signoff applies to a copy; same run):
 - `tests/faults/load_length_slip.patch` (circuit, boumix): the loads 42.4 um long, not 4.24 um, in the
-  schematic and the layout script; caught by cg_typical, -14.70 dB at tt.
-- `tests/faults/coupling_cap_slip.patch` (circuit, boumix, moves the model): the followers' C_AC
-  entered 6.4 x 6.4 um, not 64 x 64 um; the model's gain falls to -2.10 dB at ff_hot and 2.79 dB at
-  best; caught by cg_model at all five corners.
-- `tests/faults/core_drain_via_slip.patch` (layout, bmx_core): one switch's drain strap without its
-  via; caught by LVS ('sg13_lv_nmos: 15 in the layout, 3 in the schematic ...').
+  schematic and the layout script; caught by cg_typical, -15.76 dB at tt.
+- `tests/faults/coupling_cap_slip.patch` (circuit, boumix, moves the model): the followers' C_AC entered
+  6.4 x 6.4 um, not 64 x 64 um, in the schematic and bmx_sf's layout script; caught by cg_model at all five
+  corners (-2.42 to 2.54 dB).
+- `tests/faults/core_drain_via_slip.patch` (layout, bmx_core): one switch's drain strap without its via;
+  caught by LVS ('sg13_lv_nmos: 15 in the layout, 3 in the schematic ...').
 
-Long sweeps (`make sweeps` on commit a49396a's sources, whose circuit is that of the CI run: 7.5 min at
-JOBS=8, every point ok; CSVs in doc/results/, each naming its run): gain at tt 12.24 / 12.53 / 12.63 dB at
--6 / 0 / +6 dBm of LO; 13.38 / 12.53 / 8.65 dB at 10 / 100 / 300 MHz IF; IIP3 at tt -4.59 / -3.17 /
--1.70 dBm at -6 / 0 / +6 dBm of LO; transistor compression at -15 dBm 0.60 dB at tt and 1.23 dB at
-ss_cold (P1dB about -15.6 dBm there, the model's -13.9 dBm). Plots: doc/gain_vs_rf.png, doc/corners.png,
-doc/sweep_*.png (in the datasheet).
+The corner crossings and the long sweeps (outside CI): `JOBS=6 make crossings` on commit 7b68c12's sources
+(1.5 min, every point ok, doc/results/crossings.csv; slow MOS with bcs passives and fast MOS with wcs passives,
+each at -40 and 105 C and at 1.08 and 1.32 V, the four leaves extracted, no mismatch) gives the whole mixer's
+gain 9.73 dB at worst (slow, bcs, 105 C, 1.08 V), IIP3 -5.28 dBm (slow, bcs, -40 C, 1.08 V), the switch's margin
+at the IF trough 0.053 V (fast, wcs, 105 C, 1.08 V), M_GM's 0.068 V and the core's own gain 11.60 dB: every row
+that they run holds there. Long sweeps (`make sweeps` on commit a49396a,
+before the R_L change and with only the core drawn; CSVs in doc/results/, each naming its run, plotted in the
+datasheet) are not rerun on this design.
 
-Tests: `make test`, 140 passed (the measurement code, the model and the extraction's renaming). What is
-open stands in `signoff/pending` with its reason; design failures met are in `doc/design-notes.md`, each
-design review finding with its failing case and covering run in `doc/design_review.rst`. The
-specification asks for no logic: there is no logic bench or flow.
+Tests: `make test`, 144 passed (the measurement code, the model, and the extraction's renaming and size
+check). What is open stands in `signoff/pending` with its reason; design failures met are in
+`doc/design-notes.md`, each design review finding with its failing case and covering run in
+`doc/design_review.rst`. The specification asks for no logic: there is no logic bench or flow.
 
 ## Benches
 
@@ -174,7 +191,7 @@ supply, 100 uA into IREF, the LO a differential 900 MHz sine of 0 dBm per side b
 | `iip3` | two -30 dBm tones at 1000 and 1010 MHz; FFT over one 100 ns period after 60 ns | iip3_dbm = P_in + (P_fund - P_IM3)/2 at 100/90 and 110/120 MHz, the worse side; iip3_low_dbm, iip3_high_dbm, ifc_swing, sink_vds_margin |
 | `nf` | .noise by device at the balanced operating point (LO at 0 V), and a short transient for CG and s_x | nf_ssb_db = 10 log10[(pi^2/4) F_rf + (N_if + s_x N_x)/(CG^2 S_rs,G)], an estimate: F_rf the RF-side devices (source, R_B, C_C, M_GM, the bleeder) over the source at 1 GHz, N_if loads, coupling, followers and bias at 100 MHz, N_x switches and LO chain at 100 MHz, s_x the share of the LO period with both switches on; f_bleeder, share_bleeder_of_f_rf, h_if_db and if_pole_mhz (the IF node at 100 MHz against 1 MHz), id_op_ma and id_avg_ma (I_D at the .noise point and with the LO running), nf_cg_db |
 | `lo_only` | LO on, the RF source at 0 V; the last two IF periods, five coupling time constants after the start; 30 mismatch seeds | leak_dbm (the LO at the RF port), offset_mv (the differential IF DC offset), offset_drift_mv (its drift over the window) |
-| `model` (`model/bench.py`) | block runs at the corner (hold, lo, commute, cds, rf, tail, clip, follower, gamma) and the whole mixer over the RF power (-30 to -5 dBm at the corner's own supply, -30 dBm at the other supply ends) | cg_model_db and its factors (cg_gm_rl_db, cg_eta_sw_db, cg_eta_tail_db, cg_h_if_db, cg_z_dc_db, cg_a_out_db), cg_circuit_db, cg_error_db, iip3_model_dbm, nf_model_db, offset_3sigma_mv, leak_worst30_dbm, p1db_dbm (the model's), circuit_gain_*dbm_db, p1db_circuit_dbm and p1db_error_db (the transistors'), param_* with the run each came from |
+| `model` (`model/bench.py`) | block runs at the corner (hold, lo, commute, cds, rf, tail, clip, follower, gamma) and the whole mixer at -30 dBm, over the RF power (-30 to -5 dBm) where p1db_sweep = 1 (the row p1db_agreement) | cg_model_db and its factors (cg_gm_rl_db, cg_eta_sw_db, cg_eta_tail_db, cg_h_if_db, cg_z_dc_db, cg_a_out_db), cg_circuit_db, cg_error_db, iip3_model_dbm, nf_model_db, offset_3sigma_mv, leak_worst30_dbm, p1db_dbm (the model's), circuit_gain_*dbm_db, p1db_circuit_dbm and p1db_error_db (the transistors'), param_* with the run each came from |
 | `core` (signoff/bmx_core.toml) | the drawn core alone, extracted, among the other blocks' schematics, as mix | cg_ifc_db (the row core_cg), cg_db, tail_min, tail_on, ifc_swing, ifc_trough |
 | `lobuf_block` (signoff/bmx_lobuf.toml) | the drawn LO buffer alone, extracted, driving the core's schematic as in the whole mixer, RF quiet; ten LO periods after 60 ns | gm_vds_margin (the row lobuf_gm_headroom), amp_logp, vgb, vrt, cross_share, i_lobuf_ma, tail_min |
 | `sf_block` (signoff/bmx_sf.toml) | both drawn followers, extracted, on the bias's schematic, each IN from the IF node's Thevenin equivalent, into the IF load | h_ac_db (the row sf_h_ac), a_sf_db, sink_vds_margin, i_sf_ma, vout_dc, vgate_dc |

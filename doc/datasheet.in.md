@@ -177,8 +177,8 @@ over the 30 transistor seeds; LO leakage worst of the first 30 draws {leak_model
 
 **P1dB.** The model's sweep (-30 to -10 dBm, on to -4 dBm where -10 dBm does not reach it) against the
 transistors' (mix's circuit in the model bench, -30, -20, -16, -14, -12, -10, -8, -6 and -5 dBm, linear between
-points): the table above. The transistors compress earlier than the model, by more than the 1 dB that the row
-p1db_agreement allows (pending; design notes M7): read P1dB from the transistors' column.
+points): the table above. The transistors compress earlier than the model at every corner, at four of the five by more than the 1 dB
+that the row p1db_agreement allows (pending; design notes M7): read P1dB from the transistors' column.
 
 ## The drawn blocks
 
@@ -209,14 +209,16 @@ writes).
 
 ## Plots
 
-Gain against RF power (model lines, transistor points; `doc/plots.py`):
+Gain against RF power (model lines, transistor points; `doc/plots.py`), from `make sweeps` on commit a49396a,
+before the LO buffer, followers and bias were drawn and R_L was raised 3 %; not rerun on this design (the
+transistors' P1dB of this design is in the model table above):
 ![gain against RF power](gain_vs_rf.png)
 
 Gain and noise estimate over the corners and supply ends (`doc/plots.py`, doc/results/corners.csv):
 ![corners](corners.png)
 
 The long sweeps (`make sweeps`, transistors with the extracted core; `doc/results/plot_sweeps.py`),
-each captioned with its CSV and the commit of its run:
+each captioned with its CSV and the commit of its run (a49396a: only the core drawn, R_L 3 % lower; not rerun):
 
 ![gain against IF frequency](sweep_if_freq.png)
 ![gain against LO power](sweep_lo_power.png)

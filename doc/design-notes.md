@@ -281,6 +281,8 @@ X4. **The switch's margin at one crossing is met by less than a millivolt.** mak
     drop by about 10 % there, which the switch replica does not see (it copies the switch and M_GM, not the
     load). Met without mismatch; the crossings run no seeds, so a seed there would likely take it under.
     Recorded, not mended: the lever is the same as in item B3 (R_L or the IF pole against the switch).
+    With all four leaves extracted and R_L at 4.24 um (make crossings on commit 7b68c12's sources) the same
+    crossing gives 0.053 V: met by 3 mV, without mismatch.
 
 ## Junction areas
 
@@ -535,7 +537,7 @@ M6. **g_m read at RF, TAIL's capacitance and C_ds as parameters.** The model's g
     tail run's own IF current gives gc 20.60 mS where the model's product gives 20.11 mS: of the 0.28 dB, 0.21 dB
     is M_GM's g_m with the loads real (TAIL swings 1.56 times G there, 1.15 times with the IF nodes held) against
     the commutation measured with the IF nodes held; it was not split further.
-M7. **The transistors compress earlier than the model: P1dB 1.2 to 1.5 dB apart (row p1db_agreement, pending).**
+M7. **The transistors compress earlier than the model (row p1db_agreement, pending).**
     The model bench now sweeps mix's circuit itself, -30 to -5 dBm at the corner's own supply, and prints its P1dB
     beside the model's. Three attempts, each at tt 1.2 V / tt 1.08 V / tt 1.32 V (model less transistors):
     (1) the switches' current runs out at (1 - k) I_D, the bleeder's current taken past them (i_sw = max(id - I_bl,
@@ -552,7 +554,9 @@ M7. **The transistors compress earlier than the model: P1dB 1.2 to 1.5 dB apart 
     the spread over the supply is twice the model's (1.9 against 0.8 dB from 1.08 to 1.32 V): headroom at the IF
     trough under the rectified current, which the tables read at the hold's DC levels. Left open with its best
     figure; the stretch row p1db_stretch keeps reading the model's P1dB, and the transistors' P1dB now stands
-    beside it at every corner in the model bench's output.
+    beside it at every corner in the model bench's output. In the CI run that the README names (all four leaves
+    extracted, R_L 4.24 um), model less transistors: tt +1.26 dB (-12.61 against -13.87 dBm), ss_cold +1.50,
+    ss_hot +2.39 (-12.65 against -15.04 dBm), ff_cold +0.86, ff_hot +1.57 dB.
 
 ### The whole mixer extracted
 G1. **cg_tt_target was missed once all four leaves were extracted: 12.38 dB at tt against 12.5 dB.** mix at tt
@@ -564,7 +568,12 @@ G1. **cg_tt_target was missed once all four leaves were extracted: 12.38 dB at t
     3 % down (25.5 and 20.1 um) to keep the IF pole: mix at tt 12.58 dB; headroom_switch_mismatch 0.065 V,
     headroom_gm_mismatch 0.065 V (ss_cold 1.08 V, seed 2), the replica's share 0.29 at least (probe runs of
     `signoff sim signoff/boumix.toml headroom --corner ss_hot,ss_cold` and `mix --corner tt,ff_hot`); the IF
-    pole at tt 229 / 223 MHz at 1.08 / 1.32 V (nf). An intermediate 4.19 um gave 12.496 dB.
+    pole at tt 229 / 223 MHz at 1.08 / 1.32 V (nf). An intermediate 4.19 um gave 12.496 dB. The margin that R_L
+    spent comes with the drawn LO buffer: with every leaf on its schematic (CI's side run) the switch's margin
+    under mismatch is 0.038 V at ss_hot, 1.08 V, seed 8, below the 0.05 V budget; the row is judged on the
+    extracted mixer, where it holds. The buffer's gate swing is lower extracted (lobuf_block 0.18 to 0.23 V a
+    side against 0.20 / 0.22 V at tt on its schematic), which lowers the conducting switch's overdrive at the
+    trough; that cause was not checked at the seed itself.
 N1. **An operating point at ss_cold, 1.32 V failed under mismatch** (seed 7 of headroom: 'Transient op failed,
     timestep too small', gmin stepping with VBG singular, as R4 and DR-14) once the LO buffer and the bias were
     extracted. Fix in the benches: nodesets on VBN and VBG beside the one on IREF (the whole mixer's benches and
