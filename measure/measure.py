@@ -17,6 +17,7 @@ that does not stand above the spectrum's floor.  numpy and scipy only; no comman
 
 import math
 import os
+import sys
 
 import numpy as np
 from scipy import fft as sfft
@@ -436,3 +437,13 @@ def nf_ssb_db(f_rf, n_if, s_x, n_x, cg, s_rs_g):
         raise MeasureError(f"S_rs,G = {s_rs_g} must be positive")
     f = (math.pi ** 2 / 4) * f_rf + (n_if + s_x * n_x) / (cg ** 2 * s_rs_g)
     return 10.0 * math.log10(f)
+
+
+def run_post(benches, argv, prog):
+    """The command line of a post script: run the one bench named in argv; a MeasureError exits 1 with no figure."""
+    if len(argv) != 2 or argv[1] not in benches:
+        sys.exit(f"usage: {prog} {{{'|'.join(benches)}}}")
+    try:
+        benches[argv[1]]()
+    except MeasureError as error:
+        sys.exit(f"Error: {argv[1]}: {error}")

@@ -258,9 +258,4 @@ def nf():
 BENCHES = {"mix": mix, "headroom": headroom, "iip3": iip3, "lo_only": lo_only, "nf": nf, "core": core}
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
-        sys.exit(f"usage: post.py {{{'|'.join(BENCHES)}}}")
-    try:
-        BENCHES[sys.argv[1]]()
-    except measure.MeasureError as error:
-        sys.exit(f"Error: {sys.argv[1]}: {error}")
+    measure.run_post(BENCHES, sys.argv, "post.py")

@@ -117,9 +117,4 @@ def sw_tones():
 BENCHES = {"sw_mix": sw_mix, "sw_iip3": sw_iip3, "sw_tones": sw_tones}
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
-        sys.exit(f"usage: sweep_post.py {{{'|'.join(BENCHES)}}}")
-    try:
-        BENCHES[sys.argv[1]]()
-    except measure.MeasureError as error:
-        sys.exit(f"Error: {sys.argv[1]}: {error}")
+    measure.run_post(BENCHES, sys.argv, "sweep_post.py")

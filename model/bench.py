@@ -250,20 +250,26 @@ wrdata cds.dat vt_re vt_im in_re in_im
 """
 
 
-def deck_tail(v_ifp, v_ifn):
-    """The LO running, the IF nodes held at the hold's levels, a small tone at f_RF: TAIL's admittance to the
-    switches' sources and its capacitance, with the switches' drains at AC ground."""
-    return head("TAIL at the RF, the LO running, the IF nodes held") + LO_ON + f"""
+def deck_tone(name, held=None):
+    """The LO running and a small tone at f_RF; with held = (v_ifp, v_ifn) the IF nodes are held at those
+    levels (TAIL's admittance with the switches' drains at AC ground), else the loads are real (M_GM's g_m in
+    the mixer). Saves G, TAIL, M_GM's channel current and the IF nodes' voltages or the holders' currents."""
+    if held:
+        title, hold = "TAIL at the RF, the LO running, the IF nodes held", \
+            f"vhp ifp_c 0 dc {held[0]:.6f}\nvhn ifn_c 0 dc {held[1]:.6f}\n"
+        ifs = "i(vhp) i(vhn)"
+    else:
+        title, hold, ifs = "a small RF tone, the LO running, TAIL and loads as in the mixer", "", "v(ifp_c) v(ifn_c)"
+    probes = f"v(xcore.g) v(xcore.tail) {ifs} {GM_IDS}"
+    return head(title) + LO_ON + f"""
 vrf rfs 0 dc 0 sin(0 {A_RF_SMALL:.6g} {F_RF:.6g})
-vhp ifp_c 0 dc {v_ifp:.6f}
-vhn ifn_c 0 dc {v_ifn:.6f}
-xcore  vdd 0 rf vbg vbp logp logn ifp_c ifn_c bmx_core
-.save v(xcore.g) v(xcore.tail) i(vhp) i(vhn) {GM_IDS}
+{hold}xcore  vdd 0 rf vbg vbp logp logn ifp_c ifn_c bmx_core
+.save {probes}
 .tran 5p {RF_T0 + RF_WINDOW:.6g} 0 5p
 .control
 """ + WR + f"""run
-linearize v(xcore.g) v(xcore.tail) i(vhp) i(vhn) {GM_IDS}
-wrdata tail.dat v(xcore.g) v(xcore.tail) i(vhp) i(vhn) {GM_IDS}
+linearize {probes}
+wrdata {name}.dat {probes}
 .endc
 .end
 """
@@ -287,22 +293,6 @@ vfn ifn_c 0 dc {v_dc:.6f} sin({v_dc:.6f} {a0:g} {F_IF:.6g} 0 0 180)
 .tran 20p 80n 0 20p
 .control
 """ + WR + "run\n" + "\n".join(steps) + """
-.endc
-.end
-"""
-
-
-def deck_rf():
-    """The LO running, loads real, a small tone at f_RF: M_GM's channel current, G and TAIL at f_RF."""
-    return head("a small RF tone, the LO running, TAIL and loads as in the mixer") + LO_ON + f"""
-vrf rfs 0 dc 0 sin(0 {A_RF_SMALL:.6g} {F_RF:.6g})
-xcore  vdd 0 rf vbg vbp logp logn ifp_c ifn_c bmx_core
-.save v(xcore.g) v(xcore.tail) v(ifp_c) v(ifn_c) {GM_IDS}
-.tran 5p {RF_T0 + RF_WINDOW:.6g} 0 5p
-.control
-""" + WR + f"""run
-linearize v(xcore.g) v(xcore.tail) v(ifp_c) v(ifn_c) {GM_IDS}
-wrdata rf.dat v(xcore.g) v(xcore.tail) v(ifp_c) v(ifn_c) {GM_IDS}
 .endc
 .end
 """
@@ -542,7 +532,7 @@ def cds_run(p, v_gb, v_ifp, v_ifn):
 
 def rf_run(p):
     """A small RF tone with the LO running, TAIL and the loads real: M_GM's g_m at f_RF, |I_DS / V_G|."""
-    run("rf", deck_rf())
+    run("rf", deck_tone("rf"))
     d = table("rf.dat")
     t = d["time"]
     tw, g = whole_periods(t, column(d, "v(xcore.g)"), F_IF, RF_T0, 1)
@@ -560,7 +550,7 @@ def rf_run(p):
 def tail_run(p, v_ifp, v_ifn):
     """TAIL at f_RF with the switches' drains held: Y = -I_DS / V_TAIL = g_s + j w (C_tail + C_ds), the
     switches' mean source conductance and TAIL's capacitance (C_ds from the cds run taken out)."""
-    run("tail", deck_tail(v_ifp, v_ifn))
+    run("tail", deck_tone("tail", (v_ifp, v_ifn)))
     d = table("tail.dat")
     t = d["time"]
     tw, g = whole_periods(t, column(d, "v(xcore.g)"), F_IF, RF_T0, 1)
