@@ -578,3 +578,9 @@ N1. **An operating point at ss_cold, 1.32 V failed under mismatch** (seed 7 of h
     timestep too small', gmin stepping with VBG singular, as R4 and DR-14) once the LO buffer and the bias were
     extracted. Fix in the benches: nodesets on VBN and VBG beside the one on IREF (the whole mixer's benches and
     the model bench); all 8 seeds then converge there.
+G2. **The drawn LO buffer against its budgets (not gated).** lobuf_block in the CI run of commit 7b68c12 (the
+    buffer extracted, the core's schematic as its load, every corner and both supply ends): its current 1.77 to
+    2.20 mA against the 1.6 mA budget (item 6: the tail sized at its real V_DS); the LO at a switch gate 0.18 to
+    0.23 V a side against 0.20 to 0.30 V; the share of the LO period with both switches carrying more than 10 %
+    of their sum 0.063 to 0.126 (the switches' channel currents; lobuf_check reads it from the drain resistors'
+    currents and gives about twice that, item 4). The buffer's own row, M_GM's margin at the LO crossing, holds.
