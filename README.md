@@ -47,9 +47,13 @@ the system supplies on IREF, so no stability or start-up row applies.
 
 From the CI run of 2026-12-25: `bash .ci/run` on a clean clone of commit 7b68c12, empty HOME, 8 cores:
 **758 s**, exit 0. The datasheet, `doc/datasheet.md`, gives every figure of that run with its source
-(generated from it by `doc/datasheet.py`). The commits after it change documents only: this README, the
-datasheet, the design notes, the review table, the wording of signoff/pending, and the crossings' and
-corners' CSVs and plots.
+(generated from it by `doc/datasheet.py`). The commits after it change documents (this README, the
+datasheet, the design notes, the review table, the wording of signoff/pending, the crossings' and corners' CSVs
+and plots) and two pieces of code without changing what runs: the model bench writes its two RF-tone decks from
+one function (the decks checked byte-identical) and the post scripts share their command line. The last CI, on
+a clean clone of commit e5009de, took 759 s, exit 0, with the same verdicts and the same values.csv of every
+configuration and of the schematic side, but for seven offset_settled drifts and four bias_current figures in
+their sixth or seventh digit (for example 0.2037579 against 0.2037551 mA).
 - `signoff run signoff/boumix.toml`: **SIGNOFF OPEN**, 23 of 24 rows met: every locked row of the
   specification and every project row but p1db_agreement (the model's P1dB against the transistors', pending).
 - `signoff run signoff/bmx_core.toml`: **SIGNOFF PASS** (the drawn core: DRC, LVS, row core_cg, the layout fault).
