@@ -34,7 +34,7 @@ set bl_w   5.0    ;# M_BL finger width (100 um / 20)
 set bl_l   0.5    ;# M_BL length
 set bl_nf  20     ;# M_BL fingers
 
-# the shared procedures (r, pin, dev, ptap, ntap, strap, evens, odds)
+# the shared procedures (r, pin, dev, ptap, ntap, strap, evens, odds, rl_row)
 source layout/procs.tcl
 
 cellname rename (UNNAMED) bmx_core
@@ -272,23 +272,7 @@ for {set i 0} {$i < $rl_seg} {incr i} {
     lappend nets P N
 }
 lappend names rl_d1; lappend nets D
-set k 0
-foreach name $names net $nets {
-    set rx [expr {$rx0 + $k * ($seg + $rgap)}]
-    set b [dev rppd $name $rx $ry0 w $seg l $rl_l guard 0 bar 0]
-    set ry2 [lindex $b 3]
-    # top terminal to the VDD bar on Metal2
-    r m2 $rx [expr {$ry2 - 0.3}] [expr {$rx + $seg}] [expr {$ry2 + 0.8}]
-    if {$net eq "D"} {
-        # end dummy: both terminals on VDD
-        r m2 $rx $ry0 [expr {$rx + $seg}] $ry2
-    } else {
-        if {$net eq "P"} {set t1 $ifp1; set t2 $ifp2} else {set t1 $ifn1; set t2 $ifn2}
-        r m2 $rx $t1 [expr {$rx + $seg}] [expr {$ry0 + 0.3}]
-        r via2 [expr {$rx + 0.1}] [expr {$t1 + 0.1}] [expr {$rx + $seg - 0.1}] [expr {$t2 - 0.1}]
-    }
-    incr k
-}
+set ry2 [rl_row $names $nets $rx0 $ry0 $seg $rgap $rl_l [list $ifp1 $ifp2] [list $ifn1 $ifn2]]
 set vb1 [expr {$ry2 + 0.3}]
 set vb2 [expr {$vb1 + 1.6}]
 r m3 [expr {$x0 + 1.0}] $ifp1 [expr {$xa2e}] $ifp2   ;# IFN line: drawn with the capacitors' risers

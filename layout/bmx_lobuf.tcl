@@ -59,7 +59,7 @@ set dum_nf 2      ;# fingers of each end dummy (MOS)
 set tapw  0.6     ;# width of the tap columns beside the end dummies
 set nbl_in 1.3    ;# nBuLay edge to active inside the isolated p-well (>= 1.24 um)
 
-# the shared procedures (r, pin, dev, ptap, ntap, strap, evens, odds)
+# the shared procedures (r, pin, dev, ptap, ntap, strap, evens, odds, rl_row)
 source layout/procs.tcl
 # via2 on every listed source/drain strip of a MOS row (strip 0 at x0 + off), under one Metal3 strap from xa to xb
 proc strap_at {x0 off pitch strips y1 y2 xa xb} {
@@ -223,23 +223,7 @@ for {set i 0} {$i < $rl_seg} {incr i} {
 }
 lappend names rl_d1
 lappend nets D
-set k 0
-foreach name $names net $nets {
-    set rx [expr {$rx0 + $k * ($seg + $rgap)}]
-    set b [dev rppd $name $rx $ry0 w $seg l $rl_l guard 0 bar 0]
-    set ry2 [lindex $b 3]
-    # top terminal to the VDD bar on Metal2
-    r m2 $rx [expr {$ry2 - 0.3}] [expr {$rx + $seg}] [expr {$ry2 + 0.8}]
-    if {$net eq "D"} {
-        # end dummy: both terminals on VDD
-        r m2 $rx $ry0 [expr {$rx + $seg}] $ry2
-    } else {
-        if {$net eq "P"} {set t1 $dp1; set t2 $dp2} else {set t1 $dn1; set t2 $dn2}
-        r m2 $rx $t1 [expr {$rx + $seg}] [expr {$ry0 + 0.3}]
-        r via2 [expr {$rx + 0.1}] [expr {$t1 + 0.1}] [expr {$rx + $seg - 0.1}] [expr {$t2 - 0.1}]
-    }
-    incr k
-}
+set ry2 [rl_row $names $nets $rx0 $ry0 $seg $rgap $rl_l [list $dp1 $dp2] [list $dn1 $dn2]]
 set vb1 [expr {$ry2 + 0.3}]
 set vb2 [expr {$vb1 + 1.6}]
 r m2 $rx0 $vb1 [expr {$rx0 + $rrow}] $vb2

@@ -1,5 +1,6 @@
 # BOUMIX layout: the few procedures that every block's Magic script sources (a rectangle, a labelled port,
-# a generated device at a point, taps, a source/drain strap, finger lists); each script draws its own block.
+# a generated device at a point, taps, a source/drain strap, finger lists, a row of rppd loads); each script
+# draws its own block.
 proc r {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
@@ -41,3 +42,24 @@ proc strap {x0 pitch strips y1 y2 xa xb} {
 }
 proc evens {n} { set l {}; for {set i 0} {$i <= $n} {incr i 2} {lappend l $i}; return $l }
 proc odds  {n} { set l {}; for {set i 1} {$i <= $n} {incr i 2} {lappend l $i}; return $l }
+# a row of rppd loads side by side, in the order of names and nets: D an end dummy with both ends on VDD, P and N
+# down to their drain lines on Metal3 (p and n: each line's {y1 y2}); every segment's top end on Metal2 to the
+# VDD bar above; returns the row's top
+proc rl_row {names nets x0 y0 seg gap l p n} {
+    set k 0
+    foreach name $names net $nets {
+        set rx [expr {$x0 + $k * ($seg + $gap)}]
+        set b [dev rppd $name $rx $y0 w $seg l $l guard 0 bar 0]
+        set y2 [lindex $b 3]
+        r m2 $rx [expr {$y2 - 0.3}] [expr {$rx + $seg}] [expr {$y2 + 0.8}]
+        if {$net eq "D"} {
+            r m2 $rx $y0 [expr {$rx + $seg}] $y2
+        } else {
+            if {$net eq "P"} {lassign $p t1 t2} else {lassign $n t1 t2}
+            r m2 $rx $t1 [expr {$rx + $seg}] [expr {$y0 + 0.3}]
+            r via2 [expr {$rx + 0.1}] [expr {$t1 + 0.1}] [expr {$rx + $seg - 0.1}] [expr {$t2 - 0.1}]
+        }
+        incr k
+    }
+    return $y2
+}
