@@ -38,7 +38,7 @@ set cbp_w  30.0   ;# C_BP 1.4 pF
 set iso_w  8.0    ;# D_ISR: the nBuLay square of the schematic's isolbox (l = w = 8 um)
 # a generated cap_cmim is w + 1.2 um square (Metal5 0.6 um around the MIM); its TopMetal1 plate is 0.8 um in
 
-# the shared procedures (r, pin, dev, ptap, ntap, strap, evens, odds, rl_row)
+# the shared procedures (r, pin, dev, ptap, ntap, strap, evens, odds, rl_row, quad_gates)
 source layout/procs.tcl
 # a via stack on a square pad from Metal$lo up to Metal$hi (6 = TopMetal1)
 proc stack {x1 y1 x2 y2 lo hi} {

@@ -34,7 +34,7 @@ set bl_w   5.0    ;# M_BL finger width (100 um / 20)
 set bl_l   0.5    ;# M_BL length
 set bl_nf  20     ;# M_BL fingers
 
-# the shared procedures (r, pin, dev, ptap, ntap, strap, evens, odds, rl_row)
+# the shared procedures (r, pin, dev, ptap, ntap, strap, evens, odds, rl_row, quad_gates)
 source layout/procs.tcl
 
 cellname rename (UNNAMED) bmx_core
@@ -187,18 +187,7 @@ pin TAIL m3 [expr {$xm - $tw / 2}] [expr {$ys2 + 0.3}] [expr {$xm + $tw / 2}] [e
 # LO lines: LOGN below the quad (B gates), LOGP above it (A gates), both out to the column's right edge
 set ygb [expr {$yc_sw - $sw_w / 2.0 - 0.125}]
 set ygt [expr {$yc_sw + $sw_w / 2.0 + 0.125}]
-set ln1 [expr {$ygb - 1.05}]
-set ln2 [expr {$ygb - 0.45}]
-set lp1 [expr {$ygt + 0.45}]
-set lp2 [expr {$ygt + 1.05}]
-foreach {xi xe} [list $xb1 $xb1e $xb2 $xb2e] {
-    r m1 [expr {$xi + 0.2}] $ln1 [expr {$xe - 0.2}] [expr {$ygb + 0.08}]
-    r via1 [expr {$xi + 0.3}] [expr {$ln1 + 0.1}] [expr {$xe - 0.3}] [expr {$ln2 - 0.1}]
-}
-foreach {xi xe} [list $xa1 $xa1e $xa2 $xa2e] {
-    r m1 [expr {$xi + 0.2}] [expr {$ygt - 0.08}] [expr {$xe - 0.2}] $lp2
-    r via1 [expr {$xi + 0.3}] [expr {$lp1 + 0.1}] [expr {$xe - 0.3}] [expr {$lp2 - 0.1}]
-}
+lassign [quad_gates $xb1 $xb1e $xb2 $xb2e $xa1 $xa1e $xa2 $xa2e $ygb $ygt] ln1 ln2 lp1 lp2
 r m2 [expr {$xb1 + 0.2}] $ln1 $bx1 $ln2
 r m2 [expr {$xa1 + 0.2}] $lp1 $bx1 $lp2
 pin LOGN m2 [expr {$bx1 - 1.0}] $ln1 $bx1 $ln2

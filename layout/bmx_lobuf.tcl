@@ -59,7 +59,7 @@ set dum_nf 2      ;# fingers of each end dummy (MOS)
 set tapw  0.6     ;# width of the tap columns beside the end dummies
 set nbl_in 1.3    ;# nBuLay edge to active inside the isolated p-well (>= 1.24 um)
 
-# the shared procedures (r, pin, dev, ptap, ntap, strap, evens, odds, rl_row)
+# the shared procedures (r, pin, dev, ptap, ntap, strap, evens, odds, rl_row, quad_gates)
 source layout/procs.tcl
 # via2 on every listed source/drain strip of a MOS row (strip 0 at x0 + off), under one Metal3 strap from xa to xb
 proc strap_at {x0 off pitch strips y1 y2 xa xb} {
@@ -179,18 +179,7 @@ r m3 [expr {$xm - 1.5}] $t_s1 [expr {$xm + 1.5}] $p_ts2
 # LIN below the pair (B gates), LIP above it (A gates), both out to the right (R_T and the input capacitors)
 set ygb [expr {$yq + 0.15}]
 set ygt [expr {$qtop - 0.15}]
-set ln1 [expr {$ygb - 1.05}]
-set ln2 [expr {$ygb - 0.45}]
-set lp1 [expr {$ygt + 0.45}]
-set lp2 [expr {$ygt + 1.05}]
-foreach {xi xe} [list $xb1 $xb1e $xb2 $xb2e] {
-    r m1 [expr {$xi + 0.2}] $ln1 [expr {$xe - 0.2}] [expr {$ygb + 0.08}]
-    r via1 [expr {$xi + 0.3}] [expr {$ln1 + 0.1}] [expr {$xe - 0.3}] [expr {$ln2 - 0.1}]
-}
-foreach {xi xe} [list $xa1 $xa1e $xa2 $xa2e] {
-    r m1 [expr {$xi + 0.2}] [expr {$ygt - 0.08}] [expr {$xe - 0.2}] $lp2
-    r via1 [expr {$xi + 0.3}] [expr {$lp1 + 0.1}] [expr {$xe - 0.3}] [expr {$lp2 - 0.1}]
-}
+lassign [quad_gates $xb1 $xb1e $xb2 $xb2e $xa1 $xa1e $xa2 $xa2e $ygb $ygt] ln1 ln2 lp1 lp2
 set xr [expr {$q1 + 11.0}]            ;# left edge of the input capacitors
 r m2 [expr {$xb1 + 0.2}] $ln1 [expr {$xr - 0.6}] $ln2
 r m2 [expr {$xa1 + 0.2}] $lp1 [expr {$xr - 0.6}] $lp2

@@ -31,7 +31,7 @@ set ring   0.8    ;# n-well ring width: an n-tap of 0.32 um with 0.24 um of n-we
 set nbl_in 0.1    ;# nBuLay edge inside the ring's outer edge: 0.7 um of nBuLay under the ring (nmosi.d: 0.62)
 set nbl_act 1.24  ;# nBuLay enclosure of active in the isolated p-well (nmosi.b)
 
-# the shared procedures (r, pin, dev, ptap, ntap, strap, evens, odds, rl_row)
+# the shared procedures (r, pin, dev, ptap, ntap, strap, evens, odds, rl_row, quad_gates)
 source layout/procs.tcl
 # a pad on each metal from m(lo) to m(hi) with the vias between them (a via stack)
 proc stack {lo hi x1 y1 x2 y2} {

@@ -1,5 +1,5 @@
 # BOUMIX layout: the few procedures that every block's Magic script sources (a rectangle, a labelled port,
-# a generated device at a point, taps, a source/drain strap, finger lists, a row of rppd loads); each script
+# a generated device at a point, taps, a source/drain strap, finger lists, a row of rppd loads, an ABBA quad's gate lines); each script
 # draws its own block.
 proc r {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
@@ -62,4 +62,21 @@ proc rl_row {names nets x0 y0 seg gap l p n} {
         incr k
     }
     return $y2
+}
+# an A B B A quad's gates: the B halves (xb1..xb1e, xb2..xb2e) contacted below on the line ln1..ln2 under ygb, the
+# A halves above on lp1..lp2 over ygt, each through its gate strap (Metal1) and via1; returns {ln1 ln2 lp1 lp2}
+proc quad_gates {xb1 xb1e xb2 xb2e xa1 xa1e xa2 xa2e ygb ygt} {
+    set ln1 [expr {$ygb - 1.05}]
+    set ln2 [expr {$ygb - 0.45}]
+    set lp1 [expr {$ygt + 0.45}]
+    set lp2 [expr {$ygt + 1.05}]
+    foreach {xi xe} [list $xb1 $xb1e $xb2 $xb2e] {
+        r m1 [expr {$xi + 0.2}] $ln1 [expr {$xe - 0.2}] [expr {$ygb + 0.08}]
+        r via1 [expr {$xi + 0.3}] [expr {$ln1 + 0.1}] [expr {$xe - 0.3}] [expr {$ln2 - 0.1}]
+    }
+    foreach {xi xe} [list $xa1 $xa1e $xa2 $xa2e] {
+        r m1 [expr {$xi + 0.2}] [expr {$ygt - 0.08}] [expr {$xe - 0.2}] $lp2
+        r via1 [expr {$xi + 0.3}] [expr {$lp1 + 0.1}] [expr {$xe - 0.3}] [expr {$lp2 - 0.1}]
+    }
+    return [list $ln1 $ln2 $lp1 $lp2]
 }
