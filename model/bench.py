@@ -22,7 +22,7 @@ SETTLE, WINDOW = 60e-9, 20e-9
 K_BOLTZMANN = 1.380649e-23
 P_SMALL_DBM = -40.0    # the small RF tone of the rf run (G swings about 6 mV)
 RF_T0, RF_WINDOW = 16e-9, 10e-9     # rf run: whole periods of f_RF, f_LO and f_IF from 16 ns
-P_CIRCUIT_DBM = (-30.0, -20.0, -16.0, -14.0, -12.0, -10.0, -8.0, -6.0, -5.0)   # the transistors' P1dB sweep
+P_CIRCUIT_DBM = (-30.0, -16.0, -14.0, -12.0, -10.0, -5.0)   # the transistors' P1dB sweep: 2 dB steps where it falls
 GM_IDS = "@n.xcore.xgm.xm_gm.nsg13_lv_nmos[ids]"
 A_FOLLOWER_V = (0.005, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.5, 0.6)   # IF amplitudes a side
 
