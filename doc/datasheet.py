@@ -256,6 +256,8 @@ def main():
         p1 = f"{m['p1db_dbm']:.1f}" if "p1db_dbm" in m else "not reached"
         # the transistors' P1dB: the model bench's run with p1db_sweep = 1 (the row p1db_agreement)
         sw = read_figures(os.path.join(spec, "model", f"{c}_p1db_sweep_1", "command.log"))
+        pts = sorted(-float(k[len("circuit_gain_"):-len("dbm_db")]) for k in sw if k.startswith("circuit_gain_"))
+        f["p1db_points"] = ", ".join(f"{p:g}" for p in pts) + " dBm"
         p1c = f"{sw['p1db_circuit_dbm']:.1f}" if "p1db_circuit_dbm" in sw else "not reached by -5 dBm"
         d1 = f"{sw['p1db_error_db']:+.2f}" if "p1db_error_db" in sw else "-"
         model_rows.append(

@@ -49,13 +49,15 @@ From the CI run of 2026-12-25: `bash .ci/run` on a clean clone of commit 7b68c12
 **758 s**, exit 0. The datasheet, `doc/datasheet.md`, gives every figure of that run with its source
 (generated from it by `doc/datasheet.py`). The commits after it change documents (this README, the
 datasheet, the design notes, the review table, the wording of signoff/pending, the crossings' and corners' CSVs
-and plots) and three pieces of code without changing what runs: the model bench writes its two RF-tone decks
-from one function (the decks checked byte-identical), the post scripts share their command line, and the load
-rows of bmx_core and bmx_lobuf are drawn by one procedure of layout/procs.tcl (both extractions checked
-unchanged). The last CI, on a clean clone of commit 23b37ff, took 809 s, exit 0, with the same verdicts and the
-same values.csv of every configuration and of the schematic side, but for six offset_settled drifts and three
-bias_current figures in their sixth or seventh digit (for example 0.2078066 against 0.2078059 mA); the CI on
-commit e5009de between them (759 s, exit 0) gave the same.
+and plots) and code that does not change the figures: the model bench writes its two RF-tone decks from one
+function (the decks checked byte-identical), the post scripts share their command line, the load rows and the
+ABBA quads' gate lines of bmx_core and bmx_lobuf are drawn by procedures of layout/procs.tcl (every extraction
+checked unchanged), and the transistors' P1dB sweep keeps the points around the fall (-30, -16, -14, -12, -10,
+-5 dBm; the P1dB of each corner is read between the same two points as before). The last CI, on a clean clone of
+commit 00e5b78, took 776 s, exit 0, with the same verdicts and the same values.csv of every configuration and of
+the schematic side, but for seven offset_settled drifts and four bias_current figures in their sixth or seventh
+digit (for example 0.2037579 against 0.2037627 mA), and the same P1dB at every corner; the CI runs between
+(e5009de, 23b37ff, 122da85: 759, 809 and 872 s, exit 0) gave the same.
 - `signoff run signoff/boumix.toml`: **SIGNOFF OPEN**, 23 of 24 rows met: every locked row of the
   specification and every project row but p1db_agreement (the model's P1dB against the transistors', pending).
 - `signoff run signoff/bmx_core.toml`: **SIGNOFF PASS** (the drawn core: DRC, LVS, row core_cg, the layout fault).

@@ -176,7 +176,7 @@ over the 30 transistor seeds; LO leakage worst of the first 30 draws {leak_model
 {leak_model999} dBm, against {lo_leakage_worst} dBm over the transistor seeds.
 
 **P1dB.** The model's sweep (-30 to -10 dBm, on to -4 dBm where -10 dBm does not reach it) against the
-transistors' (mix's circuit in the model bench, -30, -20, -16, -14, -12, -10, -8, -6 and -5 dBm, linear between
+transistors' (mix's circuit in the model bench at {p1db_points}, linear between
 points): the table above. The transistors compress earlier than the model at every corner, at four of the five by more than the 1 dB
 that the row p1db_agreement allows (pending; design notes M7): read P1dB from the transistors' column.
 
