@@ -79,6 +79,8 @@ def headroom():
     w = in_window(t)
     i_d = d[f"{GM}[ids]"][w]
     say("id_ma", 1e3 * float(np.mean(i_d)))
+    # what the switches carry between them: I_D less the bleeder's current
+    say("i_sw_ma", 1e3 * float(np.mean(d[f"{SWP}[ids]"][w] + d[f"{SWN}[ids]"][w])))
     tail = d["v(xdut.xcore.tail)"][w]
     say("tail_min", float(tail.min()))
     # M_GM's V_DS - V_dsat, least over the window: at the LO crossings, where TAIL dips
