@@ -1,26 +1,4 @@
-"""The corner crossings of BOUMIX (make crossings): each bench through `signoff sim`, into doc/results/crossings.csv.
-
-Usage: python3 doc/results/crossings.py            (JOBS from the environment, default 2)
-
-The locked five corners pair slow MOS with wcs passives and fast MOS with bcs. The crossings pair them the
-other way, each at -40 and 105 C and at 1.08 and 1.32 V: eight corners, in doc/results/crossings.corners.toml
-(design review DR-21). They are defined outside signoff/, which CI runs whole: doc/results/crossings.toml is
-the whole mixer's configuration with them added, doc/results/crossings_core.toml the drawn core's.
-
-    mix, iip3       the whole mixer (bmx_core drawn and extracted, the other blocks schematics)   crossings.toml
-    lobuf_check     bmx_lobuf on the real switch pair (the LO buffer's shortest bench)            crossings.toml
-    bias_sf_check   bmx_bias and both bmx_sf followers (the bias and followers' shortest bench)   crossings.toml
-    core            the drawn core alone, extracted, driven as in the mixer (its row core_cg)    crossings_core.toml
-
-One `signoff sim` for each configuration and supply: the corners at that supply, with --at vdd set to it (so
-that the rows' own sweep, at = {vdd = [1.08, 1.32]}, does not run each corner at both ends) and --samples 0 (the
-crossings are nominal points: no mismatch row runs there). Runs go under build/crossings/ (not committed), at
-most JOBS ngspice runs at a time. signoff's exit code is not the judge (a row that names tt alone, or a design
-target, is missed here by design): each run is, by the line signoff prints for it. A run that signoff voided,
-one whose netlist or conditions are not what this script asked for, or one that lacks a figure stays in the CSV
-as failed with its reason; when a file that the runs read (netlists, the extraction, benches, post scripts,
-configurations) changed while they ran, every run is failed. Exit 1 when any run failed.
-"""
+"""The corner crossings of BOUMIX (make crossings): each bench through `signoff sim`, into doc/results/crossings.csv."""
 
 import csv
 import datetime
@@ -46,22 +24,34 @@ OUT = "build/crossings"
 CSV_NAME = f"{RESULTS}/crossings.csv"
 JOBS = int(os.environ.get("JOBS", "2"))
 
-# configuration, its benches, and the figures that each bench must print (a run without one failed)
+# configuration, tag, mismatch samples, its benches, and the figures that each bench must print (a run without
+# one failed). headroom runs nominal and with the 8 seeds of its mismatch rows, the others nominal only.
+SEEDS = 8
 RUNS = [
-    (f"{RESULTS}/crossings.toml", "mixer", {
+    (f"{RESULTS}/crossings.toml", "mixer", 0, {
         "mix": ["cg_db", "cg_ifc_db", "power_mw", "tail_min", "tail_on", "sink_vds_margin", "ifc_swing", "ifc_trough"],
         "iip3": ["iip3_dbm", "iip3_low_dbm", "iip3_high_dbm", "sink_vds_margin", "ifc_swing", "ifc_trough"],
-        "headroom": ["cg_db", "id_ma", "tail_min", "gm_vds_margin", "sw_vds_ov", "replica_share", "vrt"],
         "lobuf_check": ["i_lobuf_ma", "vgb", "vtgt", "amp_logp", "cross_share", "tail_min", "tail_on", "id_ma"],
         "bias_sf_check": ["i_bias_ma", "i_sf_ma", "vbn", "vbg", "vsfb", "replica_margin", "sink_dc_margin",
                           "sf_margin_150mv", "sink_vds_margin", "a_sf_db", "h_ac_db"],
     }),
-    (f"{RESULTS}/crossings_core.toml", "core", {
+    (f"{RESULTS}/crossings_core.toml", "core", 0, {
         "core": ["cg_ifc_db", "cg_db", "tail_min", "tail_on", "ifc_swing", "ifc_trough"],
     }),
+    (f"{RESULTS}/crossings_lobuf.toml", "lobuf", 0, {
+        "lobuf_block": ["gm_vds_margin", "amp_logp", "vgb", "vrt", "cross_share", "i_lobuf_ma", "tail_min"],
+    }),
+    (f"{RESULTS}/crossings.toml", "seeds", SEEDS, {
+        "headroom": ["cg_db", "id_ma", "i_sw_ma", "tail_min", "gm_vds_margin", "sw_vds_ov", "replica_share", "vrt"],
+    }),
 ]
-# benches that hold the drawn core: their run must have simulated its extraction
-ON_CORE = {"mix", "iip3", "headroom", "core"}
+# the drawn leaves: a run of the whole mixer must have simulated each one's extraction
+LEAVES = ["bmx_core", "bmx_lobuf", "bmx_sf", "bmx_bias"]
+# what each bench's run must have simulated extracted: the whole mixer's benches take all four leaves from signoff,
+# the core's bench the core alone (its deck includes the other blocks' schematics); the block checks include the
+# schematics of what they test themselves
+EXTRACTED = {"mix": "all four extracted", "iip3": "all four extracted", "headroom": "all four extracted",
+             "core": "extracted: bmx_core", "lobuf_block": "extracted: bmx_lobuf"}
 
 # the summary: bench, figure, which end is worst, unit, what it is
 SUMMARY = [
@@ -74,9 +64,14 @@ SUMMARY = [
     ("headroom", "sw_vds_ov", "min", "V", "conducting switch's V_DS - V_ov at the IF trough"),
     ("headroom", "gm_vds_margin", "min", "V", "M_GM's V_DS - V_dsat at the LO crossing"),
     ("headroom", "replica_share", "min", "", "the switch replica's follower's share of its branch"),
+    ("headroom", "i_sw_ma", "max", "mA", "the switches' current, I_D less the bleeder's"),
     ("core", "cg_ifc_db", "min", "dB", "the drawn core's gain at IFP_C, IFN_C"),
     ("core", "tail_min", "min", "V", "TAIL at the LO crossing, core bench"),
     ("lobuf_check", "tail_min", "min", "V", "TAIL at the crossing, LO buffer on the switch pair"),
+    ("lobuf_block", "amp_logp", "min", "V", "LO amplitude at a switch gate, the drawn buffer"),
+    ("lobuf_block", "amp_logp", "max", "V", "LO amplitude at a switch gate, the drawn buffer"),
+    ("lobuf_block", "cross_share", "max", "", "share of the LO period with both switches on, the drawn buffer"),
+    ("lobuf_block", "gm_vds_margin", "min", "V", "M_GM's V_DS - V_dsat at the LO crossing, the drawn buffer"),
     ("lobuf_check", "amp_logp", "min", "V", "LO amplitude at a switch gate"),
     ("lobuf_check", "cross_share", "max", "", "share of the LO period with both switches on"),
     ("bias_sf_check", "sink_vds_margin", "min", "V", "follower sink's V_DS - V_dsat at the output trough"),
@@ -86,15 +81,15 @@ SUMMARY = [
     ("bias_sf_check", "h_ac_db", "min", "dB", "follower input coupling at 100 MHz"),
 ]
 # the rows whose bounds the summary quotes (margins only: signoff judges rows, this script does not)
-ROW_FILES = ["signoff/boumix.limits.toml", "signoff/boumix.toml", "signoff/bmx_core.limits.toml"]
+ROW_FILES = ["signoff/boumix.limits.toml", "signoff/boumix.toml", "signoff/bmx_core.limits.toml", "signoff/bmx_lobuf.toml"]
 
 # what the runs read: a change to any of them while the crossings run (another designer's `make netlist layout`)
 # leaves runs of two designs side by side, so every run is then failed
-INPUTS = ["build/layout/bmx_core.ext.spice", "build/xschem/*.spice", "netlist/*", "benches/*", "benches/blocks/*",
+INPUTS = ["build/layout/*.ext.spice", "build/xschem/*.spice", "netlist/*", "benches/*", "benches/blocks/*",
           "model/__init__.py", "measure/post.py", "measure/measure.py", "signoff/*.toml", f"{RESULTS}/crossings*.toml"]
 
-COLUMNS = ["bench", "corner", "process", "passives", "temp_c", "vdd", "figure", "value", "core", "status", "reason",
-           "run"]
+COLUMNS = ["bench", "corner", "process", "passives", "temp_c", "vdd", "seed", "figure", "value", "leaves", "status",
+           "reason", "run"]
 
 
 def corners():
@@ -121,10 +116,10 @@ def where(c):
 # Running signoff sim, and judging each run by signoff's line for it
 # --------------------------------------------------------------------------------------------
 
-def sim(config, benches, names, vdd, out):
+def sim(config, benches, names, vdd, out, samples):
     """One `signoff sim` into out; returns (the command as text, exit code, its log's lines)."""
     cmd = ["signoff", "sim", config, *benches, "--corner", ",".join(names), "--at", f"vdd={vdd:g}",
-           "--samples", "0", "-j", str(JOBS), "--out", out]
+           "--samples", str(samples), "-j", str(JOBS), "--out", out]
     text = " ".join(shlex.quote(c) for c in cmd)
     # signoff empties --out itself, but not when it stops before running: no stale run may stand in
     shutil.rmtree(os.path.join(ROOT, out), ignore_errors=True)
@@ -146,13 +141,16 @@ def sim(config, benches, names, vdd, out):
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-def signoff_line(lines, bench, corner, vdd):
-    """signoff's line for one run: ('ok', {figure: value}) or ('failed', its reason), None when absent."""
-    head = f"{bench} {corner} vdd={vdd:g}: "
+def signoff_line(lines, bench, corner, vdd, tail=""):
+    """signoff's line for one run: ('ok', {figure: value}) or ('failed', its reason), None when absent. The seeds'
+    line (tail ' mismatch') gives ranges, not figures: it is ok only when no run of it failed."""
+    head = f"{bench} {corner} vdd={vdd:g}{tail}: "
     hits = [ln[len(head):] for ln in lines if ln.startswith(head)]
     if not hits:
         return None
     rest = hits[-1].strip()
+    if tail:
+        return ("failed", rest) if re.search(r"\bruns? failed\b|not measured", rest) else ("ok", {})
     pairs = [p.strip() for p in rest.split(",")]
     got = [re.fullmatch(rf"([A-Za-z_]\w*)=({NUMBER})", p) for p in pairs]
     if rest and all(got):
@@ -186,31 +184,37 @@ def deck_conditions(folder):
     return m.group(1), {m.group(4), m.group(5), m.group(6)}, float(m.group(3)), float(m.group(2))
 
 
-def core_netlist(folder):
+def leaves(folder):
+    """Which drawn leaves the run simulated extracted: 'all four extracted', or those that were not."""
     path = os.path.join(folder, "cells.spice")
     text = open(path, errors="replace").read() if os.path.isfile(path) else ""
-    if re.search(r"bmx_core, extracted by (Magic|the project)", text):
-        return "extracted"
-    return "schematic" if ".subckt bmx_core" in text else "absent"
+    given = [c for c in LEAVES if re.search(rf"^\* {c}\b", text, re.M)]
+    plain = [c for c in given if not re.search(rf"^\* {c}, extracted by (Magic|the project)", text, re.M)]
+    if not given:
+        return "none given"
+    if plain:
+        return "schematic: " + " ".join(plain)
+    return "all four extracted" if len(given) == len(LEAVES) else "extracted: " + " ".join(given)
 
 
-def judge(out, bench, c, want, lines, rc, last):
-    """Every CSV row of one bench at one crossing (run under out): its figures, or the wanted ones empty with
-    the reason."""
-    folder = os.path.join(out, "spec", bench, f"{c['corner']}_vdd_{c['vdd']:g}")
+def judge(out, bench, c, want, lines, rc, last, seed=None):
+    """Every CSV row of one bench at one crossing and seed (run under out): its figures, or the wanted ones empty
+    with the reason."""
+    folder = os.path.join(out, "spec", bench, f"{c['corner']}_vdd_{c['vdd']:g}" + (f"_sample_{seed}" if seed else ""))
     base = {"bench": bench, **{k: c[k] for k in ("corner", "process", "passives", "temp_c", "vdd")},
-            "run": folder}
+            "seed": seed if seed else "", "run": folder}
     path = os.path.join(ROOT, folder)
-    core = core_netlist(path) if bench in ON_CORE else "-"
-    said = signoff_line(lines, bench, c["corner"], c["vdd"])
+    took = leaves(path) if bench in EXTRACTED else "schematics in the deck"
+    said = signoff_line(lines, bench, c["corner"], c["vdd"], " mismatch" if seed else "")
     figures, status, reason = {}, "ok", ""
     if said is None:
         status, reason = "failed", f"signoff sim printed no line for this run (exit {rc}: {last})"
-    elif said[0] == "failed":
+    elif said[0] == "failed" and not seed:
         status, reason = "failed", said[1]
     else:
         logged = log_figures(path)
-        figures = {k: logged.get(k, v) for k, v in said[1].items()}
+        figures = {k: logged.get(k, v) for k, v in said[1].items()} if not seed else \
+            {k: v for k, v in logged.items() if k in want}
         cond = deck_conditions(path)
         absent = [k for k in want if k not in figures]
         bad = [k for k, v in figures.items() if not math.isfinite(v)]
@@ -220,13 +224,13 @@ def judge(out, bench, c, want, lines, rc, last):
             status, reason = "failed", (f"the run was at {cond[0]}, {'/'.join(sorted(cond[1]))}, {cond[2]:g} C, "
                                         f"{cond[3]:g} V, not at the crossing")
         elif absent:
-            status, reason = "failed", "no figure " + ", ".join(absent)
+            status, reason = "failed", "no figure " + ", ".join(absent) + (f" ({said[1]})" if seed and said[0] == "failed" else "")
         elif bad:
             status, reason = "failed", "not a number: " + ", ".join(bad)
-        elif bench in ON_CORE and core != "extracted":
-            status, reason = "failed", f"the core was {core}, not the drawn layout extracted"
+        elif bench in EXTRACTED and took != EXTRACTED[bench]:
+            status, reason = "failed", f"the run took {took}, not {EXTRACTED[bench]}"
     names = list(figures) + [k for k in want if k not in figures]
-    return [{**base, "figure": k, "value": figures.get(k), "core": core, "status": status, "reason": reason[:200]}
+    return [{**base, "figure": k, "value": figures.get(k), "leaves": took, "status": status, "reason": reason[:200]}
             for k in names]
 
 
@@ -259,10 +263,17 @@ def summary(rows, cs):
         if not ok:
             lines.append(f"{bench}.{figure} ({what}): no point ok" + (f"; failed at {', '.join(failed)}" if failed else ""))
             continue
-        w = (min if end == "min" else max)(ok, key=lambda r: r["value"])
+        pick = min if end == "min" else max
+        w = pick(ok, key=lambda r: r["value"])
         lo, hi = min(r["value"] for r in ok), max(r["value"] for r in ok)
-        text = (f"{bench}.{figure} ({what}): worst {w['value']:.4g}{u} at {where(by[w['corner']])}; "
-                f"{lo:.4g} to {hi:.4g}{u} over {len(ok)} of {len(cs)} crossings")
+        seeded = [r for r in ok if r["seed"]]
+        text = (f"{bench}.{figure} ({what}): worst {w['value']:.4g}{u} at {where(by[w['corner']])}"
+                + (f", seed {w['seed']}" if w["seed"] else "") + f"; {lo:.4g} to {hi:.4g}{u} over {len(ok)} runs")
+        if seeded:
+            nominal = [r for r in ok if not r["seed"]]
+            n = pick(nominal, key=lambda r: r["value"]) if nominal else None
+            text += (f" ({len(nominal)} nominal, {len(seeded)} with {SEEDS} mismatch seeds a crossing"
+                     + (f"; nominal worst {n['value']:.4g}{u} at {n['corner']}" if n else "") + ")")
         for name, mn, mx, _ in lim.get(f"{bench}.{figure}", []):
             spare = w["value"] - mn if end == "min" and mn is not None else mx - w["value"] if mx is not None else None
             if spare is not None:
@@ -304,16 +315,17 @@ def main():
     before = inputs()
     started, t0 = datetime.datetime.now(datetime.timezone.utc), time.time()
     commands, rows = [], []
-    for config, tag, benches in RUNS:
+    for config, tag, samples, benches in RUNS:
         for vdd in sorted({c["vdd"] for c in cs}):
             at = [c for c in cs if c["vdd"] == vdd]
             out = f"{OUT}/{tag}_{vdd * 100:.0f}"
-            text, rc, lines = sim(config, list(benches), [c["corner"] for c in at], vdd, out)
+            text, rc, lines = sim(config, list(benches), [c["corner"] for c in at], vdd, out, samples)
             last = next((ln.strip() for ln in reversed(lines) if ln.strip()), "no output")[:160]
             commands += [text, f"  exit {rc} (not the judge): {last}"]
             for bench, want in benches.items():
                 for c in at:
-                    rows += judge(out, bench, c, want, lines, rc, last)
+                    for seed in [None, *range(1, samples + 1)]:
+                        rows += judge(out, bench, c, want, lines, rc, last, seed)
     took = time.time() - t0
     after = inputs()
     changed = sorted(k for k in set(before) | set(after) if before.get(k) != after.get(k))
@@ -323,11 +335,11 @@ def main():
         for r in rows:
             r["status"], r["reason"] = "failed", (why if r["status"] == "ok" else f"{r['reason']}; {why}")[:200]
     order = {c["corner"]: i for i, c in enumerate(cs)}
-    bench_order = [b for _, _, benches in RUNS for b in benches]
-    rows.sort(key=lambda r: (bench_order.index(r["bench"]), order[r["corner"]]))
+    bench_order = [b for _, _, _, benches in RUNS for b in benches]
+    rows.sort(key=lambda r: (bench_order.index(r["bench"]), order[r["corner"]], r["seed"] or 0))
     lines = summary(rows, cs)
-    n_runs = len({(r["bench"], r["corner"]) for r in rows})
-    n_failed = len({(r["bench"], r["corner"]) for r in rows if r["status"] != "ok"})
+    n_runs = len({(r["bench"], r["corner"], r["seed"]) for r in rows})
+    n_failed = len({(r["bench"], r["corner"], r["seed"]) for r in rows if r["status"] != "ok"})
     header = [
         f"{CSV_NAME}: the corner crossings (design review DR-21): slow MOS with bcs passives and fast MOS with wcs "
         "passives (rppd, MIM and HBT models together), each at -40 and 105 C and at 1.08 and 1.32 V; one row per bench, "
@@ -337,12 +349,16 @@ def main():
         f"date: {started:%Y-%m-%d %H:%M} UTC, {took / 60:.1f} min",
         f"sources: {state}",
         f"corners: {CORNER_FILE}, included by {RESULTS}/crossings.toml (signoff/boumix.toml) and "
-        f"{RESULTS}/crossings_core.toml (signoff/bmx_core.toml); outside signoff/, so CI never runs them",
-        "netlists: each call's last line above names them; mix, iip3 and core on bmx_core drawn and extracted (Magic, "
-        "capacitance only; the core column says what each run's cells.spice held), the other blocks xschem schematics; "
-        "lobuf_check and bias_sf_check on schematics alone (core -)",
+        f"{RESULTS}/crossings_core.toml (signoff/bmx_core.toml) and {RESULTS}/crossings_lobuf.toml "
+        "(signoff/bmx_lobuf.toml); outside signoff/, so CI never runs them",
+        "netlists: mix, iip3 and headroom on the whole mixer with all four drawn leaves (bmx_core, bmx_lobuf, bmx_sf, "
+        "bmx_bias) extracted by the project (Magic, capacitance only); core and lobuf_block on their extracted block "
+        "among the other blocks' schematics; lobuf_check and bias_sf_check on the schematics that their decks include. The leaves "
+        "column says what each run's cells.spice held",
+        f"seeds: headroom runs nominal (seed empty) and again with signoff's {SEEDS} fixed mismatch seeds at every "
+        "crossing (seed 1 to 8); the other benches run nominal only",
         "kit: IHP SG13G2 sg13_lv MOS under $PDK_ROOT, ngspice through signoff sim",
-        f"runs: {n_runs} (bench and crossing), {n_runs - n_failed} ok, {n_failed} failed",
+        f"runs: {n_runs} (bench, crossing and seed), {n_runs - n_failed} ok, {n_failed} failed",
         *[f"summary: {ln}" for ln in lines],
         "status: ok, or failed with the reason (signoff's line for the run, or what this script found wrong); "
         "a failed run keeps a row for each figure it had to print",
