@@ -24,7 +24,7 @@ P_SMALL_DBM = -40.0    # the small RF tone of the rf run (G swings about 6 mV)
 RF_T0, RF_WINDOW = 16e-9, 10e-9     # rf run: whole periods of f_RF, f_LO and f_IF from 16 ns
 P_CIRCUIT_DBM = (-30.0, -16.0, -14.0, -12.0, -10.0, -5.0)   # the transistors' P1dB sweep: 2 dB steps where it falls
 GM_IDS = "@n.xcore.xgm.xm_gm.nsg13_lv_nmos[ids]"
-A_FOLLOWER_V = (0.005, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.5, 0.6)   # IF amplitudes a side
+A_FOLLOWER_V = (0.005, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.5, 0.6, 0.7, 0.8)   # IF amplitudes a side
 
 
 def rf_amplitude(p_dbm):
@@ -540,7 +540,8 @@ def rf_run(p):
     _, ifp = whole_periods(t, column(d, "v(ifp_c)"), F_IF, RF_T0, 1)
     _, ifn = whole_periods(t, column(d, "v(ifn_c)"), F_IF, RF_T0, 1)
     v_g, i_d = phasor(tw, g, F_RF), phasor(tw, ids, F_RF)
-    put(p, "rf (-40 dBm at 1 GHz, LO running, TAIL and loads real)", gm_rf_ms=1e3 * abs(i_d / v_g))
+    put(p, "rf (-40 dBm at 1 GHz, LO running, TAIL and loads real)", gm_rf_ms=1e3 * abs(i_d / v_g),
+        z_rf_ifc_ohm=(abs(phasor(tw, ifp, F_RF)) + abs(phasor(tw, ifn, F_RF))) / (2 * abs(i_d)))
     # the same run's IF at the core's IF nodes over G: the transistors' small-signal gain there, to set the
     # model's product against (not an input of the model)
     p["cg_ifc_rf_run_db"] = 20 * math.log10(abs(phasor(tw, ifp - ifn, F_IF)) / abs(v_g))
@@ -633,9 +634,13 @@ def sweep_asked():
     """True where the run's parameter p1db_sweep is 1 (the row on the model's P1dB asks for the transistors'
     sweep); elsewhere only CG_circuit at -30 dBm is needed."""
     value = os.environ.get("SIGNOFF_P1DB_SWEEP", "0")
-    if value not in ("0", "1"):
+    try:
+        flag = float(value)
+    except ValueError:
+        flag = None
+    if flag not in (0.0, 1.0):
         raise BenchError(f"p1db_sweep = {value}: 0 or 1")
-    return value == "1"
+    return flag == 1.0
 
 
 def circuit_run(powers):
@@ -727,7 +732,8 @@ def main():
         print(f"p1db_circuit_dbm = {p1db_circuit:.6g}")
         print(f"p1db_error_db = {figs['p1db_dbm'] - p1db_circuit:.6g}")
     for k in ("gm_ms", "gm_rf_ms", "gc_ms", "gm_lo_ms", "eta_sw", "gs_tail_ms", "c_tail_ff", "c_ds_off_ff",
-              "i_bl_ma", "rl_ohm", "zdiff_if_ohm", "a_out", "gamma", "cg_ifc_rf_run_db", "gc_tail_run_ms"):
+              "i_bl_ma", "rl_ohm", "zdiff_if_ohm", "z_rf_ifc_ohm", "a_out", "gamma", "cg_ifc_rf_run_db",
+              "gc_tail_run_ms"):
         print(f"param_{k} = {p[k]:.6g}")
     for k in sorted(SOURCES):
         print(f"source of {k}: run {SOURCES[k]}")

@@ -82,7 +82,7 @@ REQUIRED = (
     "gamma",
     "avt_mv_um", "w_sf_um", "l_sf_um", "w_sk_um", "l_sk_um", "gm_sk_over_gm_sf", "w_sw_um", "l_sw_um",
     "a_lo_gate_v", "leak0_re_v", "leak0_im_v", "kvt_re", "kvt_im",
-    "gm_rf_ms", "gs_tail_ms", "c_tail_ff", "c_ds_off_ff", "i_bl_ma",
+    "gm_rf_ms", "gs_tail_ms", "c_tail_ff", "c_ds_off_ff", "i_bl_ma", "z_rf_ifc_ohm",
 )
 POSITIVE = (
     "vdd_v", "frf_hz", "flo_hz", "fif_hz", "rs_ohm", "id_ma", "gm_ms", "gc_ms", "gm_lo_ms", "eta_sw",
@@ -90,7 +90,8 @@ POSITIVE = (
     "avt_mv_um", "w_sf_um", "l_sf_um", "w_sk_um", "l_sk_um", "w_sw_um", "l_sw_um",
     "gm_rf_ms", "gs_tail_ms",
 )
-NON_NEGATIVE = ("v_lo_ifc_v", "gm_sk_over_gm_sf", "a_lo_gate_v", "c_tail_ff", "c_ds_off_ff", "i_bl_ma")
+NON_NEGATIVE = ("v_lo_ifc_v", "gm_sk_over_gm_sf", "a_lo_gate_v", "c_tail_ff", "c_ds_off_ff", "i_bl_ma",
+                "z_rf_ifc_ohm")
 
 R_PORT = 50.0                # ohm: the RF port that the LO leaks into
 FIT_HALF_WIDTH_V = 0.05      # the polynomial fit's window about v = 0
@@ -444,7 +445,8 @@ def p1db_sweep(p, transfer, switch, pin_dbm=None, follower=None):
     gc = gc_rf_ms(p)
     c_max = max(1.0, float(switch.y.max()))
     out = {k: np.empty(pin.size) for k in
-           ("a_gate_v", "i1_ma", "di0_ma", "i_if_ma", "a_lin_v", "v_m_v", "k", "a_v", "v_out_v", "gain_db")}
+           ("a_gate_v", "i1_ma", "di0_ma", "i_if_ma", "a_lin_v", "v_m_v", "v_rf_v", "k", "a_v", "v_out_v",
+            "gain_db")}
     for j, pw in enumerate(pin):
         v_oc = 2 * math.sqrt(2 * p["rs_ohm"] * 1e-3 * 10 ** (pw / 10))
         a_g = p["vg_over_voc"] * v_oc
@@ -459,7 +461,9 @@ def p1db_sweep(p, transfer, switch, pin_dbm=None, follower=None):
         i_if = gc * i1 / p["gm_ms"]                                   # mA
         a_lin = 1e-3 * i_if * p["zdiff_if_ohm"] / 4                   # V per side
         v_m = p["v_ifc_dc_v"] - p["rl_ohm"] * 1e-3 * di0 / 2
-        v_lo = p["v_lo_ifc_v"]
+        # the RF current reaches both IF nodes in phase; its ripple adds to the LO's at the switch's trough
+        v_rf = 1e-3 * i1 * p["z_rf_ifc_ohm"]
+        v_lo = p["v_lo_ifc_v"] + v_rf
         if not a_lin > 0:
             raise ModelInputError(f"{transfer.path}: no fundamental current at {pw:g} dBm (I1 = {i1:.3g} mA)")
         # k <= c_max, so a = a_lin*k(a) lies in [0, a_lin*c_max]; the table must hold that whole swing
@@ -472,9 +476,10 @@ def p1db_sweep(p, transfer, switch, pin_dbm=None, follower=None):
         hi = a_lin * c_max
         # g(hi) >= 0 since k <= c_max; at or below rounding (c = c_max over the whole swing) a = hi
         a = hi if g(hi) <= 1e-12 * hi else brentq(g, 0.0, hi, xtol=1e-12, rtol=1e-12)
-        v_out = 2 * a * p["a_out"] * follower_ratio(follower, a)
+        # the followers carry the RF ripple with the IF
+        v_out = 2 * a * p["a_out"] * follower_ratio(follower, a + v_rf)
         for key, val in (("a_gate_v", a_g), ("i1_ma", i1), ("di0_ma", di0), ("i_if_ma", i_if),
-                         ("a_lin_v", a_lin), ("v_m_v", v_m), ("k", a / a_lin), ("a_v", a),
+                         ("a_lin_v", a_lin), ("v_m_v", v_m), ("v_rf_v", v_rf), ("k", a / a_lin), ("a_v", a),
                          ("v_out_v", v_out), ("gain_db", _db(v_out / a_g))):
             out[key][j] = val
     gain = out["gain_db"]

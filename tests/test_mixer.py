@@ -416,10 +416,10 @@ REFUSED = [
     (load_params, "bad_params_nan.csv", r"line 12, column 'value': nan is not finite"),
     (load_params, "bad_params_header_only.csv", "header only"),
     (load_params, "bad_params_empty.csv", "empty file"),
-    (load_params, "bad_params_row_cut.csv", r"line 40: 2 fields"),
+    (load_params, "bad_params_row_cut.csv", r"line 41: 2 fields"),
     (load_params, "bad_params_missing_column.csv", r"line 3: header is 'name,value'"),
     (load_params, "bad_params_missing_gamma.csv", "missing required parameters: gamma, kvt_im"),
-    (load_params, "bad_params_duplicate.csv", r"line 41: duplicate parameter 'gm_ms' \(first on line 11\)"),
+    (load_params, "bad_params_duplicate.csv", r"line 42: duplicate parameter 'gm_ms' \(first on line 11\)"),
     (load_params, "bad_params_eta.csv", "eta_sw = 0.9"),
     (load_transfer, "bad_transfer_non_increasing.csv", r"line 45: vg_v = 0.1 after 0.1, not strictly increasing"),
     (load_transfer, "bad_transfer_few_rows.csv", "4 data rows, at least 5"),
@@ -474,3 +474,34 @@ def test_cli_bad_input_exits_non_zero():
     assert r.returncode != 0
     assert r.stdout == ""
     assert "switch.csv: no such file" in r.stderr
+
+
+def test_rf_ripple_deepens_the_switch_trough():
+    # mild with clip's switch, 50 ohm from M_GM's RF current to each IF node: at -10 dBm I1 = 2 - 0.75*46*1e-3
+    # = 1.9655 mA, a ripple of 98.3 mV that takes the trough below the 0.6 V knee sooner; at -30 dBm 10 mV,
+    # the trough still at 0.63 V, above the knee: the same gain
+    p, t, _ = folder("mild")
+    _, _, s_clip = folder("clip")
+    plain = p1db_sweep(p, t, s_clip)
+    rippled = p1db_sweep(changed(p, z_rf_ifc_ohm=50.0), t, s_clip)
+    assert rippled["v_rf_v"] == pytest.approx(1e-3 * rippled["i1_ma"] * 50.0, rel=1e-12)
+    assert rippled["v_rf_v"][-1] == pytest.approx(0.098275, abs=1e-6)
+    assert np.all(plain["v_rf_v"] == 0.0)
+    assert rippled["gain_db"][0] == pytest.approx(plain["gain_db"][0], abs=1e-9)
+    assert rippled["k"][-1] < plain["k"][-1]
+    assert rippled["p1db_dbm"] < plain["p1db_dbm"] - 0.5
+
+
+def test_followers_carry_the_rf_ripple():
+    # a follower that loses gain linearly from 0.2 V to half at 1 V a side, read at the IF amplitude plus
+    # the RF ripple: the output falls by exactly r(a + v_rf) against no follower table
+    p, t, s = folder("mild")
+    p = changed(p, z_rf_ifc_ohm=100.0)
+    follower = Table(np.array([0.005, 0.2, 1.0]), np.array([1.0, 1.0, 0.5]), "made-here", ("a_if_v", "a_out_ratio"))
+    bare = p1db_sweep(p, t, s, pin_dbm=[-30.0, -10.0])
+    loaded = p1db_sweep(p, t, s, pin_dbm=[-30.0, -10.0], follower=follower)
+    swing = bare["a_v"][-1] + bare["v_rf_v"][-1]
+    assert swing > 0.2
+    r = 1.0 - 0.5 * (swing - 0.2) / 0.8
+    assert loaded["gain_db"][-1] - bare["gain_db"][-1] == pytest.approx(20 * np.log10(r), abs=1e-9)
+    assert loaded["gain_db"][0] == pytest.approx(bare["gain_db"][0], abs=1e-9)

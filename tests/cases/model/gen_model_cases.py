@@ -42,6 +42,8 @@ ROUND = [
     # at RF as at DC: gm_rf = gm_lo, no capacitance at TAIL (eta_tail = 1), no bleeder
     ("gm_rf_ms", 20.0, "mS"), ("gs_tail_ms", 20.0, "mS"), ("c_tail_ff", 0.0, "fF"), ("c_ds_off_ff", 0.0, "fF"),
     ("i_bl_ma", 0.0, "mA"),
+    # no RF ripple at the IF nodes: the large-signal answers stay those worked by hand
+    ("z_rf_ifc_ohm", 0.0, "ohm"),
 ]
 
 G1_MS, G3_ROUND, G3_MILD, ID0_MA = 20.0, -460.0, -46.0, 2.0
