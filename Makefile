@@ -58,12 +58,14 @@ build/layout/%.gds: layout/%.tcl layout/procs.tcl layout/extblock.py
 # the schematic that each drawn block's extraction is named from: the core's hand-written level, a leaf's netlist
 schematic_of = $(if $(filter bmx_core,$(1)),netlist/bmx_core.spice,build/xschem/$(1).spice)
 
-# the extraction for simulation, with the schematic's device names (it stops on a layout that does not match)
+# the extraction for simulation, with the schematic's device names (it stops on a layout that does not match);
+# for the core, the wiring capacitance from TAIL to the IF nodes is printed
 .SECONDEXPANSION:
 build/layout/%.ext.spice: build/layout/%.gds layout/extract.tcl layout/fingers.py $$(call schematic_of,$$*) $(NETLISTS) | $(VENV)/.done
 	mkdir -p build/layout/$*.ext.d && cd build/layout/$*.ext.d && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/extract.tcl > ../$*.extract.log 2>&1 \
 	  || { tail -20 build/layout/$*.extract.log; exit 1; }
 	$(PYTHON) layout/fingers.py build/layout/$*.merged.spice $(call schematic_of,$*) $@
+	$(if $(filter bmx_core,$*),$(PYTHON) layout/coupling.py $@ TAIL IFP_C IFN_C)
 
 # The layout pictures for the datasheet (committed, < 150 kB each) and the blocks' areas.
 layout-png: $(DRAWN:%=build/layout/%.gds) venv

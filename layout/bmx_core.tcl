@@ -10,8 +10,8 @@
 #           n-well between two n-taps, VBP below it), VSS tap band (the shield between
 #           G and the LO wires), LOGN line, the switch quad A B B A with end dummies, LOGP line, the IF lines
 #           (Metal3), R_L row D A B A B D, VDD bar (Metal2)
-# Straps: source/drain on Metal3 through the generators' Metal2 strips (the gate straps leave no room
-# below Metal3), verticals on Metal4, capacitor plates on Metal5 and TopMetal1.
+# Straps: each switch finger contacted in its middle only, TAIL taken off the lower ends on Metal3 and the drains
+# off the upper ends on Metal4. Elsewhere Metal3 over the generators' Metal2, risers on Metal4, plates above.
 
 # ---- sizes: follow xschem/bmx_gm.sch, bmx_sw.sch, bmx_load.sch, bmx_bleed.sch ----
 set gm_w   4.0    ;# M_GM finger width (260 um / 65)
@@ -33,6 +33,7 @@ set dum_nf 2      ;# fingers of each end dummy (MOS)
 set bl_w   5.0    ;# M_BL finger width (100 um / 20)
 set bl_l   0.5    ;# M_BL length
 set bl_nf  20     ;# M_BL fingers
+set sw_cov 40     ;# switch contacts: the middle 40 % of each finger (TAIL to IF coupling, see the straps)
 
 # the shared procedures (r, pin, dev, ptap, ntap, strap, evens, odds, rl_row, quad_gates)
 source layout/procs.tcl
@@ -143,18 +144,18 @@ set xs_dle [lindex $b 2]
 set sw_y1 [lindex $b 1]
 set sw_y2 [lindex $b 3]
 set xa1 [expr {$xs_dle + 0.5}]
-set b [dev sg13_lv_nmos sw_a1 $xa1 $yb_sw w $sw_w l $sw_l nf $half guard 0 conn_gates 1 viagate 0 topc 1 botc 0]
+set b [dev sg13_lv_nmos sw_a1 $xa1 $yb_sw w $sw_w l $sw_l nf $half guard 0 conn_gates 1 viagate 0 diffcov $sw_cov viasrc 0 viadrn 0 topc 1 botc 0]
 set xa1e [lindex $b 2]
 set sw_pitch [expr {($xa1e - $xa1 - 0.3) / $half}]
 set xb1 [expr {$xa1e + 0.5}]
-set b [dev sg13_lv_nmos sw_b1 $xb1 $yb_sw w $sw_w l $sw_l nf $half guard 0 conn_gates 1 viagate 0 topc 0 botc 1]
+set b [dev sg13_lv_nmos sw_b1 $xb1 $yb_sw w $sw_w l $sw_l nf $half guard 0 conn_gates 1 viagate 0 diffcov $sw_cov viasrc 0 viadrn 0 topc 0 botc 1]
 set xb1e [lindex $b 2]
 set sw_y1 [expr {min($sw_y1, [lindex $b 1])}]
 set xb2 [expr {$xb1e + 0.5}]
-set b [dev sg13_lv_nmos sw_b2 $xb2 $yb_sw w $sw_w l $sw_l nf $half guard 0 conn_gates 1 viagate 0 topc 0 botc 1]
+set b [dev sg13_lv_nmos sw_b2 $xb2 $yb_sw w $sw_w l $sw_l nf $half guard 0 conn_gates 1 viagate 0 diffcov $sw_cov viasrc 0 viadrn 0 topc 0 botc 1]
 set xb2e [lindex $b 2]
 set xa2 [expr {$xb2e + 0.5}]
-set b [dev sg13_lv_nmos sw_a2 $xa2 $yb_sw w $sw_w l $sw_l nf $half guard 0 conn_gates 1 viagate 0 topc 1 botc 0]
+set b [dev sg13_lv_nmos sw_a2 $xa2 $yb_sw w $sw_w l $sw_l nf $half guard 0 conn_gates 1 viagate 0 diffcov $sw_cov viasrc 0 viadrn 0 topc 1 botc 0]
 set xa2e [lindex $b 2]
 set xs_dr [expr {$xa2e + 0.5}]
 set b [dev sg13_lv_nmos sw_dr $xs_dr $yb_sw w $sw_w l $sw_l nf $dum_nf guard 0 conn_gates 1 viagate 0 topc 1 botc 0]
@@ -167,19 +168,48 @@ ptap $xs_tl $sw_y1 [expr {$xs_tl + $tapw}] $sw_y2
 ptap $xs_tr $sw_y1 [expr {$xs_tr + $tapw}] $sw_y2
 r m1 $xs_tl $ys1 [expr {$xs_tl + $tapw}] $sw_y1
 r m1 $xs_tr $ys1 [expr {$xs_tr + $tapw}] $sw_y1
-# TAIL: even strips of all four halves on one lower Metal3 strap; drains (odd strips) on upper straps,
-# A1 and A2 apart (IFP_C), B1 and B2 as one (IFN_C)
+# Switch straps. Contacts along the whole finger put about 80 fF from TAIL to each IF node (the Metal1 and Metal2
+# strips side by side), and TAIL then feeds the IF swing back through M_GM's r_o, which costs IIP3. Each half is
+# therefore contacted on its middle sw_cov % only, TAIL is taken off the lower ends of the even strips to one Metal3
+# strap and the drains off the upper ends of the odd strips to Metal4 (A1 and A2 apart for IFP_C, B1 and B2 as one
+# for IFN_C). The diffusion sits 0.095 um off a half's centre, away from its gate contacts: the cuts stay inside
+# the window that both variants' contacts share.
+set sw_win [expr {($sw_w - 0.15) * $sw_cov / 200.0 - 0.095}]
 set sw_ts1 [expr {$yc_sw - 2.2}]
-set sw_ts2 [expr {$yc_sw - 0.6}]
-set sw_ds1 [expr {$yc_sw + 0.4}]
-set sw_ds2 [expr {$yc_sw + 2.0}]
-foreach xi [list $xa1 $xb1 $xb2 $xa2] {
-    strap $xi $sw_pitch [evens $half] $sw_ts1 $sw_ts2 $xa1 $xa2e
+set sw_ts2 [expr {$yc_sw - 0.17}]
+set sw_ds1 [expr {$yc_sw + 0.17}]
+set sw_ds2 [expr {$yc_sw + 2.2}]
+# via stacks on the listed strips, cuts from y1 to y2, from Metal1 up to Metal3 (top m3) or Metal4 (top m4)
+proc stack {x0 pitch strips y1 y2 top} {
+    foreach i $strips {
+        set xc [expr {$x0 + 0.15 + $i * $pitch}]
+        r m1 [expr {$xc - 0.13}] [expr {$y1 - 0.05}] [expr {$xc + 0.13}] [expr {$y2 + 0.05}]
+        r m2 [expr {$xc - 0.13}] [expr {$y1 - 0.05}] [expr {$xc + 0.13}] [expr {$y2 + 0.05}]
+        if {$top eq "m4"} {
+            r m3 [expr {$xc - 0.15}] [expr {$y1 - 0.05}] [expr {$xc + 0.15}] [expr {$y2 + 0.05}]
+            r via3 [expr {$xc - 0.1}] $y1 [expr {$xc + 0.1}] $y2
+        }
+        r via1 [expr {$xc - 0.1}] $y1 [expr {$xc + 0.1}] $y2
+        r via2 [expr {$xc - 0.1}] $y1 [expr {$xc + 0.1}] $y2
+    }
 }
-strap $xa1 $sw_pitch [odds $half] $sw_ds1 $sw_ds2 [expr {$xa1 + 0.05}] [expr {$xa1e - 0.05}]
-strap $xa2 $sw_pitch [odds $half] $sw_ds1 $sw_ds2 [expr {$xa2 + 0.05}] [expr {$xa2e - 0.05}]
-strap $xb1 $sw_pitch [odds $half] $sw_ds1 $sw_ds2 [expr {$xb1 + 0.05}] [expr {$xb2e - 0.05}]
-strap $xb2 $sw_pitch [odds $half] $sw_ds1 $sw_ds2 [expr {$xb1 + 0.05}] [expr {$xb2e - 0.05}]
+# a drain strap: stacks on the odd strips (cuts c1..c2) under Metal4 (xa..xb, y1..y2)
+proc drain_strap {x0 pitch half c1 c2 y1 y2 xa xb} {
+    stack $x0 $pitch [odds $half] $c1 $c2 m4
+    r m4 $xa $y1 $xb $y2
+}
+set tc1 [expr {$yc_sw - $sw_win + 0.05}]
+set tc2 [expr {$sw_ts2 - 0.05}]
+set dc1 [expr {$sw_ds1 + 0.05}]
+set dc2 [expr {$yc_sw + $sw_win - 0.05}]
+foreach xi [list $xa1 $xb1 $xb2 $xa2] {
+    stack $xi $sw_pitch [evens $half] $tc1 $tc2 m3
+}
+r m3 $xa1 $sw_ts1 $xa2e $sw_ts2
+drain_strap $xa1 $sw_pitch $half $dc1 $dc2 $sw_ds1 $sw_ds2 [expr {$xa1 + 0.05}] [expr {$xa1e - 0.05}]
+drain_strap $xa2 $sw_pitch $half $dc1 $dc2 $sw_ds1 $sw_ds2 [expr {$xa2 + 0.05}] [expr {$xa2e - 0.05}]
+drain_strap $xb1 $sw_pitch $half $dc1 $dc2 $sw_ds1 $sw_ds2 [expr {$xb1 + 0.05}] [expr {$xb2e - 0.05}]
+drain_strap $xb2 $sw_pitch $half $dc1 $dc2 $sw_ds1 $sw_ds2 [expr {$xb1 + 0.05}] [expr {$xb2e - 0.05}]
 # TAIL trunk on Metal3 from M_GM's upper strap up to the switches' lower strap, over the VSS band
 set tw 3.0
 r m3 [expr {$xm - $tw / 2}] $gm_ts1 [expr {$xm + $tw / 2}] $sw_ts2
@@ -267,18 +297,16 @@ set vb2 [expr {$vb1 + 1.6}]
 r m3 [expr {$x0 + 1.0}] $ifp1 [expr {$xa2e}] $ifp2   ;# IFN line: drawn with the capacitors' risers
 pin IFN_C m3 [expr {$xb1 + 0.5}] $ifn1 [expr {$xb1 + 2.0}] $ifn2
 pin IFP_C m3 [expr {max($xa1, $x0 + 1.0) + 0.5}] $ifp1 [expr {max($xa1, $x0 + 1.0) + 2.0}] $ifp2
-# switch drains up to the IF lines on Metal4
-proc riser {xa xb y1 y2 ya yb} {
-    # Metal4 from the strap (y1..y2) to the line (ya..yb), via3 at both ends
+# switch drains up to the IF lines: Metal4 on from the drain straps, via3 at the line
+proc riser {xa xb y1 ya yb} {
     r m4 $xa $y1 $xb $yb
-    r via3 [expr {$xa + 0.1}] [expr {$y1 + 0.1}] [expr {$xb - 0.1}] [expr {$y2 - 0.1}]
     r via3 [expr {$xa + 0.1}] [expr {$ya + 0.1}] [expr {$xb - 0.1}] [expr {$yb - 0.1}]
 }
 set a1c [expr {($xa1 + $xa1e) / 2.0}]
 set a2c [expr {($xa2 + $xa2e) / 2.0}]
-riser [expr {$a1c - 1.0}] [expr {$a1c + 1.0}] $sw_ds1 $sw_ds2 $ifp1 $ifp2
-riser [expr {$a2c - 1.0}] [expr {$a2c + 1.0}] $sw_ds1 $sw_ds2 $ifp1 $ifp2
-riser [expr {$xm - 1.0}] [expr {$xm + 1.0}] $sw_ds1 $sw_ds2 $ifn1 $ifn2
+riser [expr {$a1c - 1.0}] [expr {$a1c + 1.0}] $sw_ds1 $ifp1 $ifp2
+riser [expr {$a2c - 1.0}] [expr {$a2c + 1.0}] $sw_ds1 $ifp1 $ifp2
+riser [expr {$xm - 1.0}] [expr {$xm + 1.0}] $sw_ds1 $ifn1 $ifn2
 
 # ================= IF capacitors beside the loads, and VDD =================
 set yc0 [expr {$vb2 + 3.5}]

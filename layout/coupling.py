@@ -1,0 +1,69 @@
+"""Print the wiring capacitance between one net and others in an extracted netlist (make layout, bmx_core).
+
+Usage: python3 layout/coupling.py build/layout/bmx_core.ext.spice TAIL IFP_C IFN_C
+
+Every capacitor line (C...) between the first net and each of the others is summed, in fF. A pair with no
+capacitor is 0 fF. A missing file, a capacitor line that cannot be read, or a net that appears nowhere in the
+netlist stops it with exit 1, so that a figure is never printed as zero by mistake.
+"""
+import re
+import sys
+
+SCALE = {"": 1e15, "t": 1e27, "g": 1e24, "meg": 1e21, "k": 1e18, "m": 1e12, "u": 1e9, "n": 1e6, "p": 1e3,
+         "f": 1.0, "a": 1e-3}
+VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?f?$", re.I)
+
+
+def femtofarads(text):
+    match = VALUE.match(text)
+    if not match:
+        raise ValueError(text)
+    return float(match.group(1)) * SCALE[(match.group(2) or "").lower()]
+
+
+def main(path, net, others):
+    try:
+        raw = open(path).read().splitlines()
+    except OSError as error:
+        sys.exit(f"coupling: cannot read {path}: {error}")
+
+    # join continuations, drop comments
+    lines = []
+    for line in raw:
+        line = line.split(";", 1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+
+    seen = set()
+    total = {other: 0.0 for other in others}
+    for line in lines:
+        tokens = line.split()
+        seen.update(tokens)
+        if tokens[0][0] not in "cC":
+            continue
+        if len(tokens) < 4:
+            sys.exit(f"coupling: {path}: cannot read '{line}'")
+        try:
+            value = femtofarads(tokens[3])
+        except ValueError:
+            sys.exit(f"coupling: {path}: cannot read the value of '{line}'")
+        pair = {tokens[1], tokens[2]}
+        for other in others:
+            if pair == {net, other}:
+                total[other] += value
+
+    missing = [name for name in [net] + others if name not in seen]
+    if missing:
+        sys.exit(f"coupling: {path}: no net {', '.join(missing)}")
+    figures = ", ".join(f"{net} to {other} {total[other]:.2f} fF" for other in others)
+    print(f"coupling: {figures} ({path})")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) < 4:
+        sys.exit(__doc__)
+    main(sys.argv[1], sys.argv[2], sys.argv[3:])
