@@ -1,21 +1,6 @@
-"""Writes doc/datasheet.md from doc/datasheet.in.md and the figures of one CI run (this script is the
-datasheet's generator: every number in it comes from the run's own files, or from the committed CSVs of
-`make sweeps` under doc/results/, each named where it stands).
+"""doc/datasheet.md from its template and one CI run's build folder."""
 
-Usage: python3 doc/datasheet.py RUN_LABEL [BUILD]
-  RUN_LABEL  words naming the run (date, commit, how it was started, how long it took)
-  BUILD      the build folder of that run (default build/): it reads
-               signoff/boumix/spec/      `signoff run signoff/boumix.toml` (extracted core): values.csv and
-                                         each bench run's post.log or command.log
-               signoff/boumix-schematic/spec/   the same benches with the core's schematic (CI's side run)
-               signoff/CELL/report.json         each drawn block: area, wiring, DRC, LVS, verdict
-               signoff/CELL/spec/values.csv     each drawn block's own row
-               signoff/boumix/report.json       the faults and what caught them
-           and, from `make crossings` (outside CI), doc/results/crossings.csv: the worst at the eight corner
-           crossings of doc/results/crossings.corners.toml, for each row whose bench they run.
-A figure that the run does not hold stops it with an error naming the file: no blank is written. So does a
-crossing that is absent from crossings.csv or failed there.
-"""
+USAGE = "usage: python3 doc/datasheet.py RUN_LABEL [BUILD]"
 import csv
 import json
 import os
@@ -88,7 +73,15 @@ CROSSED = {"cg_corners": ("mix", "cg_db", "{:.2f} dB"), "iip3": ("iip3", "iip3_d
            "iip3_design_target": ("iip3", "iip3_dbm", "{:.2f} dBm"),
            "headroom_sink": ("mix", "sink_vds_margin", "{:.3f} V"),
            "headroom_sink_two_tone": ("iip3", "sink_vds_margin", "{:.3f} V"),
-           "core_cg": ("core", "cg_ifc_db", "{:.2f} dB")}
+           "core_cg": ("core", "cg_ifc_db", "{:.2f} dB"),
+           "headroom_gm": ("headroom", "gm_vds_margin", "{:.3f} V"),
+           "headroom_switch": ("headroom", "sw_vds_ov", "{:.3f} V"),
+           "replica_share": ("headroom", "replica_share", "{:.3f}")}
+# the mismatch rows: the same figures over the seeds that make crossings runs at every crossing
+CROSSED_SEEDS = {"headroom_gm_mismatch": ("headroom", "gm_vds_margin", "{:.3f} V"),
+                 "headroom_switch_mismatch": ("headroom", "sw_vds_ov", "{:.3f} V"),
+                 "replica_share_mismatch": ("headroom", "replica_share", "{:.3f}")}
+SEEDS = [str(k) for k in range(1, 9)]
 ROW_FILES = ["signoff/boumix.limits.toml", "signoff/boumix.toml", "signoff/bmx_core.limits.toml",
              "signoff/bmx_lobuf.toml", "signoff/bmx_sf.toml", "signoff/bmx_bias.toml"]
 # the drawn blocks: configuration, its one row, what the row reads, its format
@@ -124,27 +117,31 @@ def crossings():
     recs = list(csv.DictReader(ln for ln in text if not ln.startswith("#")))
     bounds = row_bounds()
     out = {"crossings_run": f"make crossings of {head['date']}, {head['sources']}"}
-    for row, (bench, figure, fmt) in CROSSED.items():
-        pts = []
-        for name in names:
-            hit = [r for r in recs if r.get("bench") == bench and r.get("figure") == figure and r.get("corner") == name]
-            if len(hit) != 1:
-                raise Missing(f"{path}: {len(hit)} rows of {bench} {figure} at {name}, not one (rerun make crossings)")
-            r = hit[0]
-            if r["status"] != "ok" or not r["value"]:
-                raise Missing(f"{path}: {bench} {figure} at {name} {r['status']}: {r['reason']} (rerun make crossings)")
-            pts.append((f"{r['process']}, {r['passives']}, {float(r['temp_c']):.0f} C, {float(r['vdd']):.2f} V",
-                        float(r["value"])))
-        lo, hi = bounds[row]
-        w, x = worst(pts, "min" if lo is not None else "max")
-        missed = (lo is not None and x < lo) or (hi is not None and x > hi)
-        out[f"{row}_x"] = f"{fmt.format(x)} ({w})" + (" **missed**" if missed else "")
+    for rows, seeds in ((CROSSED, [""]), (CROSSED_SEEDS, SEEDS)):
+        for row, (bench, figure, fmt) in rows.items():
+            pts = []
+            for name in names:
+                for seed in seeds:
+                    hit = [r for r in recs if r.get("bench") == bench and r.get("figure") == figure
+                           and r.get("corner") == name and r.get("seed", "") == seed]
+                    at = f"{name}" + (f", seed {seed}" if seed else "")
+                    if len(hit) != 1:
+                        raise Missing(f"{path}: {len(hit)} rows of {bench} {figure} at {at}, not one (rerun make crossings)")
+                    r = hit[0]
+                    if r["status"] != "ok" or not r["value"]:
+                        raise Missing(f"{path}: {bench} {figure} at {at} {r['status']}: {r['reason']} (rerun make crossings)")
+                    pts.append((f"{r['process']}, {r['passives']}, {float(r['temp_c']):.0f} C, {float(r['vdd']):.2f} V"
+                                + (f", seed {seed}" if seed else ""), float(r["value"])))
+            lo, hi = bounds[row]
+            w, x = worst(pts, "min" if lo is not None else "max")
+            missed = (lo is not None and x < lo) or (hi is not None and x > hi)
+            out[f"{row}_x"] = f"{fmt.format(x)} ({w})" + (" **missed**" if missed else "")
     return out
 
 
 def main():
     if len(sys.argv) not in (2, 3):
-        sys.exit(__doc__)
+        sys.exit(USAGE)
     label = sys.argv[1]
     build = sys.argv[2] if len(sys.argv) == 3 else "build"
     spec = os.path.join(build, "signoff", "boumix", "spec")

@@ -1,16 +1,4 @@
-"""The datasheet's model and corner plots, drawn from the committed CSVs in doc/results/ (this script is the
-generator of doc/gain_vs_rf.png and doc/corners.png; the sweeps' own plots come from
-doc/results/plot_sweeps.py, the layout's from layout/render.py).
-
-Usage: python3 doc/plots.py
-  doc/gain_vs_rf.png  gain against RF power: the model's sweep (lines, doc/results/model_gain_vs_rf.csv,
-                      P1dB marked from doc/results/model_p1db.csv) and the transistor points with the
-                      extracted core (markers, doc/results/rf_power.csv), five corners
-  doc/corners.png     conversion gain (extracted core) and the NF estimate (core's schematic) at every
-                      corner and supply end (doc/results/corners.csv)
-A CSV that is missing or has no usable row stops it with an error; rows whose status is not 'ok' are left
-out of the plot and counted in its caption.
-"""
+"""The datasheet's gain-against-RF-power and corner plots from the CSVs in doc/results/."""
 import csv
 import os
 import sys

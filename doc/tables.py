@@ -1,8 +1,6 @@
-"""The README's side-by-side table: each row's figure with the four leaves extracted and on their schematics.
+"""The README's table of every row, extracted against schematic, from CI's two runs."""
 
-Usage: python3 doc/tables.py EXTRACTED_RUN SCHEMATIC_RUN  (the spec folders of CI's two runs; see .ci/run)
-Prints per row the worst of each run, where it fell and over how many points, and the extraction's cost at the
-extracted worst point; then the gain at every corner and supply end in both runs. A missing row is an error."""
+USAGE = "usage: python3 doc/tables.py EXTRACTED_SPEC_FOLDER SCHEMATIC_SPEC_FOLDER"
 import csv
 import os
 import sys
@@ -52,7 +50,7 @@ def worst(points, how):
 
 def main():
     if len(sys.argv) != 3:
-        sys.exit(__doc__)
+        sys.exit(USAGE)
     ext, sch = values(sys.argv[1]), values(sys.argv[2])
     print("| row | schematic: worst (where; points) | extracted: worst (where; points) | extraction's cost there |")
     print("|---|---|---|---|")

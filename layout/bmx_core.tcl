@@ -14,9 +14,9 @@
 # off the upper ends on Metal4. Elsewhere Metal3 over the generators' Metal2, risers on Metal4, plates above.
 
 # ---- sizes: follow xschem/bmx_gm.sch, bmx_sw.sch, bmx_load.sch, bmx_bleed.sch ----
-set gm_w   4.0    ;# M_GM finger width (260 um / 65)
+set gm_w   4.0    ;# M_GM finger width (268 um / 67)
 set gm_l   0.26   ;# M_GM length: twice the minimum, for the mirror's V_DS error (DR-8)
-set gm_nf  65     ;# M_GM fingers
+set gm_nf  67     ;# M_GM fingers
 set sw_w   5.0    ;# switch finger width (240 um / 48)
 set sw_l   0.13   ;# switch length: minimum, least C_gs on the LO buffer
 set sw_nf  48     ;# fingers per switch, split in two halves for A B B A

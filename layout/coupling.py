@@ -1,11 +1,6 @@
-"""Print the wiring capacitance between one net and others in an extracted netlist (make layout, bmx_core).
+"""Wiring capacitance between one net and others in an extracted netlist, in fF."""
 
-Usage: python3 layout/coupling.py build/layout/bmx_core.ext.spice TAIL IFP_C IFN_C
-
-Every capacitor line (C...) between the first net and each of the others is summed, in fF. A pair with no
-capacitor is 0 fF. A missing file, a capacitor line that cannot be read, or a net that appears nowhere in the
-netlist stops it with exit 1, so that a figure is never printed as zero by mistake.
-"""
+USAGE = "usage: python3 layout/coupling.py EXTRACTED.spice NET OTHER_NET [OTHER_NET ...]"
 import re
 import sys
 
@@ -65,5 +60,5 @@ def main(path, net, others):
 
 if __name__ == "__main__":
     if len(sys.argv) < 4:
-        sys.exit(__doc__)
+        sys.exit(USAGE)
     main(sys.argv[1], sys.argv[2], sys.argv[3:])

@@ -1,9 +1,4 @@
-"""Add EXTBlock (111/0) over every rppd of a GDS that Magic wrote (Magic omits it; the kit's
-extraction needs it). The block covers the resistor's poly (GatPoly touching PolyRes, and the
-PolyRes body) grown by 0.18 um, in the resistor's own cell.
-
-Usage: $PYTHON_EXE layout/extblock.py build/layout/bmx_core.gds   (rewrites the file in place)
-"""
+"""EXTBlock (111/0) over every rppd of a GDS that Magic wrote."""
 import sys
 
 import klayout.db as db

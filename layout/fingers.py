@@ -1,47 +1,6 @@
-"""Write a drawn block's extracted netlist for simulation: Magic's merged extraction with each MOS's
-parallel fingers as one multi-finger device of the kit, and every device under its schematic name
-(make layout; signoff reads it through the [[cell]] key extracted).
+"""A drawn block's extraction for simulation: fingers merged, devices under their schematic names."""
 
-Usage: python3 layout/fingers.py build/layout/bmx_core.merged.spice netlist/bmx_core.spice build/layout/bmx_core.ext.spice
-
-Fingers. Magic's 'ext2spice merge aggressive' gives k parallel fingers of width w as one line with M=k. The
-kit's mismatch model draws once per instance and scales with the instance's W*L, so M=k would give the whole
-device one finger's mismatch (sqrt(k) too much). Each such line becomes w=k*w, ng=k, as the schematic draws
-it; its junction areas and perimeters are dropped, so the kit computes them from W and ng as it does for the
-schematic (Magic's merged line carries one finger's values, not the device's). Magic leaves parallel rppd
-segments of one length apart (a load drawn as interleaved segments): they become one rppd of the summed
-width, as LVS adds their widths, so that one schematic resistor has one extracted device.
-
-Names. The schematic is read from the LVS netlist (second argument) and the leaf netlists it includes. Each
-extracted MOS, rppd and cap_cmim is matched to the schematic device that connects the same nets: MOS by
-drain, gate, source and bulk (drain and source may be swapped), two-terminal devices either way round, an
-rppd's body too (a schematic body tied to the resistor's own end, as in a leaf with no substrate port, says
-nothing of the body: the layout's is kept, and the header names the device). Nets labelled in the layout
-match the schematic's by name; a schematic net inside a leaf is matched to the one extracted net that its
-devices then allow. A matched device is written under its schematic name, in the schematic's terminal
-order, inside a wrapper subcircuit per schematic instance (bmx_core_xgm for xgm, never the leaf's own
-name: the leaves stay defined in the same deck) that is instanced under the schematic's instance name, so
-that xcore.xgm.xm_gm is the same path on the extracted core as on the schematic. A wrapper's ports are the
-leaf's, then any other net its devices reach (an rppd's body on the substrate, a leaf's inner net).
-Extracted devices with all terminals but the bulk on one net that no schematic device claims are dummies:
-they stay at the core's top level under Magic's names, counted in the header; a dummy whose every terminal is on
-the cell's ports (all on VSS, or an rppd from VDD to VDD over VSS) carries nothing and is left out of the
-simulated netlist, listed in the header. A schematic device with no
-match, or a match that is not unique (two extracted devices for one schematic device, or the reverse), or
-an extracted device that is neither matched nor a dummy stops it (exit 1), as does any line it does not
-understand, and so does a matched device whose drawn W or L (a MOS's W summed over its fingers) is more than
-1 % from the schematic's.
-
-Wells. An isolbox (the kit's isolated p-well: its junctions to the n-well ring and the substrate) has no
-extracted device in Magic's rules; it is carried from the schematic under its name, on the extracted nets
-that the schematic's devices mapped (each of its nets must be one), and the header lists it.
-
-Wiring. Every capacitor line (the wiring) stays as extracted, at the core's top level. The subcircuit gets
-the schematic's port order; the nets that Magic made ports of because the layout labels them (G, TAIL)
-become inner nets. Magic's names with '/' or '#' become '_'. Capacitors to pieces that no device or port
-touches (floating for DC) and capacitors of 0 fF are left out, their count and sum written in the output's
-header.
-"""
+USAGE = "usage: python3 layout/fingers.py MERGED.spice SCHEMATIC.spice OUT.ext.spice"
 import os
 import re
 import sys
@@ -490,7 +449,7 @@ def write_wrappers(node, cell, matched, sch2ext, ext_name, subckts, out_defs):
 
 def main():
     if len(sys.argv) != 4:
-        sys.exit(__doc__)
+        sys.exit(USAGE)
     src, schematic, out = sys.argv[1:]
     if os.path.exists(out):
         os.remove(out)          # a run that stops leaves no stale netlist for signoff to simulate

@@ -1,10 +1,4 @@
-"""Render the drawn core to a PNG and print its area.
-
-Usage: $PYTHON_EXE layout/render.py build/layout/bmx_core.gds doc/bmx_core_layout.png
-Reads the GDS that `make layout` writes, draws it with the kit's layer colours (sg13g2.lyp), the top
-cell's labels written on it, into the PNG and a second one zoomed on the transistors and loads
-(..._devices.png), and prints the top cell's bounding box as width, height and area in um.
-"""
+"""A drawn block's GDS as PNG pictures, and its bounding box."""
 import os
 import sys
 

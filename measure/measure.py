@@ -1,19 +1,4 @@
-"""Measurement code of BOUMIX: tones by FFT, conversion gain, IIP3 and the noise-folding NF.
-
-The benches write their waveforms with ngspice's ``wrdata`` (``set wr_singlescale``,
-``set wr_vecnames``, after ``linearize``); this module reads those tables and reduces them to
-the figures of the specification:
-
-    A(f)    = 2*|Y[k]|/N, k = f*N*dt, over N samples of step dt that hold whole periods of f
-    CG      = 20*log10(A_IF(f_IF) / A_RF(f_RF))                                       [dB]
-    IIP3    = P_in + (P_fund - P_IM3)/2 = P_in + 10*log10(A_fund / A_IM3)             [dBm]
-    NF_SSB  = 10*log10[(pi^2/4)*F_rf + (N_if + s_x*N_x)/(CG^2*S_rs,G)]                 [dB]
-    DC      = mean of y over whole periods; drift = mean of the second half - mean of the first
-
-Every function raises MeasureError (a ValueError) instead of returning a number that the
-waveform does not support: a window that is not whole periods, an uneven step, NaN, or a tone
-that does not stand above the spectrum's floor.  numpy and scipy only; no command line.
-"""
+"""Tones by FFT, conversion gain, IIP3 and the noise-folding sum from ngspice's wrdata tables."""
 
 import math
 import os

@@ -1,5 +1,4 @@
-"""Figures of the BOUMIX system benches from the tables their decks write (post = "python3 measure/post.py BENCH").
-Prints 'name = number' per figure; a missing, garbled or toneless table stops it with no figure (exit 1)."""
+"""Figures of the system benches from the tables their decks write."""
 
 import math
 import os

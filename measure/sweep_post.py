@@ -1,5 +1,4 @@
-"""Figures of the BOUMIX sweep benches (benches/sweeps/), read at each run's own frequencies and window.
-Prints 'name = number' per figure; a missing, garbled or toneless table stops it with no figure (exit 1)."""
+"""Figures of the sweep benches."""
 
 import math
 import os

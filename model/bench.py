@@ -1,5 +1,4 @@
-"""The model bench: BOUMIX's blocks simulated at the corner, the model's parameters from them, and the
-whole mixer's gain and P1dB to compare (signoff's command bench `model`; one function a run, below)."""
+"""The model's command bench: block runs at the corner, then the model's figures."""
 
 import math
 import os
@@ -540,8 +539,11 @@ def rf_run(p):
     _, ifp = whole_periods(t, column(d, "v(ifp_c)"), F_IF, RF_T0, 1)
     _, ifn = whole_periods(t, column(d, "v(ifn_c)"), F_IF, RF_T0, 1)
     v_g, i_d = phasor(tw, g, F_RF), phasor(tw, ids, F_RF)
+    # M_GM's RF current reaches each IF node at f_RF (in phase on both) and at f_RF + f_LO: their amplitudes
+    # add at the trough, per ampere of that current
+    ripple = [abs(phasor(tw, v, F_RF)) + abs(phasor(tw, v, F_RF + F_LO)) for v in (ifp, ifn)]
     put(p, "rf (-40 dBm at 1 GHz, LO running, TAIL and loads real)", gm_rf_ms=1e3 * abs(i_d / v_g),
-        z_rf_ifc_ohm=(abs(phasor(tw, ifp, F_RF)) + abs(phasor(tw, ifn, F_RF))) / (2 * abs(i_d)))
+        z_rf_ifc_ohm=float(np.mean(ripple)) / abs(i_d))
     # the same run's IF at the core's IF nodes over G: the transistors' small-signal gain there, to set the
     # model's product against (not an input of the model)
     p["cg_ifc_rf_run_db"] = 20 * math.log10(abs(phasor(tw, ifp - ifn, F_IF)) / abs(v_g))

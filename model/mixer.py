@@ -1,61 +1,4 @@
-"""Behavioural model of the BOUMIX mixer: gain, noise, IIP3, offset, LO leakage and the P1dB sweep.
-
-It reads what the block benches measure at one corner, in one folder:
-    params.csv    name,value,unit     one row per parameter (REQUIRED below)
-    transfer.csv  vg_v,id_ma          M_GM's drain current against its gate offset from the bias
-    switch.csv    vd_v,i_ratio        the on-switch's current over its saturated value against its drain
-    follower.csv  a_if_v,a_out_ratio  the followers' gain against the IF amplitude a side, over its small-signal value
-and reduces them to the figures below.  Units are those of the names (_ms mS, _ma mA, _ohm ohm,
-_v V, _hz Hz, _ff fF, avt_mv_um mV*um, _um um); eta_sw, gamma, a_out, vg_over_voc, gm_sk_over_gm_sf are
-ratios, leak0 is the LO fundamental at the RF port in V, kvt in V per V of Delta V_T.  vdd_v, temp_c
-and a_lo_gate_v are required and read but enter no equation here; fif_hz is checked against
-|frf_hz - flo_hz|, eta_sw against gc_ms/((2/pi)*gm_lo_ms), and the transfer table against id_ma and
-gm_ms at v = 0 (check_hold).
-
-Conversion gain (gc: differential IF current amplitude per volt of RF amplitude at the gate G):
-    gc     = (2/pi) * gm_rf * eta_sw * eta_tail
-      gm_rf     M_GM's transconductance at f_RF (a small tone at G, the LO running, TAIL and loads real)
-      eta_sw    = gc_dc / ((2/pi)*gm_lo): the commutation's loss at the LO crossings, quasi-static (gc_dc
-                the LO fundamental of g_m(t)*s(t) over 2 from a DC step on G, gm_lo its mean g_m)
-      eta_tail  = |g_s - j w C_ds| / |g_s + j w (C_tail + C_ds)|,  w = 2 pi f_RF: M_GM's RF current
-                divides at TAIL between the switches' sources (g_s, their mean conductance at f_RF), TAIL's
-                capacitance to ground C_tail (the switches' C_gs and C_sb, M_GM's and the bleeder's
-                drains, the wiring) and the off switch's C_ds, whose current reaches the other IF node
-    CG_ifc = gc * |Z_diff(f_IF)| / 2                     at the core's IF nodes IFP_C, IFN_C
-    CG     = gc * |Z_diff(f_IF)| / 2 * a_out             at the buffered output
-           = (2/pi)*gm_rf*R_L * eta_sw * eta_tail * H_IF * Z_dc * a_out,  with
-             H_IF = zdiff_if/zdiff_dc,  Z_dc = zdiff_dc/(2*R_L)
-    Z_dc is 1 (0 dB) for pure resistors; it closes the product exactly when the DC load is not 2*R_L.
-Noise figure, an estimate with ideal switches (J.M. Dutertre, 'Introduction to RF simulation of a
-downconversion mixer', 2007, annex on noise folding, in translation), g_m = gm_lo, R_L = rl_ohm:
-    NF = (pi^2/4) * [1 + gamma/(g_m*R_s) + 2/(g_m^2*R_s*R_L)]
-Third order: id(v) ~ sum c_k v^k, k = 0..5, least squares over |v| <= 0.05 V; g1 = c_1, g3 = c_3:
-    A_IIP3 = sqrt((4/3)*|g1/g3|) at G,  V_oc = A_IIP3/vg_over_voc,  P = V_oc^2/(8*R_s)
-Offset (AC-coupled followers: the follower pair and its sinks only), Pelgrom sigma = A_VT/sqrt(W*L):
-    sigma_side = sqrt(sigma_sf^2 + (gm_sk_over_gm_sf*sigma_sk)^2),  sigma_diff = sqrt(2)*sigma_side
-LO leakage: phasor = leak0 + kvt*(dVT_P - dVT_N), dVT ~ N(0, A_VT/sqrt(w_sw*l_sw));
-    P = |phasor|^2/(2*50 ohm)
-Large-signal sweep (P1dB), for each available power Pin from -30 to -10 dBm in 0.5 dB:
-    V_oc = 2*sqrt(2*R_s*Pin),  A = vg_over_voc*V_oc                          peak at G
-    i_sw(v) = max(id(v) - I_bl, 0)     the switches' current: the bleeder's I_bl = k*I_D comes past them,
-                                       so they run out of current at id = I_bl, (1 - k)*I_D below the hold
-    I1(A) = (1/pi) int_0^2pi i_sw(A cos t) cos t dt,  I0(A) = (1/2pi) int_0^2pi i_sw(A cos t) dt
-    dI0 = I0(A) - I0(0)                                                       the rectified current
-    i_if = gc*I1(A)/gm_ms,  a_lin = i_if*zdiff_if/4                           per side, linear
-    V_m = v_ifc_dc_v - rl_ohm*dI0/2                                           IF node mean
-    k(a) = (2/pi) int_0^pi c(V_m - v_lo_ifc_v - a cos t) cos^2 t dt           switch clipping
-    a = a_lin*k(a)  (brentq),  v_out = 2*a*a_out*r(a),  gain = 20*log10(v_out/A)
-  r is follower.csv's a_out_ratio (linear between rows): the followers' own compression.
-  c is switch.csv's i_ratio; the LO ripple v_lo_ifc_v is taken at its peak, a worst case that puts
-  the IF trough and the LO trough together.  At small signal (c = 1, I1 = gm_ms*A) gain = CG.
-  P1dB is the Pin where the gain has fallen 1 dB below its value at the sweep's first point (linear
-  between points); if the sweep ends first there is no P1dB (None) and the compression at its end is
-  given instead.  Neither table is extrapolated: an amplitude or a voltage outside a table is an error.
-cg_error_db = CG_model - CG_circuit (signed, dB).
-
-Every input fault raises ModelInputError (a ValueError) naming the file; no figure is made up.
-Command line: python3 model/mixer.py FOLDER [--cg-circuit DB] prints 'name = value' per figure.
-"""
+"""The BOUMIX mixer model: gain, noise, IIP3, offset, leakage and the P1dB sweep from block runs at one corner."""
 
 import argparse
 import math
@@ -461,7 +404,7 @@ def p1db_sweep(p, transfer, switch, pin_dbm=None, follower=None):
         i_if = gc * i1 / p["gm_ms"]                                   # mA
         a_lin = 1e-3 * i_if * p["zdiff_if_ohm"] / 4                   # V per side
         v_m = p["v_ifc_dc_v"] - p["rl_ohm"] * 1e-3 * di0 / 2
-        # the RF current reaches both IF nodes in phase; its ripple adds to the LO's at the switch's trough
+        # M_GM's RF current ripples both IF nodes (at f_RF and f_RF + f_LO); it adds to the LO's at the trough
         v_rf = 1e-3 * i1 * p["z_rf_ifc_ohm"]
         v_lo = p["v_lo_ifc_v"] + v_rf
         if not a_lin > 0:

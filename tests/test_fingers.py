@@ -1,9 +1,4 @@
-"""Tests of layout/fingers.py: the extracted core's devices under their schematic names.
-
-Inputs are the hand-written schematics and Magic-style merged extractions of tests/cases/fingers/
-(its README says what each holds). A device with no match, or a match that is not unique, must stop
-fingers with exit 1, a message naming the device, and no netlist written.
-"""
+"""Tests of layout/fingers.py."""
 
 import os
 import subprocess

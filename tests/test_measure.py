@@ -1,8 +1,4 @@
-"""Tests of measure/measure.py: known tones, both tone orders, and garbled waveforms.
-
-Inputs are the wrdata files of tests/cases/ (written by tests/cases/gen_cases.py) and
-waveforms made here.  A garbled waveform must raise MeasureError and never return a number.
-"""
+"""Tests of measure/measure.py."""
 
 import importlib.util
 import math

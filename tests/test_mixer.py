@@ -1,10 +1,4 @@
-"""Tests of model/mixer.py: its equations against values worked by hand, and refused inputs.
-
-The parameter files are those of tests/cases/model/ (written by gen_model_cases.py there); small
-tables are also made here.  The 'round' case: gm = gm_lo = 20 mS, gc = 10 mS (eta_sw = pi/4),
-R_L = 500 ohm, |Z_diff| 1000 ohm at 1 kHz and 800 ohm at f_IF, a_out = 0.5, R_s = 50 ohm,
-vg_over_voc = 0.5, gamma = 1, transfer id = 2 + 20 v - 460 v^3 (mA, V).
-"""
+"""Tests of model/mixer.py."""
 
 import importlib.util
 import math

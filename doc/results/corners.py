@@ -1,12 +1,6 @@
-"""Gain, IIP3, noise and the model's figures over the corners and supply ends, from a sign-off run, as a
-small CSV for the datasheet's plot (doc/results/corners.csv; this script is its generator).
+"""Gain, IIP3, noise and the model's figures over the corners, from one sign-off run (corners.csv)."""
 
-Usage: python3 doc/results/corners.py SPEC_FOLDER [LABEL]
-  SPEC_FOLDER  the spec folder of `signoff run signoff/boumix.toml` (build/signoff/boumix/spec): its
-               values.csv holds every row's figure at every point
-  LABEL        words naming that run (date, commit, how it was started), written into the CSV's header
-A point missing from the run is written with an empty value and the status 'missing'.
-"""
+USAGE = "usage: python3 doc/results/corners.py SPEC_FOLDER [LABEL]"
 import os
 import sys
 
@@ -23,7 +17,7 @@ SUPPLIES = ["1.08", "1.32"]
 
 def main():
     if len(sys.argv) not in (2, 3):
-        sys.exit(__doc__)
+        sys.exit(USAGE)
     folder = sys.argv[1]
     label = sys.argv[2] if len(sys.argv) == 3 else folder
     path = os.path.join(folder, "values.csv")

@@ -1,4 +1,6 @@
-"""The corner crossings of BOUMIX (make crossings): each bench through `signoff sim`, into doc/results/crossings.csv."""
+"""The corner crossings (make crossings): each bench through signoff sim, into doc/results/crossings.csv."""
+
+USAGE = "usage: JOBS=N python3 doc/results/crossings.py"
 
 import csv
 import datetime
@@ -309,7 +311,7 @@ def inputs():
 
 def main():
     if len(sys.argv) > 1:
-        sys.exit(__doc__)
+        sys.exit(USAGE)
     cs = corners()
     state = source_state()
     before = inputs()

@@ -1,19 +1,6 @@
-"""The model's long sweeps (part of `make sweeps`): gain against RF power at the five corners, and offset
-and LO leakage over 1,000 mismatch draws, written as small CSVs in doc/results/.
+"""The model's sweeps over RF power and mismatch draws (part of make sweeps)."""
 
-Usage: python3 doc/results/model_sweeps.py [RUN_FOLDER]
-  Without RUN_FOLDER it first runs the model bench at the five corners,
-      signoff sim signoff/boumix.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j $JOBS --out build/sweeps/model
-  (the drawn core extracted, the other leaves as schematics), then reads each corner's params.csv,
-  transfer.csv and switch.csv from build/sweeps/model/spec/model/CORNER/. With RUN_FOLDER it reads
-  RUN_FOLDER/spec/model/CORNER/ of an earlier run instead.
-Writes (generated files; this script is their generator):
-  doc/results/model_gain_vs_rf.csv   corner, pin_dbm (-30 to -4 dBm), gain_db, k (switch clipping factor), di0_ma
-  doc/results/model_p1db.csv         corner, p1db_dbm (the bench's figure), the compression at -10 dBm, cg_model_db,
-                                     cg_circuit_db, cg_error_db
-  doc/results/model_mismatch.csv     at tt: 1,000 draws of offset (mV) and LO leakage (dBm), summarised
-A corner whose folder or files are missing is written as a row with status 'missing' and its reason.
-"""
+USAGE = "usage: python3 doc/results/model_sweeps.py [RUN_FOLDER]"
 import datetime
 import math
 import os
@@ -62,7 +49,7 @@ def figures_of(log):
 
 def main():
     if len(sys.argv) > 2:
-        sys.exit(__doc__)
+        sys.exit(USAGE)
     if len(sys.argv) == 2:
         run = sys.argv[1]
         command = f"an earlier run in {run}"

@@ -1,16 +1,4 @@
-"""The sweeps' plots for the datasheet, drawn from the CSVs that doc/results/sweeps.py writes.
-
-Usage: python3 doc/results/plot_sweeps.py [NAME ...]   (no NAME: every plot whose CSV exists)
-
-    doc/sweep_if_freq.png   conversion gain against IF frequency, five corners     (if_freq.csv)
-    doc/sweep_lo_power.png  conversion gain against LO power per side, five corners (lo_power.csv)
-    doc/sweep_iip3_lo.png   IIP3 against LO power per side, five corners           (iip3_lo.csv)
-    doc/sweep_tones.png     the two-tone output spectrum at tt, 0 to 300 MHz       (tones.csv)
-
-Only points with status ok are drawn; the caption counts the others. Every caption names its CSV,
-the git commit its runs were made from, and that the figures come from transistors with the drawn
-core extracted.
-"""
+"""The sweeps' plots from the CSVs that doc/results/sweeps.py writes."""
 
 import csv
 import os

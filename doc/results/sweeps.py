@@ -1,23 +1,4 @@
-"""The long transistor sweeps of BOUMIX (make sweeps): each through `signoff sim`, each into one CSV here.
-
-Usage: python3 doc/results/sweeps.py [NAME ...]      (no NAME: every sweep, in the order below)
-
-Every point is the whole mixer on transistors: bmx_core as drawn and extracted (Magic, capacitance only),
-bmx_bias, bmx_lobuf and bmx_sf as xschem schematics, which is what `signoff sim signoff/boumix.toml`
-simulates by default. Each run's folder says so in its cells.spice; the CSV's core column copies it.
-
-    rf_power  gain against RF power, -30 to -10 dBm, five corners             sw_mix  --at prf
-    offset    IF DC offset and LO leakage over the 30 mismatch seeds at tt    lo_only --samples 30
-    tones     the two-tone output spectrum, 10 to 300 MHz, at tt              sw_tones --at twin=200 ns
-    lo_power  gain against LO power, -6 to +6 dBm per side, five corners     sw_mix  --at alo
-    if_freq   gain against IF frequency, 10 to 300 MHz, five corners         sw_mix  --at fif, twin
-    iip3_lo   IIP3 against LO power, -6 to +6 dBm per side, five corners     sw_iip3 --at alo
-
-A point that failed or did not run stays in its CSV with its status and reason. Runs go under
-build/sweeps/NAME (not committed); at most JOBS ngspice runs at a time (environment JOBS, default 3, so
-that others can share the cores), fixed seeds (signoff's own). Takes an hour at -j 3 with signoff's
-per-finger extraction, minutes with the project's merged one; CI never runs it.
-"""
+"""The long transistor sweeps (make sweeps), each into one CSV here."""
 
 import csv
 import datetime

@@ -1,11 +1,4 @@
-"""Generated the wrdata case files of tests/test_measure.py in this folder (python3 gen_cases.py).
-
-Each file is in the format that ngspice's wrdata writes after `set wr_singlescale`,
-`set wr_vecnames` and `set numdgt=15`: a header of names, then time and one column per vector.
-The waveforms are sums of sinusoids with known amplitudes and phases, so the tests know the
-answer; the garbled files carry one fault each.  Deterministic: running it again rewrites the
-same bytes (a test checks this).
-"""
+"""Writes the wrdata cases of tests/test_measure.py in this folder."""
 
 import math
 import os

@@ -1,19 +1,4 @@
-"""Generates the parameter files of tests/test_mixer.py in this folder (python3 gen_model_cases.py).
-
-Every .csv file below this folder is written by this script, in the format that the bench writes for
-model/mixer.py (params.csv, transfer.csv, switch.csv, follower.csv), and its first line says so.  The numbers are
-round and the transfer is a polynomial, so that the tests know the answers by hand; they are not
-simulated.  The bad_* files carry one fault each.  Deterministic: running it again rewrites the same
-bytes (a test checks this).
-
-Cases (folders):
-  round/  CG 6.0206 dB (gc 10 mS, |Z_diff(f_IF)| 800 ohm, a_out 0.5); transfer id = 2 + 20 v - 460 v^3
-          (mA, V): P1dB near -12 dBm, IIP3 -2.37 dBm; the switch table is 1 over every swing it sees
-  mild/   as round with id = 2 + 20 v - 46 v^3: the gain falls 0.15 dB by -10 dBm, no P1dB
-  clip/   as mild with a switch that clips hard: i_ratio 1 above 0.6 V, falling linearly to 0 at 0.5 V;
-          the clipping makes a P1dB (near -13.8 dBm) where mild has none
-  bad_missing_file/  params.csv and transfer.csv of round, no switch.csv
-"""
+"""Writes the model's test cases in this folder (tests/test_mixer.py)."""
 
 import math
 import os

@@ -80,12 +80,12 @@ specification):
 |---|---|---|---|---|---|---|
 | model_agreement_supply, every corner at 1.08 and 1.32 V | +-1 dB | {model_agreement_supply_tt} dB | {model_agreement_supply_worst} dB ({model_agreement_supply_where}) | - | model against extracted | {model_agreement_supply_status} |
 | cg_model, the model's gain at every corner | >= 8 dB | {cg_model_tt} dB | {cg_model_worst} dB ({cg_model_where}) | - | model | {cg_model_status} |
-| headroom_gm, M_GM's V_DS - V_dsat at the LO crossing | >= 0.05 V | {headroom_gm_tt} V | {headroom_gm_worst} V ({headroom_gm_where}) | - | extracted | {headroom_gm_status} |
-| headroom_gm_mismatch, the same, 8 seeds at ss_cold and ss_hot, 1.08 V | >= 0.05 V | - | {headroom_gm_mismatch_worst} V ({headroom_gm_mismatch_where}) | - | extracted | {headroom_gm_mismatch_status} |
-| headroom_switch, the switch's V_DS - V_ov at the IF trough | >= 0.05 V | {headroom_switch_tt} V | {headroom_switch_worst} V ({headroom_switch_where}) | - | extracted | {headroom_switch_status} |
-| headroom_switch_mismatch, the same, 8 seeds at ss_cold and ss_hot, 1.08 V | >= 0.05 V | - | {headroom_switch_mismatch_worst} V ({headroom_switch_mismatch_where}) | - | extracted | {headroom_switch_mismatch_status} |
-| replica_share, I(M_F) over its branch in the switch replica | >= 0.2 | {replica_share_tt} | {replica_share_worst} ({replica_share_where}) | - | extracted | {replica_share_status} |
-| replica_share_mismatch, the same, 8 seeds at ss_cold and ss_hot | >= 0.2 | - | {replica_share_mismatch_worst} ({replica_share_mismatch_where}) | - | extracted | {replica_share_mismatch_status} |
+| headroom_gm, M_GM's V_DS - V_dsat at the LO crossing | >= 0.05 V | {headroom_gm_tt} V | {headroom_gm_worst} V ({headroom_gm_where}) | {headroom_gm_x} | extracted | {headroom_gm_status} |
+| headroom_gm_mismatch, the same, 8 seeds at ss_cold, ss_hot and ff_hot, 1.08 V | >= 0.05 V | - | {headroom_gm_mismatch_worst} V ({headroom_gm_mismatch_where}) | {headroom_gm_mismatch_x} | extracted | {headroom_gm_mismatch_status} |
+| headroom_switch, the switch's V_DS - V_ov at the IF trough | >= 0.05 V | {headroom_switch_tt} V | {headroom_switch_worst} V ({headroom_switch_where}) | {headroom_switch_x} | extracted | {headroom_switch_status} |
+| headroom_switch_mismatch, the same, 8 seeds at ss_cold, ss_hot and ff_hot, 1.08 V | >= 0.05 V | - | {headroom_switch_mismatch_worst} V ({headroom_switch_mismatch_where}) | {headroom_switch_mismatch_x} | extracted | {headroom_switch_mismatch_status} |
+| replica_share, I(M_F) over its branch in the switch replica | >= 0.2 | {replica_share_tt} | {replica_share_worst} ({replica_share_where}) | {replica_share_x} | extracted | {replica_share_status} |
+| replica_share_mismatch, the same, 8 seeds at ss_cold and ss_hot | >= 0.2 | - | {replica_share_mismatch_worst} ({replica_share_mismatch_where}) | {replica_share_mismatch_x} | extracted | {replica_share_mismatch_status} |
 | headroom_sink, the follower sink's V_DS - V_dsat | >= 0.05 V | {headroom_sink_tt} V | {headroom_sink_worst} V ({headroom_sink_where}) | {headroom_sink_x} | extracted | {headroom_sink_status} |
 | headroom_sink_two_tone, the same with both IIP3 tones | >= 0.05 V | {headroom_sink_two_tone_tt} V | {headroom_sink_two_tone_worst} V ({headroom_sink_two_tone_where}) | {headroom_sink_two_tone_x} | extracted | {headroom_sink_two_tone_status} |
 | offset_settled, drift of the offset over the window, every seed | +-0.5 mV | - | {offset_settled_worst} mV ({offset_settled_where}) | - | extracted | {offset_settled_status} |
@@ -149,15 +149,57 @@ the whole mixer draws {power_tt} mW (mix, the power row).
 
 ## The model against the transistors
 
-`model/mixer.py` computes CG = (2/pi) g_m,rf R_L . eta_sw . eta_tail . H_IF . a_out from parameters that
-`model/bench.py` simulates at the corner on signoff's netlists (all four leaves extracted): M_GM's g_m from a
--40 dBm tone at 1 GHz with the LO running and TAIL and the loads real, eta_sw the commutation's loss from a DC
-step with the IF nodes held, eta_tail = |g_s - j w C_ds| / |g_s + j w (C_tail + C_ds)| from TAIL's admittance
-at 1 GHz with the IF nodes held and the off switch's C_ds from an AC run, the IF nodes' impedance with the
-switches commutating, the followers' a_out, and for the large signal the transconductor's DC transfer with
-the switches' current clipped where the bleeder's k I_D leaves none, a clipping table of the switches against
-the IF node's voltage and the followers' own compression. cg_circuit and the transistors' P1dB are the whole
-mixer's transients in the same bench run (mix's circuit, -30 to -5 dBm). Factors in dB:
+The model (`model/mixer.py`) reduces a handful of block simulations at one corner to the mixer's figures.
+`model/bench.py` runs those simulations on the netlists that signoff gives (all four leaves extracted), writes
+the parameters to params.csv with the run each came from, and the three tables below beside them.
+
+| input | what it holds | from which run |
+|---|---|---|
+| params.csv | one value per parameter, with its unit in the name (_ms, _ohm, _v, _ff) | every run |
+| transfer.csv | M_GM's drain current against a DC offset on G, at the balanced hold | hold |
+| switch.csv | the LO fundamental of the switches' differential current against IFP_C, over its value at the IF node's mean | clip |
+| follower.csv | the followers' gain against the IF amplitude a side, over its small-signal value | follower |
+
+**Gain.** The differential IF current per volt at G is gc = (2/pi) g_m,rf eta_sw eta_tail. Here g_m,rf is
+M_GM's transconductance at 1 GHz from a -40 dBm tone with the LO running and TAIL and the loads real, and eta_sw
+is the commutation's loss at the LO crossings from a DC step on G with the IF nodes held. The RF current divides
+at TAIL between the switches' sources (g_s) and TAIL's capacitance, and the off switch's C_ds passes some of it to
+the other IF node, so eta_tail = |g_s - j w C_ds| / |g_s + j w (C_tail + C_ds)| at w = 2 pi f_RF. The gain at the
+output is then CG = gc |Z_diff(f_IF)| / 2 . a_out, which we print as the product (2/pi) g_m,rf R_L . eta_sw .
+eta_tail . H_IF . Z_dc . a_out, with H_IF = Z_diff(f_IF) / Z_diff(DC) and Z_dc = Z_diff(DC) / (2 R_L) (1 for
+pure resistors).
+
+**Noise.** The model's estimate takes ideal switches, NF = (pi^2/4) [1 + gamma / (g_m R_s) + 2 / (g_m^2 R_s
+R_L)] ('Introduction to RF simulation of a downconversion mixer', J.M. Dutertre, 2007, annex on noise folding,
+in translation), with gamma from .noise on one finger of M_GM at the hold's bias.
+
+**Third order.** The transfer is fitted as id(v) = sum c_k v^k (k up to 5) over |v| <= 50 mV. With g1 = c_1 and
+g3 = c_3 the IIP3 amplitude at G is sqrt((4/3) |g1/g3|), the open-circuit source voltage that amplitude over
+vg_over_voc (G's share of the source's open-circuit voltage), and the power V_oc^2 / (8 R_s). It counts the
+transconductor alone.
+
+**Offset and leakage.** With the followers AC-coupled only the follower pair and their sinks set the offset:
+sigma a side = sqrt(sigma_sf^2 + (g_m,sk / g_m,sf)^2 sigma_sk^2) with Pelgrom's A_VT / sqrt(W L), and the
+differential sigma is sqrt(2) times that. The LO at the RF port is leak0 + kvt (dV_T,P - dV_T,N), the switches'
+V_T difference drawn from the same law, into 50 ohm.
+
+**Large signal.** For each available power from -30 to -10 dBm in 0.5 dB steps (on to -4 dBm where the gain has
+not fallen 1 dB), the gate swings A = vg_over_voc . 2 sqrt(2 R_s P). The switches carry what M_GM draws less the
+bleeder's current, i_sw(v) = max(id(v) - I_bl, 0), so they run dry at id = I_bl. Its fundamental I1 and mean
+rise dI0 over the RF period give:
+- the IF amplitude a side before clipping, a_lin = gc I1 / g_m . |Z_diff(f_IF)| / 4;
+- the IF node's mean, pulled down by the rectified current, V_m = V_IFC - R_L dI0 / 2;
+- the ripple on each IF node from M_GM's RF current, v_rf = z_rf I1, with z_rf the IF node's voltage at f_RF and
+  at f_RF + f_LO (added) per ampere of that current, from the rf run;
+- the switch's clipping k(a) = (2/pi) int_0^pi c(V_m - v_lo - v_rf - a cos t) cos^2 t dt, with c from
+  switch.csv and the LO and RF ripples taken at their peaks together (a worst case), solved as a = a_lin k(a);
+- the output 2 a . a_out . r(a + v_rf), with r from follower.csv read at the IF amplitude plus the RF ripple
+  that the followers carry with it.
+P1dB is the power where this gain has fallen 1 dB below its value at -30 dBm, linear between points. No table is
+extrapolated, and a parameter file or table that the model cannot use stops it with an error naming the file.
+
+**Against the transistors.** cg_circuit and the transistors' P1dB are the whole mixer's transients in the same
+bench run (mix's circuit, -30 to -5 dBm); cg_error is the model's gain less the circuit's. Factors in dB:
 (2/pi) g_m,rf R_L / eta_sw / eta_tail / H_IF / a_out.
 
 | corner | model CG (dB) | circuit CG (dB) | cg_error (dB) | factors (dB) | model P1dB (dBm) | transistors' P1dB (dBm) | P1dB, model less transistors (dB) | model IIP3, transconductor alone (dBm) | model NF, ideal switches (dB, estimate) |
