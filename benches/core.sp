@@ -1,5 +1,4 @@
-* BOUMIX core: the drawn core alone (extracted), driven as in the whole mixer by the other blocks' schematics
-* RF -30 dBm at 1 GHz, LO 0 dBm a side at 900 MHz, the followers on IFP_C, IFN_C (measure/post.py core)
+* BOUMIX core: the drawn core alone among the other blocks' schematics
 .include ../build/xschem/bmx_bias.spice
 .include ../build/xschem/bmx_lobuf.spice
 .include ../build/xschem/bmx_sf.spice

@@ -1,7 +1,6 @@
-* BOUMIX bench fixture, shared by the system benches: supply, reference current, LO drive, IF load
-* Each bench adds the mixer (xdut) and its own RF source on node rfs (behind 50 ohm into RF).
+* BOUMIX bench fixture: supply, reference current, LO drive, RF source resistance, IF load
 vdd vdd 0 {vdd}
-* reference current: 100 uA from the supply into IREF (the bench supplies it, by the specification)
+* reference current into IREF
 iref vdd iref 100u
 * the first Newton step at -40 C finds the bias diode off and IREF, VBN and VBG floating ('singular matrix',
 * DR-14): start IREF near the diode's V_GS (0.47 V at tt, 27 C)

@@ -1,7 +1,6 @@
-* BOUMIX headroom: mix's conditions, for the figures inside the core's devices (measure/post.py headroom)
+* BOUMIX headroom: mix's conditions, read inside the core's devices
 .include ../netlist/bmx_top.spice
 .include fixture.inc
-* the whole mixer; this bench probes the core's devices by their schematic names
 xdut vdd 0 iref rf lop lon ifp ifn bmx_top
 * VBN and VBG near IREF's level: at -40 C gmin stepping can find VBG singular (design notes R4)
 .nodeset v(xdut.vbn)=0.5 v(xdut.vbg)=0.5

@@ -1,8 +1,6 @@
-* BOUMIX iip3: two -30 dBm tones at 1000 and 1010 MHz from 50 ohm, LO 900 MHz at 0 dBm per side, IF into 2 kohm || 0.3 pF
-* FFT over one 100 ns period of the 10 MHz spacing after 60 ns (measure/post.py iip3)
+* BOUMIX iip3: two -30 dBm tones at 1000 and 1010 MHz
 .include ../netlist/bmx_top.spice
 .include fixture.inc
-* the whole mixer, every block as transistors (the core as drawn, once it is)
 xdut vdd 0 iref rf lop lon ifp ifn bmx_top
 * VBN and VBG near IREF's level: at -40 C gmin stepping can find VBG singular (design notes R4)
 .nodeset v(xdut.vbn)=0.5 v(xdut.vbg)=0.5

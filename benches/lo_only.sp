@@ -1,8 +1,6 @@
-* BOUMIX lo_only: LO on (900 MHz, 0 dBm per side), RF source at 0 V behind 50 ohm, IF into 2 kohm || 0.3 pF
-* From the operating point; measure/post.py lo_only reads the last two IF periods, five coupling time constants on.
+* BOUMIX lo_only: the LO alone, the RF source at 0 V
 .include ../netlist/bmx_top.spice
 .include fixture.inc
-* the whole mixer, every block as transistors (the core as drawn, once it is)
 xdut vdd 0 iref rf lop lon ifp ifn bmx_top
 * VBN and VBG near IREF's level: at -40 C gmin stepping can find VBG singular (design notes R4)
 .nodeset v(xdut.vbn)=0.5 v(xdut.vbg)=0.5

@@ -1,4 +1,4 @@
-* BOUMIX mix's drive and readout, shared by mix (the core as signoff gives it) and mix_sch (the core's schematic)
+* mix's drive and readout, shared by mix and mix_sch
 .param prf=-30 frf=1e9
 .param arf={2*sqrt(2*50*1e-3*10**(prf/10))}
 vrf rfs 0 dc 0 sin(0 {arf} {frf})

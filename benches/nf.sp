@@ -1,8 +1,6 @@
-* BOUMIX nf: SSB noise figure at the 100 MHz IF, an ESTIMATE from .noise by device and a short transient
-* The method of the architecture (Budgets, Noise; DR-1, DR-2); default solver (KLU breaks .noise) (measure/post.py nf)
+* BOUMIX nf: SSB noise figure estimate from .noise by device and a short transient
 .include ../netlist/bmx_top.spice
 .include fixture.inc
-* the whole mixer; this bench probes the core's devices by their schematic names
 xdut vdd 0 iref rf lop lon ifp ifn bmx_top
 * VBN and VBG near IREF's level: at -40 C gmin stepping can find VBG singular (design notes R4)
 .nodeset v(xdut.vbn)=0.5 v(xdut.vbg)=0.5

@@ -1,5 +1,4 @@
-bias_block: bmx_bias on the fixture's 100 uA, loaded by the whole mixer's other blocks (schematics), LO on, RF quiet
-* prints i_bias_ma, vbn, vbg, vsfb, vbp, i_sink_ma, i_gm_ma, i_bleed_ma: means over 20 LO periods after 40 ns
+bias_block: the drawn bias among the other blocks' schematics, LO on, RF quiet
 .include ../../netlist/bmx_core.spice
 .include ../../build/xschem/bmx_lobuf.spice
 .include ../../build/xschem/bmx_sf.spice

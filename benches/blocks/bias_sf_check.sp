@@ -1,5 +1,5 @@
-* bias_sf_check: bmx_bias on an ideal 100 uA reference and the two IF source followers (bmx_sf) as in the mixer
-* Each IN from the IF node's Thevenin equivalent (100 MHz, 20 mV, antiphase, behind 270 ohm); 100 ns settling
+* bias_sf_check: bmx_bias and the two IF followers as in the mixer
+* each IN from the IF node's Thevenin equivalent: 100 MHz, 20 mV, antiphase, behind 270 ohm
 
 .include build/xschem/bmx_bias.spice
 .include build/xschem/bmx_sf.spice

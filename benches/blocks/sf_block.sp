@@ -1,5 +1,4 @@
-* sf_block: the two drawn IF source followers (bmx_sf, extracted), driven and loaded as in the whole mixer
-* Prints h_ac_db (row sf_h_ac), a_sf_db, sink_vds_margin, i_sf_ma, vout_dc, vgate_dc; op, 100 MHz AC, 30 ns transient.
+* sf_block: the two drawn IF followers, driven and loaded as in the whole mixer
 .include ../../build/xschem/bmx_bias.spice
 
 Vdd vdd 0 {vdd}

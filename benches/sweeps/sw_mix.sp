@@ -1,8 +1,6 @@
-* BOUMIX sw_mix: benches/mix.sp for the sweeps, with the IF frequency, RF power, LO drive and FFT window as parameters
-* It writes the values it ran with into sw_mix_params.txt (measure/sweep_post.py sw_mix)
+* BOUMIX sw_mix: mix with the IF frequency, RF power, LO drive and FFT window as parameters
 .include ../../netlist/bmx_top.spice
 .include ../fixture.inc
-* the whole mixer, every block as transistors (the core as drawn)
 xdut vdd 0 iref rf lop lon ifp ifn bmx_top
 * VBN and VBG near IREF's level: at -40 C gmin stepping can find VBG singular (design notes R4)
 .nodeset v(xdut.vbn)=0.5 v(xdut.vbg)=0.5
