@@ -12,11 +12,12 @@
 #   column   from the bottom: VBN line (Metal2), tail row (tap | dummy | M_T | dummy | tap), LIN line, the pair
 #            as A B B A with end dummies (A = M_P, gate on top; B = M_N, gate below), LIP line, DP and DN lines
 #            (Metal3), R_LP/R_LN row D P N P N D, VDD bar
-#   right    R_TN, R_TP stacked on VIB between the LIN and LIP lines; C_INN below C_INP (LON, LOP on their
-#            TopMetal1 plates at the right edge), C_IB above; R_IB2 up the right edge, R_IB1 along the top
-#            (a straight 219 um rppd sets the block's height: the generator's snake option draws no usable device)
+#   right    C_INN below C_INP, mirrored about the axis, LIP and LIN into their TopMetal1 top plates from the
+#            column; R_TP over R_TN in the gap between them on the VSS line along the axis, LOP and LON up (down)
+#            into the Metal5 bottom plates; beyond the capacitors the divider R_IB4 R_IB3 R_IB2 R_IB1 (one 37.5 k
+#            unit each, a snake of separate devices), R_BP over R_BN, the VIB line and C_IB
 # Straps: source/drain on Metal3 through the generators' Metal2 strips, risers on Metal4, the drains to the
-# C_LO top plates on TopMetal1, bottom plates on Metal5; VSS rail along the bottom on Metal3.
+# C_LO top plates on TopMetal1, bottom plates on Metal5; VSS on the riser right of the column and the axis line.
 
 # ---- sizes: follow xschem/bmx_lobuf.sch ----
 set p_w   5.0     ;# M_P, M_N finger width (100 um / 20)
@@ -43,17 +44,18 @@ set rl_l  5.505
 set rl_seg 2      ;# parallel segments per load, interleaved P N P N between end dummies
 set rt_w  4.0     ;# R_TP, R_TN (50 ohm)
 set rt_l  0.5
+set rb_l  36.36   ;# R_BP, R_BN (18.75 kohm), w as the divider's
 set rgb_w 0.5     ;# R_GBP, R_GBN (3.5 kohm)
 set rgb_l 6.54
 set rx_w  1.0     ;# R_X (1.4 kohm)
 set rx_l  4.5
-set rib_w 0.5     ;# R_IB1 (37.5 kohm), R_IB2 (112.5 kohm)
-set rib1_l 72.71
-set rib2_l 218.67
+set rib_w 0.5     ;# R_IB1 to R_IB4, 37.5 kohm each
+set rib_l 72.71
 # cap_cmim: the generator clamps w and l to 30 um unless wmax/lmax are raised (every call below raises them)
-set cin_w 70.0    ;# C_INP, C_INN, square
-set clo_w 44.7    ;# C_LOP, C_LON, square
-set cib_w 40.0    ;# C_IB, square
+set cin_w 51.6    ;# C_INP, C_INN, square (4.0 pF)
+set clo_w 43.95   ;# C_LOP, C_LON, square (2.9 pF)
+set cib_w 9.0     ;# C_IB, 9 x 74 um beside the divider
+set cib_l 74.0
 set cgb_w 40.0    ;# C_GB, square
 set dum_nf 2      ;# fingers of each end dummy (MOS)
 set tapw  0.6     ;# width of the tap columns beside the end dummies
@@ -95,7 +97,7 @@ cellname rename (UNNAMED) bmx_lobuf
 
 # ================= the device column: the pair (A B B A) and its tail =================
 set yq 100.0                          ;# lower edge of the pair
-set q0 65.0                           ;# left edge of the column (its left tap)
+set q0 [expr {$clo_w + 20.3}]         ;# left edge of the column (its left tap), 19.1 um right of C_LO
 set half [expr {$p_nf / 2}]
 set xdl [expr {$q0 + $tapw + 0.4}]
 set b [dev sg13_lv_nmos lo_dl $xdl $yq w $p_w l $p_l nf $dum_nf guard 0 conn_gates 1 viagate 0 topc 1 botc 0]
@@ -180,7 +182,7 @@ r m3 [expr {$xm - 1.5}] $t_s1 [expr {$xm + 1.5}] $p_ts2
 set ygb [expr {$yq + 0.15}]
 set ygt [expr {$qtop - 0.15}]
 lassign [quad_gates $xb1 $xb1e $xb2 $xb2e $xa1 $xa1e $xa2 $xa2e $ygb $ygt] ln1 ln2 lp1 lp2
-set xr [expr {$q1 + 11.0}]            ;# left edge of the input capacitors
+set xr [expr {$q1 + 6.0}]             ;# left edge of the input capacitors
 r m2 [expr {$xb1 + 0.2}] $ln1 [expr {$xr - 0.6}] $ln2
 r m2 [expr {$xa1 + 0.2}] $lp1 [expr {$xr - 0.6}] $lp2
 
@@ -217,8 +219,8 @@ set vb1 [expr {$ry2 + 0.3}]
 set vb2 [expr {$vb1 + 1.6}]
 r m2 $rx0 $vb1 [expr {$rx0 + $rrow}] $vb2
 r via2 [expr {$rx0 + 0.1}] [expr {$vb1 + 0.1}] [expr {$rx0 + $rrow - 0.1}] [expr {$vb2 - 0.1}]
-# the VDD bar on Metal3: left over the PMOS mirror to the replica's VDD riser, right to the top riser
-r m3 [expr {$q0 - 16.5}] $vb1 [expr {$q1 + 9.0}] $vb2
+# the VDD bar on Metal3: left over the PMOS mirror to the replica's VDD riser; on Metal4 right under C_INP to R_IB1
+r m3 [expr {$q0 - 16.5}] $vb1 [expr {$q1 + 1.0}] $vb2
 
 # ================= the switch replica, left of the column =================
 # ---- M_R and M_RC beside the pair, gates on top on the V_GB line ----
@@ -370,7 +372,7 @@ r m1 [expr {$xf + 0.2}] $fg [expr {$xfe - 0.2}] [expr {$fg + 0.9}]
 set fgx [expr {$xfe - 3.0}]
 r via1 [expr {$fgx + 0.1}] [expr {$fg + 0.4}] [expr {$xfe - 0.6}] [expr {$fg + 0.8}]
 r m2 $fgx [expr {$fg + 0.3}] [expr {$xfe - 0.5}] $vbn2
-r m2 $xs2 $vbn1 [expr {$q1 + 6.0}] $vbn2
+r m2 $xs2 $vbn1 [expr {$q1 + 3.5}] $vbn2
 # VDD riser (Metal4) from M_F's strap up to the VDD bar, left of the replica
 set xv [expr {$q0 - 16.5}]
 riser $xv [expr {$xv + 1.0}] $f_v1 $f_v2 $vb1 $vb2
@@ -423,99 +425,125 @@ r via3 [expr {$xdn + 0.1}] [expr {$dn1 + 0.1}] [expr {$xdn + 0.9}] [expr {$dn2 -
 vstack 4 6 [expr {$xdn - 0.5}] [expr {$dny - 1.0}] [expr {$xdn + 1.5}] [expr {$dny + 1.0}]
 r m6 [expr {$clo_x2 - 2.0}] [expr {$dny - 1.0}] [expr {$xdn + 1.5}] [expr {$dny + 1.0}]
 
-# ================= input: R_TN, R_TP on VIB, C_INN, C_INP, C_IB, the divider (right) =================
-set xrt [expr {$q1 + 1.0}]
-dev rppd r_tn $xrt $ln1 w $rt_w l $rt_l guard 0 bar 0
-set b [dev rppd r_tp $xrt [expr {$lp1 - 0.885}] w $rt_w l $rt_l guard 0 bar 0]
-set rtp_y1 [lindex $b 1]
-# VIB: R_TN's upper terminal to R_TP's lower terminal, out to the VIB riser
-set xvib [expr {$q1 + 6.0}]
-r m2 [expr {$xrt + 1.5}] [expr {$ln1 + 0.985}] [expr {$xrt + 2.5}] [expr {$rtp_y1 + 0.375}]
-r m2 [expr {$xrt + 1.5}] [expr {$yax - 0.4}] [expr {$xvib + 1.0}] [expr {$yax + 0.4}]
-vstack 2 4 $xvib [expr {$yax - 0.4}] [expr {$xvib + 1.0}] [expr {$yax + 0.4}]
-# the input capacitors, mirrored about the axis; LIP and LIN up (down) into their bottom plates on Metal5
-set yin_p [expr {$yax + 4.2}]
-set yin_n [expr {$yax - 4.2 - ($cin_w + 1.2)}]
+# ================= input: C_INP, C_INN, R_TP, R_TN; the bias column beyond (right) =================
+set gin 4.2                           ;# half the gap between the input capacitors
+set cin_h [expr {$cin_w + 1.2}]
+set yin_p [expr {$yax + $gin}]
+set yin_n [expr {$yax - $gin - $cin_h}]
 set b [dev cap_cmim c_inp $xr $yin_p w $cin_w l $cin_w wmax 80 lmax 80]
 set cin_x2 [lindex $b 2]
-set cin_y2 [lindex $b 3]
-set b [dev cap_cmim c_inn $xr $yin_n w $cin_w l $cin_w wmax 80 lmax 80]
-set cin_y1 [lindex $b 1]
-set xs [expr {$q1 + 9.2}]
-vstack 2 5 $xs [expr {$lp1 - 0.3}] [expr {$xs + 1.2}] [expr {$lp2 + 0.3}]
-r m5 $xs [expr {$lp1 - 0.3}] [expr {$xr + 3.0}] [expr {$yin_p + 1.0}]
-vstack 2 5 $xs [expr {$ln1 - 0.3}] [expr {$xs + 1.2}] [expr {$ln2 + 0.3}]
-r m5 $xs [expr {$yin_n + $cin_w + 1.2 - 1.0}] [expr {$xr + 3.0}] [expr {$ln2 + 0.3}]
-# C_IB above C_INP
-set yib [expr {$cin_y2 + 3.0}]
-set b [dev cap_cmim c_ib $xr $yib w $cib_w l $cib_w wmax 80 lmax 80]
-set cib_x2 [lindex $b 2]
-set cib_y2 [lindex $b 3]
-# VIB riser (Metal4) up to C_IB's top plate on TopMetal1
-set yvt [expr {$yib + $cib_w / 2.0}]
-r m4 $xvib [expr {$yax - 0.4}] [expr {$xvib + 1.0}] [expr {$yvt + 1.0}]
-vstack 4 6 [expr {$xvib - 0.5}] [expr {$yvt - 1.0}] [expr {$xvib + 1.5}] [expr {$yvt + 1.0}]
-r m6 [expr {$xvib - 0.5}] [expr {$yvt - 1.0}] [expr {$xr + 3.0}] [expr {$yvt + 1.0}]
-# the divider: R_IB2 up the right edge (VSS at the bottom, VIB at the top), R_IB1 along the top (VIB at the
-# corner, VDD at its left end)
-set xib2 [expr {$cin_x2 + 2.1}]
-set yrail1 [expr {$cin_y1 - 25.9}]
-set yrail2 [expr {$yrail1 + 2.0}]
-set b [dev rppd r_ib2 $xib2 [expr {$yrail2 + 1.0}] w $rib_w l $rib2_l guard 0 bar 0]
-set rib2_y2 [lindex $b 3]
-set b [dev rppd r_ib1 0 0 w $rib_w l $rib1_l guard 0 bar 0]
-set rib1_len [expr {[lindex $b 3] - [lindex $b 1]}]
-select cell r_ib1
-clockwise 90
-select clear
-set xib1 [expr {$xib2 + $rib_w - $rib1_len}]
-set yib1 [expr {$rib2_y2 + 1.0}]
-select cell r_ib1
-move to ${xib1}um ${yib1}um
-select clear
-# the corner (VIB): R_IB2's top terminal and R_IB1's right terminal, and C_IB's top plate over to them
-r m2 [expr {$xib2 - 0.2}] [expr {$rib2_y2 - 0.4}] [expr {$xib2 + 0.7}] [expr {$yib1 + 0.5}]
-vstack 2 6 [expr {$xib2 - 1.5}] [expr {$rib2_y2 - 2.4}] [expr {$xib2 + 0.7}] [expr {$rib2_y2 - 0.4}]
-r m6 [expr {$cib_x2 - 3.0}] [expr {$rib2_y2 - 4.0}] [expr {$xib2 + 0.7}] [expr {$rib2_y2 - 0.4}]
-# VDD: the top riser (Metal4) from the VDD bar up to R_IB1's left terminal
-set xvd [expr {$q1 + 8.0}]
-riser $xvd [expr {$xvd + 1.0}] $vb1 $vb2 [expr {$yib1 - 0.4}] [expr {$yib1 + 0.9}]
-r m3 $xvd [expr {$yib1 - 0.4}] [expr {$xib1 + 0.9}] [expr {$yib1 + 0.9}]
-r m2 [expr {$xib1 - 0.05}] [expr {$yib1 - 0.1}] [expr {$xib1 + 0.9}] [expr {$yib1 + 0.6}]
-r via2 [expr {$xib1 + 0.15}] [expr {$yib1 + 0.05}] [expr {$xib1 + 0.75}] [expr {$yib1 + 0.45}]
+dev cap_cmim c_inn $xr $yin_n w $cin_w l $cin_w wmax 80 lmax 80
+# LIP and LIN from the gate lines up to TopMetal1 and into the top plates
+set lpc [expr {($lp1 + $lp2) / 2.0}]
+set lnc [expr {($ln1 + $ln2) / 2.0}]
+set xl [expr {$xr - 3.6}]
+vstack 2 6 $xl [expr {$lpc - 1.0}] [expr {$xl + 2.0}] [expr {$lpc + 1.0}]
+r m6 $xl [expr {$lpc - 1.0}] [expr {$xl + 2.0}] [expr {$yin_p + 3.0}]
+r m6 $xl [expr {$yin_p + 1.0}] [expr {$xr + 3.0}] [expr {$yin_p + 3.0}]
+vstack 2 6 $xl [expr {$lnc - 1.0}] [expr {$xl + 2.0}] [expr {$lnc + 1.0}]
+r m6 $xl [expr {$yin_n + $cin_h - 3.0}] [expr {$xl + 2.0}] [expr {$lnc + 1.0}]
+r m6 $xl [expr {$yin_n + $cin_h - 3.0}] [expr {$xr + 3.0}] [expr {$yin_n + $cin_h - 1.0}]
+# R_TP over R_TN on the axis: their VSS ends meet on it, LOP (LON) goes up (down) into the bottom plate
+set xt [expr {$xr + 1.0}]
+set ytp [expr {$yax + 0.8}]
+set b [dev rppd r_tp $xt $ytp w $rt_w l $rt_l guard 0 bar 0]
+set rt_h [expr {[lindex $b 3] - [lindex $b 1]}]
+dev rppd r_tn $xt [expr {$yax - 0.8 - $rt_h}] w $rt_w l $rt_l guard 0 bar 0
+r m2 $xt [expr {$yax - 1.175}] [expr {$xt + $rt_w}] [expr {$yax + 1.175}]
+foreach s {1 -1} {
+    set ya [expr {$yax + $s * 1.785}]
+    set yb [expr {$yax + $s * 3.8}]
+    vstack 2 5 $xt [expr {min($ya, $yb)}] [expr {$xt + $rt_w}] [expr {max($ya, $yb)}]
+    set yc [expr {$yax + $s * ($gin + 0.5)}]
+    r m5 $xt [expr {min($ya, $yc)}] [expr {$xt + $rt_w}] [expr {max($ya, $yc)}]
+}
 
-# ================= VSS: the rail along the bottom, the column's riser, C_GB, C_IB and R_IB2 =================
+# ---- the divider: four units side by side, a snake from VSS (R_IB4's top) to VDD (R_IB1's top) ----
+set xu [expr {$cin_x2 + 1.5}]
+set upitch 1.5
+set rib_h [expr {$rib_l + 0.86}]       ;# the generator's cell: the body and two heads
+set yu1 [expr {$yax - $rib_h / 2.0}]
+set yu2 [expr {$yu1 + $rib_h}]
+foreach k {0 1 2 3} name {r_ib4 r_ib3 r_ib2 r_ib1} {
+    set b [dev rppd $name [expr {$xu + $k * $upitch}] $yu1 w $rib_w l $rib_l guard 0 bar 0]
+}
+if {abs([lindex $b 3] - $yu2) > 0.001} { error "rppd cell height is not rib_l + 0.86" }
+# terminal pads (Metal2) at both ends of every unit, then the links: DIV2 below, DIV1 above, VIB below
+for {set k 0} {$k < 4} {incr k} {
+    set x [expr {$xu + $k * $upitch}]
+    r m2 [expr {$x - 0.25}] [expr {$yu1 - 0.4}] [expr {$x + 0.75}] [expr {$yu1 + 0.375}]
+    r m2 [expr {$x - 0.25}] [expr {$yu2 - 0.375}] [expr {$x + 0.75}] [expr {$yu2 + 0.4}]
+}
+r m2 [expr {$xu - 0.25}] [expr {$yu1 - 0.4}] [expr {$xu + $upitch + 0.75}] [expr {$yu1 - 0.1}]
+r m2 [expr {$xu + $upitch - 0.25}] [expr {$yu2 + 0.1}] [expr {$xu + 2 * $upitch + 0.75}] [expr {$yu2 + 0.4}]
+
+# ---- R_BP above the axis (LIP at its lower end), R_BN below (LIN at its upper end), VIB at their far ends ----
+set xb [expr {$xu + 3 * $upitch + 2.5}]
+set b [dev rppd r_bp $xb [expr {$yax + 6.0}] w $rib_w l $rb_l guard 0 bar 0]
+set rb_h [expr {[lindex $b 3] - [lindex $b 1]}]
+set ybp2 [lindex $b 3]
+set ybn1 [expr {$yax - 6.0 - $rb_h}]
+dev rppd r_bn $xb $ybn1 w $rib_w l $rb_l guard 0 bar 0
+# the gate ends: Metal2 from the terminal to a pad (Metal2 to TopMetal1) just inside it, TopMetal1 over the divider
+# into the capacitor's top plate
+foreach s {1 -1} {
+    set ya [expr {$yax + $s * 3.9}]
+    set yb [expr {$yax + $s * 5.9}]
+    set yc [expr {$yax + $s * 6.375}]
+    vstack 2 6 [expr {$xb - 0.75}] [expr {min($ya, $yb)}] [expr {$xb + 1.25}] [expr {max($ya, $yb)}]
+    r m2 [expr {$xb - 0.25}] [expr {min($ya, $yc)}] [expr {$xb + 0.75}] [expr {max($ya, $yc)}]
+    r m6 [expr {$cin_x2 - 3.0}] [expr {min($ya, $yb)}] [expr {$xb + 1.25}] [expr {max($ya, $yb)}]
+}
+# VIB: a Metal3 line from R_BN's lower end to R_BP's upper end, the divider's joint (R_IB2, R_IB1 below) to it
+set xv [expr {$xb + 2.0}]
+r m3 $xv [expr {$ybn1 - 0.4}] [expr {$xv + 1.0}] [expr {$ybp2 + 0.4}]
+foreach y [list $ybn1 $ybp2] {
+    r m2 [expr {$xb - 0.25}] [expr {$y - 0.4}] [expr {$xv + 1.0}] [expr {$y + 0.4}]
+    r via2 [expr {$xv + 0.1}] [expr {$y - 0.3}] [expr {$xv + 0.9}] [expr {$y + 0.3}]
+}
+r m2 [expr {$xu + 2 * $upitch - 0.25}] [expr {$yu1 - 0.4}] [expr {$xv + 1.0}] [expr {$yu1 - 0.1}]
+r via2 [expr {$xv + 0.1}] [expr {$yu1 - 0.4}] [expr {$xv + 0.9}] [expr {$yu1 - 0.1}]
+# C_IB beyond the VIB line: its top plate on TopMetal1 from the line
+set xc [expr {$xv + 2.5}]
+set b [dev cap_cmim c_ib $xc [expr {$yax - ($cib_l + 1.2) / 2.0}] w $cib_w l $cib_l wmax 80 lmax 80]
+set cib_x2 [lindex $b 2]
+set yvt [expr {$yax + 16.0}]
+vstack 3 6 $xv [expr {$yvt - 1.0}] [expr {$xv + 2.0}] [expr {$yvt + 1.0}]
+r m6 $xv [expr {$yvt - 1.0}] [expr {$xc + 3.0}] [expr {$yvt + 1.0}]
+# VDD: the bar on Metal4 from the column under C_INP to R_IB1's upper end
+set xd [expr {$xu + 3 * $upitch}]
+r m4 [expr {$q1 - 1.0}] $vb1 [expr {$xd + 0.75}] $vb2
+r via3 [expr {$q1 - 0.9}] [expr {$vb1 + 0.1}] [expr {$q1 + 0.9}] [expr {$vb2 - 0.1}]
+r m4 [expr {$xd - 0.25}] $vb1 [expr {$xd + 0.75}] [expr {$yu2 + 0.4}]
+vstack 2 4 [expr {$xd - 0.25}] [expr {$yu2 - 0.375}] [expr {$xd + 0.75}] [expr {$yu2 + 0.4}]
+
+# ================= VSS: the riser right of the column, the line along the axis =================
 set xvs [expr {$q1 - 1.4}]
-r m3 $xvs $yrail1 [expr {$xib2 + 0.7}] $yrail2
-r m3 $xvs $yrail1 [expr {$q1 - 0.1}] $t_v2
-# C_GB's bottom plate: a Metal5 tab to the riser
 set yt5 [expr {$ygb2 - $cgb_w / 2.0}]
+r m3 $xvs [expr {$yt5 - 1.0}] [expr {$q1 - 0.1}] [expr {$yax + 0.5}]
+r m2 [expr {$q1 - 0.8}] [expr {$yax - 0.5}] [expr {$cib_x2 + 2.5}] [expr {$yax + 0.5}]
+r via2 [expr {$q1 - 0.7}] [expr {$yax - 0.4}] [expr {$q1 - 0.2}] [expr {$yax + 0.4}]
+# C_GB's bottom plate: a Metal5 tab to the riser
 r m5 [expr {$cgb_x2 - 1.0}] [expr {$yt5 - 1.0}] [expr {$q1 - 0.1}] [expr {$yt5 + 1.0}]
 vstack 3 5 $xvs [expr {$yt5 - 1.0}] [expr {$q1 - 0.1}] [expr {$yt5 + 1.0}]
-# R_IB2's lower terminal onto the rail
-r m2 [expr {$xib2 - 0.2}] [expr {$yrail1 + 0.2}] [expr {$xib2 + 0.7}] [expr {$yrail2 + 1.4}]
-r via2 [expr {$xib2 - 0.1}] [expr {$yrail1 + 0.4}] [expr {$xib2 + 0.6}] [expr {$yrail2 - 0.2}]
-# C_IB's bottom plate: the right-edge riser (Metal4) from the rail, a Metal5 tab across
-set xvr [expr {$cin_x2 + 0.6}]
-r m4 $xvr $yrail1 [expr {$xvr + 1.0}] [expr {$yib + 3.0}]
-r via3 [expr {$xvr + 0.1}] [expr {$yrail1 + 0.1}] [expr {$xvr + 0.9}] [expr {$yrail2 - 0.1}]
-r m5 [expr {$cib_x2 - 1.0}] [expr {$yib + 1.0}] [expr {$xvr + 1.0}] [expr {$yib + 3.0}]
-r via4 [expr {$xvr + 0.1}] [expr {$yib + 1.1}] [expr {$xvr + 0.9}] [expr {$yib + 2.9}]
+# R_IB4's upper end: a Metal3 riser from the axis line
+r m3 [expr {$xu - 0.25}] [expr {$yax - 0.5}] [expr {$xu + 0.75}] [expr {$yu2 + 0.4}]
+r via2 [expr {$xu - 0.15}] [expr {$yax - 0.4}] [expr {$xu + 0.65}] [expr {$yax + 0.4}]
+r via2 [expr {$xu - 0.15}] [expr {$yu2 - 0.3}] [expr {$xu + 0.65}] [expr {$yu2 + 0.3}]
+# C_IB's bottom plate: a Metal5 tab right to the end of the axis line
+r m5 [expr {$cib_x2 - 1.0}] [expr {$yax - 1.0}] [expr {$cib_x2 + 2.5}] [expr {$yax + 1.0}]
+vstack 2 5 [expr {$cib_x2 + 0.5}] [expr {$yax - 1.0}] [expr {$cib_x2 + 2.5}] [expr {$yax + 1.0}]
 
 # ================= ports, in the schematic's order, then the probed inner nets =================
-set ycp [expr {$yin_p + ($cin_w + 1.2) / 2.0}]
-set ycn [expr {$yin_n + ($cin_w + 1.2) / 2.0}]
-r m6 [expr {$cin_x2 - 3.0}] [expr {$ycp - 2.0}] [expr {$xib2 + 0.7}] [expr {$ycp + 2.0}]
-r m6 [expr {$cin_x2 - 3.0}] [expr {$ycn - 2.0}] [expr {$xib2 + 0.7}] [expr {$ycn + 2.0}]
-pin LOP m6 [expr {$xib2 - 1.5}] [expr {$ycp - 2.0}] [expr {$xib2 + 0.7}] [expr {$ycp + 2.0}]
-pin LON m6 [expr {$xib2 - 1.5}] [expr {$ycn - 2.0}] [expr {$xib2 + 0.7}] [expr {$ycn + 2.0}]
+pin LOP m5 $xt [expr {$yax + 3.8}] [expr {$xt + $rt_w}] [expr {$yax + 4.4}]
+pin LON m5 $xt [expr {$yax - 4.4}] [expr {$xt + $rt_w}] [expr {$yax - 3.8}]
 set ylp [expr {$ylo_p + ($clo_w + 1.2) / 2.0}]
 set yln [expr {$ylo_n + ($clo_w + 1.2) / 2.0}]
 pin LOGP m5 -1.0 [expr {$ylp - 1.0}] 1.0 [expr {$ylp + 1.0}]
 pin LOGN m5 -1.0 [expr {$yln - 1.0}] 1.0 [expr {$yln + 1.0}]
-pin VBN m2 [expr {$q1 + 4.0}] $vbn1 [expr {$q1 + 6.0}] $vbn2
-pin VDD m3 $xvd [expr {$yib1 - 0.4}] [expr {$xvd + 2.0}] [expr {$yib1 + 0.9}]
-pin VSS m3 [expr {$xvs + 4.0}] $yrail1 [expr {$xvs + 8.0}] $yrail2
+pin VBN m2 [expr {$q1 + 1.5}] $vbn1 [expr {$q1 + 3.5}] $vbn2
+pin VDD m3 [expr {$q1 - 1.0}] $vb1 [expr {$q1 + 1.0}] $vb2
+pin VSS m3 $xvs [expr {$yt5 + 2.0}] [expr {$q1 - 0.1}] [expr {$yt5 + 4.0}]
 pin V_GB m2 [expr {$xg - 6.0}] [expr {$yax - 0.3}] [expr {$xg - 4.0}] [expr {$yax + 0.3}]
 pin VRT m3 $xrx [expr {$vbn1 - 0.5}] [expr {$xrx + $rx_w}] [expr {$vbn2 + 0.5}]
 

@@ -4,8 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {bmx_lobuf: LO buffer (50 ohm terminated NMOS pair, rppd loads) and the switch gate bias V_GB.} -400 -1040 0 0 0.3 0.3 {}
-T {LOP/LON -> C_IN -> LIP/LIN, terminated by 50 ohm rppd to the decoupled input bias VIB (rppd divider from VDD).
+T {bmx_lobuf: LO buffer (50 ohm terminated inputs, NMOS pair, rppd loads) and the switch gate bias V_GB.} -400 -1040 0 0 0.3 0.3 {}
+T {LOP/LON are terminated in 50 ohm rppd to VSS and coupled through C_IN to the pair's gates LIP/LIN, which sit at
+VIB (rppd divider from VDD, C_IB) through R_BP/R_BN.
 The pair M_P/M_N on the tail M_T (VBN from bmx_bias) switches its tail current between the 250 ohm loads;
 C_LO couples the drains to the switch gates LOGP/LOGN, whose DC level is V_GB through R_GB.
 V_GB is the switch replica: V_GB = VRT + I_R R_X + V_GS of M_R, a copy of the switch at its crossing density.
@@ -25,34 +26,49 @@ C {opin.sym} -380 -670 0 0 {name=p4 lab=LOGN}
 C {ipin.sym} -380 -640 0 0 {name=p5 lab=VBN}
 C {iopin.sym} -380 -610 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -380 -580 0 0 {name=p7 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} -100 -760 0 0 {name=C_INP model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -100 -760 0 0 {name=R_TP w=4u l=0.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -100 -790 0 1 {name=l1 lab=LOP}
-C {lab_pin.sym} -100 -730 0 1 {name=l2 lab=LIP}
-T {7.35 pF (max single MIM 8 pF): 25 ohm at 900 MHz against 100 ohm, -0.3 dB of drive} -40 -780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -100 -640 0 0 {name=C_INN model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
+C {lab_pin.sym} -100 -730 0 1 {name=l2 lab=VSS}
+T {50.0 ohm termination to VSS (17.5 ohm heads + 32.5 ohm body, minimum L); the LO source sits at 0 V, so no DC flows} -40 -780 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -100 -640 0 0 {name=R_TN w=4u l=0.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -100 -670 0 1 {name=l3 lab=LON}
-C {lab_pin.sym} -100 -610 0 1 {name=l4 lab=LIN}
-T {as C_INP} -40 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -100 -520 0 0 {name=R_TP w=4u l=0.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -100 -610 0 1 {name=l4 lab=VSS}
+T {as R_TP} -40 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -100 -520 0 0 {name=C_INP model=cap_cmim w=51.6u l=51.6u m=1 spiceprefix=X}
 C {lab_pin.sym} -100 -550 0 1 {name=l5 lab=LIP}
-C {lab_pin.sym} -100 -490 0 1 {name=l6 lab=VIB}
-T {50.0 ohm termination (17.5 ohm heads + 32.5 ohm body, minimum L)} -40 -540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -100 -400 0 0 {name=R_TN w=4u l=0.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -100 -490 0 1 {name=l6 lab=LOP}
+T {4.0 pF against the pair's gate, about 0.13 pF at the LO: LIP gets 0.97 of LOP, what the former series input
+delivered (2 pF: 0.94 and a wider crossing, 3 pF: 0.96); the bottom plate on LOP keeps its 28 fF off the gate} -40 -540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -100 -400 0 0 {name=C_INN model=cap_cmim w=51.6u l=51.6u m=1 spiceprefix=X}
 C {lab_pin.sym} -100 -430 0 1 {name=l7 lab=LIN}
-C {lab_pin.sym} -100 -370 0 1 {name=l8 lab=VIB}
-T {as R_TP; the differential LO cancels at VIB} -40 -420 0 0 0.2 0.2 {}
+C {lab_pin.sym} -100 -370 0 1 {name=l8 lab=LON}
+T {as C_INP} -40 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 -760 0 0 {name=R_BP w=0.5u l=36.36u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 -790 0 1 {name=l75 lab=VIB}
+C {lab_pin.sym} 400 -730 0 1 {name=l76 lab=LIP}
+T {18.75 k, half the divider's unit: the gate's bias only, no DC; C_IN shunts its noise into the 25 ohm source} 460 -780 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 -640 0 0 {name=R_BN w=0.5u l=36.36u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 -670 0 1 {name=l77 lab=VIB}
+C {lab_pin.sym} 400 -610 0 1 {name=l78 lab=LIN}
+T {as R_BP} 460 -660 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -100 -280 0 0 {name=R_IB1 w=0.5u l=72.71u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -100 -310 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} -100 -250 0 1 {name=l10 lab=VIB}
-T {37.5 k: VIB = VDD/1.33 = 0.90 V at tt, 8 uA; tail V_DS about 0.36 V} -40 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -100 -160 0 0 {name=R_IB2 w=0.5u l=218.67u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {37.5 k: VIB = 3/4 VDD = 0.90 V at 1.2 V, 8 uA; tail V_DS about 0.36 V} -40 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -100 -160 0 0 {name=R_IB2 w=0.5u l=72.71u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -100 -190 0 1 {name=l11 lab=VIB}
-C {lab_pin.sym} -100 -130 0 1 {name=l12 lab=VSS}
-T {112.5 k, the lower leg of the divider} -40 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -100 -40 0 0 {name=C_IB model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
+C {lab_pin.sym} -100 -130 0 1 {name=l12 lab=DIV1}
+T {the lower leg, three 37.5 k units in series, drawn beside R_IB1 as one snake} -40 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 -280 0 0 {name=R_IB3 w=0.5u l=72.71u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 -310 0 1 {name=l79 lab=DIV1}
+C {lab_pin.sym} 400 -250 0 1 {name=l80 lab=DIV2}
+C {sg13g2_pr/rppd.sym} 400 -160 0 0 {name=R_IB4 w=0.5u l=72.71u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 -190 0 1 {name=l81 lab=DIV2}
+C {lab_pin.sym} 400 -130 0 1 {name=l82 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} -100 -40 0 0 {name=C_IB model=cap_cmim w=9u l=74u m=1 spiceprefix=X}
 C {lab_pin.sym} -100 -70 0 1 {name=l13 lab=VIB}
 C {lab_pin.sym} -100 -10 0 1 {name=l14 lab=VSS}
-T {2.4 pF decouples VIB (LO common mode, divider noise)} -40 -60 0 0 0.2 0.2 {}
+T {1.0 pF on VIB, 9 x 74 um beside the divider: R_B with C_IN already filters the gates from 2 MHz, so VIB needs little} -40 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -760 0 0 {name=M_P l=0.13u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -790 0 1 {name=l15 lab=DN}
 C {lab_pin.sym} 880 -760 0 0 {name=l16 lab=LIP}
@@ -81,18 +97,19 @@ C {sg13g2_pr/rppd.sym} 900 -280 0 0 {name=R_LN w=6u l=5.505u model=rppd body=VSS
 C {lab_pin.sym} 900 -310 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} 900 -250 0 1 {name=l30 lab=DN}
 T {as R_LP} 960 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 -160 0 0 {name=C_LOP model=cap_cmim w=44.7u l=44.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 -160 0 0 {name=C_LOP model=cap_cmim w=43.95u l=43.95u m=1 spiceprefix=X}
 C {lab_pin.sym} 900 -190 0 1 {name=l31 lab=DP}
 C {lab_pin.sym} 900 -130 0 1 {name=l32 lab=LOGP}
-T {3.0 pF against about 0.15 pF of switch gate: 95 % of the drain swing reaches LOGP} 960 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 -40 0 0 {name=C_LON model=cap_cmim w=44.7u l=44.7u m=1 spiceprefix=X}
+T {2.9 pF against about 0.15 pF of switch gate: 95 % of the drain swing reaches LOGP; 0.1 pF under 3.0 pF
+keeps the gate swing below the old series input's at every corner, as the new input drives the pair as hard} 960 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 -40 0 0 {name=C_LON model=cap_cmim w=43.95u l=43.95u m=1 spiceprefix=X}
 C {lab_pin.sym} 900 -70 0 1 {name=l33 lab=DN}
 C {lab_pin.sym} 900 -10 0 1 {name=l34 lab=LOGN}
 T {as C_LOP} 960 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1900 -760 0 0 {name=R_GBP w=0.5u l=6.54u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 -790 0 1 {name=l35 lab=V_GB}
 C {lab_pin.sym} 1900 -730 0 1 {name=l36 lab=LOGP}
-T {3.5 k: with C_LO the gate high-pass sits at 15 MHz (tau 10.5 ns)} 1960 -780 0 0 0.2 0.2 {}
+T {3.5 k: with C_LO the gate high-pass sits at 16 MHz (tau 10.2 ns)} 1960 -780 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1900 -640 0 0 {name=R_GBN w=0.5u l=6.54u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 -670 0 1 {name=l37 lab=V_GB}
 C {lab_pin.sym} 1900 -610 0 1 {name=l38 lab=LOGN}
