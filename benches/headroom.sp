@@ -4,6 +4,8 @@
 xdut vdd 0 iref rf lop lon ifp ifn bmx_top
 * VBN and VBG near IREF's level: at -40 C gmin stepping can find VBG singular (design notes R4)
 .nodeset v(xdut.vbn)=0.5 v(xdut.vbg)=0.5
+* the bias stacks' inner nodes near their level: Newton failed once without them (design notes N2)
+.nodeset v(xdut.xbias.dm)=0.06 v(xdut.xbias.bc1)=0.12 v(xdut.xbias.bc2)=0.05
 .param prf=-30 frf=1e9
 .param arf={2*sqrt(2*50*1e-3*10**(prf/10))}
 vrf rfs 0 dc 0 sin(0 {arf} {frf})

@@ -21,14 +21,14 @@ set sw_w   5.0    ;# switch finger width (240 um / 48)
 set sw_l   0.13   ;# switch length: minimum, least C_gs on the LO buffer
 set sw_nf  48     ;# fingers per switch, split in two halves for A B B A
 set rl_w   4.0    ;# R_LP, R_LN width
-set rl_l   4.24   ;# R_LP, R_LN length (294 ohm at tt)
+set rl_l   4.38   ;# R_LP, R_LN length (303 ohm at tt)
 set rl_seg 2      ;# parallel segments per load, interleaved A B A B (netgen adds their widths)
 set rb_w   1.0    ;# R_B
 set rb_l   7.7
 # cap_cmim: the generator clamps w and l to 30 um unless wmax/lmax are raised (every call below raises them)
 set cc_w   52.0   ;# C_C, square
-set cf_w   25.5   ;# C_FP, C_FN, square
-set cx_w   20.1   ;# C_X, square
+set cf_w   25.1   ;# C_FP, C_FN, square
+set cx_w   19.8   ;# C_X, square
 set dum_nf 2      ;# fingers of each end dummy (MOS)
 set bl_w   5.0    ;# M_BL finger width (100 um / 20)
 set bl_l   0.5    ;# M_BL length

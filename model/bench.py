@@ -55,7 +55,7 @@ def head(title):
 .include {env('SIGNOFF_NETLIST')}
 vdd vdd 0 {{vdd}}
 iref vdd iref 100u
-.nodeset v(iref)=0.5 v(vbn)=0.5 v(vbg)=0.5
+.nodeset v(iref)=0.5 v(vbn)=0.5 v(vbg)=0.5 v(xbias.dm)=0.06 v(xbias.bc1)=0.12 v(xbias.bc2)=0.05
 rrf rfs rf 50
 rifl ifp ifn 2k
 cifp ifp 0 0.3p

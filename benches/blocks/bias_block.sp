@@ -6,6 +6,8 @@ bias_block: the drawn bias among the other blocks' schematics, LO on, RF quiet
 * bmx_bias (the DUT, from signoff): all it sinks, IREF's 100 uA and its own VDD current, leaves through vmb
 vmb vssb 0 0
 xbias  iref vbn vbg vsfb vbp vdd vssb           bmx_bias
+* the bias stacks' inner nodes near their level: Newton failed once without them (design notes N2)
+.nodeset v(xbias.dm)=0.06 v(xbias.bc1)=0.12 v(xbias.bc2)=0.05
 * the gates it feeds, as in bmx_top: LO buffer (tail, replica mirrors), core (R_B into M_GM, the bleeder),
 * both followers (R_AC, sinks); the core's supply meter carries M_GM's I_D, follower P's its sink's current
 xlobuf lop lon logp logn vbn vdd 0              bmx_lobuf

@@ -9,6 +9,7 @@ Vdd vdd 0 {vdd}
 Vmb vdd vddb 0
 Iref vddb iref 100u
 Xb iref vbn vbg vsfb vbp vddb 0 bmx_bias
+.nodeset v(xb.dm)=0.06 v(xb.bc1)=0.12 v(xb.bc2)=0.05
 * a start for the diode node: at -40 C the diode conducts nothing at 0 V, so the first Newton step finds
 * IREF, VBN and VBG floating ('singular matrix', then gmin stepping)
 .nodeset v(iref)=0.5

@@ -8,6 +8,8 @@ lobuf_block: bmx_lobuf (extracted) driving the core's switches as in the whole m
 vml vdd vddl 0
 xlobuf lop lon logp logn vbn vddl 0             bmx_lobuf
 xbias  iref vbn vbg vsfb vbp vdd 0              bmx_bias
+* the bias stacks' inner nodes near their level: Newton failed once without them (design notes N2)
+.nodeset v(xbias.dm)=0.06 v(xbias.bc1)=0.12 v(xbias.bc2)=0.05
 xcore  vdd 0 rf vbg vbp logp logn ifp_c ifn_c   bmx_core
 xsfp   ifp_c ifp vsfb vbn vdd 0                 bmx_sf
 xsfn   ifn_c ifn vsfb vbn vdd 0                 bmx_sf

@@ -13,27 +13,28 @@ Vlon slon 0 SIN(0 0.632 900MEG 0 0 180)
 Rslop slop LOP 50
 Rslon slon LON 50
 
-* VBN fixture (bmx_bias's diode)
+* VBN fixture (bmx_bias's diode stack)
 Ibn vdd VBN 100u
-XMbn VBN VBN 0 0 sg13_lv_nmos w=8u l=0.26u ng=2 m=1
+XMbna VBN VBN bnm 0 sg13_lv_nmos w=20u l=0.26u ng=5 m=1
+XMbnb bnm VBN 0 0 sg13_lv_nmos w=16u l=0.26u ng=4 m=1
 Cbn VBN 0 10p
 
 Xdut LOP LON LOGP LOGN VBN vdd_lob 0 bmx_lobuf
 
-* next stage: the switch pair, its loads and the 3.0 mA sink
+* next stage: the switch pair, its loads and a sink of (1 - k) I_D, 2.0 mA
 Xsw OUTP OUTN LOGP LOGN TAIL 0 bmx_sw
-Rdp vdd OUTP 294
-Rdn vdd OUTN 294
+Rdp vdd OUTP 303
+Rdn vdd OUTN 303
 Iref vdd NREF 100u
 XMref NREF NREF 0 0 sg13_lv_nmos w=8u l=0.26u ng=2 m=1
 Cref NREF 0 10p
-XMsink TAIL NREF 0 0 sg13_lv_nmos w=168u l=0.26u ng=42 m=1
+XMsink TAIL NREF 0 0 sg13_lv_nmos w=160u l=0.26u ng=40 m=1
 
 * derived waveforms: block current in mA; switch currents from the drain resistors; 1 while both
 * switches carry more than 10 % of the instantaneous I_D (their sum), else 0
 Bilob ilob 0 V = i(Vlob)*1000
-Bisp isp 0 V = (v(vdd)-v(OUTP))/294
-Bisn isn 0 V = (v(vdd)-v(OUTN))/294
+Bisp isp 0 V = (v(vdd)-v(OUTP))/303
+Bisn isn 0 V = (v(vdd)-v(OUTN))/303
 Bx xon 0 V = u(v(isp)-0.1*(v(isp)+v(isn))) * u(v(isn)-0.1*(v(isp)+v(isn)))
 
 .save v(LOGP) v(LOGN) v(TAIL) v(ilob) v(isp) v(isn) v(xon) v(xdut.V_GB) v(xdut.VRT)

@@ -6,6 +6,7 @@ Iref vdd iref 100u
 * the diode conducts nothing at 0 V at -40 C: start IREF near its V_GS (DR-14)
 .nodeset v(iref)=0.5
 Xb iref vbn vbg vsfb vbp vdd 0 bmx_bias
+.nodeset v(xb.dm)=0.06 v(xb.bc1)=0.12 v(xb.bc2)=0.05
 
 * follower P's supply through a meter
 Vmp vdd vddp 0
@@ -13,11 +14,11 @@ Xsfp inp outp vsfb vbn vddp 0 bmx_sf
 Xsfn inn outn vsfb vbn vdd 0 bmx_sf
 
 * the IF nodes' Thevenin equivalent: the IF level (VDD - 0.4 V) and a 100 MHz sine, 20 mV peak a side in
-* antiphase, behind R_L at tt (294 ohm, the upper end: the IF pole's C_F lowers it at 100 MHz)
+* antiphase, behind R_L at tt (303 ohm, the upper end: the IF pole's C_F lowers it at 100 MHz)
 Vsp emfp 0 dc {vdd-0.4} ac 0.5 sin({vdd-0.4} 20m 100meg 0 0 0)
-Rsp emfp inp 294
+Rsp emfp inp 303
 Vsn emfn 0 dc {vdd-0.4} ac 0.5 180 sin({vdd-0.4} -20m 100meg 0 0 0)
-Rsn emfn inn 294
+Rsn emfn inn 303
 
 * the product's IF load: 2 kohm differential, 0.3 pF a side
 RL outp outn 2k

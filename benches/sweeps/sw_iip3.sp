@@ -4,6 +4,8 @@
 xdut vdd 0 iref rf lop lon ifp ifn bmx_top
 * VBN and VBG near IREF's level: at -40 C gmin stepping can find VBG singular (design notes R4)
 .nodeset v(xdut.vbn)=0.5 v(xdut.vbg)=0.5
+* the bias stacks' inner nodes near their level: Newton failed once without them (design notes N2)
+.nodeset v(xdut.xbias.dm)=0.06 v(xdut.xbias.bc1)=0.12 v(xdut.xbias.bc2)=0.05
 * twin: 100 ns, one whole period of the 10 MHz spacing (as iip3); 200 ns for the spectrum down to 10 MHz
 .param prf=-30 f1=1000e6 f2=1010e6 twin=100n
 .param arf={2*sqrt(2*50*1e-3*10**(prf/10))}

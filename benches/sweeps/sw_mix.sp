@@ -4,6 +4,8 @@
 xdut vdd 0 iref rf lop lon ifp ifn bmx_top
 * VBN and VBG near IREF's level: at -40 C gmin stepping can find VBG singular (design notes R4)
 .nodeset v(xdut.vbn)=0.5 v(xdut.vbg)=0.5
+* the bias stacks' inner nodes near their level: Newton failed once without them (design notes N2)
+.nodeset v(xdut.xbias.dm)=0.06 v(xdut.xbias.bc1)=0.12 v(xdut.xbias.bc2)=0.05
 * fif: IF frequency; twin: FFT window, whole periods of the IF, the RF, the LO and the 5 ps step (20 ns at 100 MHz)
 .param prf=-30 fif=100e6 twin=20n
 .param frf={flo+fif}
