@@ -28,12 +28,12 @@ drop was sized with. The followers stay saturated: V_DS - V_dsat >= 0.136 V at t
 ff_hot at 1.32 V (least: V_GS,sf lowest), with the sink >= 0.10 V above its V_dsat at ss_cold, 1.08 V (iip3).
 C_SFB: cap_cmim 36 x 36 um (1.9 pF) from VSFB to VDD: VSFB follows VDD, and the two R_AC's common-mode leakage is filtered.
 M_BC1 to M_BC3: the bleeder's reference, a copy of M_GM on VBG, three levels of 4 fingers of 4 um at L = 0.26 um in series
-(12.5 um2): about 58 uA, 1/52 of M_GM's current within 1 % over the corners, so the bleeder takes a fixed share of I_D and a seed's
+(12.5 um2): about 60 uA, 1/53 of M_GM's current within 1 % over the corners, so the bleeder takes a fixed share of I_D and a seed's
 error in I_D no longer lands whole in the switches (DR-29). M_BP: PMOS diode, 1 finger of 5 um, L = 0.5 um: the finger and L of
-the bleeder M_BL (20 fingers) in bmx_bleed, which carries 20 x 58 uA: about 1.15 mA at tt, k = 0.36 of I_D.
+the bleeder M_BL (20 fingers) in bmx_bleed, which carries 20 x 60 uA: 1.2 mA at tt, k = 0.37 of I_D.
 R_BP, C_BP: rppd 0.5 x 20 um (10 kohm) and cap_cmim 30 x 30 um (1.4 pF) to VDD: the bleeder's gate decoupled, a 10 MHz
 low-pass, so the diode's and M_BN's noise reaches TAIL 40 dB down at 1 GHz (DR-28).
-Budget: 100 uA + 55 uA + 58 uA = 0.21 mA at tt (limit 0.25 mA).} -400 -420 0 0 0.2 0.2 {}
+Budget: 100 uA + 55 uA + 60 uA = 0.21 mA at tt, 0.22 mA at most (limit 0.25 mA).} -400 -420 0 0 0.2 0.2 {}
 C {ipin.sym} -380 -160 0 0 {name=p1 lab=IREF}
 C {opin.sym} -380 -130 0 0 {name=p2 lab=VBN}
 C {opin.sym} -380 -100 0 0 {name=p3 lab=VBG}

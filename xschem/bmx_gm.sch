@@ -8,8 +8,8 @@ T {bmx_gm: the common-source NMOS transconductor. RF enters through C_C; the gat
 T {M_GM: W = 268 um in 67 fingers of 4 um, L = 0.26 um: 11.5 uA/um at 3.1 mA, gm/Id about 11 at tt (a dc sweep of the
 kit's device at L = 0.26 um). L = 0.26 um, twice the minimum, against the mirror's V_DS error (DR-8): M_GM sits at TAIL
 (0.23 to 0.36 V at tt) and its bias diode stack (same L and finger) at V_GS = 0.47 V, which costs 8 % of current, and the
-stack runs 3 % low at ff_hot, so 67 fingers against a 2-finger equivalent, not 60; I_D spreads 2.8 to 3.4 mA over the
-corners, outside the +-5 % budget (design notes). Bulk and source at VSS.
+stack runs 3 % low at ff_hot, so 67 fingers against a 2-finger equivalent, not 60; I_D spreads 3.0 to 3.3 mA over the
+corners and supply ends (bias_block), about +-5 % of 3.17 mA. Bulk and source at VSS.
 C_C: 52 x 52 um cap_cmim, 4.1 pF: 39 ohm at 1 GHz in series with the gate, small against the gate network.
 R_B: rppd 1 x 7.7 um, 2 kohm: the gate's DC path to VBG; far above the 50 ohm source, so its noise at G stays small
 and the 50 ohm source's open-circuit voltage reaches G. G's wiring comes from the drawn core's extraction (layout/bmx_core.tcl).

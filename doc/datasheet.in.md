@@ -8,7 +8,7 @@ an industrial wireless sensor hub, on IHP SG13G2 `sg13_lv` MOS at 1.2 V. An LO-s
 current-commutating pair above a common-source transconductor; every DC level of the core is set by a
 replica of the device it protects (the switch gate bias from a switch copy fed in proportion to I_D, the
 follower supply from a follower-on-sink copy), so that the load drop gets the headroom that 1.08 V
-leaves. A PMOS bleeder carries about a third of the transconductor's current into TAIL past the switches
+leaves. A PMOS bleeder carries 0.37 of the transconductor's current into TAIL past the switches
 and loads, so the loads drop less at the same gain. The IF is buffered by AC-coupled source followers.
 There is no logic: the specification asks for none, and the IP has no logic bench or flow. There is no
 feedback amplifier and no self-biased block (every bias mirrors the reference current that the system
@@ -36,7 +36,7 @@ noise-folding sum; ngspice has no periodic noise analysis).
 | VSS | ground | 0 V |
 | IREF | reference current in, 100 uA from the system into the bias diode | {dc_iref_v} V |
 | RF | RF in, 1 GHz from 50 ohm, AC-coupled (C_C 4 pF) | DC-blocked by C_C |
-| LOP, LON | LO in, differential 900 MHz, 0 dBm a side into the buffer's 50 ohm | AC-coupled inside (cap_cmim); {dc_lop_v} V from the bench's 50 ohm source |
+| LOP, LON | LO in, differential 900 MHz, 0 dBm a side into the buffer's 50 ohm | terminated in 50 ohm to VSS inside, coupled to the buffer's pair through 4 pF; {dc_lop_v} V |
 | IFP, IFN | IF out, differential, into 2 kohm and 0.3 pF a side | {dc_ifp_v} V |
 
 Inner nets that benches probe and the layout labels: G, TAIL, IFP_C, IFN_C, LOGP, LOGN; bias nets
@@ -53,7 +53,7 @@ VBN {dc_vbn_v} V, VBG {dc_vbg_v} V, VSFB {dc_vsfb_v} V (tt, LO at rest).
 | LO | differential sinusoid, 900 MHz, 0 dBm a side into 50 ohm |
 | IF load | 2 kohm differential, 0.3 pF a side |
 | corner crossings, outside CI | slow MOS with bcs passives and fast MOS with wcs passives, each at -40 and 105 C and 1.08 and 1.32 V (`make crossings`): the 'worst at the crossings' column |
-| mismatch | 30 fixed seeds at tt (offset, leakage); 8 at ss_cold and ss_hot (headroom, the replica's share) |
+| mismatch | 30 fixed seeds at tt (offset, leakage); 8 at ss_cold, ss_hot and ff_hot at 1.08 V (headroom), at ss_cold and ss_hot at both supply ends (the replica's share); 8 at every crossing (make crossings) |
 
 ## Every row of the specification
 
@@ -98,8 +98,10 @@ specification):
 **Worst at the crossings**: {crossings_run} (`make crossings`, doc/results/crossings.csv; outside CI, not a
 sign-off). The crossings pair slow MOS with bcs passives and fast MOS with wcs passives (rppd and MIM), each at
 -40 and 105 C and at 1.08 and 1.32 V: eight corners that the five above never reach (design review DR-21). They run
-mix, iip3, headroom, the drawn core's own bench and the block checks (extracted core); '-' stands where they do
-not run the row's bench, or where the row is held at one corner or under mismatch.
+mix, iip3 and headroom on the whole mixer with all four leaves extracted, headroom also with the 8 mismatch seeds at
+every crossing (the mismatch rows' column gives the worst seed), the drawn core's and the drawn LO buffer's own
+benches, and the block checks; '-' stands where they do not run the row's bench, or where the row is held at one
+corner.
 
 **Figure of merit** CG + IIP3 - NF - 10 log10(P / 1 mW), each term at the same point (mix, iip3, nf, extracted
 core): {fom_tt} dB at tt, 1.08 / 1.32 V ({fom_tt_terms}); least {fom_low} dB at {fom_low_where}
