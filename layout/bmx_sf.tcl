@@ -11,13 +11,16 @@
 #           D_ISO): M_SF in four rows of 20 fingers, two pairs whose gates meet on a G band between the rows, a
 #           p-tap strip on OUT between the pairs; below it the sink row tap | dummy | M_SK | dummy | tap, VBN
 #           on a Metal2 line under it
-# Straps: source and drain on Metal3 through the generators' Metal2 strips, OUT and VDD down the rows on Metal4
-# columns; G on Metal1/Metal2 only, beside OUT (its bootstrapped neighbour), away from VDD.
+# Straps: each M_SF finger contacted on its middle 40 % only, OUT off one half of the contacts and VDD off the
+# other through via stacks to a Metal3 strap each per row; VDD's straps run on to a Metal3 rail over the ring's
+# right side, OUT's meet two Metal4 columns down to the sink, whose strips keep the generator's Metal2. G on
+# Metal1/Metal2 only, beside OUT (its bootstrapped neighbour), away from VDD.
 
 # ---- sizes: follow xschem/bmx_sf.sch ----
 set sf_w   4.0    ;# M_SF finger width (320 um / 80)
 set sf_l   0.26   ;# M_SF length
 set sf_nf  20     ;# fingers per row, four rows: 80 (the row fits the 16 um well with the kit's 1.24 um nBuLay margin)
+set sf_cov {diffcov 40 viasrc 0 viadrn 0}   ;# M_SF contacts: the middle 40 % of each finger, no generator vias
 set sk_w   4.0    ;# M_SK finger width (100 um / 25)
 set sk_l   0.26   ;# M_SK length: the bias diode's
 set sk_nf  25     ;# M_SK fingers, one row
@@ -41,6 +44,34 @@ proc stack {lo hi x1 y1 x2 y2} {
             r via[expr {$k - 1}] [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
         }
     }
+}
+
+# One M_SF row's straps (active from a up; dir 1 puts OUT's half of the contacts on top, -1 below): stacks up to
+# Metal3 on the even strips (OUT) and the odd strips (VDD) from opposite halves, a Metal3 strap over each half,
+# VDD's on to the rail at the right; returns the OUT strap's {y1 y2}. The generator's full-height strips with
+# Metal2 on each put 85 fF from OUT to VDD, and the RF and LO ripple on OUT drove current through it that the
+# follower's V_GS turned into intermodulation.
+proc row_straps {x0 x1 a dir} {
+    global sf_pitch sf_nf sf_w
+    set c [expr {$a + $sf_w / 2.0}]
+    foreach strips [list [evens $sf_nf] [odds $sf_nf]] side [list $dir [expr {-$dir}]] xb [list [expr {$x1 - 0.05}] [expr {$x1 + 0.5}]] {
+        set y1 [expr {$c + $side * 0.1}]
+        set y2 [expr {$c + $side * 0.72}]
+        if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+        foreach i $strips {
+            set xc [expr {$x0 + 0.15 + $i * $sf_pitch}]
+            r m2 [expr {$xc - 0.13}] [expr {$y1 - 0.05}] [expr {$xc + 0.13}] [expr {$y2 + 0.05}]
+            r m3 [expr {$xc - 0.15}] [expr {$y1 - 0.05}] [expr {$xc + 0.15}] [expr {$y2 + 0.05}]
+            r via1 [expr {$xc - 0.1}] $y1 [expr {$xc + 0.1}] $y2
+            r via2 [expr {$xc - 0.1}] $y1 [expr {$xc + 0.1}] $y2
+        }
+        set s1 [expr {$c + $side * 0.7}]
+        set s2 [expr {$c + $side * 1.9}]
+        if {$s1 > $s2} { lassign [list $s2 $s1] s1 s2 }
+        r m3 [expr {$x0 + 0.05}] $s1 $xb $s2
+        lappend straps [list $s1 $s2]
+    }
+    return [lindex $straps 0]
 }
 
 cellname rename (UNNAMED) bmx_sf
@@ -107,10 +138,10 @@ set ybands {}
 foreach yp [list $ya [expr {$ya + $pair + $tapz}]] {
     # lower row: gate contacted on top; upper row: gate contacted below; the two gate straps joined on Metal1
     # and under a Metal2 band (G) from the riser across the rows
-    set b [dev sg13_lv_nmos m_sf$k $x0 [expr {$yp - 0.18}] w $sf_w l $sf_l nf $sf_nf guard 0 conn_gates 1 viagate 0 topc 1 botc 0]
+    set b [dev sg13_lv_nmos m_sf$k $x0 [expr {$yp - 0.18}] w $sf_w l $sf_l nf $sf_nf guard 0 conn_gates 1 viagate 0 topc 1 botc 0 {*}$sf_cov]
     set yb [lindex $b 3]
     incr k
-    dev sg13_lv_nmos m_sf$k $x0 [expr {$yb + 0.3}] w $sf_w l $sf_l nf $sf_nf guard 0 conn_gates 1 viagate 0 topc 0 botc 1
+    dev sg13_lv_nmos m_sf$k $x0 [expr {$yb + 0.3}] w $sf_w l $sf_l nf $sf_nf guard 0 conn_gates 1 viagate 0 topc 0 botc 1 {*}$sf_cov
     incr k
     # flattened into the top cell: Magic makes the p-well of a GDS from each cell's own diffusion, so rows left
     # in their cells would each get a p-well of their own, apart from the tap's (bulks left floating)
@@ -123,16 +154,10 @@ foreach yp [list $ya [expr {$ya + $pair + $tapz}]] {
     r via1 [expr {$x0 + 0.3}] [expr {$yb - 0.05}] [expr {$x1 - 0.3}] [expr {$yb + 0.35}]
     r m2 $xg1 [expr {$yb - 0.1}] [expr {$x1 - 0.2}] [expr {$yb + 0.4}]
     lappend ybands [expr {$yb - 0.1}]
-    # OUT on the even strips beside the band, VDD on the odd strips away from it (upper row's active from yb + 0.67)
-    set a1 $yp
-    set a2 [expr {$yb + 0.67}]
-    set h [expr {$sf_w / 2.0}]
-    strap $x0 $sf_pitch [evens $sf_nf] [expr {$a1 + $h + 0.4}] [expr {$a1 + $sf_w - 0.3}] [expr {$x0 + 0.05}] [expr {$x1 - 0.05}]
-    strap $x0 $sf_pitch [odds $sf_nf] [expr {$a1 + 0.3}] [expr {$a1 + $h - 0.4}] [expr {$x0 + 0.05}] [expr {$x1 - 0.05}]
-    strap $x0 $sf_pitch [evens $sf_nf] [expr {$a2 + 0.3}] [expr {$a2 + $h - 0.4}] [expr {$x0 + 0.05}] [expr {$x1 - 0.05}]
-    strap $x0 $sf_pitch [odds $sf_nf] [expr {$a2 + $h + 0.4}] [expr {$a2 + $sf_w - 0.3}] [expr {$x0 + 0.05}] [expr {$x1 - 0.05}]
-    lappend outs [list [expr {$a1 + $h + 0.4}] [expr {$a1 + $sf_w - 0.3}]] [list [expr {$a2 + 0.3}] [expr {$a2 + $h - 0.4}]]
-    lappend vdds [list [expr {$a1 + 0.3}] [expr {$a1 + $h - 0.4}]] [list [expr {$a2 + $h + 0.4}] [expr {$a2 + $sf_w - 0.3}]]
+    # OUT on the even strips, its half of the contacts beside the band; VDD on the odd strips, the other half
+    foreach a [list $yp [expr {$yb + 0.67}]] dir {1 -1} {
+        lappend outs [row_straps $x0 $x1 $a $dir]
+    }
 }
 # G riser (Metal2) up the well's left side, from the lower band to the G line
 r m2 $xg1 [lindex $ybands 0] $xg2 $yg2
@@ -141,26 +166,21 @@ set yt1 [expr {$ya + $pair + 0.45}]
 set yt2 [expr {$yt1 + 0.6}]
 ptap $x0 $yt1 $x1 $yt2
 
-# Metal4 columns down the rows: VDD, OUT, VDD, OUT, each 1.6 um, via3 on its own net's straps
+# VDD: a Metal3 rail over the ring's right side, stacked down to its n-tap, takes every VDD strap
+set xv [expr {$x1 + 0.35}]
+r m3 $xv [expr {$yi1 + 0.24}] [expr {$xi2 - 0.1}] [expr {$yi2 - 0.24}]
+r m2 [expr {$xi2 - 0.56}] [expr {$yi1 + 0.24}] [expr {$xi2 - 0.24}] [expr {$yi2 - 0.24}]
+r via1 [expr {$xi2 - 0.5}] [expr {$yi1 + 0.3}] [expr {$xi2 - 0.3}] [expr {$yi2 - 0.3}]
+r via2 [expr {$xi2 - 0.5}] [expr {$yi1 + 0.3}] [expr {$xi2 - 0.3}] [expr {$yi2 - 0.3}]
+
+# OUT: two Metal4 columns down the rows (drawn with the sink, which they reach), via3 on the OUT straps and a
+# stack on the p-tap strip
 set cw 1.6
-set cs [expr {($sfw - 4 * $cw) / 4.0}]
-set cols {}
-for {set i 0} {$i < 4} {incr i} { lappend cols [expr {$x0 + $cs / 2.0 + $i * ($cw + $cs)}] }
-set yrow1 $ya
-set ytop [expr {$yi2 - 0.6}]          ;# VDD columns end on the ring's top side
-foreach c $cols net {VDD OUT VDD OUT} {
+set cols [list [expr {$x0 + $sfw / 4.0 - $cw / 2.0}] [expr {$x0 + 3.0 * $sfw / 4.0 - $cw / 2.0}]]
+foreach c $cols {
     set c2 [expr {$c + $cw}]
-    if {$net eq "VDD"} {
-        r m4 $c [expr {$yrow1 + 0.3}] $c2 [expr {$yi2 + 0.4}]
-        foreach s $vdds { r via3 [expr {$c + 0.1}] [expr {[lindex $s 0] + 0.1}] [expr {$c2 - 0.1}] [expr {[lindex $s 1] - 0.1}] }
-        # down to the ring's n-tap
-        stack 1 4 $c $ytop $c2 [expr {$yi2 + 0.4}]
-    } else {
-        # (the column itself is drawn with the sink, which it reaches)
-        foreach s $outs { r via3 [expr {$c + 0.1}] [expr {[lindex $s 0] + 0.1}] [expr {$c2 - 0.1}] [expr {[lindex $s 1] - 0.1}] }
-        # the p-tap strip
-        stack 1 4 $c $yt1 $c2 $yt2
-    }
+    foreach s $outs { r via3 [expr {$c + 0.1}] [expr {[lindex $s 0] + 0.1}] [expr {$c2 - 0.1}] [expr {[lindex $s 1] - 0.1}] }
+    stack 1 4 $c $yt1 $c2 $yt2
 }
 
 # ================= the sink row: tap | dummy | M_SK | dummy | tap =================
@@ -198,7 +218,7 @@ strap $xd1 $sk_pitch [evens $dum_nf] $kv1 $kv2 $xd1 $xd1e
 strap $xd2 $sk_pitch [evens $dum_nf] $kv1 $kv2 $xd2 $xd2e
 strap $xk $sk_pitch [evens $sk_nf] $ko1 $ko2 [expr {$xk + 0.05}] [expr {$xke - 0.05}]
 # the OUT columns, from the top row's OUT strap down to the sink's OUT strap
-foreach c [list [lindex $cols 1] [lindex $cols 3]] {
+foreach c $cols {
     r m4 $c $ko1 [expr {$c + $cw}] [lindex $outs end 1]
     r via3 [expr {$c + 0.1}] [expr {$ko1 + 0.1}] [expr {$c + $cw - 0.1}] [expr {$ko2 - 0.1}]
 }
@@ -214,12 +234,11 @@ r m2 [expr {$xk + 0.2}] $vb1 [expr {$xke - 0.2}] $vb2
 # IN: the bottom plate, at the left edge; VSFB: a Metal2 pad over R_AC's left terminal (the generator's own
 # pad is under the Metal2 minimum area, M2.d, as is the right one, under the G bridge)
 pin IN m5 0 [expr {$cy2 / 2 - 2.5}] 0.6 [expr {$cy2 / 2 + 2.5}]
-set c3 [lindex $cols 3]
-pin OUT m4 $c3 $ko1 [expr {$c3 + $cw}] $ko2
+set co [lindex $cols 1]
+pin OUT m4 $co $ko1 [expr {$co + $cw}] $ko2
 pin VSFB m2 [expr {$xrl - 1.0}] $yr [expr {$xrl + 0.4}] [expr {$yr + $rac_w}]
 pin VBN m2 [expr {$xke - 1.2}] $vb1 [expr {$xke - 0.2}] $vb2
-set c0 [lindex $cols 0]
-pin VDD m4 $c0 $ytop [expr {$c0 + $cw}] [expr {$yi2 + 0.4}]
+pin VDD m3 $xv [expr {$yi2 - 1.24}] [expr {$xi2 - 0.1}] [expr {$yi2 - 0.24}]
 pin VSS m3 [expr {$xd1}] $kv1 [expr {$xd1e}] $kv2
 
 # ================= write =================
