@@ -1,7 +1,7 @@
 BOUMIX design review: findings and what covers them
 ===================================================
 
-Each finding of the design reviews ('BOUMIX design review of the architecture', DR-1 to DR-28) and of the
+Each finding of the design reviews ('BOUMIX design review of the architecture', DR-1 to DR-32) and of the
 project's own second review of the plan (P-1, P-2), with its failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. "CI run" is ``bash .ci/run`` on a clean clone of
 commit 7b68c12 (2026-12-25, 758 s, exit 0; all four leaves drawn and extracted), whose figures the README and the
@@ -158,6 +158,26 @@ or method fault.
      - medium
      - M_BL in F_rf's device list; g_m,p about 0.17 of M_GM's; its gate filtered by R_BP, C_BP
      - nf prints f_bleeder and share_bleeder_of_f_rf (CI run)
+   * - DR-29
+     - headroom with 8 seeds at the fast, wcs, 105 C, 1.08 V crossing: the switch's V_DS - V_ov 3.2 mV at seed 8, four seeds under 50 mV (I_D spread 3.6 %, the fixed bleeder passing it to the switches)
+     - high
+     - the IREF diode a 9-finger series stack at M_GM's length (4.5 times the area), the bleeder's reference a 12-finger copy of M_GM on VBG (k 0.37), M_GM 67 fingers; R_L 3 % up after DR-30's fix (design notes H1 to H3)
+     - rows headroom_switch_mismatch and headroom_gm_mismatch at ss_cold, ss_hot and ff_hot, 1.08 V (CI run); make crossings with 8 seeds at every crossing (crossings run)
+   * - DR-30
+     - the extracted core holds 83 fF from TAIL to each IF node; iip3 at ff_cold, 1.08 V -4.94 dBm extracted against -3.97 on schematics
+     - medium
+     - the coupling sat in the switches' full-height contact strips: the quad is contacted on the middle 40 % of each finger, TAIL and the drains leave from opposite ends (17.5 and 18.0 fF); the follower's output strips likewise (design notes C1 to C3, F1)
+     - make layout prints both capacitances; iip3 at ff_cold, 1.08 V extracted and on schematics (figures in the README)
+   * - DR-31
+     - the LO input's 7.35 pF in series with its termination: a mismatched port and most of the buffer's 40,339 um2
+     - medium
+     - 50 ohm rppd to VSS, 4 pF to the pair's gate (2, 3 and 4 pF weighed by runs), 18.75 kohm bias; the gate swing held under the old one; |S11| 0.26 to 0.03, 22,771 um2 (design notes I1 to I5)
+     - lobuf_block at every corner (row lobuf_gm_headroom, CI run) and every crossing (amp_logp and cross_share, crossings run)
+   * - DR-32
+     - documents named runs that did not do what they said: the crossings' leaves and seeds, the switch margin's cause, a diary in the README
+     - low
+     - the crossings' CSV names the leaves each run simulated and the seed of each row; the README's results are one table from one CI run; long file openings moved to the datasheet
+     - doc/results/crossings.csv (leaves and seed columns); README
    * - P-1
      - the model-agreement row read as a maximum would pass a model 4 dB low
      - medium
