@@ -100,10 +100,9 @@ sweeps: netlist layout venv
 	$(PYTHON) doc/results/plot_sweeps.py
 
 # The corner crossings (design review DR-21; CI never runs them): slow MOS with bcs passives and fast MOS with
-# wcs passives, each at -40 and 105 C and at 1.08 and 1.32 V, defined in doc/results/crossings.corners.toml
-# (outside signoff/). mix, iip3, the block checks lobuf_check and bias_sf_check, and the drawn core's bench core,
-# through signoff sim, into doc/results/crossings.csv with a summary of the worst figures. At most JOBS ngspice
-# runs at a time (default 2): make crossings JOBS=4.
+# wcs passives, at -40 and 105 C and at 1.08 and 1.32 V (doc/results/crossings.corners.toml). The whole mixer's
+# benches (headroom also with 8 mismatch seeds), the drawn core's and LO buffer's benches and the block checks,
+# into doc/results/crossings.csv. At most JOBS ngspice runs at a time (default 2).
 .PHONY: crossings
 crossings: netlist layout venv
 	JOBS=$${JOBS:-2} $(PYTHON) doc/results/crossings.py

@@ -182,6 +182,9 @@ wrdata commute_minus.dat i(vhp) i(vhn)
 
 
 N_PHASE = 16           # LO phases of the quasi-static clipping table
+# IFP_C swept from below ground: the RF ripple takes the trough under 0 V past P1dB; at -0.3 V the drain junction
+# still passes only nanoamperes into VSS's meter
+CLIP_LOW_V = -0.3
 
 
 def deck_clip(v_gb, a_gate, v_ifn, vdd):
@@ -190,7 +193,7 @@ def deck_clip(v_gb, a_gate, v_ifn, vdd):
     for k in range(N_PHASE):
         c = math.cos(2 * math.pi * k / N_PHASE)
         lines.append(f"alter vgp dc = {v_gb + a_gate * c:.6f}\nalter vgn dc = {v_gb - a_gate * c:.6f}\n"
-                     f"dc vdp 0 {vdd:.4f} 0.01\nwrdata clip{k}.dat i(vss_m) i(vhn)")
+                     f"dc vdp {CLIP_LOW_V:g} {vdd:.4f} 0.01\nwrdata clip{k}.dat i(vss_m) i(vhn)")
     return head("the switches' differential current against IFP_C's voltage, at LO phases") + f"""
 vrf rfs 0 dc 0
 vgp logp 0 dc {v_gb:.6f}
