@@ -182,9 +182,6 @@ wrdata commute_minus.dat i(vhp) i(vhn)
 
 
 N_PHASE = 16           # LO phases of the quasi-static clipping table
-# IFP_C swept from below ground: the RF ripple takes the trough under 0 V past P1dB; at -0.3 V the drain junction
-# still passes only nanoamperes into VSS's meter
-CLIP_LOW_V = -0.3
 
 
 def deck_clip(v_gb, a_gate, v_ifn, vdd):
@@ -193,7 +190,7 @@ def deck_clip(v_gb, a_gate, v_ifn, vdd):
     for k in range(N_PHASE):
         c = math.cos(2 * math.pi * k / N_PHASE)
         lines.append(f"alter vgp dc = {v_gb + a_gate * c:.6f}\nalter vgn dc = {v_gb - a_gate * c:.6f}\n"
-                     f"dc vdp {CLIP_LOW_V:g} {vdd:.4f} 0.01\nwrdata clip{k}.dat i(vss_m) i(vhn)")
+                     f"dc vdp 0 {vdd:.4f} 0.01\nwrdata clip{k}.dat i(vss_m) i(vhn)")
     return head("the switches' differential current against IFP_C's voltage, at LO phases") + f"""
 vrf rfs 0 dc 0
 vgp logp 0 dc {v_gb:.6f}
@@ -688,19 +685,21 @@ def measure_params():
     return p, transfer, switch, follower, powers, gains, p1db_circuit, hold_dc
 
 
-def model_p1db(folder, figs):
-    """The model's P1dB; where the gain has not fallen 1 dB by -10 dBm the same sweep goes on in 0.5 dB steps
-    to -4 dBm (the gate then swings 0.33 V of the transfer's 0.4 V), so that P1dB is found, not bounded."""
+def model_p1db(folder):
+    """The model's P1dB from -30 to -10 dBm; where the gain has not fallen 1 dB by then the same sweep goes on in
+    0.5 dB steps to -4 dBm (the gate then swings 0.33 V of the transfer's 0.4 V), so that P1dB is found, not
+    bounded."""
     from model import mixer
-    if figs.get("p1db_dbm") is not None:
-        return figs["p1db_dbm"]
-    print(f"P1dB not reached from -30 to -10 dBm: the gain fell "
-          f"{figs.get('p1db_compression_end_db', float('nan')):.3g} dB at -10 dBm; the sweep goes on to -4 dBm")
-    longer = mixer.p1db_sweep(mixer.load_params(os.path.join(folder, "params.csv")),
-                              mixer.load_transfer(os.path.join(folder, "transfer.csv")),
-                              mixer.load_switch(os.path.join(folder, "switch.csv")),
-                              pin_dbm=np.arange(-30.0, -3.99, 0.5),
-                              follower=mixer.load_follower(os.path.join(folder, "follower.csv")))
+    tables = (mixer.load_params(os.path.join(folder, "params.csv")),
+              mixer.load_transfer(os.path.join(folder, "transfer.csv")),
+              mixer.load_switch(os.path.join(folder, "switch.csv")))
+    follower = mixer.load_follower(os.path.join(folder, "follower.csv"))
+    sweep = mixer.p1db_sweep(*tables, follower=follower)
+    if sweep["p1db_dbm"] is not None:
+        return sweep["p1db_dbm"]
+    print(f"P1dB not reached from -30 to -10 dBm: the gain fell {sweep['compression_end_db']:.3g} dB at -10 dBm; "
+          "the sweep goes on to -4 dBm")
+    longer = mixer.p1db_sweep(*tables, pin_dbm=np.arange(-30.0, -3.99, 0.5), follower=follower)
     if longer["p1db_dbm"] is None:
         raise BenchError(f"P1dB not reached by -4 dBm either (the gain fell {longer['compression_end_db']:.3g} dB)")
     return longer["p1db_dbm"]
@@ -719,8 +718,14 @@ def main():
     write_table(os.path.join(folder, "follower.csv"), "a_if_v,a_out_ratio", a_if, r_out,
                 "the followers' gain against the IF amplitude a side, over its value at the smallest")
     cg_circuit = gains[0]
-    figs = mixer.figures(folder, cg_circuit_db=cg_circuit)
-    figs["p1db_dbm"] = model_p1db(folder, figs)
+    figs = mixer.figures(folder, cg_circuit_db=cg_circuit, large_signal=False)
+    # a large-signal path that the tables cannot follow gives no P1dB (its rows then fail), but leaves the
+    # small-signal figures standing
+    try:
+        figs["p1db_dbm"] = model_p1db(folder)
+    except (mixer.ModelInputError, BenchError) as refused:
+        print(f"the model's P1dB: none ({refused})")
+        figs["p1db_dbm"] = None
     print(f"cg_circuit_db = {cg_circuit:.6g}")
     for pw, g in zip(powers, gains):
         print(f"circuit_gain_{-pw:g}dbm_db = {g:.6g}")
@@ -735,7 +740,8 @@ def main():
             print(f"{name} = {value:.6g}")
     if p1db_circuit is not None:
         print(f"p1db_circuit_dbm = {p1db_circuit:.6g}")
-        print(f"p1db_error_db = {figs['p1db_dbm'] - p1db_circuit:.6g}")
+        if figs["p1db_dbm"] is not None:
+            print(f"p1db_error_db = {figs['p1db_dbm'] - p1db_circuit:.6g}")
     for k in ("gm_ms", "gm_rf_ms", "gc_ms", "gm_lo_ms", "eta_sw", "gs_tail_ms", "c_tail_ff", "c_ds_off_ff",
               "i_bl_ma", "rl_ohm", "zdiff_if_ohm", "z_rf_ifc_ohm", "a_out", "gamma", "cg_ifc_rf_run_db",
               "gc_tail_run_ms"):

@@ -445,15 +445,15 @@ def cg_error_db(cg_model_db, cg_circuit_db):
     return float(cg_model_db - cg_circuit_db)
 
 
-def figures(folder, cg_circuit_db=None):
-    """The named figures of one corner's folder (params.csv, transfer.csv, switch.csv, follower.csv)."""
+def figures(folder, cg_circuit_db=None, large_signal=True):
+    """The named figures of one corner's folder (params.csv, transfer.csv, switch.csv, follower.csv); without
+    large_signal the P1dB sweep is left to the caller."""
     p = load_params(os.path.join(folder, "params.csv"))
     transfer = load_transfer(os.path.join(folder, "transfer.csv"))
     switch = load_switch(os.path.join(folder, "switch.csv"))
     follower = load_follower(os.path.join(folder, "follower.csv"))
     check_hold(p, transfer)
     cg = conversion_gain(p)
-    sweep = p1db_sweep(p, transfer, switch, follower=follower)
     leak = leakage_draws_dbm(p)
     fig = {
         "cg_model_db": cg["cg_db"],
@@ -468,10 +468,14 @@ def figures(folder, cg_circuit_db=None):
         "offset_mc_3sigma_mv": 3 * float(np.std(offset_draws_mv(p), ddof=1)),
         "leak_worst30_dbm": float(np.max(leak[:30])),
         "leak_p999_dbm": float(np.percentile(leak, 99.9)),
-        "sweep_gain_start_db": float(sweep["gain_db"][0]),
-        "p1db_dbm": sweep["p1db_dbm"],
-        "p1db_compression_end_db": sweep["compression_end_db"],
     })
+    if large_signal:
+        sweep = p1db_sweep(p, transfer, switch, follower=follower)
+        fig.update({
+            "sweep_gain_start_db": float(sweep["gain_db"][0]),
+            "p1db_dbm": sweep["p1db_dbm"],
+            "p1db_compression_end_db": sweep["compression_end_db"],
+        })
     if cg_circuit_db is not None:
         fig["cg_error_db"] = cg_error_db(fig["cg_model_db"], cg_circuit_db)
     return fig

@@ -499,3 +499,9 @@ def test_followers_carry_the_rf_ripple():
     r = 1.0 - 0.5 * (swing - 0.2) / 0.8
     assert loaded["gain_db"][-1] - bare["gain_db"][-1] == pytest.approx(20 * np.log10(r), abs=1e-9)
     assert loaded["gain_db"][0] == pytest.approx(bare["gain_db"][0], abs=1e-9)
+
+
+def test_figures_without_the_large_signal_path():
+    fig = figures(case("round"), cg_circuit_db=7.0, large_signal=False)
+    assert fig["cg_model_db"] == pytest.approx(figures(case("round"))["cg_model_db"], abs=1e-12)
+    assert not {"p1db_dbm", "p1db_compression_end_db", "sweep_gain_start_db"} & set(fig)
