@@ -1,6 +1,5 @@
 """doc/datasheet.md from its template and one CI run's build folder."""
 
-USAGE = "usage: python3 doc/datasheet.py RUN_LABEL [BUILD]"
 import csv
 import json
 import os
@@ -12,6 +11,8 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 from tables import worst  # noqa: E402  (doc/tables.py: the worst point of a row)
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+
+USAGE = "usage: python3 doc/datasheet.py RUN_LABEL [BUILD]"
 OWN_VDD = {"tt": "1.2", "ss_cold": "1.08", "ss_hot": "1.08", "ff_cold": "1.32", "ff_hot": "1.32"}
 
 

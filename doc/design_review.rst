@@ -4,8 +4,9 @@ BOUMIX design review: findings and what covers them
 Each finding of the design reviews ('BOUMIX design review of the architecture', DR-1 to DR-32) and of the
 project's own second review of the plan (P-1, P-2), with its failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. "CI run" is ``bash .ci/run`` on a clean clone of
-commit 7b68c12 (2026-12-25, 758 s, exit 0; all four leaves drawn and extracted), whose figures the README and the
-datasheet give. Severity: *high*
+commit e0f5b09 (2026-12-25, 591 s, exit 0, all four leaves drawn and extracted), whose figures the README and the
+datasheet give. "Crossings run" is ``make crossings`` on commit d885b91 (120 runs, all ok, with 8 seeds for
+headroom at every crossing). Severity: *high*
 would miss a locked row or void a figure, *medium* costs margin or a design target, *low* is a document
 or method fault.
 
@@ -106,7 +107,7 @@ or method fault.
    * - DR-18
      - seeds took the switch to -0.071 V and M_GM to 0.048 V at ss_hot 1.08 V
      - high
-     - the bleeder (k = 0.31) lowers the load drop; the replica's level re-centred (design notes R2, B3)
+     - the bleeder (k = 0.31, 0.37 since DR-29) lowers the load drop; the replica's level re-centred (design notes R2, B3)
      - rows headroom_switch_mismatch, headroom_gm_mismatch (8 seeds at ss_cold and ss_hot, 1.08 V, CI run)
    * - DR-19
      - the model's g_m is a DC figure; its agreement comes from cancelling errors
@@ -141,7 +142,7 @@ or method fault.
    * - DR-25
      - a bleeder takes current the switches need for the RF peaks
      - high
-     - k = 0.31 with (1 - k) I_D 30 % above the two-tone peak at ss_cold; no R_B change needed
+     - k = 0.31 with (1 - k) I_D 30 % above the two-tone peak at ss_cold; no R_B change needed; k 0.37 since DR-29, still above it (design notes H2)
      - iip3 at every corner (row iip3_design_target); transistor P1dB at ss_cold 1.08 V about -15 dBm (design notes B1)
    * - DR-26
      - M_R copied a switch carrying I_D/2
@@ -156,7 +157,7 @@ or method fault.
    * - DR-28
      - the bleeder's noise was not in F_rf
      - medium
-     - M_BL in F_rf's device list; g_m,p about 0.17 of M_GM's; its gate filtered by R_BP, C_BP
+     - M_BL in F_rf's device list, 0.11 of F_rf at tt; its gate filtered by R_BP, C_BP
      - nf prints f_bleeder and share_bleeder_of_f_rf (CI run)
    * - DR-29
      - headroom with 8 seeds at the fast, wcs, 105 C, 1.08 V crossing: the switch's V_DS - V_ov 3.2 mV at seed 8, four seeds under 50 mV (I_D spread 3.6 %, the fixed bleeder passing it to the switches)

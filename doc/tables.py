@@ -1,10 +1,11 @@
 """The README's table of every row, extracted against schematic, from CI's two runs."""
 
-USAGE = "usage: python3 doc/tables.py EXTRACTED_SPEC_FOLDER SCHEMATIC_SPEC_FOLDER"
 import csv
 import os
 import sys
 
+
+USAGE = "usage: python3 doc/tables.py EXTRACTED_SPEC_FOLDER SCHEMATIC_SPEC_FOLDER"
 # rows judged in both runs: name, what is worst (min or max of the figure), unit
 ROWS = [
     ("cg_typical", "min", "dB"),

@@ -1,8 +1,13 @@
 """Wiring capacitance between one net and others in an extracted netlist, in fF."""
 
-USAGE = "usage: python3 layout/coupling.py EXTRACTED.spice NET OTHER_NET [OTHER_NET ...]"
+import os
 import re
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from fingers import Stop, logical_lines  # noqa: E402  (layout/fingers.py)
+
+USAGE = "usage: python3 layout/coupling.py EXTRACTED.spice NET OTHER_NET [OTHER_NET ...]"
 
 SCALE = {"": 1e15, "t": 1e27, "g": 1e24, "meg": 1e21, "k": 1e18, "m": 1e12, "u": 1e9, "n": 1e6, "p": 1e3,
          "f": 1.0, "a": 1e-3}
@@ -18,20 +23,9 @@ def femtofarads(text):
 
 def main(path, net, others):
     try:
-        raw = open(path).read().splitlines()
-    except OSError as error:
-        sys.exit(f"coupling: cannot read {path}: {error}")
-
-    # join continuations, drop comments
-    lines = []
-    for line in raw:
-        line = line.split(";", 1)[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+") and lines:
-            lines[-1] += " " + line.lstrip()[1:]
-        else:
-            lines.append(line.strip())
+        lines = logical_lines(path)
+    except Stop as error:
+        sys.exit(f"coupling: {error}")
 
     seen = set()
     total = {other: 0.0 for other in others}

@@ -1,10 +1,11 @@
 """A drawn block's extraction for simulation: fingers merged, devices under their schematic names."""
 
-USAGE = "usage: python3 layout/fingers.py MERGED.spice SCHEMATIC.spice OUT.ext.spice"
 import os
 import re
 import sys
 
+
+USAGE = "usage: python3 layout/fingers.py MERGED.spice SCHEMATIC.spice OUT.ext.spice"
 # Magic names unlabelled pieces like rl_n0/a_n200_n384#: '/' and '#' become '_' for ngspice
 ODD = re.compile(r"[/#]")
 MOS = re.compile(r"^sg13_(lv|hv)_(nmos|pmos)$", re.I)

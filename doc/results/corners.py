@@ -1,12 +1,13 @@
 """Gain, IIP3, noise and the model's figures over the corners, from one sign-off run (corners.csv)."""
 
-USAGE = "usage: python3 doc/results/corners.py SPEC_FOLDER [LABEL]"
 import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 import tables  # noqa: E402  (doc/tables.py reads a run's values.csv)
 
+
+USAGE = "usage: python3 doc/results/corners.py SPEC_FOLDER [LABEL]"
 ROWS = [("cg_corners", "cg_db", "extracted core, mix"),
         ("iip3", "iip3_dbm", "extracted core, iip3"),
         ("nf_ssb", "nf_ssb_db", "core's schematic, nf (estimate)"),

@@ -1,7 +1,5 @@
 """The corner crossings (make crossings): each bench through signoff sim, into doc/results/crossings.csv."""
 
-USAGE = "usage: JOBS=N python3 doc/results/crossings.py"
-
 import csv
 import datetime
 import glob
@@ -21,6 +19,8 @@ sys.path.insert(0, HERE)
 from sweeps import ROOT, fmt, git, name_values, write_csv  # noqa: E402  (doc/results/sweeps.py)
 
 RESULTS = "doc/results"
+
+USAGE = "usage: JOBS=N python3 doc/results/crossings.py"
 CORNER_FILE = f"{RESULTS}/crossings.corners.toml"
 OUT = "build/crossings"
 CSV_NAME = f"{RESULTS}/crossings.csv"

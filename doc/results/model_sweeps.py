@@ -1,6 +1,5 @@
 """The model's sweeps over RF power and mismatch draws (part of make sweeps)."""
 
-USAGE = "usage: python3 doc/results/model_sweeps.py [RUN_FOLDER]"
 import datetime
 import math
 import os
@@ -13,6 +12,8 @@ ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..")
 sys.path.insert(0, ROOT)
 from model import mixer  # noqa: E402
 
+
+USAGE = "usage: python3 doc/results/model_sweeps.py [RUN_FOLDER]"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 OUT = os.path.join(ROOT, "doc", "results")
 

@@ -3,21 +3,20 @@
 <!-- doc/datasheet.md is generated: python3 doc/datasheet.py LABEL from doc/datasheet.in.md and one CI run.
      Edit the template, not the output. -->
 
-**BOUMIX**: a 1 GHz single-balanced active downconversion mixer (RF 1 GHz, LO 900 MHz, IF 100 MHz) for
-an industrial wireless sensor hub, on IHP SG13G2 `sg13_lv` MOS at 1.2 V. An LO-switched
-current-commutating pair above a common-source transconductor; every DC level of the core is set by a
-replica of the device it protects (the switch gate bias from a switch copy fed in proportion to I_D, the
-follower supply from a follower-on-sink copy), so that the load drop gets the headroom that 1.08 V
-leaves. A PMOS bleeder carries 0.37 of the transconductor's current into TAIL past the switches
-and loads, so the loads drop less at the same gain. The IF is buffered by AC-coupled source followers.
-There is no logic: the specification asks for none, and the IP has no logic bench or flow. There is no
-feedback amplifier and no self-biased block (every bias mirrors the reference current that the system
-supplies), so no stability or start-up row applies.
+BOUMIX is a 1 GHz single-balanced active downconversion mixer (RF 1 GHz, LO 900 MHz, IF 100 MHz) for an
+industrial wireless sensor hub, on IHP SG13G2 `sg13_lv` MOS at 1.2 V. An LO-switched current-commutating pair
+sits above a common-source transconductor. Every DC level of the core is set by a replica of the device it
+protects, so that the load drop gets the headroom that 1.08 V leaves. The switch gate bias comes from a switch
+copy fed in proportion to I_D, and the followers' gate level from a follower-on-sink copy. A PMOS bleeder,
+referenced to a copy of the transconductor, carries 0.37 of its current into TAIL past the switches and loads,
+so the loads drop less at the same gain. The IF is buffered by AC-coupled source followers. The specification
+asks for no logic, and every bias mirrors the reference current that the system supplies, so there is no logic
+bench, no feedback amplifier and no self-biased block, and no stability or start-up row applies.
 
 Run of every figure below, unless another is named: **{run}**. `signoff run signoff/boumix.toml`
-ended **{boumix_verdict}** (not signed off while rows stand in `signoff/pending`); the drawn blocks' own
-configurations: bmx_core **{bmx_core_verdict}**, bmx_lobuf **{bmx_lobuf_verdict}**, bmx_sf **{bmx_sf_verdict}**,
-bmx_bias **{bmx_bias_verdict}**. Source of each figure, as named beside it:
+ended **{boumix_verdict}**. The drawn blocks' own configurations ended bmx_core **{bmx_core_verdict}**, bmx_lobuf
+**{bmx_lobuf_verdict}**, bmx_sf **{bmx_sf_verdict}** and bmx_bias **{bmx_bias_verdict}**; an OPEN configuration is not
+signed off, and its open item stands in `signoff/pending` with its reason. Source of each figure, as named beside it:
 - **extracted**: the whole mixer on transistors with all four leaves drawn and extracted from their layouts by
   Magic (the core, the LO buffer, the followers, the bias; wiring capacitance; each MOS's fingers merged into one
   multi-finger device that keeps its schematic name, layout/extract.tcl and layout/fingers.py), with estimated
@@ -102,6 +101,15 @@ mix, iip3 and headroom on the whole mixer with all four leaves extracted, headro
 every crossing (the mismatch rows' column gives the worst seed), the drawn core's and the drawn LO buffer's own
 benches, and the block checks; '-' stands where they do not run the row's bench, or where the row is held at one
 corner.
+
+**How the figures are measured** (`measure/measure.py`). Each tone's amplitude is 2 |Y[k]| / N from an FFT over
+whole periods of every tone involved, and a window that is not whole periods, an uneven step or a tone that does
+not stand above the spectrum's floor stops the measurement. Conversion gain is the differential IF amplitude at
+100 MHz over the RF amplitude at G at 1 GHz. IIP3 is P_in + (P_fund - P_IM3) / 2 from the tones at 100 and 110 MHz
+and the products at 90 and 120 MHz, and the worse side is taken. The noise estimate is NF_SSB = 10 log10[(pi^2/4)
+F_rf + (N_if + s_x N_x) / (CG^2 S_rs,G)], with F_rf from the RF-side devices at 1 GHz, N_if and N_x the IF-side
+and switching devices' noise at 100 MHz, s_x the share of the LO period with both switches on and S_rs,G the
+source's noise at G.
 
 **Figure of merit** CG + IIP3 - NF - 10 log10(P / 1 mW), each term at the same point (mix, iip3, nf, extracted
 core): {fom_tt} dB at tt, 1.08 / 1.32 V ({fom_tt_terms}); least {fom_low} dB at {fom_low_where}
@@ -220,9 +228,9 @@ over the 30 transistor seeds; LO leakage worst of the first 30 draws {leak_model
 {leak_model999} dBm, against {lo_leakage_worst} dBm over the transistor seeds.
 
 **P1dB.** The model's sweep (-30 to -10 dBm, on to -4 dBm where -10 dBm does not reach it) against the
-transistors' (mix's circuit in the model bench at {p1db_points}, linear between
-points): the table above. The transistors compress earlier than the model at every corner, at four of the five by more than the 1 dB
-that the row p1db_agreement allows (pending; design notes M7): read P1dB from the transistors' column.
+transistors' (mix's circuit in the model bench at {p1db_points}, linear between points) is in the table above.
+The model reads the RF current's ripple on the IF nodes with the LO's at the switch's trough (design notes M8),
+and the row p1db_agreement holds it within 1 dB of the transistors at every corner.
 
 ## The drawn blocks
 
@@ -235,9 +243,20 @@ supply ends). The four together: **{area_total} um^2** (the sum of their boundin
 |---|---|---|---|---|---|---|---|---|
 {drawn_table}
 
-LVS of the three blocks with an isolated p-well (isolbox) stands in signoff/pending as a 'tool:' item: signoff
-refuses the schematic's isolbox before comparing; the project's extraction is matched device by device by nets, W
-and L (layout/fingers.py) and signoff's netgen comparison of it with the schematic matches (design notes T1).
+LVS of the three blocks with an isolated p-well (isolbox) stands in signoff/pending as a 'tool:' item. Signoff
+refuses the schematic's isolbox before comparing, while the project's extraction is matched device by device by
+nets, W and L, and signoff's netgen comparison of it with the schematic matches (design notes T1).
+
+The benches simulate each drawn block from the project's own extraction (`layout/extract.tcl`,
+`layout/fingers.py`). Magic's merged extraction gives a MOS's parallel fingers as one line with M = k, which
+fingers.py writes as one multi-finger device (w = k w, ng = k), so that the kit draws mismatch once per device, as
+on the schematic, and computes the junction areas from W and ng. Each extracted device is matched to the
+schematic device on the same nets and written under its schematic name, inside a wrapper for each schematic
+instance, so that a probe such as xcore.xgm.xm_gm reaches the same device on both. A schematic device without a
+unique match, or a drawn W or L more than 1 % off, stops `make layout`. The isolated p-wells, which Magic does
+not extract, are carried over from the schematic. Wiring capacitors to floating pieces and of 0 fF are left out
+and counted in the netlist's header. For the core, `make layout` also prints the wiring capacitance from TAIL to
+each IF node (`layout/coupling.py`).
 
 ![bmx_core layout](bmx_core_layout.png)
 ![bmx_lobuf layout](bmx_lobuf_layout.png)
@@ -253,16 +272,16 @@ writes).
 
 ## Plots
 
-Gain against RF power (model lines, transistor points; `doc/plots.py`), from `make sweeps` on commit a49396a,
-before the LO buffer, followers and bias were drawn and R_L was raised 3 %; not rerun on this design (the
-transistors' P1dB of this design is in the model table above):
+Gain against RF power (model lines, transistor points; `doc/plots.py`) comes from `make sweeps` on commit a49396a,
+an earlier design (only the core drawn, R_L 6 % lower, the old bias and LO input), and was not rerun on this one.
+The transistors' P1dB of this design is in the model table above.
 ![gain against RF power](gain_vs_rf.png)
 
 Gain and noise estimate over the corners and supply ends (`doc/plots.py`, doc/results/corners.csv):
 ![corners](corners.png)
 
-The long sweeps (`make sweeps`, transistors with the extracted core; `doc/results/plot_sweeps.py`),
-each captioned with its CSV and the commit of its run (a49396a: only the core drawn, R_L 3 % lower; not rerun):
+The long sweeps (`make sweeps`, `doc/results/plot_sweeps.py`) are captioned with their CSV and the commit of their
+run, a49396a, the same earlier design; they were not rerun on this one.
 
 ![gain against IF frequency](sweep_if_freq.png)
 ![gain against LO power](sweep_lo_power.png)

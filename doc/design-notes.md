@@ -584,3 +584,124 @@ G2. **The drawn LO buffer against its budgets (not gated).** lobuf_block in the 
     0.23 V a side against 0.20 to 0.30 V; the share of the LO period with both switches carrying more than 10 %
     of their sum 0.063 to 0.126 (the switches' channel currents; lobuf_check reads it from the drain resistors'
     currents and gives about twice that, item 4). The buffer's own row, M_GM's margin at the LO crossing, holds.
+
+## Repairs of the drawn mixer: mismatch, straps, the LO input (DR-29 to DR-32)
+Runs: `signoff sim` of one bench at a time on the sources named; "before" is commit 008b434 (the landed design
+with headroom printing the switches' current), every leaf extracted unless said.
+
+H1. **The switch's margin under mismatch failed at a crossing (DR-29).** headroom with 8 seeds at the fast, wcs,
+    105 C, 1.08 V crossing (`signoff sim doc/results/crossings.toml headroom --corner ff_wcs_hot_108 --at
+    vdd=1.08 --samples 8`, before): the conducting switch's V_DS - V_ov from 91 mV down to 3.2 mV (seed 8), four
+    seeds of eight under 50 mV. At ff_hot, 1.08 V the same run gave sigma(I_D) 0.117 mA and sigma of the
+    switches' current 0.093 mA over the 8 seeds (I_D 3.25 mA nominal). Cause: the bias diode M_D (8/0.26 um,
+    2.1 um2) set I_D for all 32.5 copies in M_GM, and the bleeder's reference M_BN was one 4 um finger on VBN,
+    so both I_D and the bleeder carried a few percent of error each and the switches took the difference.
+    Fix: the diode became a stack of 4 um fingers at M_GM's length, 5 over 4 in series (9.4 um2, M_DA and
+    M_DB), and the bleeder's reference a three-level stack of 4-finger copies of M_GM on VBG (M_BC1 to M_BC3,
+    12.5 um2), so that the bleeder takes a share of I_D. A plain 16/0.52 um diode of the same area was tried
+    first in a DC deck at the five corners: its V_T differs from M_GM's 0.26 um one so much that I_D moved from
+    0.88 to 1.67 of the intended over the corners. The stacks of 0.26 um fingers keep M_GM's V_T; the diode
+    stack runs within +2 / -3 % of the old diode's current over the corners (lowest at ff_hot), the reference
+    stack within 1 % of its share of M_GM's current. In the CI run, at ff_hot, 1.08 V over the same 8 seeds:
+    sigma(I_D) 0.054 mA (1.7 %) and sigma of the switches' current 0.036 mA, against 0.117 and 0.093 mA before;
+    the switch's margin 0.168 to 0.206 V (0.118 to 0.200 V before). The crossings with their seeds (make
+    crossings on commit d885b91, all four leaves extracted): the switch's margin 59.0 mV at worst
+    (ff_wcs_hot_108, seed 4), M_GM's 62.3 mV (ss_bcs_cold_108, seed 5). G1's reading of the schematic's low
+    margin (the buffer's gate swing) was not what the seeds show: the seeds' spread follows the switches'
+    current, and the extraction adds 18 mV both at the nominal point and at the worst seed (ss_hot, 1.08 V, seed 4,
+    CI run).
+H2. **The stacked diode cost 0.2 dB of gain at ff_hot, and the bleeder's share was raised.** With the stack at
+    k = 0.33 the mixer's gain at ff_hot, 1.08 V fell from 10.27 to 10.06 dB (I_D 3.4 % lower there). M_GM got
+    two more fingers (67) to restore I_D at ff_hot. The share k was then chosen on the schematic mixer with
+    four reference stacks (mix at ff_hot and tt, 1.08 V, headroom with 8 seeds at ff_wcs_hot_108, iip3 at
+    ss_cold and ff_cold, 1.08 V):
+
+    | reference stack (fingers) | k | gain ff_hot / tt, 1.08 V (dB) | switch margin, worst of 8 seeds (mV) | iip3 ss_cold / ff_cold (dBm) |
+    |---|---|---|---|---|
+    | 3, 3, 4 | 0.30 | 10.25 / 12.51 | 30 | - |
+    | 4, 4, 3 | 0.33 | 10.28 / 12.52 | 42 | -4.28 / -4.20 |
+    | 4, 4, 4 | 0.36 | 10.32 / 12.54 | 63 | -4.51 / -4.47 |
+    | 5, 5, 4 | 0.41 | 10.37 / 12.57 | 92 | -4.90 / -4.96 |
+
+    The bleeder's share buys both gain (the switches' lower current raises TAIL and M_GM's V_DS) and margin,
+    and costs IIP3 (about 0.1 dB per 0.01 of k, the switches' g_m at the current troughs). We took 4, 4, 4
+    (k 0.36): 13 mV to spare at the worst seed on the schematic, 0.5 dB of IIP3 spent.
+H3. **Restrapping the quad cost 0.2 to 0.3 dB of gain (C1), and R_L took it back.** With every leaf extracted
+    after C1, mix at ff_hot, 1.08 V gave 10.10 dB against 10.27 dB before. R_L went up 3 % (4.24 to 4.38 um, 303
+    ohm), C_F and C_X 1.5 % narrower (25.1 and 19.8 um) to hold the IF pole: 10.31 dB at ff_hot, 1.08 V and 12.82
+    dB at tt. The switch's margin at the crossing, 8 seeds, after all of this: 59 to 102 mV.
+C1. **The TAIL-to-IF coupling sat in the switch devices, not in the straps (DR-30).** The extracted core held
+    83 fF from TAIL to each IF node. Magic gives 1.64 fF per adjacent drain and source contact strip, and the
+    generator's full-height strips with Metal2 on every one put about 78 fF of it inside the switches; moving
+    the straps alone to Metal4 (not DRC clean, to measure) left 41 fF. Fix: the switch halves are contacted on
+    the middle 40 % of each finger, TAIL leaves the lower ends through via stacks to a Metal3 strap and the
+    drains the upper ends to Metal4 straps: 17.5 and 18.0 fF. The fewer contacts add about 0.5 ohm in series
+    per switch against its 4.5 ohm (an estimate; the extraction holds no resistance). `make layout` prints the
+    two capacitances (layout/coupling.py).
+C2. **The generator's partial via coverage is measured on the full finger**, not on the shortened contact, so
+    its via stubs came out as islands off the contacts. The stacks are drawn by hand, and because a half's
+    diffusion sits 0.095 um off its cell centre depending on where its gate contacts are, the cuts stay in the
+    window that both variants share.
+C3. **The 83 fF had been raising the gain.** It fed the IF swing back into TAIL, in phase, about +0.3 dB at
+    ff_hot (E2 measured it, without a cause). With it gone the extraction's loss in the other leaves showed:
+    cg_tt_target fell to 12.39 dB at tt before H2 and H3.
+I1. **The LO input's loss was not what the review read (DR-31).** The "0.9 dB" was the drop from a port voltage
+    that the input's mismatch pushed up (0.344 V at tt) to the pair's gate (0.305 V); a matched port gives
+    0.315 V, so the real loss was 0.3 dB. With the 50 ohm termination straight to VSS and a coupling capacitor
+    to the gate (18.75 kohm bias from VIB), the gate drive at tt, 1.08 V (schematic) was 0.295 V with 2 pF,
+    0.302 V with 3 pF and 0.305 V with 4 pF, against the gate's 0.3 pF with its Miller part. We took 4 pF: the
+    same drive as before, |S11| 0.26 to 0.03, and the buffer's box 40,339 to 22,771 um2.
+I2. **No buffer size buys crossing share without swing.** C_LO, the loads, the tail with its load and the pair's
+    width all trade the crossing share against the gate swing at 0.2 to 0.55 e-3 per mV. The gate swing must
+    not rise (the switch's margin at the trough falls one for one with it), so C_LO was trimmed 0.1 pF to keep
+    amp_logp under the old value at every corner and crossing; the crossing share then ends 0 to +0.0014
+    above the old one (lobuf_block). 6 pF of coupling would level it for about 3,800 um2 more; not taken.
+I3. **The gate bias settles slowly.** R_BP and R_BN (18.75 kohm) with 4 pF give about 77 ns. With the benches'
+    zero-phase LO the residue at the pair's gates is 1.2 mV at 6 ns and 0.5 mV at 70 ns; a 15 degree start
+    phase cost 0.09 dB of gain at ff_hot, 1.08 V in a scratch copy of the headroom deck. The benches keep the
+    zero-phase start; in use the LO runs continuously.
+I4. **Magic DRC on the new input**: TopMetal1 spacing (TM1.b) from the LIP/LIN via stacks to the capacitors'
+    plates (moved 1 um apart), and a Metal1-to-TopMetal1 stack over R_BP's terminal that overlapped the
+    generator's own via1 ("can't abut or partially overlap between subcells"; now beside it, joined on Metal2).
+I5. **The headroom bench reads one alignment of LO peak and IF trough**, since the LO is exactly 9 times the
+    IF. Removing the old input's 13 to 15 degree phase lead moved sw_vds_ov by -1.4 mV at ff_hot, 1.08 V with
+    no change in swing (the old design with its LO delayed 15 degrees reads the same).
+D1. **Drawing the bias stacks.** The diode stack sits in the old mirror row around M_SKR (tap, dummy, M_DA,
+    M_SKR, M_DB, dummy, tap); the reference stack has a row of its own beside C_G with its gates on a VBG line,
+    so that VBG does not share a row with the IREF gates. Magic DRC found M2.b at the VBG via stack (0.05 um
+    from a dummy's Metal2) and M3.c1 / V2.c at R_BP's foot once the old VBPD line from M_BN was gone; both
+    moved. VBG to VBN in the extraction: 0.013 fF.
+N2. **An operating point failed at ss_cold, 1.32 V** (iip3: dynamic and true gmin stepping and source stepping
+    failed, then 'Transient op failed, timestep too small' in the replica follower's isolbox D_ISR) once the
+    bias stacks were in. Any nodeset near the stacks' inner levels (DM, BC1, BC2) let it converge; the benches
+    and the model bench now set them (0.06, 0.12, 0.05 V).
+F1. **The follower's output held 85 fF to VDD, and it cost IIP3.** iip3 at ff_cold, 1.08 V with every leaf extracted
+    was -5.06 dBm, -4.92 dBm with bmx_sf on its schematic and -4.84 dBm with only that capacitor deleted from the
+    extraction (the schematic mixer: -4.65 dBm). The RF and LO ripple on the IF node (about 0.15 V at 0.9 to
+    1.9 GHz at the output) drives current through the output's capacitance, which the follower's V_GS turns into
+    intermodulation. Cause: as in the quad (C1), the generator's full-height contact strips (0.8 fF per adjacent
+    pair, 64 fF over M_SF's 80 fingers), the straps crossing the other net's Metal2 and the interleaved VDD and
+    OUT Metal4 columns. Fix: M_SF contacted on the middle 40 % of each finger, each net's half of the contacts
+    stacked to its own Metal3 strap, VDD to a Metal3 rail over the well ring, only OUT on Metal4: 23.9 fF, and
+    iip3 -4.92 dBm (0.27 dB from the schematic mixer). The fewer cuts add about 0.2 ohm to OUT (a hand count of
+    the cuts with the kit's contact and via resistances), -0.005 dB of A_sf.
+F2. **The planted coupling fault applied only with fuzz** once the new `sf_cov` line sat in its context next to
+    `cac_w`: the line moved up beside M_SF's sizes, and the patch applies with an offset and no fuzz.
+M8. **The model's P1dB, a fourth attempt: the RF ripple on the IF nodes (row p1db_agreement).** The rectified
+    current's pull on the IF node's mean, which DR-29's issue suspected, was already in the model, and it reads
+    more than the transistors: at tt, -10 dBm the IF nodes' mean is 0.772 V in the model and 0.791 V in the
+    circuit (the model bench's circuit run, saved with the IF nodes, on the state of H2 with k 0.36). What the
+    tables missed is M_GM's RF current riding on both IF nodes: 207 mV at 1 GHz and 42 mV at 1.9 GHz a side at
+    -10 dBm, beside the IF's 283 mV, which deepens the switch's trough and passes through the followers with
+    the IF. Fix: z_rf, the IF node's voltage at f_RF and at f_RF + f_LO per ampere of M_GM's RF current (the
+    rf run, about 61 ohm at tt), gives the ripple I1 z_rf, added to the LO's at the trough and to the IF
+    amplitude at the followers. With the 1 GHz part alone ss_hot still read +1.01 dB; with both, model less
+    transistors in the CI run: tt -0.10, ss_cold +0.12, ss_hot +0.78, ff_cold -0.28, ff_hot -0.03 dB. The row is
+    met at every corner and left the pending list.
+M9. **A P1dB that the tables could not follow took the small-signal figures with it.** With C_AC entered ten
+    times too small (the planted fault coupling_cap_slip) the model's trough reached -7.6 mV at ss_cold, below
+    the switch table's 0 V start; the bench stopped, cg_model gave no value there, and signoff did not count the
+    fault as caught (CI run of commit b173ed5). Sweeping IFP_C from -0.3 V was tried and dropped: the reversed
+    switch and the drain junction put ratios up to 9.7 into the table. Fix: the bench gives the model's P1dB as
+    none, with the reason, when the tables cannot follow the large signal, and prints the other figures. The
+    P1dB rows then fail for want of a figure, and the fault is caught by cg_model (0.99 dB at tt).
