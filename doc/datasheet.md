@@ -13,7 +13,7 @@ so the loads drop less at the same gain. The IF is buffered by AC-coupled source
 asks for no logic, and every bias mirrors the reference current that the system supplies, so there is no logic
 bench, no feedback amplifier and no self-biased block, and no stability or start-up row applies.
 
-Run of every figure below, unless another is named: **the CI run of 2026-12-25: bash .ci/run on a clean clone of commit e0f5b09, empty HOME, 8 cores, 591 s, exit 0**. `signoff run signoff/boumix.toml`
+Run of every figure below, unless another is named: **the CI run of 2026-12-25: bash .ci/run on a clean clone of commit 494f54f, empty HOME, 8 cores, 575 s, exit 0**. `signoff run signoff/boumix.toml`
 ended **PASS**. The drawn blocks' own configurations ended bmx_core **PASS**, bmx_lobuf
 **OPEN**, bmx_sf **OPEN** and bmx_bias **OPEN**; an OPEN configuration is not
 signed off, and its open item stands in `signoff/pending` with its reason. Source of each figure, as named beside it:
