@@ -688,7 +688,7 @@ F1. **The follower's output held 85 fF to VDD, and it cost IIP3.** iip3 at ff_co
 F2. **The planted coupling fault applied only with fuzz** once the new `sf_cov` line sat in its context next to
     `cac_w`: the line moved up beside M_SF's sizes, and the patch applies with an offset and no fuzz.
 M8. **The model's P1dB, a fourth attempt: the RF ripple on the IF nodes (row p1db_agreement).** The rectified
-    current's pull on the IF node's mean, which DR-29's issue suspected, was already in the model, and it reads
+    current's pull on the IF node's mean, the suspected cause, was already in the model, and it reads
     more than the transistors: at tt, -10 dBm the IF nodes' mean is 0.772 V in the model and 0.791 V in the
     circuit (the model bench's circuit run, saved with the IF nodes, on the state of H2 with k 0.36). What the
     tables missed is M_GM's RF current riding on both IF nodes: 207 mV at 1 GHz and 42 mV at 1.9 GHz a side at
