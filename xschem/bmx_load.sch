@@ -8,7 +8,7 @@ T {bmx_load: rppd loads with cap_cmim IF filtering, one per side, to VDD.} -400 
 T {R_L: rppd 4 x 4.38 um, 303 ohm at tt: the bleeder in bmx_bleed takes k = 0.36 of I_D past the switches, so
 each load carries (1 - k) I_D / 2, about 1.0 mA, and drops 0.30 V at tt (0.40 V before the bleeder) with R_L 13 % up: the
 rest of the bleeder's room went to the switch's headroom at the IF trough (design notes, B4, G1, H1). 4 um wide for matching and current.
-C_F: cap_cmim per side to VDD, 25.1 x 25.1 um, and C_X across, 19.8 x 19.8 um: with R_L, the pole sits near 225 to 231 MHz at tt (nf);
+C_F: cap_cmim per side to VDD, 25.1 x 25.1 um, and C_X across, 19.8 x 19.8 um: with R_L, the pole sits at 223 to 229 MHz at tt, 1.32 to 1.08 V (nf);
 with the switch drain, the follower's input (0.18 pF) and the wire, the pole takes LO, 2 LO and the RF feedthrough
 down, common mode (C_F) and differential (C_X and C_F) alike (DR-3, DR-16).
 IFP_C and IFN_C wiring comes from the drawn core's extraction. The block has no VSS port (architecture), so
