@@ -256,7 +256,33 @@ def nf():
     say("if_pole_mhz", F_IF / 1e6 / math.sqrt(1 / h_if ** 2 - 1))
 
 
-BENCHES = {"mix": mix, "headroom": headroom, "iip3": iip3, "lo_only": lo_only, "nf": nf, "core": core}
+def startup():
+    """The whole mixer powered up from 0 V (benches/startup.sp): mix's gain, read as mix reads it, 60 to 80 ns after
+    the LO and RF start, once the bias has settled; and where the switch replica's V_GB stood on the way."""
+    d = table("startup.dat", ["v(vdd)", "v(ifp)", "v(ifn)", "v(xdut.xcore.g)", "v(xdut.xlobuf.v_gb)", "i(vdd)"])
+    t = d["time"]
+    t_ramp, t_on = noise_line("startup_times.txt", "t_ramp"), noise_line("startup_times.txt", "t_on")
+    if not 0 < t_ramp < t_on < t[-1]:
+        raise measure.MeasureError(f"the ramp ({t_ramp:.4g} s) and the start of LO and RF ({t_on:.4g} s) are not in the run")
+    v_gb = d["v(xdut.xlobuf.v_gb)"]
+    if not (abs(d["v(vdd)"][0]) < 1e-9 and abs(v_gb[0]) < 1e-6):
+        raise measure.MeasureError(f"the run does not start from 0 V: VDD {d['v(vdd)'][0]:.3g} V, V_GB {v_gb[0]:.3g} V")
+    say("vgb_start_v", float(v_gb[0]))
+    say("vgb_ramp_end_v", float(np.interp(t_ramp, t, v_gb)))
+    say("vgb_lo_on_v", float(np.interp(t_on, t, v_gb)))
+    # the solver's own steps after the LO starts, on mix's 5 ps grid (ngspice's linearize does the same)
+    grid = t_on + np.arange(0.0, SETTLE + WINDOW + 2.5e-12, 5e-12)
+    if grid[-1] > t[-1] * (1 + 1e-12):
+        raise measure.MeasureError(f"the run ends at {t[-1]:.6g} s, before the window's end {grid[-1]:.6g} s")
+    on = {name: np.interp(grid, t, d[name]) for name in ("v(ifp)", "v(ifn)", "v(xdut.xcore.g)", "i(vdd)")}
+    tg = grid - t_on
+    say("cg_db", measure.conversion_gain_db(tg, on["v(ifp)"] - on["v(ifn)"], on["v(xdut.xcore.g)"], F_IF, F_RF, SETTLE, WINDOW))
+    w = in_window(tg)
+    say("power_mw", -1e3 * float(np.mean(on["i(vdd)"][w])) * float(d["v(vdd)"][-1]))
+    say("vgb_v", float(np.mean(np.interp(grid, t, v_gb)[w])))
+
+
+BENCHES = {"mix": mix, "headroom": headroom, "iip3": iip3, "lo_only": lo_only, "nf": nf, "core": core, "startup": startup}
 
 if __name__ == "__main__":
     measure.run_post(BENCHES, sys.argv, "post.py")

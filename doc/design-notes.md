@@ -705,3 +705,30 @@ M9. **A P1dB that the tables could not follow took the small-signal figures with
     switch and the drain junction put ratios up to 9.7 into the table. Fix: the bench gives the model's P1dB as
     none, with the reason, when the tables cannot follow the large signal, and prints the other figures. The
     P1dB rows then fail for want of a figure, and the fault is caught by cg_model (0.99 dB at tt).
+
+## Start-up of the switch replica's loop (row startup)
+Runs: `signoff sim signoff/boumix.toml startup` (every corner) and `mix`, every leaf extracted, and copies of
+their generated decks run by hand in a scratch folder with one setting changed (S2).
+
+S1. **The switch replica's loop was never shown starting.** In bmx_lobuf, M_RC (gate on V_GB, source on the
+    sink M_RS) feeds the PMOS mirror M_P1/M_P2, whose output sets V_GB through the diode M_R and R_X. The loop
+    is regenerative, with a return ratio below 1, and it has a zero-current state: with V_GB at 0 V, M_RC is
+    off, the mirror carries nothing and only leakage lifts V_GB. No start-up device is there. Cause of the
+    miss: every bench started its transient from a DC operating point, which ngspice finds in the on state, no
+    bench powered the mixer up, and the architecture's plan held that every bias mirrors IREF. Fix: bench
+    startup (benches/startup.sp) ramps the supply from 0 V over 100 us with the reference following it, every
+    node at 0 V at the start (no .ic, .nodeset or uic), starts LO and RF 10 us after the ramp, and reads
+    mix's gain over mix's window; row startup holds it at every corner. V_GB follows the supply from the
+    start of the ramp (0.14 V at VDD = 0.2 V at four corners, 0.18 V at ff_hot; 0.35 to 0.48 V at 0.5 V, least
+    at ss_cold), and the gain after the start-up is mix's within 0.006 dB at each corner's own supply (startup
+    less mix: tt 12.838 / 12.844, ss_cold 14.390 / 14.396, ss_hot 11.329 / 11.335, ff_cold 13.826 / 13.832,
+    ff_hot 10.910 / 10.914 dB). The row is met, so the circuit is unchanged.
+S2. **The solver's step over a 110 us run.** mix holds its step to 5 ps; over 110 us that is 22 million steps.
+    With a 1 us limit alone the truncation-error control took about 15 ps steps once the LO ran, and read
+    0.06 dB low: 12.782 dB at tt against 12.844 dB, and mix's own deck with the same limit read 12.781 dB
+    (its 2.5 ps run, 12.845 dB, shows that 5 ps has converged). Breakpoints every 2.5 ps did not serve: a
+    pulse train set them only in its first period, and a repeating PWL source set them all but cut each step
+    to 0.45 ps (62 s a run). A tighter truncation error did: trtol 0.25 read 12.835 dB (mix's deck with the
+    same setting, 12.835 dB), and trtol 0.1, which the deck keeps, 12.838 dB in 12 s. A sine's delay sets no
+    breakpoint: the first run stepped from 109.5 to 110.08 us across the LO's start and found no RF tone (80
+    ns is a whole number of both periods). The supply's PWL has a corner at the LO's start for it.
