@@ -43,11 +43,12 @@ self-biased block, and no stability or start-up row applies.
 
 ## Results
 
-The figures below come from one CI run: `bash .ci/run` on a clean clone of commit 494f54f on 2026-12-25, with
-an empty HOME on 8 cores, which took 575 s and exited 0. `signoff run signoff/boumix.toml` ended **SIGNOFF PASS**
+The figures below come from one CI run: `bash .ci/run` on a clean clone of commit 2155326 on 2026-12-25, with
+an empty HOME on 8 cores, which took 905 s and exited 0. `signoff run signoff/boumix.toml` ended **SIGNOFF PASS**
 with every row met. The drawn core's own configuration ended SIGNOFF PASS, and those of the LO buffer, the
 followers and the bias ended SIGNOFF OPEN, because signoff refuses their isolated p-wells in LVS (see below).
-The before column is the CI run of commit 00e5b78, the design before the repairs of DR-29 to DR-32.
+The before column is the CI run of commit 00e5b78, the design before the repairs of DR-29 to DR-32, which had
+no startup row.
 Every figure is the worst over the points that the row runs, at the place given.
 
 Sources: **extracted** is the whole mixer on transistors with all four leaves drawn and extracted from their
@@ -63,6 +64,7 @@ figure is an estimate from .noise and the noise-folding sum wherever it appears.
 | nf_ssb (estimate) | <= 14 dB | 9.25 dB | 9.15 dB | ff_hot, 1.08 V | extracted |
 | lo_leakage | <= -55 dBm | -69.46 dBm | -70.13 dBm | tt, worst of 30 seeds | extracted |
 | if_offset, 3 sigma of 30 seeds | -20 to 20 mV | -3.75 mV | -3.29 mV | tt | extracted |
+| startup (gain after a supply ramp from 0 V) | >= 8 dB | - | 10.91 dB | ff_hot | extracted |
 | power | <= 11 mW | 9.61 mW | 9.71 mW | tt | extracted |
 | model_agreement | -1 to 1 dB | -0.32 dB | -0.09 dB | ff_cold | model |
 | p1db_stretch (stretch) | >= -18 dBm | -14.34 dBm | -15.82 dBm | ss_cold | model |
