@@ -5,16 +5,6 @@ iref vdd iref 100u
 * the first Newton step at -40 C finds the bias diode off and IREF, VBN and VBG floating ('singular matrix',
 * DR-14): start IREF near the diode's V_GS (0.47 V at tt, 27 C)
 .nodeset v(iref)=0.5
-* LO: 0 dBm per side into 50 ohm, a differential 900 MHz sinusoid. 0.632 V peak open circuit behind
-* 50 ohm delivers 0.316 V peak (1 mW) into the buffer's 50 ohm termination.
-.param flo=900e6 alo=0.6325
-vlop lops 0 dc 0 sin(0 {alo} {flo} 0 0 0)
-vlon lons 0 dc 0 sin(0 {alo} {flo} 0 0 180)
-rlop lops lop 50
-rlon lons lon 50
-* RF port: 50 ohm source resistance
-rrf rfs rf 50
-* IF load: 2 kohm differential, 0.3 pF on each side
-rifl ifp ifn 2k
-cifp ifp 0 0.3p
-cifn ifn 0 0.3p
+* LO, RF source resistance and IF load, the LO running from t = 0
+.param t_on=0
+.include ports.inc

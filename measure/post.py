@@ -270,7 +270,7 @@ def startup():
     say("vgb_start_v", float(v_gb[0]))
     say("vgb_ramp_end_v", float(np.interp(t_ramp, t, v_gb)))
     say("vgb_lo_on_v", float(np.interp(t_on, t, v_gb)))
-    # the solver's own steps after the LO starts, on mix's 5 ps grid (ngspice's linearize does the same)
+    # the solver's own steps after the LO starts, interpolated linearly onto mix's 5 ps grid
     grid = t_on + np.arange(0.0, SETTLE + WINDOW + 2.5e-12, 5e-12)
     if grid[-1] > t[-1] * (1 + 1e-12):
         raise measure.MeasureError(f"the run ends at {t[-1]:.6g} s, before the window's end {grid[-1]:.6g} s")
