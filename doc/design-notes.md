@@ -722,7 +722,7 @@ S1. **The switch replica's loop was never shown starting.** In bmx_lobuf, M_RC (
     start of the ramp (0.14 V at VDD = 0.2 V at four corners, 0.18 V at ff_hot; 0.35 to 0.48 V at 0.5 V, least
     at ss_cold), and the gain after the start-up is mix's within 0.006 dB at each corner's own supply (startup
     less mix: tt 12.838 / 12.844, ss_cold 14.390 / 14.396, ss_hot 11.329 / 11.335, ff_cold 13.826 / 13.832,
-    ff_hot 10.910 / 10.914 dB; the CI run of commit 2155326 gave the same startup figures, 10.91 dB at worst at
+    ff_hot 10.910 / 10.914 dB; the CI run of commit eaff040 gave the same startup figures, 10.91 dB at worst at
     ff_hot). The row is met, so the circuit is unchanged.
 S2. **The solver's step over a 110 us run.** mix holds its step to 5 ps; over 110 us that is 22 million steps.
     With a 1 us limit alone the truncation-error control took about 15 ps steps once the LO ran, and read
