@@ -152,7 +152,8 @@ def main():
 
     # every row: typical and worst, extracted and schematic where both were run
     rows = {"cg_typical": "min", "cg_corners": "min", "iip3": "min", "nf_ssb": "max", "lo_leakage": "max",
-            "if_offset": "absmax", "power": "max", "model_agreement": "absmax", "model_agreement_supply": "absmax",
+            "if_offset": "absmax", "startup": "min", "power": "max", "model_agreement": "absmax",
+            "model_agreement_supply": "absmax",
             "p1db_stretch": "min", "nf_stretch": "max", "cg_model": "min", "headroom_gm": "min",
             "headroom_switch": "min", "headroom_sink": "min", "headroom_sink_two_tone": "min",
             "offset_settled": "absmax", "cg_design_target": "min", "iip3_design_target": "min",

@@ -1,14 +1,13 @@
 BOUMIX design review: findings and what covers them
 ===================================================
 
-Each finding of the design reviews ('BOUMIX design review of the architecture', DR-1 to DR-32) and of the
-project's own second review of the plan (P-1, P-2), with its failing case, its severity, the fix or the
-reason for none, and the test or run that covers it. "CI run" is ``bash .ci/run`` on a clean clone of
-commit 494f54f (2026-12-25, 575 s, exit 0, all four leaves drawn and extracted), whose figures the README and the
-datasheet give. "Crossings run" is ``make crossings`` on commit d885b91 (120 runs, all ok, with 8 seeds for
-headroom at every crossing). Severity: *high*
-would miss a locked row or void a figure, *medium* costs margin or a design target, *low* is a document
-or method fault.
+Each finding of the design reviews ('BOUMIX design review of the architecture', DR-1 to DR-32), of the
+project's own second review of the plan (P-1, P-2) and of the switch replica's start-up (P-3), with its failing
+case, its severity, the fix or the reason for none, and the test or run that covers it. "CI run" is ``bash
+.ci/run`` on a clean clone of commit eaff040 (2026-12-25, 672 s, exit 0, all four leaves drawn and extracted),
+whose figures the README and the datasheet give. "Crossings run" is ``make crossings`` on commit d885b91 (120
+runs, all ok, with 8 seeds for headroom at every crossing). Severity: *high* would miss a locked row or void a
+figure, *medium* costs margin or a design target, *low* is a document or method fault.
 
 .. list-table::
    :header-rows: 1
@@ -137,7 +136,7 @@ or method fault.
    * - DR-24
      - documents spoke of work items rather than the project, lacked sources, misstated
      - low
-     - reworded; this table; the README and datasheet state there is no feedback amplifier or self-biased block
+     - reworded; this table; the README and datasheet state there is no feedback amplifier
      - read of the documents at the landing
    * - DR-25
      - a bleeder takes current the switches need for the RF peaks
@@ -189,3 +188,8 @@ or method fault.
      - medium
      - the bleeder takes k of I_D past the loads (DR-18)
      - rows headroom_switch, headroom_switch_mismatch (CI run)
+   * - P-3
+     - the switch replica's loop (M_RC, M_P1/M_P2, M_R) has a zero-current state and its start-up was never shown
+     - medium
+     - bench startup on a supply ramp from 0 V
+     - row startup (CI run)

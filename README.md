@@ -9,12 +9,14 @@ benches, and measurement code and a behavioural model in Python. It is signed of
 
 Every DC level of the core is set by a replica of the device it protects, so that the load drop gets the
 headroom that 1.08 V leaves. The IF followers are AC-coupled, so the core's IF common mode need not sit above
-a follower's V_GS and its sink. The switch gates are AC-coupled from the LO buffer and biased at V_GB, the V_GS
-of a switch copy at the switch's crossing current density stacked on a level that tracks M_GM's V_dsat. A PMOS
-bleeder carries 0.37 of M_GM's current into TAIL past the switches and loads, so the loads drop less at the
-same gain. Its reference is a copy of M_GM, so the share holds over the corners and under mismatch. Every bias
-mirrors the reference current that the system supplies on IREF, so BOUMIX has no feedback amplifier and no
-self-biased block, and no stability or start-up row applies.
+a follower's V_GS and its sink. The switch gates are AC-coupled from the LO buffer and biased at V_GB, the
+V_GS of a switch copy at the switch's crossing current density stacked on a level that tracks M_GM's V_dsat. A
+PMOS bleeder carries 0.37 of M_GM's current into TAIL past the switches and loads, so the loads drop less at
+the same gain. Its reference is a copy of M_GM, so the share holds over the corners and under mismatch. Every
+bias mirrors the reference current that the system supplies on IREF. The one loop is the switch replica in
+bmx_lobuf, closed through V_GB by M_RC and the mirror M_P1/M_P2. It has a zero-current state, which it leaves
+only by leakage (slowly on slow, cold silicon), and row startup shows the mixer reaching its gain after a
+supply ramp at every corner. There is no feedback amplifier.
 
 ## Block diagram
 

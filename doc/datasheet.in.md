@@ -10,8 +10,9 @@ protects, so that the load drop gets the headroom that 1.08 V leaves. The switch
 copy fed in proportion to I_D, and the followers' gate level from a follower-on-sink copy. A PMOS bleeder,
 referenced to a copy of the transconductor, carries 0.37 of its current into TAIL past the switches and loads,
 so the loads drop less at the same gain. The IF is buffered by AC-coupled source followers. The specification
-asks for no logic, and every bias mirrors the reference current that the system supplies, so there is no logic
-bench, no feedback amplifier and no self-biased block, and no stability or start-up row applies.
+asks for no logic, so there is no logic bench, and there is no feedback amplifier. The switch replica in
+bmx_lobuf is a current loop with a zero-current state, which it leaves only by leakage (slowly on slow, cold
+silicon). Every supply ramp brings it up, and row startup shows that at every corner.
 
 Run of every figure below, unless another is named: **{run}**. `signoff run signoff/boumix.toml`
 ended **{boumix_verdict}**. The drawn blocks' own configurations ended bmx_core **{bmx_core_verdict}**, bmx_lobuf
@@ -67,6 +68,7 @@ VBN {dc_vbn_v} V, VBG {dc_vbg_v} V, VSFB {dc_vsfb_v} V (tt, LO at rest).
 | SSB noise figure at 100 MHz, **estimate** (nf_ssb) | <= 14 dB | {nf_ssb_tt} dB | {nf_ssb_worst} dB ({nf_ssb_where}); all schematics {nf_ssb_sch_worst} dB ({nf_ssb_sch_where}) | - | extracted, estimate | {nf_ssb_status} |
 | LO leakage into the RF port, worst of 30 seeds (lo_leakage) | <= -55 dBm | {lo_leakage_worst} dBm ({lo_leakage_where}) | - | - | extracted | {lo_leakage_status} |
 | IF DC offset, untrimmed, 3 sigma of 30 seeds (if_offset) | +-20 mV | mean -+ 3 sigma: {if_offset_lo} to +{if_offset_hi} mV | - | - | extracted | {if_offset_status} |
+| gain after a supply ramp from 0 V, no initial conditions (startup) | >= 8 dB | {startup_tt} dB | {startup_worst} dB ({startup_where}) | - | extracted | {startup_status} |
 | power at 1.2 V, 27 C (power) | <= 11 mW | {power_tt} mW | - | - | extracted | {power_status} |
 | model agreement, each corner (model_agreement) | +-1 dB | {model_agreement_tt} dB | {model_agreement_worst} dB ({model_agreement_where}) | - | model against extracted | {model_agreement_status} |
 | stretch: input P1dB from the model's sweep (p1db_stretch) | >= -18 dBm | {p1db_stretch_tt} dBm | {p1db_stretch_worst} dBm ({p1db_stretch_where}) | - | model | {p1db_stretch_status} (stretch; transistors below) |

@@ -10,10 +10,11 @@ protects, so that the load drop gets the headroom that 1.08 V leaves. The switch
 copy fed in proportion to I_D, and the followers' gate level from a follower-on-sink copy. A PMOS bleeder,
 referenced to a copy of the transconductor, carries 0.37 of its current into TAIL past the switches and loads,
 so the loads drop less at the same gain. The IF is buffered by AC-coupled source followers. The specification
-asks for no logic, and every bias mirrors the reference current that the system supplies, so there is no logic
-bench, no feedback amplifier and no self-biased block, and no stability or start-up row applies.
+asks for no logic, so there is no logic bench, and there is no feedback amplifier. The switch replica in
+bmx_lobuf is a current loop with a zero-current state, which it leaves only by leakage (slowly on slow, cold
+silicon). Every supply ramp brings it up, and row startup shows that at every corner.
 
-Run of every figure below, unless another is named: **the CI run of 2026-12-25: bash .ci/run on a clean clone of commit 494f54f, empty HOME, 8 cores, 575 s, exit 0**. `signoff run signoff/boumix.toml`
+Run of every figure below, unless another is named: **the CI run of 2026-12-25: bash .ci/run on a clean clone of commit eaff040, empty HOME, 8 cores, 672 s, exit 0**. `signoff run signoff/boumix.toml`
 ended **PASS**. The drawn blocks' own configurations ended bmx_core **PASS**, bmx_lobuf
 **OPEN**, bmx_sf **OPEN** and bmx_bias **OPEN**; an OPEN configuration is not
 signed off, and its open item stands in `signoff/pending` with its reason. Source of each figure, as named beside it:
@@ -67,6 +68,7 @@ VBN 0.468 V, VBG 0.468 V, VSFB 1.048 V (tt, LO at rest).
 | SSB noise figure at 100 MHz, **estimate** (nf_ssb) | <= 14 dB | 8.28 / 8.18 dB | 9.15 dB (ff_hot, 1.08 V); all schematics 8.91 dB (ff_hot, 1.08 V) | - | extracted, estimate | met |
 | LO leakage into the RF port, worst of 30 seeds (lo_leakage) | <= -55 dBm | -70.13 dBm (tt sample 6) | - | - | extracted | met |
 | IF DC offset, untrimmed, 3 sigma of 30 seeds (if_offset) | +-20 mV | mean -+ 3 sigma: -3.29 to +2.93 mV | - | - | extracted | met |
+| gain after a supply ramp from 0 V, no initial conditions (startup) | >= 8 dB | 12.84 dB | 10.91 dB (ff_hot) | - | extracted | met |
 | power at 1.2 V, 27 C (power) | <= 11 mW | 9.71 mW | - | - | extracted | met |
 | model agreement, each corner (model_agreement) | +-1 dB | -0.05 dB | -0.09 dB (ff_cold) | - | model against extracted | met |
 | stretch: input P1dB from the model's sweep (p1db_stretch) | >= -18 dBm | -13.93 dBm | -15.82 dBm (ss_cold) | - | model | met (stretch; transistors below) |
