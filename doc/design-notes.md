@@ -731,5 +731,6 @@ S2. **The solver's step over a 110 us run.** mix holds its step to 5 ps; over 11
     pulse train set them only in its first period, and a repeating PWL source set them all but cut each step
     to 0.45 ps (62 s a run). A tighter truncation error did: trtol 0.25 read 12.835 dB (mix's deck with the
     same setting, 12.835 dB), and trtol 0.1, which the deck keeps, 12.838 dB in 12 s. A sine's delay sets no
-    breakpoint: the first run stepped from 109.5 to 110.08 us across the LO's start and found no RF tone (80
-    ns is a whole number of both periods). The supply's PWL has a corner at the LO's start for it.
+    breakpoint: the first run stepped from 109.5 us straight to its end at 110.08 us, across the LO's and RF's
+    start, where both sines read 0 (80 ns is a whole number of both periods), so the window held no RF tone.
+    The supply's PWL has a corner at the LO's start for it.
