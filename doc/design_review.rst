@@ -4,7 +4,7 @@ BOUMIX design review: findings and what covers them
 Each finding of the design reviews ('BOUMIX design review of the architecture', DR-1 to DR-32), of the
 project's own second review of the plan (P-1, P-2) and of the switch replica's start-up (P-3), with its failing
 case, its severity, the fix or the reason for none, and the test or run that covers it. "CI run" is ``bash
-.ci/run`` on a clean clone of commit 0701c2e (2026-12-25, 710 s, exit 0, all four leaves drawn and extracted),
+.ci/run`` on a clean clone of commit 1937438 (2026-12-25, 761 s, exit 0, all four leaves drawn and extracted),
 whose figures the README and the datasheet give. "Crossings run" is ``make crossings`` on commit d885b91 (120
 runs, all ok, with 8 seeds for headroom at every crossing). Severity: *high* would miss a locked row or void a
 figure, *medium* costs margin or a design target, *low* is a document or method fault.

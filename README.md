@@ -45,8 +45,8 @@ supply ramp at every corner. There is no feedback amplifier.
 
 ## Results
 
-The figures below come from one CI run: `bash .ci/run` on a clean clone of commit 0701c2e on 2026-12-25, with
-an empty HOME on 8 cores, which took 710 s and exited 0. `signoff run signoff/boumix.toml` ended **SIGNOFF PASS**
+The figures below come from one CI run: `bash .ci/run` on a clean clone of commit 1937438 on 2026-12-25, with
+an empty HOME on 8 cores, which took 761 s and exited 0. `signoff run signoff/boumix.toml` ended **SIGNOFF PASS**
 with every row met. The drawn core's own configuration ended SIGNOFF PASS, and those of the LO buffer, the
 followers and the bias ended SIGNOFF OPEN, because signoff refuses their isolated p-wells in LVS (see below).
 The before column is the CI run of commit 00e5b78, the design before the repairs of DR-29 to DR-32, which had

@@ -14,7 +14,7 @@ asks for no logic, so there is no logic bench, and there is no feedback amplifie
 bmx_lobuf is a current loop with a zero-current state, which it leaves only by leakage (slowly on slow, cold
 silicon). Every supply ramp brings it up, and row startup shows that at every corner.
 
-Run of every figure below, unless another is named: **the CI run of 2026-12-25: bash .ci/run on a clean clone of commit 0701c2e, empty HOME, 8 cores, 710 s, exit 0**. `signoff run signoff/boumix.toml`
+Run of every figure below, unless another is named: **the CI run of 2026-12-25: bash .ci/run on a clean clone of commit 1937438, empty HOME, 8 cores, 761 s, exit 0**. `signoff run signoff/boumix.toml`
 ended **PASS**. The drawn blocks' own configurations ended bmx_core **PASS**, bmx_lobuf
 **OPEN**, bmx_sf **OPEN** and bmx_bias **OPEN**; an OPEN configuration is not
 signed off, and its open item stands in `signoff/pending` with its reason. Source of each figure, as named beside it:
